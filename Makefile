@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/cuave.toml
+RUNS := build/signoff/cuave.sim
+
+.PHONY: all test loop dco pushing signoff plots sweep-crossings clean
+
+all: test loop
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# closed loop at typical, with its lock-transient plot
+loop:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt doc/lock_transient.png
+
+dco:
+	signoff sim $(CONFIG) dco --corner tt
+	$(PYTHON) benches/plot_tuning.py $(RUNS).dco/spec/dco/tt doc/tuning_curves.png
+
+pushing:
+	signoff sim $(CONFIG) pushing --corner tt
+
+plots: loop dco
+
+# every bench at every corner, as CI runs it
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

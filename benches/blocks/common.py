@@ -1,0 +1,74 @@
+"""Shared pieces of the block testbenches: decks, corner files and edge times."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import spice  # noqa: E402
+
+ANALOG = spice.ROOT / "analog"
+
+
+def arguments(description, cells, parents=()):
+    """Header, cell files and run folder, from the command line or from signoff.
+
+    PARENTS are cells that are never listed leaves (mmd), so they are read from
+    the analog folder after the leaf netlist in either case.
+    """
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    if not args.header:
+        parser.error("no corner header: give --header or run through signoff")
+    if not args.out:
+        parser.error("no run folder: give --out or run through signoff")
+    files = [Path(args.header)]
+    files += [Path(args.netlist)] if args.netlist else [ANALOG / f"{cell}.sp" for cell in cells]
+    files += [ANALOG / f"{cell}.sp" for cell in parents]
+    for path in files:
+        if not path.exists():
+            parser.error(f"{path} does not exist")
+    args.includes = "\n".join(f".include {path}" for path in files)
+    args.out = Path(args.out)
+    return args
+
+
+def crossings(time, value, level, direction):
+    """Times at which VALUE crosses LEVEL, rising (+1) or falling (-1), interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("time and value must be matching vectors of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    if direction not in (1, -1):
+        raise ValueError("direction must be +1 or -1")
+    above = (value - level) * direction > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    first, second = value[index], value[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+def level_at(time, value, instants):
+    """Waveform values at the given instants, by interpolation."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise ValueError("instant outside the simulated time")
+    return np.interp(instants, time, value)
+
+
+def report(figures):
+    """Print figures as 'name = number' lines, the form signoff reads."""
+    for name, number in figures.items():
+        if not np.isfinite(number):
+            raise spice.SpiceError(f"figure {name} is not a number")
+        print(f"{name} = {number:.6g}")

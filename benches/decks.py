@@ -1,0 +1,250 @@
+"""Netlist pieces that the testbenches share: the DCO chain and its code sources."""
+
+from dataclasses import dataclass
+
+# rail_switch levels, as its step[1:0] code: thermometer, each bit adds a header segment
+RAIL_STEP = {"low": 0b00, "middle": 0b01, "high": 0b11}
+
+
+@dataclass
+class Codes:
+    coarse: int = 16
+    fine: int = 128
+    dac: int = 64
+    step: int = RAIL_STEP["middle"]
+    ratio: int = 14
+    pb: int = 0
+
+    def check(self):
+        if not 0 <= self.coarse <= 31:
+            raise ValueError(f"coarse code {self.coarse} outside 0 to 31")
+        if not 0 <= self.fine <= 255:
+            raise ValueError(f"fine code {self.fine} outside 0 to 255")
+        if not 0 <= self.dac <= 127:
+            raise ValueError(f"dac code {self.dac} outside 0 to 127")
+        if self.step not in RAIL_STEP.values():
+            raise ValueError(f"rail step {self.step:02b} is not a rail level")
+        if not 12 <= self.ratio <= 15:
+            raise ValueError(f"divide ratio {self.ratio} outside 12 to 15")
+
+
+def bits(value, width):
+    """MSB first, as the subcircuit ports list them."""
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def bit_sources(prefix, value, width, supply="vdd"):
+    """Static logic levels on nodes PREFIX<width-1> .. PREFIX0."""
+    lines = []
+    for index, level in zip(reversed(range(width)), bits(value, width)):
+        high = "{vdd}" if level else "0"
+        lines.append(f"v{prefix}{index} {prefix}{index} 0 dc {high}")
+    return lines
+
+
+def bus(prefix, width):
+    return " ".join(f"{prefix}{index}" for index in reversed(range(width)))
+
+
+def dco_chain(vdd="vdd", pb="pb"):
+    """rail_switch, trim_dac, dco_core, both banks, outbuf and the divider that loads it.
+
+    The banks' drivers sit on the DCO rail, so the trim sees their supply
+    sensitivity together with the ring's.
+    """
+    lines = [
+        f"xrail {vdd} vrail s1 s0 rail_switch",
+        f"xdac vrail 0 {bus('d', 7)} vg trim_dac",
+        f"xcore vrail 0 en vg {pb} a_p a_n b_p b_n dco_core",
+        f"xcoarse a_p a_n b_p b_n {bus('c', 5)} vrail 0 coarse_bank",
+        f"xfine a_p a_n b_p b_n {bus('f', 8)} vrail 0 fine_bank",
+        f"xout {vdd} 0 a_p clk outbuf",
+        "cclk clk 0 100f",
+        f"xmmd {vdd} 0 clk p2 p1 p0 div mmd",
+    ]
+    return lines
+
+
+def static_codes(codes):
+    """Sources for every code input of the chain, the en release and pb."""
+    codes.check()
+    lines = []
+    lines += bit_sources("c", codes.coarse, 5)
+    lines += bit_sources("f", codes.fine, 8)
+    lines += bit_sources("d", codes.dac, 7)
+    lines += bit_sources("s", codes.step, 2)
+    lines += bit_sources("p", codes.ratio - 8, 3)
+    lines.append(f"vpb pb 0 dc {'{vdd}' if codes.pb else '0'}")
+    return lines
+
+
+
+def corner_vdd():
+    import os
+
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise RuntimeError("SIGNOFF_VDD is not set; run this script through signoff")
+    return float(value)
+
+
+def chain_deck(title, header, netlist, codes, supply):
+    """A DCO chain deck with static codes, released by en at 0.5 ns."""
+    from spice import include_lines
+
+    lines = [title, include_lines(header, netlist, ["analog/mmd.sp"])]
+    lines += [f"vsup vdd 0 dc {supply}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    lines += static_codes(codes)
+    lines += dco_chain()
+    return lines
+
+
+def code_changes(before, after, high):
+    """alter lines that take the static sources from BEFORE to AFTER."""
+    fields = [("c", 5, before.coarse, after.coarse), ("f", 8, before.fine, after.fine),
+              ("d", 7, before.dac, after.dac), ("s", 2, before.step, after.step),
+              ("p", 3, before.ratio - 8, after.ratio - 8)]
+    changes = []
+    for prefix, width, old, new in fields:
+        for index in range(width):
+            bit = (new >> index) & 1
+            if (old >> index) & 1 != bit:
+                changes.append(f"alter v{prefix}{index} dc = {high if bit else 0}")
+    if before.pb != after.pb:
+        changes.append(f"alter vpb dc = {high if after.pb else 0}")
+    return changes
+
+
+def code_levels(codes):
+    """Source name and logic level of every code input, for one set of codes."""
+    fields = [("c", 5, codes.coarse), ("f", 8, codes.fine), ("d", 7, codes.dac),
+              ("s", 2, codes.step), ("p", 3, codes.ratio - 8)]
+    levels = {}
+    for prefix, width, value in fields:
+        for index in range(width):
+            levels[f"{prefix}{index}"] = (value >> index) & 1
+    levels["pb"] = codes.pb
+    return levels
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+
+
+def stepped_sources(runs, changes, nominal, edge=100e-12):
+    """Sources that hold each run's codes and supply from its change time on."""
+    levels = [code_levels(codes) for codes, _ in runs]
+    supplies = [nominal if supply is None else supply for _, supply in runs]
+    lines = []
+    for node in levels[0]:
+        points = [(0, levels[0][node] * nominal)]
+        for when, before, after in zip(changes, levels, levels[1:]):
+            if before[node] != after[node]:
+                points += [(when, before[node] * nominal), (when + edge, after[node] * nominal)]
+        lines.append(f"v{node} {node} 0 {pwl(points)}")
+    points = [(0, supplies[0])]
+    for when, before, after in zip(changes, supplies, supplies[1:]):
+        if before != after:
+            points += [(when, before), (when + edge, after)]
+    lines.append(f"vsup vdd 0 {pwl(points)}")
+    return lines
+
+
+@dataclass
+class Window:
+    hz: float
+    means: dict
+
+
+def window_mean(t, v, start, stop):
+    """Time average of V from START to STOP."""
+    import numpy as np
+
+    import measure
+
+    t = measure.increasing("time", t, 2)
+    v = measure.series("waveform", v, 2)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start!r} to {stop!r} lies outside the waveform")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def settle_times(runs, dac_settle, rail_settle):
+    """Extra hold before each run's window, by what changed from the run before."""
+    times = [0.0]
+    for (before, supply_before), (after, supply_after) in zip(runs, runs[1:]):
+        if before.dac != after.dac:
+            times.append(dac_settle)
+        elif before.step != after.step or supply_before != supply_after:
+            times.append(rail_settle)
+        else:
+            times.append(0.0)
+    return times
+
+
+def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowest=450e6,
+            start=100e-9, step=20e-12, probes=(), dac_settle=0.0, rail_settle=0.0):
+    """Clock frequency (Hz) and the mean of every probe node for each (Codes, supply) run.
+
+    A supply of None means the corner's own. The ring starts once, from en, and
+    runs START seconds before the first window, because the rail and the DAC
+    output take tens of nanoseconds to settle after the ring starts. Each run
+    then holds its codes for a settle time (DAC_SETTLE after a DAC code change,
+    RAIL_SETTLE after a rail step or a supply change) and then long enough for
+    SKIP + CYCLES cycles at SLOWEST Hz. Its first SKIP edges are dropped, and
+    the probes are averaged over the cycles that are counted. STEP is the
+    largest time step, which moves the simulated frequency by a few 1e-4, so a
+    bench that compares these figures with another transient must use that
+    transient's step.
+    """
+    from pathlib import Path
+
+    import measure
+    from spice import control, include_lines, read_wrdata, run
+
+    if not runs:
+        raise ValueError("no runs")
+    for codes, _ in runs:
+        codes.check()
+    nominal = corner_vdd()
+    counted = (skip + cycles + 1) / slowest
+    begins = []
+    changes = []
+    clock = start
+    for index, settle in enumerate(settle_times(runs, dac_settle, rail_settle)):
+        if index:
+            changes.append(clock)
+        begins.append(clock + settle)
+        clock += settle + counted
+    stop = clock
+
+    lines = [f"* dco frequency runs ({name})", include_lines(header, netlist, ["analog/mmd.sp"])]
+    lines += ["ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    lines += stepped_sources(runs, changes, nominal)
+    lines += dco_chain()
+    vectors = " ".join(["v(clk)"] + [f"v({node})" for node in probes])
+    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {name}.txt {vectors}"]
+    run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", name, folder)
+
+    wave = read_wrdata(Path(folder) / f"{name}.txt")
+    result = []
+    for begin, (_, supply) in zip(begins, runs):
+        inside = (wave["time"] >= begin) & (wave["time"] <= begin + counted)
+        t, clk = wave["time"][inside], wave["v(clk)"][inside]
+        level = (nominal if supply is None else supply) / 2
+        hz = measure.frequency(t, clk, level, skip=skip)
+        edges = measure.crossings(t, clk, level, "rise")[skip:]
+        means = {node: window_mean(t, wave[f"v({node})"][inside], edges[0], edges[-1]) for node in probes}
+        result.append(Window(float(hz), means))
+    return result
+
+
+def frequencies(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowest=450e6,
+                start=100e-9, step=20e-12, dac_settle=0.0, rail_settle=0.0):
+    """Clock frequency (Hz) for each (Codes, supply) run, in one transient (see windows)."""
+    return [window.hz for window in windows(header, netlist, folder, runs, name, cycles, skip, slowest,
+                                            start, step, (), dac_settle, rail_settle)]

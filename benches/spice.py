@@ -1,0 +1,113 @@
+"""Running ngspice decks from the testbench scripts."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*({NUMBER})\s*$")
+
+# ngspice prints these for a deck it could not run as written
+FATAL = (
+    "error:",
+    "error on line",
+    "fatal",
+    "could not find a valid modelname",
+    "unknown subckt",
+    "no such vector",
+    "timestep too small",
+    "simulation(s) aborted",
+    "doanalyses: ",
+    "unable to open input file",
+    "mismatched xspice/co-simulator",
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def env_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set; run this script through signoff")
+    path = Path(value)
+    if not path.exists():
+        raise SpiceError(f"{name} names {path}, which does not exist")
+    return path
+
+
+def corner():
+    """The corner's header, cell netlist and run folder, as signoff sets them."""
+    return env_path("SIGNOFF_HEADER"), env_path("SIGNOFF_NETLIST"), env_path("SIGNOFF_DIR")
+
+
+def include_lines(header, netlist, extra=()):
+    lines = [f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / path}" for path in extra]
+    return "\n".join(lines)
+
+
+def run(deck, name, folder, timeout_steps=None):
+    """Write DECK to FOLDER/NAME.sp, run ngspice in batch mode and return its log.
+
+    Any error line, a non-zero exit or a missing 'done' marker raises SpiceError.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        status = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        ).returncode
+    text = log_path.read_text(errors="replace")
+    lowered = text.lower()
+    bad = [marker for marker in FATAL if marker in lowered]
+    if status != 0 or bad:
+        tail = "\n".join(text.splitlines()[-25:])
+        raise SpiceError(f"ngspice failed on {path} (exit {status}, {bad}):\n{tail}")
+    if "cuave_done" not in text:
+        raise SpiceError(f"ngspice stopped before the end of {path}")
+    return text
+
+
+def control(body):
+    """A control block that runs single-threaded and marks its own end."""
+    return "\n".join([".control", "set num_threads=1", body.strip(), "echo cuave_done", ".endc"])
+
+
+def printed(log):
+    """Every 'name = number' line of an ngspice log, last value of each name."""
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path):
+    """Columns of a file written by 'wrdata' with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SpiceError(f"{path} has no header line")
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SpiceError(f"{path} has {data.shape} values for {len(names)} names")
+    return {name: data[:, index] for index, name in enumerate(names)}

@@ -1,0 +1,69 @@
+# Cuave
+
+Cuave is a clock generator IP for a system on chip. It multiplies a 48 MHz
+reference by N = 12 to 15 to give 576, 624, 672 or 720 MHz, on SKY130 at 1.8 V
+(±5 %, −40 to 125 °C). The loop is a dual-path bang-bang PLL around a
+two-stage differential ring DCO. Resistor-triode loads on the ring cancel
+supply pushing, and a trim of the triode gate bias finds the cancelling point
+on each part. A frequency monitor will let the chip test its own clock.
+
+```
+ vdd ─[rail_switch]─ vrail ──────┬──────────────┐
+          ▲ step[1:0]            ▼              ▼
+ ref_in ─[refbuf]─ ref ─┬─►[bbpd]── bb ──┬──────────────►┌──────────────────────┐
+                        │      ▲         │ pb            │ control logic        │
+                        │     div        ▼               │ (clk_ref domain)     │
+                        │      │    [dco_core]◄══[coarse_bank][fine_bank]◄─────│ coarse[4:0], fine[7:0]
+                        │   [mmd]        ▲ vg ◄─[trim_dac]◄────────────────────│ dac[6:0], step[1:0]
+                        │      ▲         │                                     │
+                        │      └─[outbuf]┴─► clk_out                           │
+                        └────── clk_ref ─────────────────────────────────────►│
+                                                                               └──┘
+```
+
+The detector's retimed decision `bb` switches the proportional capacitor in the
+ring directly. The accumulator in the logic integrates `bb` at the reference
+rate and drives the fine bank through a first-order delta-sigma modulator. A
+band search sets the coarse bank. `bb` is high when the reference leads, which
+disconnects the proportional capacitor and counts the accumulator down,
+because a higher bank code always means more capacitance.
+
+## Results
+
+RESULTS_TABLE
+
+"Schematic" means transistor-level ngspice runs of the hand-written netlists
+with estimated wire loads. Nothing is extracted from a layout yet, and no
+figure comes from the model yet.
+
+## Running it
+
+The project needs `ngspice` (45, with its Icarus co-simulation library),
+Icarus Verilog, Yosys, GNU Make, Python 3.11 and `signoff`, the sign-off tool
+of this design environment. `signoff` judges every figure against the locked
+limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list, `signoff/pending`.
+
+Set up a virtual environment with the Python packages, then run the closed
+loop at typical (it writes `doc/lock_transient.png`):
+
+    python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && . .venv/bin/activate
+    make loop
+
+Run the tests:
+
+    make test
+
+`make dco` and `make pushing` run the other testbenches at typical, and
+`make signoff` runs every testbench at every corner as CI does.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `analog/` | one SPICE subcircuit a block |
+| `rtl/` | SystemVerilog of the control logic |
+| `benches/` | testbench scripts and decks, the measurements they use |
+| `tests/` | pytest tests; inputs the project writes in `tests/cases/` |
+| `doc/` | design notes, design review, control logic, plots |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
