@@ -1,5 +1,6 @@
 """Netlist pieces that the testbenches share: the DCO chain and its code sources."""
 
+import numbers
 from dataclasses import dataclass
 
 # rail_switch levels, as its step[1:0] code: thermometer, each bit adds a header segment
@@ -78,7 +79,6 @@ def static_codes(codes):
     return lines
 
 
-
 def corner_vdd():
     import os
 
@@ -86,33 +86,6 @@ def corner_vdd():
     if not value:
         raise RuntimeError("SIGNOFF_VDD is not set; run this script through signoff")
     return float(value)
-
-
-def chain_deck(title, header, netlist, codes, supply):
-    """A DCO chain deck with static codes, released by en at 0.5 ns."""
-    from spice import include_lines
-
-    lines = [title, include_lines(header, netlist, ["analog/mmd.sp"])]
-    lines += [f"vsup vdd 0 dc {supply}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
-    lines += static_codes(codes)
-    lines += dco_chain()
-    return lines
-
-
-def code_changes(before, after, high):
-    """alter lines that take the static sources from BEFORE to AFTER."""
-    fields = [("c", 5, before.coarse, after.coarse), ("f", 8, before.fine, after.fine),
-              ("d", 7, before.dac, after.dac), ("s", 2, before.step, after.step),
-              ("p", 3, before.ratio - 8, after.ratio - 8)]
-    changes = []
-    for prefix, width, old, new in fields:
-        for index in range(width):
-            bit = (new >> index) & 1
-            if (old >> index) & 1 != bit:
-                changes.append(f"alter v{prefix}{index} dc = {high if bit else 0}")
-    if before.pb != after.pb:
-        changes.append(f"alter vpb dc = {high if after.pb else 0}")
-    return changes
 
 
 def code_levels(codes):
@@ -185,8 +158,19 @@ def settle_times(runs, dac_settle, rail_settle):
     return times
 
 
+def per_run(name, value, count):
+    """VALUE for each of COUNT runs, from one value or from a sequence of COUNT."""
+    if isinstance(value, numbers.Real):
+        return [value] * count
+    values = list(value)
+    if len(values) != count:
+        raise ValueError(f"{len(values)} values of {name} for {count} runs")
+    return values
+
+
 def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowest=450e6,
-            start=100e-9, step=20e-12, probes=(), dac_settle=0.0, rail_settle=0.0):
+            start=100e-9, step=20e-12, probes=(), dac_settle=0.0, rail_settle=0.0, node="clk",
+            exact=False):
     """Clock frequency (Hz) and the mean of every probe node for each (Codes, supply) run.
 
     A supply of None means the corner's own. The ring starts once, from en, and
@@ -194,11 +178,16 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
     output take tens of nanoseconds to settle after the ring starts. Each run
     then holds its codes for a settle time (DAC_SETTLE after a DAC code change,
     RAIL_SETTLE after a rail step or a supply change) and then long enough for
-    SKIP + CYCLES cycles at SLOWEST Hz. Its first SKIP edges are dropped, and
-    the probes are averaged over the cycles that are counted. STEP is the
-    largest time step, which moves the simulated frequency by a few 1e-4, so a
-    bench that compares these figures with another transient must use that
+    SKIP + CYCLES cycles at SLOWEST Hz. CYCLES and SLOWEST can be given once or
+    for each run. The first SKIP edges of a window are dropped, and the probes
+    are averaged over the cycles that are counted. Every whole cycle left in
+    the window is counted, or with EXACT only the first CYCLES of them. STEP is
+    the largest time step, which moves the simulated frequency by a few 1e-4,
+    so a bench that compares these figures with another transient must use that
     transient's step.
+
+    NODE is timed at half the run's supply. A pair of nodes (positive, negative)
+    is timed instead where their difference crosses zero.
     """
     from pathlib import Path
 
@@ -210,41 +199,51 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
     for codes, _ in runs:
         codes.check()
     nominal = corner_vdd()
-    counted = (skip + cycles + 1) / slowest
+    cycles = per_run("cycles", cycles, len(runs))
+    slowest = per_run("slowest", slowest, len(runs))
+    lengths = [(skip + count + 1) / hz for count, hz in zip(cycles, slowest)]
     begins = []
     changes = []
     clock = start
-    for index, settle in enumerate(settle_times(runs, dac_settle, rail_settle)):
+    for index, (settle, length) in enumerate(zip(settle_times(runs, dac_settle, rail_settle), lengths)):
         if index:
             changes.append(clock)
         begins.append(clock + settle)
-        clock += settle + counted
+        clock += settle + length
     stop = clock
 
+    timed = [node] if isinstance(node, str) else list(node)
+    if len(timed) not in (1, 2):
+        raise ValueError(f"node {node!r} is neither one node nor a pair")
     lines = [f"* dco frequency runs ({name})", include_lines(header, netlist, ["analog/mmd.sp"])]
     lines += ["ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += stepped_sources(runs, changes, nominal)
     lines += dco_chain()
-    vectors = " ".join(["v(clk)"] + [f"v({node})" for node in probes])
+    vectors = " ".join(f"v({item})" for item in dict.fromkeys(timed + list(probes)))
     body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {name}.txt {vectors}"]
     run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", name, folder)
 
     wave = read_wrdata(Path(folder) / f"{name}.txt")
+    signal = wave[f"v({timed[0]})"]
+    if len(timed) == 2:
+        signal = signal - wave[f"v({timed[1]})"]
     result = []
-    for begin, (_, supply) in zip(begins, runs):
-        inside = (wave["time"] >= begin) & (wave["time"] <= begin + counted)
-        t, clk = wave["time"][inside], wave["v(clk)"][inside]
-        level = (nominal if supply is None else supply) / 2
-        hz = measure.frequency(t, clk, level, skip=skip)
-        edges = measure.crossings(t, clk, level, "rise")[skip:]
+    for begin, length, count, (_, supply) in zip(begins, lengths, cycles, runs):
+        inside = (wave["time"] >= begin) & (wave["time"] <= begin + length)
+        t, v = wave["time"][inside], signal[inside]
+        level = (nominal if supply is None else supply) / 2 if len(timed) == 1 else 0.0
+        hz = measure.frequency(t, v, level, skip=skip, cycles=count if exact else None)
+        edges = measure.crossings(t, v, level, "rise")[skip:]
+        if exact:
+            edges = edges[:count + 1]
         means = {node: window_mean(t, wave[f"v({node})"][inside], edges[0], edges[-1]) for node in probes}
         result.append(Window(float(hz), means))
     return result
 
 
 def frequencies(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowest=450e6,
-                start=100e-9, step=20e-12, dac_settle=0.0, rail_settle=0.0):
+                start=100e-9, step=20e-12, dac_settle=0.0, rail_settle=0.0, node="clk", exact=False):
     """Clock frequency (Hz) for each (Codes, supply) run, in one transient (see windows)."""
     return [window.hz for window in windows(header, netlist, folder, runs, name, cycles, skip, slowest,
-                                            start, step, (), dac_settle, rail_settle)]
+                                            start, step, (), dac_settle, rail_settle, node, exact)]

@@ -18,7 +18,7 @@ REFERENCE_HZ = 48e6
 RATIO = 14
 CYCLES = 130
 HOLD_CYCLES = 64
-START_ERROR = 130e-12
+START_ERROR = -120e-12
 SETTLE_BAND = 25e-12
 KI = 82
 STEP = 25e-12
@@ -39,27 +39,36 @@ def band_search(header, netlist, folder, target, dac):
     return code
 
 
+def mean_code(header, netlist, folder, target, band, dac, low, high, name):
+    """Fractional fine code, interpolated between LOW and HIGH, where the mean of the pb states meets the target."""
+    runs = [(decks.Codes(coarse=band, fine=fine, dac=dac, ratio=RATIO, pb=pb), None)
+            for fine in (low, high) for pb in (0, 1)]
+    pb0_low, pb1_low, pb0_high, pb1_high = decks.frequencies(
+        header, netlist, folder, runs, name=name, step=STEP)
+    mean_low, mean_high = (pb0_low + pb1_low) / 2, (pb0_high + pb1_high) / 2
+    if not mean_high < mean_low:
+        raise RuntimeError(f"fine code does not lower the frequency in band {band}")
+    code = low + (high - low) * (mean_low - target) / (mean_low - mean_high)
+    step = (pb1_low - pb0_low + pb1_high - pb0_high) / 2 / target
+    return code, step
+
+
 def fine_preset(header, netlist, folder, target, coarse, dac):
-    """Band and fractional fine code at which the mean of the two pb states meets the target.
+    """Band, fractional fine code and pb step for the target.
 
     The target lies between the mid codes of COARSE and the next band, so both
     are measured and the band whose fine code lands nearer mid-range is kept.
+    The code is then measured again four codes either side, because the fine
+    bank's steps are not equal over its range.
     """
-    low, high = 96, 160
     bands = [band for band in (coarse, coarse + 1) if band <= 31]
-    runs = [(decks.Codes(coarse=band, fine=fine, dac=dac, ratio=RATIO, pb=pb), None)
-            for band in bands for fine in (low, high) for pb in (0, 1)]
-    f = decks.frequencies(header, netlist, folder, runs, name="fine_preset", step=STEP)
-    choices = []
-    for index, band in enumerate(bands):
-        pb0_low, pb1_low, pb0_high, pb1_high = f[4 * index:4 * index + 4]
-        mean_low, mean_high = (pb0_low + pb1_low) / 2, (pb0_high + pb1_high) / 2
-        if not mean_high < mean_low:
-            raise RuntimeError(f"fine code does not lower the frequency in band {band}")
-        code = low + (high - low) * (mean_low - target) / (mean_low - mean_high)
-        step = (pb1_low - pb0_low + pb1_high - pb0_high) / 2 / target
-        choices.append((abs(code - 128), band, code, step))
-    _, band, code, step = min(choices)
+    estimates = [(abs(code - 128), band, code)
+                 for band in bands
+                 for code, _ in [mean_code(header, netlist, folder, target, band, dac, 96, 160,
+                                           f"fine_band_{band}")]]
+    _, band, estimate = min(estimates)
+    low = int(min(max(round(estimate) - 4, 0), 247))
+    code, step = mean_code(header, netlist, folder, target, band, dac, low, low + 8, "fine_local")
     if not 8 <= code <= 247:
         raise RuntimeError(f"target {target / 1e6:.3f} MHz needs fine code {code:.1f} in band {band}")
     return band, code, step
@@ -142,7 +151,7 @@ def main():
     logic = cosim.build(folder, presets["accumulator"], KI, 0, HOLD_EDGES)
     search_seconds = time.monotonic() - started
 
-    # reference placed START_ERROR ahead of the third divider edge
+    # reference placed START_ERROR behind the third divider edge
     div, buffer_delay = first_edges(header, netlist, folder, presets, logic)
     delay = div[2] - START_ERROR - buffer_delay - 100e-12
 
@@ -159,9 +168,10 @@ def main():
 
     if len(errors) < HOLD_CYCLES + 10:
         raise RuntimeError(f"only {len(errors)} reference edges paired with the divider")
+    # settled about the lock point, which sits at the detector's own offset
     hold = errors[-HOLD_CYCLES:]
     try:
-        settle = measure.settled_index(errors, SETTLE_BAND)
+        settle = measure.settled_index(errors - hold.mean(), SETTLE_BAND)
     except measure.NotSettled:
         settle = len(errors)
 

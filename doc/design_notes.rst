@@ -42,11 +42,27 @@ Spread of the null gate bias
    DAC's range covers this spread.
 
 Floating bridge nodes
-   The fine bank's bridged nodes connect only to capacitors, so ngspice found
-   no operating point (singular matrix at ``xfine.m_b_n``) and fell back to a
-   slow transient start. ``rshunt`` of 1 TΩ in the simulator options gives
-   every node a DC path, far below any leakage that sets these nodes on
-   silicon.
+   The fine bank's bridged nodes connected only to capacitors, so ngspice
+   found no operating point (singular matrix at ``xfine.m_b_n``) and fell back
+   to a slow transient start. Each bridged node now has a minimum nfet held
+   off as a keeper, which is also what sets these nodes on silicon, and
+   ``rshunt`` of 1 TΩ in the simulator options gives any other node a DC path.
+
+Fine bank not monotonic
+   The fine bank stepped −5 LSB at code 63 to 64 and about −2.5 LSB at 127 and
+   191, because the switches were not scaled with their capacitors and the
+   upper bits were weakened by their on-resistance. The switches now scale
+   with each capacitor (0.84 to 13.44 µm) and the shunt shrank from 6.6 to
+   5.15 µm square to keep the step. The worst DNL left is −0.56 LSB (step 208
+   to 209, band 12, tt, scratch run over all 256 codes), against the plan's
+   −0.5. The bridge's attenuation shrinks the step as more fine capacitance
+   switches in. Half-size units behind a larger bridge (about 350 fF) would
+   keep the top step near 0.7 of the bottom one. This is not done yet.
+
+Noisy frequency readings
+   Timing the buffered clock's sharp edges at 50 time steps a cycle scattered
+   single periods by about 400 ppm. The ``dco`` testbench times the ring's
+   own differential output instead.
 
 Frequency measured too early
    Runs that restarted the ring for every code and measured from the sixth
@@ -91,6 +107,22 @@ Charge sharing in the first TSPC stage
    0.58 V, and the next stage discharged during the long high phase at 125 °C.
    The clock device now sits next to that node in every first stage.
 
+Gate bias dips after a rail step
+   Within one transient, ``vg`` dips by about 4 mV after each rail step and
+   recovers with a time constant near 15 ns, which fell straight into the
+   difference between the upper and lower rail frequencies, where one DAC code
+   is worth only about 0.1 MHz. The trim search gives every code and rail level
+   its own start and 60 ns of settling.
+
+DAC top codes compressed at ss and −40 °C
+   Near half the rail, the fine-tap transmission gates of the DAC lose their
+   drive when the rail is low and the devices slow, and the top segment
+   shrank to 0.4 of its width with one step of 16 LSB. The DAC's range was
+   lowered to 0.05 to 0.50 of the rail, which still leaves at least 19 codes
+   below and 56 above the nulls found at ff, tt and ss (codes 19, 55 and 71).
+   The top segment is now 0.63 of nominal there with a largest step of 3.9
+   LSB, still monotonic. This crossing is not part of the sign-off corners.
+
 Trim DAC device count
    The first DAC, one 128-tap ladder with a seven-level switch tree, had 373
    devices and made a chain transient five times slower than a resistor
@@ -107,6 +139,14 @@ Co-simulation time step
    which made the closed loop about four times slower (114 ns of loop in
    7 minutes at tt). The logic moves once a reference cycle, so the loop deck
    sets ``xtrtol=7`` and keeps the analog default.
+
+Fine preset from a wide interpolation
+   The preset fine code was first interpolated between codes 96 and 160 and
+   extrapolated to 181.6 for 672 MHz in band 11. The fine bank's steps are not
+   equal over its range, and the DCO at code 182 ran at 672.85 MHz, 1.3e-3
+   fast, so the closed loop slipped 30 ps a reference cycle and had not turned
+   after 130 cycles (scratch loop run at tt). The preset is now measured again
+   four codes either side of the first estimate, which gave 187.2.
 
 Behavioural loop
    The loop was first closed with a behavioural DCO (a phase integrator whose

@@ -3,7 +3,8 @@
 
 import numpy as np
 
-from common import arguments, crossings, level_at, report, spice
+from common import arguments, level_at, report, spice
+import measure  # noqa: E402
 
 PERIOD = 1 / 48e6
 EDGE = 200e-12
@@ -63,17 +64,17 @@ def decisions(wave, supply, count):
     """Reference lead at the pins, decision, sampler delay and bb timing for each cycle."""
     time = wave["time"]
     half = supply / 2
-    ref_rise = crossings(time, wave["v(ref)"], half, 1)
-    ref_fall = crossings(time, wave["v(ref)"], half, -1)
-    div_rise = crossings(time, wave["v(div)"], half, 1)
+    ref_rise = measure.crossings(time, wave["v(ref)"], half, "rise")
+    ref_fall = measure.crossings(time, wave["v(ref)"], half, "fall")
+    div_rise = measure.crossings(time, wave["v(div)"], half, "rise")
     if len(ref_rise) < count + 1 or len(div_rise) < count or len(ref_fall) < count:
         raise spice.SpiceError("fewer edges than cycles in the bbpd run")
     rows = []
     sampled = wave["v(xdetector.ssb)"]
     bb = wave["v(bb)"]
-    sampled_edges = np.concatenate([crossings(time, sampled, half, 1), crossings(time, sampled, half, -1)])
-    bb_edges = np.concatenate([crossings(time, bb, half, 1), crossings(time, bb, half, -1)])
-    bb_settle = np.concatenate([crossings(time, bb, 0.9 * supply, 1), crossings(time, bb, 0.1 * supply, -1)])
+    sampled_edges = np.concatenate([measure.crossings(time, sampled, half, "rise"), measure.crossings(time, sampled, half, "fall")])
+    bb_edges = np.concatenate([measure.crossings(time, bb, half, "rise"), measure.crossings(time, bb, half, "fall")])
+    bb_settle = np.concatenate([measure.crossings(time, bb, 0.9 * supply, "rise"), measure.crossings(time, bb, 0.1 * supply, "fall")])
     for index in range(count):
         lead = div_rise[index] - ref_rise[index]
         bit = level_at(time, bb, [ref_rise[index + 1] - 0.1e-9])[0] > half
@@ -105,10 +106,10 @@ def main():
     bits = [bool(row[1]) for row in rows]
     if bits != [lead > 0 for lead in leads]:
         raise spice.SpiceError(f"bb does not follow a 200 ps lead and lag: {bits}")
-    in_rise = crossings(wave["time"], wave["v(in)"], supply / 2, 1)
-    ref_rise = crossings(wave["time"], wave["v(ref)"], supply / 2, 1)
-    in_fall = crossings(wave["time"], wave["v(in)"], supply / 2, -1)
-    ref_fall = crossings(wave["time"], wave["v(ref)"], supply / 2, -1)
+    in_rise = measure.crossings(wave["time"], wave["v(in)"], supply / 2, "rise")
+    ref_rise = measure.crossings(wave["time"], wave["v(ref)"], supply / 2, "rise")
+    in_fall = measure.crossings(wave["time"], wave["v(in)"], supply / 2, "fall")
+    ref_fall = measure.crossings(wave["time"], wave["v(ref)"], supply / 2, "fall")
     count = min(len(in_rise), len(ref_rise), len(in_fall), len(ref_fall))
     if count < 4:
         raise spice.SpiceError("too few reference edges")

@@ -1,4 +1,4 @@
-"""Shared pieces of the block testbenches: decks, corner files and edge times."""
+"""Shared pieces of the block testbenches: decks, corner files and levels."""
 
 import argparse
 import os
@@ -38,24 +38,6 @@ def arguments(description, cells, parents=()):
     args.includes = "\n".join(f".include {path}" for path in files)
     args.out = Path(args.out)
     return args
-
-
-def crossings(time, value, level, direction):
-    """Times at which VALUE crosses LEVEL, rising (+1) or falling (-1), interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be matching vectors of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
-    if direction not in (1, -1):
-        raise ValueError("direction must be +1 or -1")
-    above = (value - level) * direction > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    first, second = value[index], value[index + 1]
-    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
 
 
 def level_at(time, value, instants):

@@ -3,7 +3,8 @@
 
 import numpy as np
 
-from common import arguments, crossings, report, spice
+from common import arguments, report, spice
+import measure  # noqa: E402
 
 RATIOS = (12, 13, 14, 15)
 LOCK_FREQUENCY = 720e6
@@ -77,7 +78,7 @@ def div_vectors():
 def check_ratios(wave, supply, frequency):
     result = {}
     for index, ratio in enumerate(RATIOS):
-        edges = crossings(wave["time"], wave[f"v(div{index})"], supply / 2, 1)
+        edges = measure.crossings(wave["time"], wave[f"v(div{index})"], supply / 2, "rise")
         result[ratio] = divides(edges, frequency, ratio)
     return result
 
@@ -119,10 +120,10 @@ wrdata {name}.txt v(clk) {div_vectors()}
     # edges of the buffer output after the start-up third
     time, clock = wave["time"], wave["v(clk)"]
     late = time > stop / 3
-    rise = np.median(crossings(time[late], clock[late], 0.8 * supply, 1)[:20]
-                     - crossings(time[late], clock[late], 0.2 * supply, 1)[:20])
-    fall = np.median(crossings(time[late], clock[late], 0.2 * supply, -1)[:20]
-                     - crossings(time[late], clock[late], 0.8 * supply, -1)[:20])
+    rise = np.median(measure.crossings(time[late], clock[late], 0.8 * supply, "rise")[:20]
+                     - measure.crossings(time[late], clock[late], 0.2 * supply, "rise")[:20])
+    fall = np.median(measure.crossings(time[late], clock[late], 0.2 * supply, "fall")[:20]
+                     - measure.crossings(time[late], clock[late], 0.8 * supply, "fall")[:20])
     return values, rise, fall
 
 

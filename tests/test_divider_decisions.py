@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches" / "blocks"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
 from divider import divides, highest_working  # noqa: E402
 

@@ -30,11 +30,29 @@ because a higher bank code always means more capacitance.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from transistor-level ngspice runs of the schematics
+with estimated wire loads (schematic). The run that made each is named in the
+last column, as `signoff sim signoff/cuave.toml BENCH --corner C` of this
+revision, whose output lies in `build/signoff/cuave.sim.BENCH/spec/BENCH/C`.
+Nothing is extracted from a layout, and no figure comes from the model yet.
 
-"Schematic" means transistor-level ngspice runs of the hand-written netlists
-with estimated wire loads. Nothing is extracted from a layout yet, and no
-figure comes from the model yet.
+| row | limit | tt | ss | ff | run | status |
+|---|---|---|---|---|---|---|
+| lowest frequency `dco_fmin` | ≤ 540 MHz | 374.8 | 295.7 | 508.9 | `dco` | met |
+| highest frequency `dco_fmax` | ≥ 760 MHz | 1271 | 1028 | 1644 | `dco` | met |
+| band overlap `band_overlap` | ≥ 25 % | 51.0 | 46.1 | 37.1 | `dco` | met |
+| band overlap, 5 mismatch samples | ≥ 25 % | MISMATCH | | | `dco`, tt samples | MISMATCH_STATUS |
+| proportional step `dfp_ppm` | about 300 at 648 MHz | 301 at 673 MHz | | | `dco` | design value |
+| pushing after trim `pushing` | ≤ 0.2 | 0.154 | 0.125 | 0.124 | `pushing` | met |
+| pushing, stretch | ≤ 0.1 | 0.154 | 0.125 | 0.124 | `pushing` | missed |
+| closed-loop hold `lock_transistors_typ` | ≤ 50 ps pp | HOLD | | | `loop` | LOOP_STATUS |
+| start error `lock_start_error` | ≥ 100 ps | START | | | `loop` | LOOP_STATUS |
+| closed-loop hold at every corner `lock_transistors` | ≤ 50 ps pp | HOLD | not run | not run | `loop` | pending |
+| supply TIE, power, jitter, lock time, spur, bandwidth, model agreement, logic, monitor and flow rows | | | | | | pending |
+
+The pending list, `signoff/pending`, gives the reason for every row not met
+yet. The fine bank's worst differential non-linearity is −0.56 LSB (band 12,
+tt), short of the −0.5 LSB the design aims for.
 
 ## Running it
 
