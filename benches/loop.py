@@ -16,7 +16,7 @@ from spice import control, corner, include_lines, read_wrdata, run  # noqa: E402
 
 REFERENCE_HZ = 48e6
 RATIO = 14
-CYCLES = 130
+CYCLES = 120
 HOLD_CYCLES = 64
 START_ERROR = -120e-12
 SETTLE_BAND = 25e-12
@@ -31,26 +31,31 @@ def band_search(header, netlist, folder, target, dac):
     code = 0
     for bit in reversed(range(5)):
         trial = code | (1 << bit)
+        # a coarse step is several percent, so a short settle will do here
         frequency = decks.frequencies(
             header, netlist, folder, [(decks.Codes(coarse=trial, dac=dac, ratio=RATIO), None)],
-            name=f"band_{trial}", step=STEP)[0]
+            name=f"band_{trial}", step=STEP, start=30e-9)[0]
         if frequency > target:
             code = trial
     return code
 
 
-def mean_code(header, netlist, folder, target, band, dac, low, high, name):
-    """Fractional fine code, interpolated between LOW and HIGH, where the mean of the pb states meets the target."""
+def mean_codes(header, netlist, folder, target, bands, dac, low, high, name):
+    """Fractional fine code in each band, interpolated between LOW and HIGH, where
+    the mean of the pb states meets the target, and the pb step there."""
     runs = [(decks.Codes(coarse=band, fine=fine, dac=dac, ratio=RATIO, pb=pb), None)
-            for fine in (low, high) for pb in (0, 1)]
-    pb0_low, pb1_low, pb0_high, pb1_high = decks.frequencies(
-        header, netlist, folder, runs, name=name, step=STEP)
-    mean_low, mean_high = (pb0_low + pb1_low) / 2, (pb0_high + pb1_high) / 2
-    if not mean_high < mean_low:
-        raise RuntimeError(f"fine code does not lower the frequency in band {band}")
-    code = low + (high - low) * (mean_low - target) / (mean_low - mean_high)
-    step = (pb1_low - pb0_low + pb1_high - pb0_high) / 2 / target
-    return code, step
+            for band in bands for fine in (low, high) for pb in (0, 1)]
+    found = decks.frequencies(header, netlist, folder, runs, name=name, step=STEP)
+    result = []
+    for index, band in enumerate(bands):
+        pb0_low, pb1_low, pb0_high, pb1_high = found[4 * index:4 * index + 4]
+        mean_low, mean_high = (pb0_low + pb1_low) / 2, (pb0_high + pb1_high) / 2
+        if not mean_high < mean_low:
+            raise RuntimeError(f"fine code does not lower the frequency in band {band}")
+        code = low + (high - low) * (mean_low - target) / (mean_low - mean_high)
+        step = (pb1_low - pb0_low + pb1_high - pb0_high) / 2 / target
+        result.append((code, step))
+    return result
 
 
 def fine_preset(header, netlist, folder, target, coarse, dac):
@@ -62,13 +67,10 @@ def fine_preset(header, netlist, folder, target, coarse, dac):
     bank's steps are not equal over its range.
     """
     bands = [band for band in (coarse, coarse + 1) if band <= 31]
-    estimates = [(abs(code - 128), band, code)
-                 for band in bands
-                 for code, _ in [mean_code(header, netlist, folder, target, band, dac, 96, 160,
-                                           f"fine_band_{band}")]]
-    _, band, estimate = min(estimates)
+    estimates = mean_codes(header, netlist, folder, target, bands, dac, 96, 160, "fine_bands")
+    _, band, estimate = min((abs(code - 128), band, code) for band, (code, _) in zip(bands, estimates))
     low = int(min(max(round(estimate) - 4, 0), 247))
-    code, step = mean_code(header, netlist, folder, target, band, dac, low, low + 8, "fine_local")
+    [(code, step)] = mean_codes(header, netlist, folder, target, [band], dac, low, low + 8, "fine_local")
     if not 8 <= code <= 247:
         raise RuntimeError(f"target {target / 1e6:.3f} MHz needs fine code {code:.1f} in band {band}")
     return band, code, step

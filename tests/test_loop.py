@@ -29,19 +29,19 @@ def dco(monkeypatch):
     return install
 
 
-def test_mean_code_meets_target_between_pb_states(dco):
+def test_mean_codes_meets_target_between_pb_states(dco):
     lsb, step = 3e-4, 4e-4
     top = TARGET / (1 - lsb * 150 + step / 2)
     dco(top, lsb, step)
-    code, measured = loop.mean_code("h", "n", "f", TARGET, 11, 57, 96, 160, "x")
+    [(code, measured)] = loop.mean_codes("h", "n", "f", TARGET, [11], 57, 96, 160, "x")
     assert code == pytest.approx(150, abs=0.05)
     assert measured == pytest.approx(step * top / TARGET, rel=1e-6)
 
 
-def test_mean_code_refuses_a_rising_fine_code(dco):
+def test_mean_codes_refuses_a_rising_fine_code(dco):
     dco(TARGET, -3e-4, 4e-4)
     with pytest.raises(RuntimeError):
-        loop.mean_code("h", "n", "f", TARGET, 11, 57, 96, 160, "x")
+        loop.mean_codes("h", "n", "f", TARGET, [11], 57, 96, 160, "x")
 
 
 @pytest.mark.parametrize("near, far", [(11, 12), (12, 11)])

@@ -45,13 +45,15 @@ Nothing is extracted from a layout, and no figure comes from the model yet.
 | proportional step `dfp_ppm` | about 300 at 648 MHz | 301 at 673 MHz | | | `dco` | design value |
 | pushing after trim `pushing` | ≤ 0.2 | 0.154 | 0.125 | 0.124 | `pushing` | met |
 | pushing, stretch | ≤ 0.1 | 0.154 | 0.125 | 0.124 | `pushing` | missed |
-| closed-loop hold `lock_transistors_typ` | ≤ 50 ps pp | HOLD | | | `loop` | LOOP_STATUS |
-| start error `lock_start_error` | ≥ 100 ps | START | | | `loop` | LOOP_STATUS |
-| closed-loop hold at every corner `lock_transistors` | ≤ 50 ps pp | HOLD | not run | not run | `loop` | pending |
+| closed-loop hold `lock_transistors_typ` | ≤ 50 ps pp | 16.5 | | | `loop` | met |
+| start error `lock_start_error` | ≥ 100 ps | 120.9 | LOOPSS_START | LOOPFF_START | `loop` | LOOPX_STATUS |
+| closed-loop hold at every corner `lock_transistors` | ≤ 50 ps pp | 16.5 | LOOPSS_HOLD | LOOPFF_HOLD | `loop` | LOOPX_STATUS |
 | supply TIE, power, jitter, lock time, spur, bandwidth, model agreement, logic, monitor and flow rows | | | | | | pending |
 
-The pending list, `signoff/pending`, gives the reason for every row not met
-yet. The fine bank's worst differential non-linearity is −0.56 LSB (band 12,
+At tt the loop started with the reference 120.9 ps behind the divider,
+settled within 25 ps of its lock point after 35 reference cycles and held
+16.5 ps peak-to-peak over the last 64 (`doc/lock_transient.png`). The
+pending list, `signoff/pending`, gives the reason for every row not met yet. The fine bank's worst differential non-linearity is −0.56 LSB (band 12,
 tt), short of the −0.5 LSB the design aims for.
 
 ## Running it
