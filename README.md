@@ -31,37 +31,34 @@ because a higher bank code always means more capacitance.
 ## Results
 
 Every figure below is from transistor-level ngspice runs of the schematics
-with estimated wire loads (schematic). The run that made each is named in the
-last column, as `signoff sim signoff/cuave.toml BENCH --corner C` of this
-revision, whose output lies in `build/signoff/cuave.sim.BENCH/spec/BENCH/C`.
-Nothing is extracted from a layout, and no figure comes from the model yet.
-The ss and ff `dco` figures were made before the testbench's measurement code
-moved into the shared deck code, and a tt run after the move gave the same
-figures within 0.1 %.
+with estimated wire loads (schematic), made by `signoff run
+signoff/cuave.toml` inside `.ci/run` on a fresh clone of revision ad81e1a,
+except where the text names another run. Nothing is extracted from a
+layout, and no figure comes from the model yet.
 
-| row | limit | tt | ss | ff | run | status |
-|---|---|---|---|---|---|---|
-| lowest frequency `dco_fmin` | ≤ 540 MHz | 374.8 | 295.7 | 508.9 | `dco` | met |
-| highest frequency `dco_fmax` | ≥ 760 MHz | 1271 | 1028 | 1644 | `dco` | met |
-| band overlap `band_overlap` | ≥ 25 % | 51.0 | 46.1 | 37.1 | `dco` | met |
-| band overlap, 5 mismatch samples | ≥ 25 % | not run here | | | `dco`, tt samples | judged by CI |
-| proportional step `dfp_ppm` | about 300 at 648 MHz | 301 at 673 MHz | | | `dco` | design value |
-| pushing after trim `pushing` | ≤ 0.2 | 0.154 | 0.125 | 0.124 | `pushing` | met |
-| pushing, stretch | ≤ 0.1 | 0.154 | 0.125 | 0.124 | `pushing` | missed |
-| closed-loop hold `lock_transistors_typ` | ≤ 50 ps pp | 16.5 | | | `loop` | met |
-| start error `lock_start_error` | ≥ 100 ps | 120.9 | 122.9 | 131.1 | `loop` | met |
-| closed-loop hold at every corner `lock_transistors` | ≤ 50 ps pp | 16.5 | 52.7 | 400.6 | `loop` | pending |
-| supply TIE, power, jitter, lock time, spur, bandwidth, model agreement, logic, monitor and flow rows | | | | | | pending |
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| lowest frequency `dco_fmin` | ≤ 540 MHz | 374.8 | 295.4 | 508.9 | met |
+| highest frequency `dco_fmax` | ≥ 760 MHz | 1271.0 | 1027.6 | 1644.2 | met |
+| band overlap `band_overlap` | ≥ 25 % | 51.0 | 46.2 | 37.2 | met |
+| band overlap over 5 mismatch samples `band_overlap_mismatch` | ≥ 25 % | 49.3 (worst) | | | met |
+| proportional step `dfp_ppm` (design value about 300 at 648 MHz, tt) | | 305 at 673 MHz | 502 at 696 MHz | 181 at 703 MHz | |
+| pushing after trim `pushing` | ≤ 0.2 | 0.154 | 0.125 | 0.124 | met |
+| pushing, stretch | ≤ 0.1 | 0.154 | 0.125 | 0.124 | missed |
+| closed-loop hold `lock_transistors_typ` | ≤ 50 ps pp | 17.6 | | | met |
+| start error `lock_start_error` | ≥ 100 ps | 120.9 | 122.9 | 131.1 | met |
+| closed-loop hold at every corner `lock_transistors` | ≤ 50 ps pp | 17.6 | 85.7 | 368.0 | pending |
+| supply TIE, power, jitter, lock time, spur, bandwidth, model agreement, logic, monitor and flow rows | | | | | pending |
 
 At tt the loop started with the reference 120.9 ps behind the divider,
 settled within 25 ps of its lock point after 35 reference cycles and held
-16.5 ps peak-to-peak over the last 64 (`doc/lock_transient.png`). At ss it
-settled only after 70 cycles and held 52.7 ps, and at ff it swung by about
-200 ps each way, because the proportional step spreads from 157 ppm at ff to
-558 ppm at ss. The ss and ff loop figures come from runs of 131 cycles made
-before the testbench was cut to 121. The pending list, `signoff/pending`,
-gives the reason for every row not met yet. The fine bank's worst differential non-linearity is −0.56 LSB (band 12,
-tt), short of the −0.5 LSB the design aims for.
+17.6 ps peak-to-peak over the last 64 of 121 (`doc/lock_transient.png`). At
+ss it settled only after 90 cycles (85.7 ps over the last 64), and at ff it
+swung by about 200 ps each way, because the proportional step spreads from
+181 ppm at ff to 502 ppm at ss. CI took 52 minutes on 8 cores. The pending list, `signoff/pending`, gives the reason for every row
+not met yet. The fine bank's worst differential non-linearity is −0.56 LSB
+(band 12, tt, scratch run over all 256 codes), short of the −0.5 LSB the
+design aims for.
 
 ## Running it
 
