@@ -34,7 +34,7 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def bit_sources(prefix, value, width, supply="vdd"):
+def bit_sources(prefix, value, width):
     """Static logic levels on nodes PREFIX<width-1> .. PREFIX0."""
     lines = []
     for index, level in zip(reversed(range(width)), bits(value, width)):
