@@ -138,6 +138,19 @@ def fine_codes(wave, instants, vdd):
     return codes
 
 
+def settle_and_hold(errors, band=SETTLE_BAND, cycles=HOLD_CYCLES):
+    """First settled cycle and the last CYCLES errors.
+
+    Settling is judged about the lock point, which sits at the detector's own
+    offset; a loop that never settles gives the number of errors.
+    """
+    hold = errors[-cycles:]
+    try:
+        return measure.settled_index(errors - hold.mean(), band), hold
+    except measure.NotSettled:
+        return len(errors), hold
+
+
 def main():
     header, netlist, folder = corner()
     vdd = decks.corner_vdd()
@@ -170,12 +183,7 @@ def main():
 
     if len(errors) < HOLD_CYCLES + 10:
         raise RuntimeError(f"only {len(errors)} reference edges paired with the divider")
-    # settled about the lock point, which sits at the detector's own offset
-    hold = errors[-HOLD_CYCLES:]
-    try:
-        settle = measure.settled_index(errors - hold.mean(), SETTLE_BAND)
-    except measure.NotSettled:
-        settle = len(errors)
+    settle, hold = settle_and_hold(errors)
 
     print(f"trim code {dac}, band {coarse}, fine preset {fine:.2f}, pb step {dfp * 1e6:.0f} ppm")
     print(f"start_err_ps = {abs(errors[0]) * 1e12:.2f}")

@@ -74,3 +74,18 @@ def test_reference_source_period_and_name():
     line = loop.reference_source(10e-9, node="probe_src")
     assert line.startswith("vprobe_src probe_src 0 pulse(")
     assert f"{1 / loop.REFERENCE_HZ:.6e}" in line
+
+
+def test_settle_and_hold_judges_about_the_lock_point():
+    errors = np.concatenate([np.linspace(-120e-12, -30e-12, 10), np.full(70, -20e-12)])
+    errors[40::2] = -24e-12
+    settle, hold = loop.settle_and_hold(errors)
+    assert settle == 8
+    assert len(hold) == loop.HOLD_CYCLES
+    assert hold[-1] == errors[-1]
+
+
+def test_settle_and_hold_never_settled():
+    errors = np.tile([60e-12, -60e-12], 40)
+    settle, _ = loop.settle_and_hold(errors)
+    assert settle == len(errors)

@@ -13,6 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import cosim  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
 from spice import control, read_wrdata, run  # noqa: E402
 
@@ -116,11 +117,7 @@ def main():
     ref = measure.crossings(wave["time"], wave["v(ref_buf)"], args.vdd / 2)
     div = measure.crossings(wave["time"], wave["v(div)"], args.vdd / 2)
     _, errors = measure.phase_pairs(ref, div)
-    hold = errors[-64:]
-    try:
-        settle = measure.settled_index(errors - hold.mean(), 25e-12)
-    except measure.NotSettled:
-        settle = len(errors)
+    settle, hold = loop.settle_and_hold(errors)
     print(f"start error {errors[0] * 1e12:.1f} ps, settled after {settle} cycles, "
           f"hold {measure.peak_to_peak(hold) * 1e12:.1f} ps pp over the last 64 about {hold.mean() * 1e12:.1f} ps")
     for index in range(0, len(errors), 10):
