@@ -1,30 +1,40 @@
-PYTHON ?= python3
 CONFIG := signoff/cuave.toml
 RUNS := build/signoff/cuave.sim
+VENV := .venv
 
-.PHONY: all test loop dco pushing signoff plots sweep-crossings clean
+# every target runs the venv's python, for signoff's testbench commands too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := python3
+
+.PHONY: all test loop dco pushing signoff plots clean
 
 all: test loop
 
-test:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # closed loop at typical, with its lock-transient plot
-loop:
+loop: $(VENV)/installed
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt doc/lock_transient.png
 
-dco:
-	signoff sim $(CONFIG) dco --corner tt
+dco: $(VENV)/installed
+	signoff sim $(CONFIG) dco --corner tt --samples 0
 	$(PYTHON) benches/plot_tuning.py $(RUNS).dco/spec/dco/tt doc/tuning_curves.png
 
-pushing:
+pushing: $(VENV)/installed
 	signoff sim $(CONFIG) pushing --corner tt
 
 plots: loop dco
 
 # every bench at every corner, as CI runs it
-signoff:
+signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
 clean:
