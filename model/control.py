@@ -1,4 +1,14 @@
-"""Bit-true twin of the control logic in rtl/, one call per rising edge of clk_ref."""
+"""Bit-true twin of the control logic in rtl/, one call per rising edge of clk_ref.
+
+Every register of the RTL has its namesake here. Each cycle first forms the
+combinational signals from the registers as they stand before the edge, then
+computes every register's next value from those, and only then commits, as
+the flops do.
+"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+import re
 
 ACCUMULATOR_BITS = 20
 FRACTION_BITS = 12
@@ -6,10 +16,107 @@ TOP = (1 << ACCUMULATOR_BITS) - 1
 FRACTION_MASK = (1 << FRACTION_BITS) - 1
 FINE_TOP = 255
 MID = 1 << (ACCUMULATOR_BITS - 1)
+KI_TOP = 0xFFFF
+
+COUNTER_BITS = 5
+COUNTER_MASK = (1 << COUNTER_BITS) - 1
+
+BANDS = 32
+BAND_MID = 16
+DAC_TOP = 127
+
+START_CYCLES = 24
+SEARCH_WAIT = 4
+SEARCH_CYCLES = 128
+GEARS = 4
+GEAR_CYCLES = 64
+SHORT_CYCLES = 32
+FIRST_SHORT_GEAR = 1
+RETURN_GEAR = 3
+PIN_CYCLES = 32
+OUTER = 32
+VISIT_MARGIN = 16
+VALID_MARGIN = 8
+LOCK_WINDOW = 64
+LOCK_WINDOWS = 3
+BALANCE_LIMIT = 16
+FINE_SPAN = 4
+TRIM_SETTLE = 16
+MONITOR_CYCLES = 1024
+
+RAIL_LOW, RAIL_MIDDLE, RAIL_HIGH = 0b00, 0b01, 0b11
+
+# modes of the sequencer, as rtl/cuave_ctrl.sv encodes them
+START, SEARCH, TRIM, ACQUIRE, TRACK, HOLD = range(6)
+
+# phases of acquire
+GEARING, UP, DOWN, RETURN = range(4)
+
+# states of trim
+TRIM_IDLE, TRIM_LOW_END, TRIM_HIGH_END, TRIM_BISECT = range(4)
+
+# register addresses
+RATIO, COMMAND, GEAR_SETTINGS, KI_UNIT = 0x0, 0x1, 0x2, 0x3
+TRIM_12, TRIM_13, TRIM_14, TRIM_15 = 0x4, 0x5, 0x6, 0x7
+TRIM_WINDOW, PRESET_CODES, PRESET_FINE, BAND_STEP = 0x8, 0x9, 0xA, 0xB
+MONITOR_LOW, MONITOR_HIGH, MONITOR_COUNT, STATUS = 0xC, 0xD, 0xE, 0xF
+
+COMMAND_RESTART, COMMAND_TRIM, COMMAND_PRESET = 0x1, 0x2, 0x4
+STATUS_LOCK, STATUS_BAND_FAIL, STATUS_TRIM_FAIL, STATUS_N_ERROR, STATUS_NOMINAL_STEP = (
+    0x1, 0x2, 0x4, 0x8, 0x10)
+
+RESET_VALUES = {
+    RATIO: 12,
+    GEAR_SETTINGS: (2 << 8) | 64,
+    KI_UNIT: 20,
+    TRIM_12: 64, TRIM_13: 64, TRIM_14: 64, TRIM_15: 64,
+    TRIM_WINDOW: 5,
+    PRESET_CODES: (64 << 8) | (4 << 5) | BAND_MID,
+    PRESET_FINE: MID >> 4,
+    BAND_STEP: 135,
+    MONITOR_LOW: 0,
+    MONITOR_HIGH: 0xFFFF,
+}
+
+WRITE_MASKS = {
+    GEAR_SETTINGS: 0x03FF,
+    KI_UNIT: 0xFFFF,
+    TRIM_12: 0x7F, TRIM_13: 0x7F, TRIM_14: 0x7F, TRIM_15: 0x7F,
+    TRIM_WINDOW: 0xF,
+    PRESET_CODES: 0x7FFF,
+    PRESET_FINE: 0xFFFF,
+    BAND_STEP: 0xFF,
+    MONITOR_LOW: 0xFFFF,
+    MONITOR_HIGH: 0xFFFF,
+}
+
+GAIN_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "gain_table.sv"
 
 
 def clamp(value, low, high):
     return low if value < low else high if value > high else value
+
+
+def sign(value):
+    return (value > 0) - (value < 0)
+
+
+def read_gain_table(path=GAIN_TABLE):
+    """UNITS of the gain_table package, entry 0 first."""
+    text = Path(path).read_text()
+    match = re.search(r"UNITS\s*\[\s*32\s*\]\s*=\s*'\{([^}]*)\}", text)
+    if match is None:
+        raise ValueError(f"{path} holds no UNITS [32] table")
+    entries = [item.strip() for item in match[1].split(",")]
+    units = []
+    for entry in entries:
+        number = re.fullmatch(r"(?:3'd)?([0-7])", entry)
+        if number is None:
+            raise ValueError(f"{path}: entry '{entry}' is not a 3-bit unit count")
+        units.append(int(number[1]))
+    if len(units) != BANDS:
+        raise ValueError(f"{path}: {len(units)} entries, not {BANDS}")
+    return units
 
 
 class Dlf:
@@ -41,3 +148,476 @@ class Dlf:
         self.residue = total & FRACTION_MASK
         self.accumulator = clamp(self.accumulator + (-ki if bb else ki), 0, TOP)
         return self.fine
+
+
+@dataclass
+class Outputs:
+    en: int
+    coarse: int
+    fine: int
+    prop: int
+    dac: int
+    rail_step: int
+    ratio: int
+    lock: int
+    status: int
+
+
+@dataclass
+class State:
+    # div_count
+    sync: int = 0
+    last: int = 0
+    monitor_cycle: int = 0
+    monitor_sum: int = 0
+    monitor_count: int = 0
+
+    # regs
+    registers: dict = field(default_factory=lambda: dict(RESET_VALUES))
+    n_error: int = 0
+    restart: int = 0
+    trim_request: int = 0
+    preset_request: int = 0
+
+    # sequencer
+    mode: int = START
+    en: int = 0
+    start_count: int = 0
+    trimming: int = 0
+    preset_active: int = 0
+
+    # band_search
+    search_bit: int = 4
+    search_code: int = BAND_MID
+    search_count: int = 0
+    search_sum: int = 0
+
+    # trim
+    trim_state: int = TRIM_IDLE
+    trim_code: int = 0
+    trim_rail: int = RAIL_MIDDLE
+    trim_count: int = 0
+    trim_sum: int = 0
+    trim_low: int = 0
+    trim_high: int = DAC_TOP
+    trim_low_difference: int = 0
+    trim_high_difference: int = 0
+    trim_fail: int = 0
+
+    # acquire
+    band: int = BAND_MID
+    units: int = 0
+    phase: int = GEARING
+    gear: int = 0
+    gear_count: int = 0
+    pin_count: int = 0
+    slip_sum: int = 0
+    home_band: int = BAND_MID
+    home_accumulator: int = MID
+    up_step: int = 0
+    down_step: int = 0
+    up_valid: int = 0
+    down_valid: int = 0
+    visit_down: int = 0
+    steps_measured: int = 0
+    band_fail: int = 0
+
+    # lock_det
+    window_count: int = 0
+    balance: int = 0
+    window_code: int = 0
+    window_clean: int = 0
+    clean_windows: int = 0
+    lock: int = 0
+    saturated_count: int = 0
+
+
+class Control:
+    """The control logic of rtl/cuave_ctrl.sv, cycle by cycle.
+
+    REGISTERS maps addresses to values held from reset release on, as if written
+    before it. Call write() before cycle() to present a write on the register
+    port at that edge, and cycle() once per rising edge of clk_ref with bb as
+    sampled there and the divider count that the falling edge before it
+    captured.
+    """
+
+    def __init__(self, registers=None, units=None):
+        self.units_table = list(units) if units is not None else read_gain_table()
+        if len(self.units_table) != BANDS or not all(0 <= unit <= 7 for unit in self.units_table):
+            raise ValueError("the gain table needs 32 entries of 0 to 7")
+        self.state = State()
+        self.dlf = Dlf()
+        self.pending_write = None
+        for address, value in (registers or {}).items():
+            if address not in WRITE_MASKS and address != RATIO:
+                raise ValueError(f"register {address:#x} cannot be preloaded")
+            if address == RATIO and not 12 <= value <= 15:
+                raise ValueError(f"N = {value} outside 12 to 15")
+            mask = WRITE_MASKS.get(address, 0xF)
+            self.state.registers[address] = value & mask
+
+    # register port
+
+    def write(self, address, value):
+        if not 0 <= address <= 15 or not 0 <= value <= 0xFFFF:
+            raise ValueError(f"write of {value} to {address}")
+        self.pending_write = (address, value)
+
+    def read(self, address):
+        s = self.state
+        if address == COMMAND:
+            return 0
+        if address == MONITOR_COUNT:
+            return s.monitor_count
+        if address == STATUS:
+            return self.status()
+        return s.registers[address]
+
+    def status(self):
+        s = self.state
+        nominal = int(s.steps_measured and not s.up_valid and not s.down_valid)
+        return (s.lock | s.band_fail << 1 | s.trim_fail << 2 | s.n_error << 3 | nominal << 4
+                | s.mode << 5 | s.band << 8)
+
+    def outputs(self):
+        s = self.state
+        registers = s.registers
+        n = registers[RATIO]
+        if s.mode == SEARCH:
+            coarse = s.search_code
+        else:
+            coarse = s.band
+        if s.mode in (ACQUIRE, TRACK):
+            prop = s.units
+        else:
+            prop = 0
+        if s.mode == TRIM:
+            dac = s.trim_code
+        elif s.preset_active:
+            dac = registers[PRESET_CODES] >> 8
+        else:
+            dac = registers[TRIM_12 + n - 12]
+        rail = s.trim_rail if s.mode == TRIM else RAIL_MIDDLE
+        return Outputs(s.en, coarse, self.dlf.fine, prop, dac, rail, n & 7, s.lock, self.status())
+
+
+    # one rising edge
+
+    def cycle(self, bb, count):
+        s = self.state
+        x = State(**{**vars(s), "registers": dict(s.registers)})
+        registers = s.registers
+        bb = int(bool(bb))
+        accumulator = self.dlf.accumulator
+        code = accumulator >> FRACTION_BITS
+        n = registers[RATIO]
+
+        # divider count since the last edge
+        delta = (s.sync - s.last) & COUNTER_MASK
+        slip = delta != 1
+        saturated = accumulator in (0, TOP)
+
+        # gains and steps
+        kp_start = registers[GEAR_SETTINGS] & 0xFF
+        ki_shift = (registers[GEAR_SETTINGS] >> 8) & 0x3
+        ki_track = s.units * registers[KI_UNIT]
+        nominal = registers[BAND_STEP]
+        nominal_step = nominal << FRACTION_BITS
+        step_up = s.up_step if s.up_valid else s.down_step if s.down_valid else nominal_step
+        step_down = s.down_step if s.down_valid else s.up_step if s.up_valid else nominal_step
+
+        # commands take precedence over every mode
+        restart = bool(s.restart or s.trim_request)
+        preset = bool(s.preset_request) and not restart
+        busy = restart or preset
+
+        # band_search
+        search_counting = s.search_count >= SEARCH_WAIT
+        search_sum = s.search_sum + (delta - 1) if search_counting else 0
+        search_end = s.search_count == SEARCH_WAIT + SEARCH_CYCLES - 1
+        search_kept = s.search_code if search_sum > 0 else s.search_code & ~(1 << s.search_bit)
+        search_last = s.mode == SEARCH and search_end and s.search_bit == 0
+
+        # trim
+        trim_window = SEARCH_CYCLES << min(registers[TRIM_WINDOW], 9)
+        trim_counting = s.trim_count >= TRIM_SETTLE
+        trim_sum = s.trim_sum
+        if trim_counting:
+            trim_sum += delta if s.trim_rail == RAIL_HIGH else -delta
+        trim_window_end = s.trim_count == TRIM_SETTLE + trim_window - 1
+        trim_measured = s.mode == TRIM and trim_window_end and s.trim_rail == RAIL_LOW
+        low, high = s.trim_low, s.trim_high
+        low_difference, high_difference = s.trim_low_difference, s.trim_high_difference
+        trim_exact = False
+        if s.trim_state == TRIM_LOW_END:
+            low_difference = trim_sum
+        elif s.trim_state == TRIM_HIGH_END:
+            high_difference = trim_sum
+        elif trim_sum == 0:
+            trim_exact = True
+        elif sign(trim_sum) == sign(s.trim_low_difference):
+            low, low_difference = s.trim_code, trim_sum
+        else:
+            high, high_difference = s.trim_code, trim_sum
+        trim_ends_agree = sign(low_difference) == sign(high_difference)
+        trim_smaller = low if abs(low_difference) <= abs(high_difference) else high
+        trim_finished = trim_measured and (
+            (s.trim_state == TRIM_HIGH_END and trim_ends_agree)
+            or (s.trim_state != TRIM_LOW_END and (trim_exact or high - low <= 1)))
+        trim_result = s.trim_code if trim_exact else trim_smaller
+
+        # lock_det
+        lock_pinned = saturated and s.saturated_count == PIN_CYCLES - 1
+        loss = s.mode == TRACK and (slip or lock_pinned)
+        window_first = s.window_count == 0
+        window_last = s.window_count == LOCK_WINDOW - 1
+        balance = (0 if window_first else s.balance) + (1 if bb else -1)
+        window_clean = bool(window_first or (s.window_clean and abs(code - s.window_code) <= FINE_SPAN))
+        clean = window_last and window_clean and abs(balance) <= BALANCE_LIMIT
+        lock_set = clean and s.clean_windows == LOCK_WINDOWS - 1
+
+        # track
+        track_move = 0
+        track_preset = accumulator
+        if code < OUTER and s.band > 0:
+            track_move, track_preset = -1, min(accumulator + step_down, TOP)
+        elif code >= FINE_TOP + 1 - OUTER and s.band < BANDS - 1:
+            track_move, track_preset = 1, max(accumulator - step_up, 0)
+
+        # acquire
+        short = s.phase != GEARING
+        gear_ki = min(ki_track << (ki_shift * (GEARS - s.gear)), KI_TOP)
+        gear_kp = kp_start >> s.gear
+        gear_end = s.gear_count == (SHORT_CYCLES if short else GEAR_CYCLES) - 1
+        last_gear = s.gear == GEARS - 1
+        pinned = not short and saturated and s.pin_count == PIN_CYCLES - 1
+        slip_sum = clamp(s.slip_sum + (delta - 1), -128, 127) if last_gear else s.slip_sum
+        settled = gear_end and last_gear
+        visit_up = s.band < BANDS - 1 and code - nominal >= VISIT_MARGIN
+        visit_down = s.band > 0 and code + nominal <= FINE_TOP - VISIT_MARGIN
+        neighbour_valid = VALID_MARGIN <= code <= FINE_TOP - VALID_MARGIN
+
+        # what acquire does at this edge: 'move' moves the band and restarts the
+        # gears, 'shift' does so with the fine code shifted by the nominal step,
+        # 'visit' starts a short settle, 'done' hands over to tracking
+        action, direction, target_band, target_phase, target = None, 0, s.band, GEARING, MID
+        if pinned:
+            action, direction = "move", 1 if accumulator == TOP else -1
+        elif settled and not short:
+            if slip_sum != 0:
+                action, direction = "move", 1 if slip_sum > 0 else -1
+            elif code < OUTER and s.band > 0:
+                action, direction, target = "shift", -1, min(accumulator + nominal_step, TOP)
+            elif code >= FINE_TOP + 1 - OUTER and s.band < BANDS - 1:
+                action, direction, target = "shift", 1, max(accumulator - nominal_step, 0)
+            elif s.steps_measured:
+                action = "done"
+            elif visit_up:
+                action, target_phase = "visit", UP
+                target_band, target = s.band + 1, max(accumulator - nominal_step, 0)
+            elif visit_down:
+                action, target_phase = "visit", DOWN
+                target_band, target = s.band - 1, min(accumulator + nominal_step, TOP)
+            else:
+                action = "done"
+        elif settled:
+            if s.phase == UP and s.visit_down:
+                action, target_phase = "visit", DOWN
+                target_band = s.home_band - 1
+                target = min(s.home_accumulator + nominal_step, TOP)
+            elif s.phase != RETURN:
+                action, target_phase = "return", RETURN
+                target_band, target = s.home_band, s.home_accumulator
+            else:
+                action = "done"
+        if action in ("move", "shift"):
+            target_band = s.band + direction
+            if action == "move":
+                target = MID
+        acquire_fail = action in ("move", "shift") and not 0 <= target_band < BANDS
+        acquire_done = action == "done"
+
+        # sequencer
+        start_done = s.mode == START and s.start_count == START_CYCLES - 1
+        if restart:
+            mode = SEARCH
+        elif preset:
+            mode = TRACK
+        elif start_done:
+            mode = SEARCH
+        elif search_last:
+            mode = TRIM if s.trimming else ACQUIRE
+        elif trim_finished:
+            mode = ACQUIRE
+        elif s.mode == ACQUIRE and acquire_fail:
+            mode = HOLD
+        elif s.mode == ACQUIRE and acquire_done:
+            mode = TRACK
+        elif loss:
+            mode = ACQUIRE
+        else:
+            mode = s.mode
+        enter_search = restart or start_done
+        enter_trim = not busy and search_last and bool(s.trimming)
+        enter_acquire = not busy and ((search_last and not s.trimming) or trim_finished or loss)
+        enter_track = preset or (not busy and s.mode == ACQUIRE and acquire_done)
+        x.mode = mode
+        x.en = 1
+        x.start_count = s.start_count + 1 if s.mode == START and not start_done else s.start_count
+        if restart:
+            x.trimming = s.trim_request
+        elif trim_finished:
+            x.trimming = 0
+        if restart:
+            x.preset_active = 0
+        elif preset:
+            x.preset_active = 1
+
+        # loop filter controls
+        ki, kp, load, preset_value = 0, 0, False, MID
+        if preset:
+            load, preset_value = True, registers[PRESET_FINE] << 4
+        elif restart or s.mode in (START, SEARCH, TRIM):
+            load = True
+        elif s.mode == ACQUIRE:
+            ki, kp = gear_ki, gear_kp
+            if action in ("move", "shift", "visit", "return") and not acquire_fail:
+                load, preset_value = True, target
+        elif s.mode == TRACK:
+            ki = min(ki_track, KI_TOP)
+            if track_move and not loss:
+                load, preset_value = True, track_preset
+
+        # div_count
+        x.last = s.sync
+        x.sync = count & COUNTER_MASK
+        if s.monitor_cycle == MONITOR_CYCLES - 1:
+            x.monitor_count = (s.monitor_sum + delta) & 0xFFFF
+            x.monitor_sum = 0
+            x.monitor_cycle = 0
+        else:
+            x.monitor_sum = (s.monitor_sum + delta) & 0xFFFF
+            x.monitor_cycle = s.monitor_cycle + 1
+
+        # band_search
+        if enter_search:
+            x.search_bit, x.search_code, x.search_count, x.search_sum = 4, BAND_MID, 0, 0
+        elif s.mode == SEARCH and not busy:
+            if not search_end:
+                x.search_count, x.search_sum = s.search_count + 1, search_sum
+            else:
+                x.search_count, x.search_sum = 0, 0
+                if s.search_bit > 0:
+                    x.search_bit = s.search_bit - 1
+                    x.search_code = search_kept | (1 << (s.search_bit - 1))
+                else:
+                    x.search_code = search_kept
+
+        # trim
+        if restart and s.trim_request:
+            x.trim_fail = 0
+        if enter_trim:
+            x.trim_state, x.trim_code, x.trim_rail = TRIM_LOW_END, 0, RAIL_HIGH
+            x.trim_count, x.trim_sum, x.trim_low, x.trim_high = 0, 0, 0, DAC_TOP
+        elif s.mode == TRIM and not busy:
+            if not trim_window_end:
+                x.trim_count, x.trim_sum = s.trim_count + 1, trim_sum
+            elif s.trim_rail == RAIL_HIGH:
+                x.trim_count, x.trim_sum, x.trim_rail = 0, trim_sum, RAIL_LOW
+            else:
+                x.trim_count, x.trim_sum, x.trim_rail = 0, 0, RAIL_HIGH
+                x.trim_low, x.trim_high = low, high
+                x.trim_low_difference, x.trim_high_difference = low_difference, high_difference
+                if trim_finished:
+                    x.trim_state, x.trim_code, x.trim_rail = TRIM_IDLE, trim_result, RAIL_MIDDLE
+                    x.trim_fail = int(s.trim_state == TRIM_HIGH_END and trim_ends_agree)
+                elif s.trim_state == TRIM_LOW_END:
+                    x.trim_state, x.trim_code = TRIM_HIGH_END, DAC_TOP
+                else:
+                    x.trim_state, x.trim_code = TRIM_BISECT, (low + high) >> 1
+
+        # acquire and track: the band and the settle state
+        if restart:
+            x.band_fail = 0
+        elif preset:
+            codes = registers[PRESET_CODES]
+            x.band, x.units = codes & 0x1F, (codes >> 5) & 0x7
+            x.steps_measured, x.up_valid, x.down_valid, x.band_fail = 0, 0, 0, 0
+        elif search_last:
+            x.band = search_kept
+            x.units = self.units_table[search_kept]
+            x.steps_measured, x.up_valid, x.down_valid = 0, 0, 0
+        elif s.mode == ACQUIRE and acquire_fail:
+            x.band_fail = 1
+        elif s.mode == ACQUIRE:
+            x.pin_count = (s.pin_count + 1) & 31 if saturated else 0
+            x.slip_sum = slip_sum
+            if action in ("move", "shift"):
+                x.band, x.phase, x.gear, x.gear_count = target_band, GEARING, 0, 0
+                x.pin_count, x.slip_sum = 0, 0
+            elif action == "visit":
+                x.band, x.phase, x.gear, x.gear_count = target_band, target_phase, FIRST_SHORT_GEAR, 0
+            elif action == "return":
+                x.band, x.phase, x.gear, x.gear_count = target_band, RETURN, RETURN_GEAR, 0
+            elif not gear_end:
+                x.gear_count = s.gear_count + 1
+            elif not last_gear:
+                x.gear, x.gear_count = s.gear + 1, 0
+            if settled and not short and action == "visit":
+                x.steps_measured, x.up_valid, x.down_valid = 1, 0, 0
+                x.home_band, x.home_accumulator = s.band, accumulator
+                x.visit_down = int(visit_down)
+            elif settled and not short and action == "done" and not s.steps_measured:
+                x.steps_measured, x.up_valid, x.down_valid = 1, 0, 0
+            if settled and s.phase == UP:
+                x.up_step, x.up_valid = max(s.home_accumulator - accumulator, 0), int(neighbour_valid)
+            elif settled and s.phase == DOWN:
+                x.down_step, x.down_valid = max(accumulator - s.home_accumulator, 0), int(neighbour_valid)
+        elif s.mode == TRACK and track_move and not loss:
+            x.band = s.band + track_move
+        if enter_acquire:
+            x.phase, x.gear, x.gear_count, x.pin_count, x.slip_sum = GEARING, 0, 0, 0, 0
+
+        # lock_det
+        if busy or enter_track:
+            x.window_count, x.clean_windows, x.saturated_count, x.lock = 0, 0, 0, 0
+        elif s.mode == TRACK:
+            x.saturated_count = 0 if loss or not saturated else (s.saturated_count + 1) & 31
+            x.window_count = 0 if window_last else s.window_count + 1
+            x.balance, x.window_clean = balance, int(window_clean)
+            if window_first:
+                x.window_code = code
+            if window_last:
+                x.clean_windows = min(s.clean_windows + 1, LOCK_WINDOWS) if clean else 0
+            if loss:
+                x.lock = 0
+            elif lock_set:
+                x.lock = 1
+
+        # regs: bus write, then the trim result
+        x.restart = x.trim_request = x.preset_request = 0
+        if self.pending_write is not None:
+            address, value = self.pending_write
+            if address == RATIO:
+                if 12 <= value <= 15:
+                    x.registers[RATIO] = value
+                    x.restart = 1
+                else:
+                    x.n_error = 1
+            elif address == COMMAND:
+                x.restart = int(bool(value & COMMAND_RESTART))
+                x.trim_request = int(bool(value & COMMAND_TRIM))
+                x.preset_request = int(bool(value & COMMAND_PRESET))
+            elif address == STATUS:
+                if value & STATUS_N_ERROR:
+                    x.n_error = 0
+            elif address in WRITE_MASKS:
+                x.registers[address] = value & WRITE_MASKS[address]
+        if trim_finished and not busy:
+            x.registers[TRIM_12 + n - 12] = trim_result
+
+        self.dlf.edge(bb, ki, kp, load, preset_value)
+        self.state = x
+        self.pending_write = None
+        return self.outputs()

@@ -1,0 +1,332 @@
+module acquire (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        restart,
+    input  logic        preset,
+    input  logic [4:0]  preset_band,
+    input  logic [2:0]  preset_units,
+    input  logic        search_last,
+    input  logic [4:0]  search_result,
+    input  logic        enter,
+    input  logic        acquiring,
+    input  logic        tracking,
+    input  logic        loss,
+
+    input  logic [4:0]  delta,
+    input  logic [19:0] accumulator,
+    input  logic [15:0] ki_unit,
+    input  logic [7:0]  kp_start,
+    input  logic [1:0]  ki_shift,
+    input  logic [7:0]  nominal,
+
+    output logic [4:0]  band,
+    output logic [2:0]  units,
+    output logic [15:0] ki,
+    output logic [7:0]  kp,
+    output logic        load,
+    output logic [19:0] target,
+    output logic        fail,
+    output logic        done,
+    output logic        band_fail,
+    output logic        nominal_only
+);
+
+    localparam logic [19:0] TOP = 20'hfffff;
+    localparam logic [19:0] MID = 20'h80000;
+    localparam logic [1:0] GEARING = 2'd0, UP = 2'd1, DOWN = 2'd2, RETURN = 2'd3;
+    localparam int GEAR_CYCLES = 64;
+    localparam int SHORT_CYCLES = 32;
+    localparam logic [1:0] FIRST_SHORT_GEAR = 2'd1;
+    localparam logic [1:0] RETURN_GEAR = 2'd3;
+    localparam int PIN_CYCLES = 32;
+    localparam int OUTER = 32;
+    localparam int VISIT_MARGIN = 16;
+    localparam int VALID_MARGIN = 8;
+
+    logic [1:0]        phase;
+    logic [1:0]        gear;
+    logic [5:0]        gear_count;
+    logic [4:0]        pin_count;
+    logic signed [7:0] slip_sum;
+    logic [4:0]        home_band;
+    logic [19:0]       home_accumulator;
+    logic [19:0]       up_step;
+    logic [19:0]       down_step;
+    logic              up_valid;
+    logic              down_valid;
+    logic              visit_down;
+    logic              steps_measured;
+
+    // gains
+    logic [2:0]  table_units;
+    logic [18:0] ki_track;
+
+    gain_lookup gains (
+        .band(search_result),
+        .units(table_units)
+    );
+
+    logic [31:0] ki_gear;
+
+    assign ki_track = 19'(units) * 19'(ki_unit);
+    assign ki_gear  = {13'd0, ki_track} << (4'(ki_shift) * (4'd4 - 4'(gear)));
+
+    // steps, measured where a neighbour was reached
+    logic [19:0] nominal_step;
+    logic [19:0] step_up;
+    logic [19:0] step_down;
+
+    assign nominal_step = {nominal, 12'd0};
+    assign step_up   = up_valid ? up_step : down_valid ? down_step : nominal_step;
+    assign step_down = down_valid ? down_step : up_valid ? up_step : nominal_step;
+    assign nominal_only = steps_measured && !up_valid && !down_valid;
+
+    logic        track_up;
+    logic        track_down;
+    logic [19:0] track_target;
+
+    track band_track (
+        .accumulator(accumulator),
+        .band(band),
+        .step_up(step_up),
+        .step_down(step_down),
+        .move_up(track_up),
+        .move_down(track_down),
+        .shifted(track_target)
+    );
+
+    // where the gears stand
+    logic [7:0]        code;
+    logic              saturated;
+    logic              short;
+    logic              gear_end;
+    logic              last_gear;
+    logic              pinned;
+    logic signed [8:0] slip_total;
+    logic signed [7:0] slip_next;
+    logic              settled;
+    logic              visit_up_ok;
+    logic              visit_down_ok;
+    logic              neighbour_valid;
+    logic [20:0]       raised;
+    logic [20:0]       lowered;
+    logic [20:0]       home_raised;
+    logic [19:0]       up_target;
+    logic [19:0]       down_target;
+    logic [19:0]       home_down_target;
+
+    assign code      = accumulator[19:12];
+    assign saturated = accumulator == 20'd0 || accumulator == TOP;
+    assign short     = phase != GEARING;
+    assign gear_end  = gear_count == (short ? 6'(SHORT_CYCLES - 1) : 6'(GEAR_CYCLES - 1));
+    assign last_gear = gear == 2'd3;
+    assign pinned    = !short && saturated && pin_count == 5'(PIN_CYCLES - 1);
+    assign slip_total = 9'(slip_sum) + $signed({4'd0, delta}) - 9'sd1;
+    assign slip_next = !last_gear ? slip_sum
+                     : slip_total > 9'sd127 ? 8'sd127
+                     : slip_total < -9'sd128 ? -8'sd128 : slip_total[7:0];
+    assign settled   = gear_end && last_gear;
+
+    assign visit_up_ok     = band != 5'd31 && 9'(code) >= 9'(nominal) + 9'(VISIT_MARGIN);
+    assign visit_down_ok   = band != 5'd0 && 9'(code) + 9'(nominal) <= 9'(255 - VISIT_MARGIN);
+    assign neighbour_valid = code >= 8'(VALID_MARGIN) && code <= 8'(255 - VALID_MARGIN);
+
+    assign raised      = {1'b0, accumulator} + {1'b0, nominal_step};
+    assign lowered     = {1'b0, accumulator} - {1'b0, nominal_step};
+    assign home_raised = {1'b0, home_accumulator} + {1'b0, nominal_step};
+    assign up_target   = lowered[20] ? 20'd0 : lowered[19:0];
+    assign down_target = raised[20] ? TOP : raised[19:0];
+    assign home_down_target = home_raised[20] ? TOP : home_raised[19:0];
+
+    // what this edge does
+    typedef enum logic [2:0] {NONE, MOVE, SHIFT, VISIT, BACK, DONE} action_t;
+
+    action_t     action;
+    logic        direction_up;
+    logic [1:0]  target_phase;
+    logic [4:0]  target_band;
+    logic [19:0] action_target;
+    logic [5:0]  moved_band;
+
+    always_comb begin
+        action = NONE;
+        direction_up = 1'b0;
+        target_phase = GEARING;
+        action_target = MID;
+        if (pinned) begin
+            action = MOVE;
+            direction_up = accumulator == TOP;
+        end else if (settled && !short) begin
+            if (slip_next != 8'sd0) begin
+                action = MOVE;
+                direction_up = slip_next > 8'sd0;
+            end else if (code < 8'(OUTER) && band != 5'd0) begin
+                action = SHIFT;
+                action_target = down_target;
+            end else if (code >= 8'(256 - OUTER) && band != 5'd31) begin
+                action = SHIFT;
+                direction_up = 1'b1;
+                action_target = up_target;
+            end else if (steps_measured) begin
+                action = DONE;
+            end else if (visit_up_ok) begin
+                action = VISIT;
+                target_phase = UP;
+                direction_up = 1'b1;
+                action_target = up_target;
+            end else if (visit_down_ok) begin
+                action = VISIT;
+                target_phase = DOWN;
+                action_target = down_target;
+            end else begin
+                action = DONE;
+            end
+        end else if (settled) begin
+            if (phase == UP && visit_down) begin
+                action = VISIT;
+                target_phase = DOWN;
+                action_target = home_down_target;
+            end else if (phase != RETURN) begin
+                action = BACK;
+                target_phase = RETURN;
+                action_target = home_accumulator;
+            end else begin
+                action = DONE;
+            end
+        end
+    end
+
+    assign moved_band = direction_up ? {1'b0, band} + 6'd1 : {1'b0, band} - 6'd1;
+    assign fail = acquiring && (action == MOVE || action == SHIFT) && moved_band[5];
+    assign done = action == DONE;
+
+    always_comb begin
+        if (action == BACK)
+            target_band = home_band;
+        else if (action == VISIT && short)
+            target_band = home_band - 5'd1;
+        else
+            target_band = moved_band[4:0];
+    end
+
+    // loop filter controls while acquiring or tracking
+    always_comb begin
+        ki = 16'd0;
+        kp = 8'd0;
+        load = 1'b0;
+        target = MID;
+        if (acquiring) begin
+            ki = ki_gear > 32'hffff ? 16'hffff : ki_gear[15:0];
+            kp = kp_start >> gear;
+            load = action != NONE && action != DONE && !fail;
+            target = action_target;
+        end else if (tracking) begin
+            ki = ki_track > 19'hffff ? 16'hffff : ki_track[15:0];
+            load = (track_up || track_down) && !loss;
+            target = track_target;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band <= 5'd16;
+            units <= 3'd0;
+            phase <= GEARING;
+            gear <= 2'd0;
+            gear_count <= 6'd0;
+            pin_count <= 5'd0;
+            slip_sum <= 8'sd0;
+            home_band <= 5'd16;
+            home_accumulator <= MID;
+            up_step <= 20'd0;
+            down_step <= 20'd0;
+            up_valid <= 1'b0;
+            down_valid <= 1'b0;
+            visit_down <= 1'b0;
+            steps_measured <= 1'b0;
+            band_fail <= 1'b0;
+        end else begin
+            if (restart) begin
+                band_fail <= 1'b0;
+            end else if (preset) begin
+                band <= preset_band;
+                units <= preset_units;
+                steps_measured <= 1'b0;
+                up_valid <= 1'b0;
+                down_valid <= 1'b0;
+                band_fail <= 1'b0;
+            end else if (search_last) begin
+                band <= search_result;
+                units <= table_units;
+                steps_measured <= 1'b0;
+                up_valid <= 1'b0;
+                down_valid <= 1'b0;
+            end else if (fail) begin
+                band_fail <= 1'b1;
+            end else if (acquiring) begin
+                pin_count <= saturated ? pin_count + 5'd1 : 5'd0;
+                slip_sum <= slip_next;
+                case (action)
+                    MOVE, SHIFT: begin
+                        band <= target_band;
+                        phase <= GEARING;
+                        gear <= 2'd0;
+                        gear_count <= 6'd0;
+                        pin_count <= 5'd0;
+                        slip_sum <= 8'sd0;
+                    end
+                    VISIT: begin
+                        band <= target_band;
+                        phase <= target_phase;
+                        gear <= FIRST_SHORT_GEAR;
+                        gear_count <= 6'd0;
+                    end
+                    BACK: begin
+                        band <= target_band;
+                        phase <= RETURN;
+                        gear <= RETURN_GEAR;
+                        gear_count <= 6'd0;
+                    end
+                    default: begin
+                        if (!gear_end)
+                            gear_count <= gear_count + 6'd1;
+                        else if (!last_gear) begin
+                            gear <= gear + 2'd1;
+                            gear_count <= 6'd0;
+                        end
+                    end
+                endcase
+                if (settled && !short && action == VISIT) begin
+                    steps_measured <= 1'b1;
+                    up_valid <= 1'b0;
+                    down_valid <= 1'b0;
+                    home_band <= band;
+                    home_accumulator <= accumulator;
+                    visit_down <= visit_down_ok;
+                end else if (settled && !short && action == DONE && !steps_measured) begin
+                    steps_measured <= 1'b1;
+                    up_valid <= 1'b0;
+                    down_valid <= 1'b0;
+                end
+                if (settled && phase == UP) begin
+                    up_step <= home_accumulator > accumulator ? home_accumulator - accumulator : 20'd0;
+                    up_valid <= neighbour_valid;
+                end else if (settled && phase == DOWN) begin
+                    down_step <= accumulator > home_accumulator ? accumulator - home_accumulator : 20'd0;
+                    down_valid <= neighbour_valid;
+                end
+            end else if (tracking && (track_up || track_down) && !loss) begin
+                band <= track_up ? band + 5'd1 : band - 5'd1;
+            end
+            if (enter) begin
+                phase <= GEARING;
+                gear <= 2'd0;
+                gear_count <= 6'd0;
+                pin_count <= 5'd0;
+                slip_sum <= 8'sd0;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,77 @@
+module lock_det (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       clear,
+    input  logic       run,
+    input  logic       bb,
+    input  logic       slip,
+    input  logic       saturated,
+    input  logic [7:0] code,
+    output logic       loss,
+    output logic       lock
+);
+
+    localparam int WINDOW = 64;
+    localparam int WINDOWS = 3;
+    localparam int BALANCE_LIMIT = 16;
+    localparam int FINE_SPAN = 4;
+    localparam int PIN_CYCLES = 32;
+
+    logic [5:0]        window_count;
+    logic signed [7:0] balance;
+    logic [7:0]        window_code;
+    logic              window_clean;
+    logic [1:0]        clean_windows;
+    logic [4:0]        saturated_count;
+
+    logic              first;
+    logic              last;
+    logic signed [7:0] balance_next;
+    logic signed [8:0] code_error;
+    logic              clean_next;
+    logic              clean;
+
+    assign first = window_count == 6'd0;
+    assign last  = window_count == 6'(WINDOW - 1);
+
+    assign balance_next = (first ? 8'sd0 : balance) + (bb ? 8'sd1 : -8'sd1);
+    assign code_error   = $signed({1'b0, code}) - $signed({1'b0, window_code});
+    assign clean_next   = first || (window_clean && code_error <= FINE_SPAN && code_error >= -FINE_SPAN);
+    assign clean        = last && clean_next
+                        && balance_next <= BALANCE_LIMIT && balance_next >= -BALANCE_LIMIT;
+
+    // a slip or a pinned accumulator, never a bb pattern, drops lock
+    assign loss = run && (slip || (saturated && saturated_count == 5'(PIN_CYCLES - 1)));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_count <= 6'd0;
+            balance <= 8'sd0;
+            window_code <= 8'd0;
+            window_clean <= 1'b0;
+            clean_windows <= 2'd0;
+            saturated_count <= 5'd0;
+            lock <= 1'b0;
+        end else if (clear) begin
+            window_count <= 6'd0;
+            clean_windows <= 2'd0;
+            saturated_count <= 5'd0;
+            lock <= 1'b0;
+        end else if (run) begin
+            saturated_count <= (loss || !saturated) ? 5'd0 : saturated_count + 5'd1;
+            window_count <= last ? 6'd0 : window_count + 6'd1;
+            balance <= balance_next;
+            window_clean <= clean_next;
+            if (first)
+                window_code <= code;
+            if (last)
+                clean_windows <= !clean ? 2'd0
+                               : clean_windows == 2'(WINDOWS) ? clean_windows : clean_windows + 2'd1;
+            if (loss)
+                lock <= 1'b0;
+            else if (clean && clean_windows == 2'(WINDOWS - 1))
+                lock <= 1'b1;
+        end
+    end
+
+endmodule

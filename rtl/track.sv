@@ -1,0 +1,30 @@
+module track (
+    input  logic [19:0] accumulator,
+    input  logic [4:0]  band,
+    input  logic [19:0] step_up,
+    input  logic [19:0] step_down,
+    output logic        move_up,
+    output logic        move_down,
+    output logic [19:0] shifted
+);
+
+    localparam logic [19:0] TOP = 20'hfffff;
+    localparam int OUTER = 32;
+
+    logic [7:0]  code;
+    logic [20:0] raised;
+    logic [20:0] lowered;
+
+    assign code    = accumulator[19:12];
+    assign raised  = {1'b0, accumulator} + {1'b0, step_down};
+    assign lowered = {1'b0, accumulator} - {1'b0, step_up};
+
+    assign move_down = code < 8'(OUTER) && band != 5'd0;
+    assign move_up   = !move_down && code >= 8'(256 - OUTER) && band != 5'd31;
+
+    // the shift keeps the fraction, so the DCO lands where it left
+    assign shifted = move_down ? (raised[20] ? TOP : raised[19:0])
+                   : move_up ? (lowered[20] ? 20'd0 : lowered[19:0])
+                   : accumulator;
+
+endmodule
