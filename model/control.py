@@ -33,6 +33,7 @@ GEAR_CYCLES = 64
 SHORT_CYCLES = 32
 FIRST_SHORT_GEAR = 1
 RETURN_GEAR = 3
+TRACK_GEAR = 2
 PIN_CYCLES = 32
 OUTER = 32
 VISIT_MARGIN = 16
@@ -40,6 +41,7 @@ VALID_MARGIN = 8
 LOCK_WINDOW = 64
 LOCK_WINDOWS = 3
 BALANCE_LIMIT = 16
+BLANK_CYCLES = 3
 FINE_SPAN = 4
 TRIM_SETTLE = 16
 MONITOR_CYCLES = 1024
@@ -220,6 +222,8 @@ class State:
     down_valid: int = 0
     visit_down: int = 0
     steps_measured: int = 0
+    settling: int = 0
+    moved_up: int = 0
     band_fail: int = 0
 
     # lock_det
@@ -230,6 +234,7 @@ class State:
     clean_windows: int = 0
     lock: int = 0
     saturated_count: int = 0
+    blank_count: int = 0
 
 
 class Control:
@@ -369,7 +374,8 @@ class Control:
 
         # lock_det
         lock_pinned = saturated and s.saturated_count == PIN_CYCLES - 1
-        loss = s.mode == TRACK and (slip or lock_pinned)
+        counted_slip = slip and s.blank_count == BLANK_CYCLES
+        loss = s.mode == TRACK and (counted_slip or lock_pinned)
         window_first = s.window_count == 0
         window_last = s.window_count == LOCK_WINDOW - 1
         balance = (0 if window_first else s.balance) + (1 if bb else -1)
@@ -380,7 +386,10 @@ class Control:
         # track
         track_move = 0
         track_preset = accumulator
-        if code < OUTER and s.band > 0:
+        track_settled = bool(s.settling) and s.gear == GEARS - 1 and s.gear_count == SHORT_CYCLES - 1
+        if s.settling:
+            pass
+        elif code < OUTER and s.band > 0:
             track_move, track_preset = -1, min(accumulator + step_down, TOP)
         elif code >= FINE_TOP + 1 - OUTER and s.band < BANDS - 1:
             track_move, track_preset = 1, max(accumulator - step_up, 0)
@@ -485,7 +494,10 @@ class Control:
             if action in ("move", "shift", "visit", "return") and not acquire_fail:
                 load, preset_value = True, target
         elif s.mode == TRACK:
-            ki = min(ki_track, KI_TOP)
+            if s.settling:
+                ki, kp = gear_ki, gear_kp
+            else:
+                ki = min(ki_track, KI_TOP)
             if track_move and not loss:
                 load, preset_value = True, track_preset
 
@@ -576,13 +588,30 @@ class Control:
                 x.down_step, x.down_valid = max(accumulator - s.home_accumulator, 0), int(neighbour_valid)
         elif s.mode == TRACK and track_move and not loss:
             x.band = s.band + track_move
+            x.settling, x.moved_up, x.gear, x.gear_count = 1, int(track_move > 0), TRACK_GEAR, 0
+            x.home_accumulator = accumulator
+        elif s.mode == TRACK and s.settling:
+            if track_settled:
+                x.settling, x.steps_measured = 0, 1
+                if s.moved_up:
+                    x.up_step, x.up_valid = max(s.home_accumulator - accumulator, 0), int(neighbour_valid)
+                else:
+                    x.down_step, x.down_valid = max(accumulator - s.home_accumulator, 0), int(neighbour_valid)
+            elif s.gear_count == SHORT_CYCLES - 1:
+                x.gear, x.gear_count = s.gear + 1, 0
+            else:
+                x.gear_count = s.gear_count + 1
+        if enter_acquire or enter_track:
+            x.settling = 0
         if enter_acquire:
             x.phase, x.gear, x.gear_count, x.pin_count, x.slip_sum = GEARING, 0, 0, 0, 0
 
         # lock_det
         if busy or enter_track:
             x.window_count, x.clean_windows, x.saturated_count, x.lock = 0, 0, 0, 0
+            x.blank_count = 0
         elif s.mode == TRACK:
+            x.blank_count = min(s.blank_count + 1, BLANK_CYCLES)
             x.saturated_count = 0 if loss or not saturated else (s.saturated_count + 1) & 31
             x.window_count = 0 if window_last else s.window_count + 1
             x.balance, x.window_clean = balance, int(window_clean)

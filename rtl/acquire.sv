@@ -11,6 +11,7 @@ module acquire (
     input  logic        enter,
     input  logic        acquiring,
     input  logic        tracking,
+    input  logic        enter_track,
     input  logic        loss,
 
     input  logic [4:0]  delta,
@@ -39,6 +40,7 @@ module acquire (
     localparam int SHORT_CYCLES = 32;
     localparam logic [1:0] FIRST_SHORT_GEAR = 2'd1;
     localparam logic [1:0] RETURN_GEAR = 2'd3;
+    localparam logic [1:0] TRACK_GEAR = 2'd2;
     localparam int PIN_CYCLES = 32;
     localparam int OUTER = 32;
     localparam int VISIT_MARGIN = 16;
@@ -57,6 +59,8 @@ module acquire (
     logic              down_valid;
     logic              visit_down;
     logic              steps_measured;
+    logic              settling;
+    logic              moved_up;
 
     // gains
     logic [2:0]  table_units;
@@ -91,6 +95,7 @@ module acquire (
         .band(band),
         .step_up(step_up),
         .step_down(step_down),
+        .settling(settling),
         .move_up(track_up),
         .move_down(track_down),
         .shifted(track_target)
@@ -127,6 +132,14 @@ module acquire (
                      : slip_total > 9'sd127 ? 8'sd127
                      : slip_total < -9'sd128 ? -8'sd128 : slip_total[7:0];
     assign settled   = gear_end && last_gear;
+
+    // a band move in tracking is followed by a short settle from TRACK_GEAR,
+    // which also measures the step where it was needed
+    logic track_settled;
+    logic settle_gear_end;
+
+    assign settle_gear_end = gear_count == 6'(SHORT_CYCLES - 1);
+    assign track_settled   = settling && last_gear && settle_gear_end;
 
     assign visit_up_ok     = band != 5'd31 && 9'(code) >= 9'(nominal) + 9'(VISIT_MARGIN);
     assign visit_down_ok   = band != 5'd0 && 9'(code) + 9'(nominal) <= 9'(255 - VISIT_MARGIN);
@@ -222,7 +235,12 @@ module acquire (
             load = action != NONE && action != DONE && !fail;
             target = action_target;
         end else if (tracking) begin
-            ki = ki_track > 19'hffff ? 16'hffff : ki_track[15:0];
+            if (settling) begin
+                ki = ki_gear > 32'hffff ? 16'hffff : ki_gear[15:0];
+                kp = kp_start >> gear;
+            end else begin
+                ki = ki_track > 19'hffff ? 16'hffff : ki_track[15:0];
+            end
             load = (track_up || track_down) && !loss;
             target = track_target;
         end
@@ -245,6 +263,8 @@ module acquire (
             down_valid <= 1'b0;
             visit_down <= 1'b0;
             steps_measured <= 1'b0;
+            settling <= 1'b0;
+            moved_up <= 1'b0;
             band_fail <= 1'b0;
         end else begin
             if (restart) begin
@@ -318,7 +338,31 @@ module acquire (
                 end
             end else if (tracking && (track_up || track_down) && !loss) begin
                 band <= track_up ? band + 5'd1 : band - 5'd1;
+                settling <= 1'b1;
+                moved_up <= track_up;
+                gear <= TRACK_GEAR;
+                gear_count <= 6'd0;
+                home_accumulator <= accumulator;
+            end else if (tracking && settling) begin
+                if (track_settled) begin
+                    settling <= 1'b0;
+                    steps_measured <= 1'b1;
+                    if (moved_up) begin
+                        up_step <= home_accumulator > accumulator ? home_accumulator - accumulator : 20'd0;
+                        up_valid <= neighbour_valid;
+                    end else begin
+                        down_step <= accumulator > home_accumulator ? accumulator - home_accumulator : 20'd0;
+                        down_valid <= neighbour_valid;
+                    end
+                end else if (settle_gear_end) begin
+                    gear <= gear + 2'd1;
+                    gear_count <= 6'd0;
+                end else begin
+                    gear_count <= gear_count + 6'd1;
+                end
             end
+            if (enter || enter_track)
+                settling <= 1'b0;
             if (enter) begin
                 phase <= GEARING;
                 gear <= 2'd0;

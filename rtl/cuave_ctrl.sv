@@ -191,6 +191,7 @@ module cuave_ctrl (
         .enter(enter_acquire),
         .acquiring(mode == ACQUIRE),
         .tracking(mode == TRACK),
+        .enter_track(enter_track),
         .loss(loss),
         .delta(delta),
         .accumulator(accumulator),

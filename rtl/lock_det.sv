@@ -16,6 +16,7 @@ module lock_det (
     localparam int BALANCE_LIMIT = 16;
     localparam int FINE_SPAN = 4;
     localparam int PIN_CYCLES = 32;
+    localparam int BLANK_CYCLES = 3;
 
     logic [5:0]        window_count;
     logic signed [7:0] balance;
@@ -23,6 +24,7 @@ module lock_det (
     logic              window_clean;
     logic [1:0]        clean_windows;
     logic [4:0]        saturated_count;
+    logic [1:0]        blank_count;
 
     logic              first;
     logic              last;
@@ -41,7 +43,10 @@ module lock_det (
                         && balance_next <= BALANCE_LIMIT && balance_next >= -BALANCE_LIMIT;
 
     // a slip or a pinned accumulator, never a bb pattern, drops lock
-    assign loss = run && (slip || (saturated && saturated_count == 5'(PIN_CYCLES - 1)));
+    // slips are ignored for the first cycles in tracking, because the count
+    // pipeline still holds the divider cycles from before a preset start
+    assign loss = run && ((slip && blank_count == 2'(BLANK_CYCLES))
+                       || (saturated && saturated_count == 5'(PIN_CYCLES - 1)));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -51,13 +56,17 @@ module lock_det (
             window_clean <= 1'b0;
             clean_windows <= 2'd0;
             saturated_count <= 5'd0;
+            blank_count <= 2'd0;
             lock <= 1'b0;
         end else if (clear) begin
             window_count <= 6'd0;
             clean_windows <= 2'd0;
             saturated_count <= 5'd0;
+            blank_count <= 2'd0;
             lock <= 1'b0;
         end else if (run) begin
+            if (blank_count != 2'(BLANK_CYCLES))
+                blank_count <= blank_count + 2'd1;
             saturated_count <= (loss || !saturated) ? 5'd0 : saturated_count + 5'd1;
             window_count <= last ? 6'd0 : window_count + 6'd1;
             balance <= balance_next;

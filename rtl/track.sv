@@ -3,6 +3,7 @@ module track (
     input  logic [4:0]  band,
     input  logic [19:0] step_up,
     input  logic [19:0] step_down,
+    input  logic        settling,
     output logic        move_up,
     output logic        move_down,
     output logic [19:0] shifted
@@ -19,8 +20,8 @@ module track (
     assign raised  = {1'b0, accumulator} + {1'b0, step_down};
     assign lowered = {1'b0, accumulator} - {1'b0, step_up};
 
-    assign move_down = code < 8'(OUTER) && band != 5'd0;
-    assign move_up   = !move_down && code >= 8'(256 - OUTER) && band != 5'd31;
+    assign move_down = !settling && code < 8'(OUTER) && band != 5'd0;
+    assign move_up   = !settling && !move_down && code >= 8'(256 - OUTER) && band != 5'd31;
 
     // the shift keeps the fraction, so the DCO lands where it left
     assign shifted = move_down ? (raised[20] ? TOP : raised[19:0])
