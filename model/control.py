@@ -32,7 +32,7 @@ GEARS = 4
 GEAR_CYCLES = 64
 SHORT_CYCLES = 32
 FIRST_SHORT_GEAR = 1
-RETURN_GEAR = 3
+RETURN_GEAR = 2
 TRACK_GEAR = 2
 PIN_CYCLES = 32
 OUTER = 32
@@ -75,7 +75,7 @@ RESET_VALUES = {
     TRIM_WINDOW: 5,
     PRESET_CODES: (64 << 8) | (4 << 5) | BAND_MID,
     PRESET_FINE: MID >> 4,
-    BAND_STEP: 135,
+    BAND_STEP: 145,
     MONITOR_LOW: 0,
     MONITOR_HIGH: 0xFFFF,
 }
@@ -401,22 +401,27 @@ class Control:
         gear_end = s.gear_count == (SHORT_CYCLES if short else GEAR_CYCLES) - 1
         last_gear = s.gear == GEARS - 1
         pinned = not short and saturated and s.pin_count == PIN_CYCLES - 1
-        slip_sum = clamp(s.slip_sum + (delta - 1), -128, 127) if last_gear else s.slip_sum
+        slip_sum = clamp(s.slip_sum + (delta - 1), -128, 127)
         settled = gear_end and last_gear
         visit_up = s.band < BANDS - 1 and code - nominal >= VISIT_MARGIN
         visit_down = s.band > 0 and code + nominal <= FINE_TOP - VISIT_MARGIN
-        neighbour_valid = VALID_MARGIN <= code <= FINE_TOP - VALID_MARGIN
+        neighbour_valid = VALID_MARGIN <= code <= FINE_TOP - VALID_MARGIN and slip_sum == 0
 
         # what acquire does at this edge: 'move' moves the band and restarts the
         # gears, 'shift' does so with the fine code shifted by the nominal step,
         # 'visit' starts a short settle, 'done' hands over to tracking
         action, direction, target_band, target_phase, target = None, 0, s.band, GEARING, MID
         if pinned:
-            action, direction = "move", 1 if accumulator == TOP else -1
-        elif settled and not short:
+            # slips outrank the end that bb pinned, because bb aliases when the
+            # divider runs far off the reference
             if slip_sum != 0:
                 action, direction = "move", 1 if slip_sum > 0 else -1
-            elif code < OUTER and s.band > 0:
+            else:
+                action, direction = "move", 1 if accumulator == TOP else -1
+        elif gear_end and not short and s.gear != 0 and slip_sum != 0:
+            action, direction = "move", 1 if slip_sum > 0 else -1
+        elif settled and not short:
+            if code < OUTER and s.band > 0:
                 action, direction, target = "shift", -1, min(accumulator + nominal_step, TOP)
             elif code >= FINE_TOP + 1 - OUTER and s.band < BANDS - 1:
                 action, direction, target = "shift", 1, max(accumulator - nominal_step, 0)
@@ -570,12 +575,14 @@ class Control:
                 x.pin_count, x.slip_sum = 0, 0
             elif action == "visit":
                 x.band, x.phase, x.gear, x.gear_count = target_band, target_phase, FIRST_SHORT_GEAR, 0
+                x.slip_sum = 0
             elif action == "return":
                 x.band, x.phase, x.gear, x.gear_count = target_band, RETURN, RETURN_GEAR, 0
+                x.slip_sum = 0
             elif not gear_end:
                 x.gear_count = s.gear_count + 1
             elif not last_gear:
-                x.gear, x.gear_count = s.gear + 1, 0
+                x.gear, x.gear_count, x.slip_sum = s.gear + 1, 0, 0
             if settled and not short and action == "visit":
                 x.steps_measured, x.up_valid, x.down_valid = 1, 0, 0
                 x.home_band, x.home_accumulator = s.band, accumulator

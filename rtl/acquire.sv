@@ -39,7 +39,7 @@ module acquire (
     localparam int GEAR_CYCLES = 64;
     localparam int SHORT_CYCLES = 32;
     localparam logic [1:0] FIRST_SHORT_GEAR = 2'd1;
-    localparam logic [1:0] RETURN_GEAR = 2'd3;
+    localparam logic [1:0] RETURN_GEAR = 2'd2;
     localparam logic [1:0] TRACK_GEAR = 2'd2;
     localparam int PIN_CYCLES = 32;
     localparam int OUTER = 32;
@@ -128,8 +128,7 @@ module acquire (
     assign last_gear = gear == 2'd3;
     assign pinned    = !short && saturated && pin_count == 5'(PIN_CYCLES - 1);
     assign slip_total = 9'(slip_sum) + $signed({4'd0, delta}) - 9'sd1;
-    assign slip_next = !last_gear ? slip_sum
-                     : slip_total > 9'sd127 ? 8'sd127
+    assign slip_next = slip_total > 9'sd127 ? 8'sd127
                      : slip_total < -9'sd128 ? -8'sd128 : slip_total[7:0];
     assign settled   = gear_end && last_gear;
 
@@ -143,7 +142,8 @@ module acquire (
 
     assign visit_up_ok     = band != 5'd31 && 9'(code) >= 9'(nominal) + 9'(VISIT_MARGIN);
     assign visit_down_ok   = band != 5'd0 && 9'(code) + 9'(nominal) <= 9'(255 - VISIT_MARGIN);
-    assign neighbour_valid = code >= 8'(VALID_MARGIN) && code <= 8'(255 - VALID_MARGIN);
+    assign neighbour_valid = code >= 8'(VALID_MARGIN) && code <= 8'(255 - VALID_MARGIN)
+                          && slip_next == 8'sd0;
 
     assign raised      = {1'b0, accumulator} + {1'b0, nominal_step};
     assign lowered     = {1'b0, accumulator} - {1'b0, nominal_step};
@@ -168,13 +168,16 @@ module acquire (
         target_phase = GEARING;
         action_target = MID;
         if (pinned) begin
+            // slips outrank the end that bb pinned, because bb aliases when the
+            // divider runs far off the reference
             action = MOVE;
-            direction_up = accumulator == TOP;
+            direction_up = slip_next != 8'sd0 ? slip_next > 8'sd0 : accumulator == TOP;
+        end else if (gear_end && !short && gear != 2'd0 && slip_next != 8'sd0) begin
+            // slips after the first gear mean the band cannot hold the target
+            action = MOVE;
+            direction_up = slip_next > 8'sd0;
         end else if (settled && !short) begin
-            if (slip_next != 8'sd0) begin
-                action = MOVE;
-                direction_up = slip_next > 8'sd0;
-            end else if (code < 8'(OUTER) && band != 5'd0) begin
+            if (code < 8'(OUTER) && band != 5'd0) begin
                 action = SHIFT;
                 action_target = down_target;
             end else if (code >= 8'(256 - OUTER) && band != 5'd31) begin
@@ -301,12 +304,14 @@ module acquire (
                         phase <= target_phase;
                         gear <= FIRST_SHORT_GEAR;
                         gear_count <= 6'd0;
+                        slip_sum <= 8'sd0;
                     end
                     BACK: begin
                         band <= target_band;
                         phase <= RETURN;
                         gear <= RETURN_GEAR;
                         gear_count <= 6'd0;
+                        slip_sum <= 8'sd0;
                     end
                     default: begin
                         if (!gear_end)
@@ -314,6 +319,7 @@ module acquire (
                         else if (!last_gear) begin
                             gear <= gear + 2'd1;
                             gear_count <= 6'd0;
+                            slip_sum <= 8'sd0;
                         end
                     end
                 endcase

@@ -53,7 +53,7 @@ module regs (
             trim_window <= 4'd5;
             preset_codes <= {7'd64, 3'd4, 5'd16};
             preset_fine <= 16'h8000;
-            band_step <= 8'd135;
+            band_step <= 8'd145;
             monitor_low <= 16'h0000;
             monitor_high <= 16'hffff;
             n_error <= 1'b0;

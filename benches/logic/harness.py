@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+import cocotb  # noqa: E402
 from cocotb.clock import Clock  # noqa: E402
 from cocotb.triggers import FallingEdge, RisingEdge, Timer  # noqa: E402
 
@@ -46,6 +47,7 @@ class Step:
     error: float | None
     mode: int
     accumulator: int
+    state: control.State
 
 
 class Harness:
@@ -66,7 +68,8 @@ class Harness:
         self.writes = []
         self.random = random.Random(1)
         self.noise = 0.0
-        self.hold_ring = None
+        self.hold_until_track = False
+        self.tracked = False
         self.history = []
 
     # bookkeeping
@@ -82,7 +85,7 @@ class Harness:
     # set-up
 
     async def reset(self, registers=None, dco=None, ratio=None, seed=1, noise=1e-12,
-                    detector_width=2e-12, first_edge=0.5):
+                    detector_width=2e-12, first_edge=0.5, reference_hz=48e6):
         """Reset the RTL, write REGISTERS over the port, and start a twin that holds them."""
         dut = self.dut
         self.random = random.Random(seed)
@@ -102,10 +105,11 @@ class Harness:
         self.count = 0
         self.cycle_index = 0
         self.history = []
+        self.tracked = False
         n = (registers or {}).get(control.RATIO, 12)
         if dco is not None:
             self.plant = Plant(dco, Detector(0.0, detector_width, seed), ratio=ratio or n,
-                               first_edge=first_edge)
+                               reference_hz=reference_hz, first_edge=first_edge)
         else:
             self.plant = None
         self.writes = [(address, value) for address, value in (registers or {}).items()]
@@ -115,12 +119,13 @@ class Harness:
 
     # one reference cycle
 
-    async def step(self, bb=None, count=None, edges_ps=None, plant_options=None):
+    async def step(self, bb=None, count=None, edges_ps=None, late_edges_ps=None, plant_options=None):
         """One rising edge of clk_ref.
 
         Without BB and COUNT the plant closes the loop. Directed cycles give the
-        bit for the next edge, the divider count at the coming falling edge and
-        the divider edges in ps after this rising edge.
+        bit for the next edge, the divider count at the coming falling edge,
+        the divider edges before that falling edge and those after it, both in
+        ps after this rising edge.
         """
         dut = self.dut
         await RisingEdge(dut.clk_ref)
@@ -133,7 +138,8 @@ class Harness:
         error = None
         if count is None:
             codes = outputs
-            if self.hold_ring is not None and self.hold_ring(self):
+            self.tracked = self.tracked or self.twin.state.mode == control.TRACK
+            if self.hold_until_track and not self.tracked:
                 codes = replace(outputs, en=0)
             if self.plant is not None:
                 self.plant.ratio = 8 + outputs.ratio
@@ -152,13 +158,13 @@ class Harness:
         now = SETTLED_PS
         earliest = EARLIEST_PS
         for edge in sorted(edges_ps or []):
-            at = max(min(max(edge, earliest), LATEST_PS), now)
+            at = round(max(min(max(edge, earliest), LATEST_PS), now))
             if at > now:
-                await Timer(round(at - now), "ps")
+                await Timer(at - now, "ps")
             dut.div.value = 1
             await Timer(PULSE_PS, "ps")
             dut.div.value = 0
-            now = round(at) + PULSE_PS
+            now = at + PULSE_PS
             earliest = now + PULSE_PS
 
         await FallingEdge(dut.clk_ref)
@@ -175,9 +181,22 @@ class Harness:
             dut.wdata.value = value
             self.twin.write(address, value)
 
-        step = Step(self.cycle_index, outputs, error, self.twin.state.mode, self.twin.dlf.accumulator)
+        for edge in late_edges_ps or []:
+            delay = round(edge) - (HALF_PS + SETTLED_PS)
+            if not 0 < delay < HALF_PS - SETTLED_PS + PULSE_PS:
+                raise ValueError(f"late divider edge at {edge} ps")
+            cocotb.start_soon(self.pulse(delay))
+
+        step = Step(self.cycle_index, outputs, error, self.twin.state.mode, self.twin.dlf.accumulator,
+                    self.twin.state)
         self.history.append(step)
         return step
+
+    async def pulse(self, delay):
+        await Timer(delay, "ps")
+        self.dut.div.value = 1
+        await Timer(PULSE_PS, "ps")
+        self.dut.div.value = 0
 
     def compare(self, outputs):
         dut = self.dut

@@ -1,0 +1,102 @@
+`timescale 1ps / 1ps
+
+module reset_tb;
+
+    localparam int HALF = 10416;
+    localparam int CYCLES = 400;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n = 1'bx;
+    logic        bb = 1'bx;
+    logic        div = 1'bx;
+    logic [3:0]  addr = 4'bx;
+    logic [15:0] wdata = 16'bx;
+    logic        we = 1'bx;
+    wire  [15:0] rdata;
+    wire         en;
+    wire  [4:0]  coarse;
+    wire  [7:0]  fine;
+    wire  [2:0]  prop;
+    wire  [6:0]  dac;
+    wire  [1:0]  rail_step;
+    wire  [2:0]  ratio;
+    wire         lock;
+
+    cuave_ctrl dut (.*);
+
+    always #HALF clk_ref = ~clk_ref;
+
+    // each output is tested alone, because icarus misreads $isunknown on a concatenation
+    int unknown [9];
+    string names [9] = '{"rdata", "en", "coarse", "fine", "prop", "dac", "rail_step", "ratio", "lock"};
+
+    task automatic sample();
+        if ($isunknown(rdata)) unknown[0]++;
+        if ($isunknown(en)) unknown[1]++;
+        if ($isunknown(coarse)) unknown[2]++;
+        if ($isunknown(fine)) unknown[3]++;
+        if ($isunknown(prop)) unknown[4]++;
+        if ($isunknown(dac)) unknown[5]++;
+        if ($isunknown(rail_step)) unknown[6]++;
+        if ($isunknown(ratio)) unknown[7]++;
+        if ($isunknown(lock)) unknown[8]++;
+    endtask
+
+    int seed = 11;
+    int ports;
+
+    // divider edges at random times while the ring runs
+    initial begin
+        @(posedge rst_n);
+        div = 1'b0;
+        forever begin
+            #(2000 + $unsigned($random(seed)) % 20000);
+            div = en;
+            #300;
+            div = 1'b0;
+        end
+    end
+
+    initial begin
+        #(3 * HALF);
+        rst_n = 1'b0;
+        #1;
+
+        // in reset, with every input unknown or moving
+        repeat (8) begin
+            @(negedge clk_ref);
+            sample();
+            @(posedge clk_ref);
+            #1;
+            sample();
+        end
+
+        // released, with known inputs and every register read in turn
+        @(negedge clk_ref);
+        bb = 1'b0;
+        we = 1'b0;
+        wdata = 16'h0;
+        addr = 4'h0;
+        rst_n = 1'b1;
+        for (int cycle = 0; cycle < CYCLES; cycle++) begin
+            @(negedge clk_ref);
+            sample();
+            bb = $unsigned($random(seed)) % 2;
+            addr = cycle % 16;
+            @(posedge clk_ref);
+            #1;
+            sample();
+        end
+
+        ports = 0;
+        foreach (unknown[index]) begin
+            if (unknown[index] > 0) begin
+                ports++;
+                $display("unknown %s in %0d samples", names[index], unknown[index]);
+            end
+        end
+        $display("reset_unknowns = %0d", ports);
+        $finish;
+    end
+
+endmodule
