@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/cuave.toml
 RUNS := build/signoff/cuave.sim
 
-.PHONY: all test loop dco pushing signoff plots sweep-crossings clean
+.PHONY: all test loop dco pushing logic signoff plots sweep-crossings clean
 
 all: test loop
 
@@ -20,6 +20,10 @@ dco:
 
 pushing:
 	signoff sim $(CONFIG) pushing --corner tt
+
+# control logic around the model, with its reset test
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 plots: loop dco
 

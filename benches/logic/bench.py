@@ -119,12 +119,13 @@ def main():
         return 1
     lines, failures, cases, listed = summary(records, crashed)
     print("\n".join(lines))
-    print(f"listed_miss_failures = {listed}")
+    print(f"failed checks of listed misses: {listed}")
+    children = os.times()
+    used = time.process_time() - started + children.children_user + children.children_system
+    print(f"cpu time: {used:.1f} s")
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
-    children = os.times()
-    print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}")
     return 0
 
 

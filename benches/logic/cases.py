@@ -11,6 +11,7 @@ import cocotb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from figures import handover, lock_cycle, pushing_null, true_step  # noqa: E402
 from harness import Harness, dco_table, start_clock  # noqa: E402
 from model import control  # noqa: E402
 from model.control import (COMMAND, COMMAND_PRESET, COMMAND_TRIM, FRACTION_BITS, HOLD,  # noqa: E402
@@ -41,39 +42,6 @@ def status_bits(outputs):
             "mode": outputs.status >> 5 & 7}
 
 
-def lock_cycle(history):
-    """First cycle from which lock holds to the end, or None."""
-    first = None
-    for step in history:
-        if step.outputs.lock:
-            first = step.cycle if first is None else first
-        else:
-            first = None
-    return first
-
-
-def true_step(dco, band, code, up):
-    """Fine-code step from BAND at CODE to its neighbour at the same frequency, from the table."""
-    target = dco.band_period(band, code)
-    neighbour = band + 1 if up else band - 1
-    periods = [dco.band_period(neighbour, fine) for fine in range(256)]
-    for fine in range(255):
-        low, high = periods[fine], periods[fine + 1]
-        if low <= target <= high:
-            crossing = fine + (target - low) / (high - low)
-            return code - crossing if up else crossing - code
-    return None
-
-
-def handover(history):
-    """The twin's state where acquisition last handed over to tracking, or None."""
-    found = None
-    for before, step in zip(history, history[1:]):
-        if before.mode == ACQUIRE and step.mode == TRACK:
-            found = step.state
-    return found
-
-
 def check_steps(harness, dco):
     """Steps measured before lock against the table's, at the home code."""
     state = handover(harness.history)
@@ -90,15 +58,6 @@ def check_steps(harness, dco):
                           f"{'up' if up else 'down'} step {value:.1f} against {expected}")
             measured.append(round(value, 1))
     return measured
-
-
-def pushing_null(dco):
-    codes, pushing = dco.dac_codes, dco.dac_pushing
-    for index in range(len(codes) - 1):
-        if pushing[index] <= 0 <= pushing[index + 1] or pushing[index] >= 0 >= pushing[index + 1]:
-            share = pushing[index] / (pushing[index] - pushing[index + 1])
-            return codes[index] + share * (codes[index + 1] - codes[index])
-    return None
 
 
 # lock from reset

@@ -1,0 +1,192 @@
+import random
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import control  # noqa: E402
+from model.bbpd import Detector  # noqa: E402
+from model.control import (ACQUIRE, COMMAND, COMMAND_PRESET, Control, HOLD, MID, PRESET_CODES,  # noqa: E402
+                           PRESET_FINE, RATIO, SEARCH, STATUS, STATUS_N_ERROR, TRACK)
+from model.dco import Dco  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+UNIFORM = [4] * 32
+
+
+def run(control_logic, cycles, count_of=lambda k: k, bb_of=lambda k: k % 2):
+    outputs = None
+    for k in range(cycles):
+        outputs = control_logic.cycle(bb_of(k), count_of(k))
+    return outputs
+
+
+# gain table
+
+def test_gain_table_reads_the_rtl_package():
+    units = control.read_gain_table()
+    assert len(units) == 32 and all(0 <= unit <= 7 for unit in units)
+
+
+def test_gain_table_entry_order(tmp_path):
+    entries = ", ".join(f"3'd{index % 8}" for index in range(32))
+    path = tmp_path / "gain_table.sv"
+    path.write_text(f"package gain_table;\n localparam logic [2:0] UNITS [32] = '{{{entries}}};\nendpackage\n")
+    units = control.read_gain_table(path)
+    assert units[0] == 0 and units[7] == 7 and units[9] == 1
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "package gain_table; endpackage",
+    "localparam logic [2:0] UNITS [32] = '{" + ", ".join(["3'd4"] * 31) + "};",
+    "localparam logic [2:0] UNITS [32] = '{" + ", ".join(["3'd4"] * 31 + ["3'd9"]) + "};",
+    "localparam logic [2:0] UNITS [32] = '{" + ", ".join(["3'd4"] * 31 + ["x"]) + "};",
+])
+def test_gain_table_rejects_garbled(tmp_path, text):
+    path = tmp_path / "gain_table.sv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        control.read_gain_table(path)
+
+
+def test_gain_table_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        control.read_gain_table(tmp_path / "none.sv")
+
+
+# registers
+
+def test_reset_outputs():
+    outputs = Control(units=UNIFORM).outputs()
+    assert (outputs.en, outputs.coarse, outputs.fine, outputs.prop, outputs.rail_step) == (0, 16, 128, 0, 1)
+    assert outputs.ratio == 4 and outputs.dac == 64 and outputs.lock == 0
+
+
+@pytest.mark.parametrize("refused", [8, 11, 16, 0xFFFF])
+def test_ratio_outside_12_to_15_is_refused(refused):
+    logic = Control(units=UNIFORM)
+    run(logic, 30)
+    logic.write(RATIO, refused)
+    outputs = logic.cycle(0, 30)
+    assert outputs.status & STATUS_N_ERROR and outputs.ratio == 4
+    assert logic.read(RATIO) == 12 and not logic.state.restart
+    logic.write(STATUS, STATUS_N_ERROR)
+    assert not logic.cycle(0, 31).status & STATUS_N_ERROR
+
+
+def test_ratio_write_restarts_the_search():
+    logic = Control(units=UNIFORM)
+    run(logic, 30)
+    logic.write(RATIO, 15)
+    logic.cycle(0, 30)
+    outputs = logic.cycle(0, 31)
+    assert outputs.ratio == 7 and logic.state.mode == SEARCH and logic.state.search_count == 0
+
+
+def test_constructor_rejects_bad_ratio_and_table():
+    with pytest.raises(ValueError):
+        Control(registers={RATIO: 16}, units=UNIFORM)
+    with pytest.raises(ValueError):
+        Control(units=[4] * 31)
+    with pytest.raises(ValueError):
+        Control(units=[8] * 32)
+
+
+# band search
+
+@pytest.mark.parametrize("faster, band", [(True, 31), (False, 0)])
+def test_search_direction(faster, band):
+    """More divider cycles than reference cycles keeps every bit (more capacitance)."""
+    logic = Control(units=UNIFORM)
+    counts = [0]
+    for k in range(24 + 5 * 132 + 2):
+        counts.append(counts[-1] + (2 if faster and k % 2 else 1) - (1 if not faster and k % 3 == 0 else 0))
+    outputs = run(logic, len(counts) - 1, count_of=lambda k: counts[k])
+    assert logic.state.band == band and logic.state.mode == ACQUIRE and outputs.coarse == band
+
+
+def test_search_finds_a_middle_band():
+    """The DCO runs fast up to band 11 and on target above it, so 11 is the last fast band."""
+    logic = Control(units=UNIFORM)
+    count = 0
+    for _ in range(24 + 5 * 132 + 2):
+        code = logic.outputs().coarse
+        logic.cycle(0, count)
+        count += 2 if code <= 11 and logic.state.mode == SEARCH else 1
+    assert logic.state.band == 11
+
+
+# preset start and lock windows
+
+def preset(logic, band=16, fine=128):
+    for address, value in ((PRESET_CODES, (64 << 8) | (4 << 5) | band), (PRESET_FINE, fine << 8),
+                           (COMMAND, COMMAND_PRESET)):
+        logic.write(address, value)
+        logic.cycle(0, 0)
+
+
+def test_preset_start_and_three_windows():
+    logic = Control(units=UNIFORM)
+    preset(logic, band=9, fine=100)
+    logic.cycle(0, 1)
+    assert logic.state.mode == TRACK and logic.outputs().coarse == 9 and logic.outputs().prop == 4
+    assert logic.dlf.accumulator == 100 << 12
+    lock_at = None
+    for k in range(2, 400):
+        if logic.cycle(k % 2, k).lock and lock_at is None:
+            lock_at = k
+    assert lock_at == 1 + 3 * 64
+
+
+def test_slip_drops_lock_into_the_gears():
+    logic = Control(units=UNIFORM)
+    preset(logic)
+    for k in range(1, 300):
+        logic.cycle(k % 2, k)
+    assert logic.outputs().lock
+    logic.cycle(0, 301)
+    logic.cycle(1, 302)
+    logic.cycle(0, 303)
+    assert not logic.outputs().lock and logic.state.mode == ACQUIRE and logic.state.band == 16
+
+
+def test_pinned_accumulator_never_wraps():
+    logic = Control(units=UNIFORM)
+    preset(logic, band=31, fine=250)
+    for k in range(1, 900):
+        outputs = logic.cycle(0, k)
+        if logic.dlf.accumulator == control.TOP:
+            assert outputs.fine >= 128
+    assert logic.state.mode == HOLD and logic.outputs().status & 2
+
+
+# closed loop around the model's plant
+
+def closed_loop(corner, n, cycles=2000, seed=1):
+    dco = Dco.from_file(ROOT / "tests" / "cases" / f"dco_{corner}.toml")
+    plant = Plant(dco, Detector(0.0, 2e-12, seed), ratio=n)
+    rng = random.Random(seed)
+    logic = Control(registers={RATIO: n}, units=UNIFORM)
+    bb = count = 0
+    lock_at = None
+    for k in range(cycles):
+        outputs = logic.cycle(bb, count)
+        lock_at = (lock_at if lock_at is not None else k) if outputs.lock else None
+        result = plant.cycle(outputs, dco_noise=(rng.gauss(0, 1e-12), rng.gauss(0, 1e-12)))
+        bb, count = result.bb, result.count
+    return lock_at, logic
+
+
+@pytest.mark.parametrize("corner, n", [("tt", 14), ("ss", 12), ("ff", 15)])
+def test_lock_within_40_us(corner, n):
+    lock_at, logic = closed_loop(corner, n)
+    assert lock_at is not None and lock_at <= 1920
+    assert logic.state.mode == TRACK and not logic.state.band_fail
+
+
+def test_accumulator_starts_at_mid():
+    assert Control(units=UNIFORM).dlf.accumulator == MID
