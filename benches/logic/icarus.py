@@ -1,5 +1,6 @@
 """The control logic's sources, as Icarus Verilog takes them."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -38,3 +39,33 @@ def sources(folder):
     lookup = folder / "gain_lookup_icarus.sv"
     lookup.write_text(lookup_text(read_gain_table(RTL / "gain_table.sv")))
     return [lookup] + [RTL / f"{name}.sv" for name in MODULES]
+
+
+COSIM = Path(__file__).resolve().parent / "cuave_ctrl_cosim.sv"
+COSIM_LIMITS = {"N": (12, 15), "BAND": (0, 31), "UNITS": (0, 7), "ACCUMULATOR": (0, (1 << 20) - 1),
+                "DAC": (0, 127), "KI_UNIT": (0, 0xFFFF)}
+
+
+def compile_cosim(folder, iverilog="iverilog", **parameters):
+    """The d_cosim wrapper as a .vvp file in FOLDER, and the line it prints when ngspice loads it."""
+    unknown = set(parameters) - set(COSIM_LIMITS)
+    if unknown:
+        raise ValueError(f"no wrapper parameter {', '.join(sorted(unknown))}")
+    for name, value in parameters.items():
+        low, high = COSIM_LIMITS[name]
+        if not low <= int(value) <= high:
+            raise ValueError(f"{name} = {value} outside {low} to {high}")
+    folder = Path(folder)
+    target = folder / "cuave_ctrl_cosim.vvp"
+    command = [iverilog, "-g2012", "-s", "cuave_ctrl_cosim", "-o", str(target)]
+    for name, value in parameters.items():
+        command += ["-P", f"cuave_ctrl_cosim.{name}={int(value)}"]
+    command += [str(path) for path in sources(folder) + [COSIM]]
+    status = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if status.returncode != 0 or not target.exists():
+        raise RuntimeError(f"iverilog failed (exit {status.returncode}):\n{status.stderr}")
+    values = {"N": 14, "BAND": 11, "UNITS": 4, "ACCUMULATOR": 0xBB000, "DAC": 55, "KI_UNIT": 20}
+    values.update({name: int(value) for name, value in parameters.items()})
+    banner = ("cuave_ctrl_cosim loaded: N {N} band {BAND} units {UNITS} accumulator {ACCUMULATOR:05x}"
+              " dac {DAC} ki_unit {KI_UNIT}").format(**values)
+    return target, banner
