@@ -1,68 +1,185 @@
 Control logic
 =============
 
-The control logic is synthesisable SystemVerilog on ``clk_ref`` (48 MHz). The
-divider output clocks one Gray-code counter, which is read into the reference
-domain through a two-flop synchroniser. Only ``dlf`` is built so far. The other
-modules below are the design that the next step builds, and their rules are
-given here because their tests are written against them.
+The control logic is synthesisable SystemVerilog under the top ``cuave_ctrl``.
+It runs on ``clk_ref`` (48 MHz) and sets every code of the analog blocks: the
+coarse band, the fine code from the loop filter, the number of proportional
+units that ``bb`` switches, the trim DAC code, the rail level and the divide
+ratio. The only other clock is the divider output, which clocks one Gray-code
+counter. ``model/control.py`` is its bit-true twin, and the logic testbench
+compares the two on every cycle.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 10 75
+   :widths: 16 84
 
    * - Module
-     - Built
      - Function
    * - ``dlf``
-     - yes
      - 20-bit accumulator with 8 MSBs to the fine bank and a first-order
-       delta-sigma modulator on the 12-bit fraction. ``bb`` is sampled on the
-       rising edge of ``clk_ref``; high counts down. The sum of MSBs, carry and
-       proportional term saturates at 0 and 255 and the accumulator never
-       wraps.
+       delta-sigma modulator on the 12-bit fraction. ``bb`` high counts down.
+       The sum of MSBs, carry and proportional term saturates at 0 and 255.
+   * - ``div_count``
+     - Gray counter on ``div``, captured on the falling edge of ``clk_ref`` and
+       retimed to the rising edge. It gives the divider cycles counted in each
+       reference cycle (``delta``) and the count of each 1,024-cycle window.
    * - ``band_search``
-     - no
-     - Binary search of the coarse code with N fixed, the fine code at mid and
-       ``pb`` held. Each bit waits 4 cycles and counts divider cycles over 128
-       reference cycles against 128.
-   * - ``acquire``
-     - no
-     - Runs the gears (a digital proportional term and a larger Ki, stepped
-       down every 64 cycles), then lock detection. Signed slips, the divider
-       count less the reference count, are summed during the gears. A non-zero
-       sum moves the band by one in its direction and restarts the gears. An
-       accumulator held at either end for 32 cycles does the same for errors
-       inside the fine range. Before lock is asserted, the step to each
-       neighbouring band is measured as the difference between settled fine
-       codes in both bands, after leaving the outer eighth of the fine range.
-       A band move at code 0 or 31 stops and sets ``band_fail``.
-   * - ``track``
-     - no
-     - In lock, a fine code in the outer eighth of its range moves the band by
-       one and shifts the fine code by the step measured before lock, with
-       lock kept asserted.
+     - Binary search of the coarse code.
    * - ``trim``
-     - no
-     - With the loop open, compares counts at the upper and lower rail levels
-       and binary-searches the DAC for the sign change, after measuring both
-       end codes. If their signs agree, ``trim_fail`` is set and the end code
-       with the smaller difference is kept. The rail returns to the middle
-       level.
+     - Sign search of the trim DAC code between the upper and lower rail levels.
+   * - ``acquire``
+     - Gears, band moves, neighbour step measurement and the band register. It
+       holds ``track`` and ``gain_lookup``.
+   * - ``track``
+     - Band move in tracking when the fine code enters the outer eighth.
+   * - ``gain_lookup``
+     - Units of the band found, from the package ``gain_table``.
    * - ``lock_det``
-     - no
-     - Asserts lock only after three consecutive 64-cycle windows, each with
-       the ``bb`` balance within ±16, the fine code within ±4 LSB and no slip.
-       A cycle slip (a divider count per reference cycle other than one) or
-       an accumulator saturated for 32 cycles deasserts it.
-   * - ``freq_mon``
-     - no
-     - Counts divider cycles over 1,024-reference-cycle windows against
-       programmable limits and raises an out-of-range flag.
+     - Lock windows, lock and loss of lock.
    * - ``regs``
-     - no
-     - Sixteen 16-bit registers. A write of N outside 12 to 15 is refused and
-       sets an error bit.
+     - Sixteen 16-bit registers on a synchronous port.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk_ref``
+     - in
+     - Buffered reference clock.
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, released synchronously to ``clk_ref`` by the chip's
+       reset controller.
+   * - ``bb``
+     - in
+     - Retimed detector bit, high when the reference leads. It changes after
+       the falling edge of ``clk_ref`` and is sampled on the rising edge.
+   * - ``div``
+     - in
+     - Divider output.
+   * - ``addr[3:0]``, ``wdata[15:0]``, ``we``
+     - in
+     - Register port, written on the rising edge of ``clk_ref``.
+   * - ``rdata[15:0]``
+     - out
+     - Register at ``addr``, combinational.
+   * - ``en``
+     - out
+     - DCO start. Low in reset, which holds the ring, and high from the first
+       edge after reset.
+   * - ``coarse[4:0]``, ``fine[7:0]``
+     - out
+     - Bank codes. A higher code is more capacitance and a lower frequency.
+   * - ``prop[2:0]``
+     - out
+     - Number of proportional units that ``bb`` switches. 0 during start-up,
+       band search, trim and hold.
+   * - ``dac[6:0]``
+     - out
+     - Trim DAC code.
+   * - ``rail_step[1:0]``
+     - out
+     - Rail level: 00 low, 01 middle, 11 high.
+   * - ``ratio[2:0]``
+     - out
+     - Divider cells p2 p1 p0, N = 8 + 4·p2 + 2·p1 + p0.
+   * - ``lock``
+     - out
+     - Lock.
+
+Sequence
+--------
+
+Reset release starts the sequence with the trim code of the programmed N on
+the DAC. The DCO is released on the first edge and given 24 cycles to start.
+
+The band search then runs with the fine code at mid and ``prop`` at 0. For each
+of the five bits from the MSB it sets the bit, waits 4 cycles and sums the
+divider cycles less the reference cycles over 128 cycles. A positive sum means
+the DCO is fast, so the bit (more capacitance) is kept. The search ends in the
+band whose mid-code frequency lies just above the target, and the number of
+proportional units is read from the gain table at that band.
+
+Acquisition runs four gears of 64 cycles from the fine code at mid. Each gear
+adds a digital proportional term to the fine code and a larger integral step,
+and both fall gear by gear to the tracking gains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Proportional term (fine LSB)
+     - Integral step (accumulator LSB a cycle)
+     - Default at 4 units
+   * - gear g (0 to 3)
+     - ``kp_start`` >> g
+     - Ki_track << (``ki_shift`` · (4 − g))
+     - 64, 32, 16, 8 and 20480, 5120, 1280, 320
+   * - tracking
+     - 0
+     - Ki_track = ``prop`` · ``KI_UNIT``
+     - 0 and 80
+
+The fine LSB is 4096 accumulator LSBs. The integral step and the analog
+proportional step both scale with the units, because the fine LSB and the unit
+step both scale with the ring's capacitance.
+
+During the gears the band moves by one, with the fine code back at mid and
+the gears restarted, in these cases:
+
+- the accumulator held at 0 or its top for 32 cycles, towards the end it is
+  held at, unless divider slips were counted in that gear, whose sign then
+  decides,
+- a non-zero sum of signed slips (divider cycles less reference cycles) over
+  any gear after the first, in its direction.
+
+A positive slip sum means the DCO is fast and moves to a higher band. The
+slips take precedence over the pinned end because ``bb`` aliases when the
+divider runs far from the reference. A move beyond band 0 or 31 stops the
+logic in hold with ``band_fail`` set and every code kept.
+
+After the last gear a fine code in the outer eighth (below 32 or from 224 up)
+moves the band towards the middle of the range, shifts the fine code by the
+nominal step ``BAND_STEP`` and runs the gears again. The step to each
+neighbouring band is then measured before lock. The loop moves to the
+neighbour with the fine code shifted by the nominal step, settles in gears 1
+to 3 of 32 cycles each, and the step is the difference of the two settled
+accumulators. The lower neighbour follows the same way, and the loop returns
+to its band with its accumulator and settles in gears 2 and 3. A neighbour is
+visited only where its expected code lies 16 codes or more inside the range,
+and its result counts only if the settled code lies 8 or more inside the
+range with no slip in the last gear. A step that could not be measured takes
+the other neighbour's, and if neither was measured the nominal step stands and
+status bit 4 is set. This happens when the code lies near mid-range and the
+step is more than half the fine range, as it is at ff.
+
+Tracking uses only the analog proportional units and Ki_track. A fine code
+that enters the outer eighth moves the band by one, shifts the accumulator by
+the measured step (its fraction kept) and runs a short settle in gears 2 and
+3 of 32 cycles, with lock kept asserted. The settle absorbs the error of the
+step and measures the step again at the code where it was needed.
+
+Lock
+----
+
+``lock_det`` runs in tracking over windows of 64 cycles. A window is clean
+when the sum of ``bb`` (+1 high, −1 low) lies within ±16 and the fine code
+(the accumulator's MSBs) stays within ±4 of its value in the window's first
+cycle. Lock is asserted at the end of the third clean window in a row.
+
+Only a cycle slip (a divider count other than one in a reference cycle) or an
+accumulator held at 0 or its top for 32 cycles drops lock. The loop then keeps
+its band and fine code and runs the gears again, and moves the band only by
+the rules of the gears. The measured steps are kept. Slips are ignored for
+the first 3 cycles of tracking, because the count pipeline still holds the
+cycles from before a preset start. A new N, a restart command or reset starts
+the band search again.
 
 Gray counter capture
 --------------------
@@ -72,10 +189,279 @@ and the Gray counter changes on that divider edge. The first synchroniser flop
 therefore captures the counter on the falling edge of ``clk_ref``, half a
 reference cycle away from the change, and the second flop retimes it to the
 rising edge. A capture on the rising edge would sample the counter while it
-changes and read differences of 0 or 2 as slips.
+changes and read differences of 0 or 2 as slips. The ring is held while
+``rst_n`` is low, so no divider edge comes near the reset release and the
+counter needs no reset synchroniser.
+
+Trim
+----
+
+The trim command runs the band search for the programmed N, then searches
+the DAC with the loop open (fine code at mid, ``prop`` at 0). Each code is
+measured as the divider cycles counted at the upper rail level less those at
+the lower level, over windows of 128 · 2^``TRIM_WINDOW`` reference cycles
+(65,536 at most), each after 16 cycles of settling. Codes 0 and 127 are
+measured first. If their differences have the same sign, ``trim_fail`` is set
+and the end code with the smaller difference is kept. Otherwise a binary
+search brackets the sign change and keeps the bracketing code with the smaller
+difference, or the code whose difference is zero. The rail returns to the
+middle level, the code is written to the trim register of the programmed N,
+and acquisition follows. At the default window of 4,096 cycles the trim takes
+about 9 measurements of 8,224 cycles, 1.5 ms.
+
+Preset start
+------------
+
+The preset-start command loads the band, the units and the DAC code from
+``PRESET_CODES`` and the accumulator from ``PRESET_FINE``, and enters tracking
+with lock detection running and the nominal step. The DAC keeps the preset
+code until the next restart. The transistor loop testbench starts this way,
+through ``benches/logic/cuave_ctrl_cosim.sv``, a d_cosim wrapper whose ports
+and parameters are described in the module. The wrapper writes the registers
+in the first five cycles after reset and drives the preset codes itself until
+the preset has taken effect, so the analog blocks never see the start-up
+codes. ``benches/logic/icarus.py`` compiles it with the parameters and gives
+the line that it prints when ngspice loads it.
+
+Registers
+---------
+
+Writes take effect on the rising edge of ``clk_ref`` with ``we`` high. A command
+takes effect on the edge after its write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 32 12 32
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Function
+   * - 0x0
+     - ``RATIO``
+     - [3:0] N
+     - 12
+     - A write outside 12 to 15 is refused and sets the N error bit. A
+       valid write restarts the band search.
+   * - 0x1
+     - ``COMMAND``
+     - [0] restart, [1] trim, [2] preset start
+     - reads 0
+     - Restart runs the band search, trim runs it and then the trim.
+   * - 0x2
+     - ``GEARS``
+     - [7:0] ``kp_start``, [9:8] ``ki_shift``
+     - 64, 2
+     - Gear gains.
+   * - 0x3
+     - ``KI_UNIT``
+     - [15:0]
+     - 20
+     - Tracking integral step for each proportional unit.
+   * - 0x4 to 0x7
+     - ``TRIM_12`` to ``TRIM_15``
+     - [6:0]
+     - 64
+     - Trim DAC code for each N. The DAC takes the code of the programmed N.
+   * - 0x8
+     - ``TRIM_WINDOW``
+     - [3:0]
+     - 5
+     - Trim window of 128 · 2^value cycles, 65,536 from value 9 up.
+   * - 0x9
+     - ``PRESET_CODES``
+     - [4:0] band, [7:5] units, [14:8] DAC
+     - 16, 4, 64
+     - Codes of a preset start.
+   * - 0xA
+     - ``PRESET_FINE``
+     - [15:0] accumulator [19:4]
+     - 0x8000
+     - Accumulator of a preset start, the fine code in [15:8].
+   * - 0xB
+     - ``BAND_STEP``
+     - [7:0]
+     - 145
+     - Nominal band step in fine LSBs.
+   * - 0xC
+     - ``MONITOR_LOW``
+     - [15:0]
+     - 0
+     - Held for the frequency monitor.
+   * - 0xD
+     - ``MONITOR_HIGH``
+     - [15:0]
+     - 0xFFFF
+     - Held for the frequency monitor.
+   * - 0xE
+     - ``MONITOR_COUNT``
+     - [15:0], read only
+     - 0
+     - Divider cycles in the last window of 1,024 reference cycles, counted
+       from reset.
+   * - 0xF
+     - ``STATUS``
+     - [0] lock, [1] ``band_fail``, [2] ``trim_fail``, [3] N error,
+       [4] nominal step, [7:5] mode, [12:8] band
+     - 0x1000
+     - Writing 1 to bit 3 clears the N error. Modes: 0 start, 1 band search,
+       2 trim, 3 acquisition, 4 tracking, 5 hold.
+
+The reset value of ``STATUS`` is band 16 in the start mode.
 
 Lock time
 ---------
 
 The lock time is taken from reset release to the first assertion of lock after
-which lock and a bounded phase error hold to the end of the run.
+which lock holds to the end of the run. The specification allows 40 µs, with
+the trim loaded from its register. The budget counts every step at its longest
+in the sequence above, with one band move during acquisition and both
+neighbours visited.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - µs
+   * - DCO start
+     - 24
+     - 0.50
+   * - band search, 5 × (4 + 128)
+     - 660
+     - 13.75
+   * - gears, 4 × 64
+     - 256
+     - 5.33
+   * - one band move and the gears again
+     - 256
+     - 5.33
+   * - upper and lower neighbours, 2 × 3 × 32, and the return, 2 × 32
+     - 256
+     - 5.33
+   * - lock detection, 3 × 64
+     - 192
+     - 4.00
+   * - total
+     - 1,644
+     - 34.25
+
+The margin against 40 µs is 5.75 µs. The neighbour settles start from gear 1,
+whose proportional term of 32 LSB exceeds the error of the nominal step, so
+the loop captures the neighbour's frequency without a slip. The synthetic DCO tables of tt, ss and ff place the true
+step between 123 and 166 LSB, at most 22 LSB from the nominal 145. A second
+band move during acquisition adds 256 cycles and leaves 0.4 µs.
+
+Timing constraints
+------------------
+
+``rtl/cuave_ctrl.sdc`` gives ``clk_ref`` 20.833 ns and ``div`` 6.083 ns, 1.2
+times the fastest band at ff over N = 12 (``dco_fmax`` of 1,644.2 MHz in the CI
+run of the ``dco`` testbench at ff). The path from the Gray counter to its
+capture flop is bounded to one divider period, because a Gray code tolerates
+any phase between the clocks. ``bb`` has an input delay after the falling edge
+of ``clk_ref`` of 0.335 ns, the clock-to-output of the detector's retiming flop
+that ``benches/blocks/bbpd.py`` measured at ss (1.71 V, 125 °C) with the ss
+corner header of ``signoff sim``. The register port has 30 % of the period on
+each side, and the codes to the analog blocks must settle within half a
+reference period.
+
+Logic testbench
+---------------
+
+``benches/logic/bench.py`` (the ``logic`` testbench, ``make logic``) runs the
+RTL in Icarus under cocotb, with the twin and the model's plant
+(``model/plant.py`` with the synthetic DCO tables in ``tests/cases/``) in
+Python. Every cycle the same ``bb``, divider edges and register writes go into
+the RTL and the twin, and every output and the status register are compared.
+The plant gets the codes and returns the next ``bb``, the divider count at the
+falling edge and the phase error, and the testbench places the divider edges
+at their times within the cycle. Directed cases drive ``bb`` and the divider
+edges themselves. The testbench then runs a reset test in plain Icarus, which
+counts the output ports that are unknown at any sample in reset (with every
+input unknown) or in 400 cycles after it. It prints ``failures`` (failed
+checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Checks
+   * - ``lock_C_nN``
+     - Lock from reset at N = 12 to 15 with the tt, ss and ff tables, within
+       40 µs and held to the end of 2,200 cycles, phase error within 100 ps
+       over the last 128 cycles, measured steps within 4 LSB of the table's.
+   * - ``measured_steps``
+     - Neighbour visits before lock, and the step against the table's.
+   * - ``trim_success``
+     - Trim at N = 14 (window 2,048) within 4 codes of the table's null, rail
+       levels, the stored code, lock after the trim.
+   * - ``trim_fail_low_end``, ``trim_fail_high_end``
+     - Pushing of one sign at both ends: ``trim_fail`` set, the end code with
+       the smaller difference kept (0 and 127), rail back at the middle.
+   * - ``ratio_writes``
+     - N = 8 and 16 refused with the error bit and no restart, the bit
+       cleared, N = 15 taken with a restart and lock.
+   * - ``beyond_reach_slow``, ``beyond_reach_fast``
+     - A DCO at 0.4 and 3 times the table's frequency ends in hold with
+       ``band_fail`` at band 0 and 31.
+   * - ``slip_relock``
+     - One divider cycle lost in lock drops lock and relocks in the same band
+       without a search.
+   * - ``gray_skew``
+     - Divider edges swept from 1.5 ns before to 1.5 ns after the rising edge
+       of ``clk_ref`` with 40 ps rms jitter: no slip read, lock held, the
+       monitor count.
+   * - ``signed_slips_fast``, ``signed_slips_slow``
+     - An extra or a missing divider edge every 16 cycles moves the band up or
+       down at the end of the second gear.
+   * - ``lock_windows``
+     - A window with a ``bb`` sum of 40 delays lock to the end of the third
+       clean window after it.
+   * - ``pinned_no_wrap``
+     - ``bb`` held low at band 31 and high at band 0: the accumulator pins,
+       the fine code never wraps, ``band_fail`` is set.
+   * - ``band_pairs``
+     - A tracking band move in lock from every band to the next at tt, with
+       the DCO cooled slowly: lock held, phase error within 2 ns.
+
+All 26 cases passed with no failed check and no unknown output in the reset
+test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision
+711c41a, 115 s of CPU time). The lock times below come from the RTL and the
+twin around the model's synthetic DCO tables, so they are model figures. N is
+written in the first cycle where it is not 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock time (µs)
+     - N = 12
+     - N = 13
+     - N = 14
+     - N = 15
+   * - tt table
+     - 28.25
+     - 27.15
+     - 27.15
+     - 27.81
+   * - ss table
+     - 26.92
+     - 27.69
+     - 27.15
+     - 27.69
+   * - ff table
+     - 27.58
+     - 28.48
+     - 26.48
+     - 27.15
+
+In the same run the phase error held within 14.3 ps over the last 128 cycles
+of every lock case, the trim at tt kept code 56 against the table's null at
+55.0, and the loop relocked 514 cycles after a lost divider cycle.
+
+Icarus 13 takes no array parameters, packed or unpacked, so the testbench
+replaces ``rtl/gain_lookup.sv`` by a case statement that
+``benches/logic/icarus.py`` writes from the same table. The twin reads the
+table too, so a wrong lookup shows as a mismatch of ``prop``.

@@ -29,8 +29,9 @@ the pending list of the sign-off (``signoff/pending``).
        End detection reads the accumulator.
      - ``tests/test_dlf.py`` pins the accumulator at each end, with and
        without the proportional term, and checks that the code never wraps.
-       Logic testbench cases follow with the control logic.
-     - covered (``dlf``)
+       Logic testbench case ``pinned_no_wrap`` pins it at both ends in the
+       whole control logic.
+     - covered (``dlf``, ``logic``)
    * - 2
      - Loss of lock after 32 equal decisions fires at about 0.8 of the
        proportional step, which a 2 mV supply step gives, and each drop
@@ -39,8 +40,8 @@ the pending list of the sign-off (``signoff/pending``).
      - Only a cycle slip or a saturated accumulator deasserts lock. The loop
        keeps its band and fine code and re-enters the gears.
      - Model runs with a 20 mVpp supply tone from 30 kHz to 10 MHz and a
-       10 mV step. Logic testbench case of a cycle slip.
-     - pending
+       10 mV step. Logic testbench case ``slip_relock``.
+     - logic covered, model pending
    * - 3
      - A ladder hung on ``vdd`` while the trim moves only the rail loses half
        of the trimmed cancellation on the chip.
@@ -57,7 +58,7 @@ the pending list of the sign-off (``signoff/pending``).
        and returns to the middle.
      - ``pushing`` prints the null's offset from the operating rail. The logic
        testbench checks the final rail level.
-     - covered (``pushing``), logic pending
+     - covered (``pushing``, ``logic`` cases ``trim_*``)
    * - 5
      - The smallest MIM pair in series switches three to twenty times the
        wanted proportional step.
@@ -96,9 +97,9 @@ the pending list of the sign-off (``signoff/pending``).
      - high
      - Eight fine bits, and in lock a band move with a fine-code shift, lock
        kept asserted.
-     - Model run with a 10 °C/ms warm-up ramp. Logic testbench case of a
-       tracking band move.
-     - pending
+     - Model run with a 10 °C/ms warm-up ramp. Logic testbench case
+       ``band_pairs``, a move in lock between every pair of bands at tt.
+     - logic covered, model pending
    * - 10
      - A retiming flop on the reference's rising edge changes ``bb`` inside
        the accumulator's capture window.
@@ -115,17 +116,18 @@ the pending list of the sign-off (``signoff/pending``).
      - medium
      - Both end codes are measured first. If their signs agree the end code
        with the smaller difference is kept and ``trim_fail`` is set.
-     - Trim search of the ``pushing`` testbench. Logic testbench's failing
-       calibration case later.
-     - covered (``pushing``), logic pending
+     - Trim search of the ``pushing`` testbench. Logic testbench cases
+       ``trim_fail_low_end`` and ``trim_fail_high_end`` check the kept code.
+     - covered (``pushing``, ``logic``)
    * - 12
      - A write of N = 8 drives the search to the top code and the band move
        wraps to code 0, far outside the divider's constraint.
      - medium
      - Registers refuse N outside 12 to 15 and set an error bit. Band moves
        stop at codes 0 and 31 with ``band_fail``.
-     - Logic testbench cases for N = 8, N = 16 and an unreachable target.
-     - pending
+     - Logic testbench cases ``ratio_writes`` and ``beyond_reach_slow`` and
+       ``beyond_reach_fast``.
+     - covered (``logic``)
    * - 13
      - Locked, the divider's Gray counter changes on the edge that the
        reference edge is aligned to, so its synchroniser samples it during
@@ -133,8 +135,8 @@ the pending list of the sign-off (``signoff/pending``).
      - high
      - The first synchroniser flop captures the counter on the falling edge
        of ``clk_ref``, half a reference cycle from the locked divider edge.
-     - Logic case sweeping the skew through zero with jitter.
-     - pending
+     - Logic case ``gray_skew`` sweeps the skew through zero with jitter.
+     - covered (``logic``)
    * - 14
      - With the target up to 1.6 % beyond the fine range after the band
        search, a slipping bang-bang detector gives no steady sign, so the
@@ -143,17 +145,20 @@ the pending list of the sign-off (``signoff/pending``).
      - Signed slips (divider minus reference count) are summed during the
        gears. A non-zero sum moves the band in its direction. The saturation
        rule stays for smaller errors.
-     - Logic and model cases with the target beyond each band's fine range.
-     - pending
+     - Logic cases ``signed_slips_fast`` and ``signed_slips_slow``, and the
+       twelve lock cases, in which the target often lies beyond the first
+       band's fine range. Model cases later.
+     - logic covered, model pending
    * - 15
      - A band move in lock shifts the fine code by a step measured only to
        one count in 128 (about 26 fine LSBs), so the phase drifts half a cycle
        before the integrator follows.
      - high
      - Before lock is asserted, the neighbouring band steps are measured as
-       differences between settled fine codes in both bands.
-     - Moves in lock at every adjacent code pair, in the model.
-     - pending
+       differences between settled fine codes in both bands. A move in lock
+       also runs a short settle that measures the step again.
+     - Logic cases ``measured_steps`` and ``band_pairs``. Model runs later.
+     - logic covered, model pending
    * - 16
      - Slipping once every 62 cycles, the detector's balance and the fine
        code both stay within the lock window, so lock is asserted 1.6 % off
@@ -162,5 +167,6 @@ the pending list of the sign-off (``signoff/pending``).
      - Lock is asserted only after three consecutive 64-cycle windows that
        meet both limits with no slip. The lock time counts only a lock that
        holds, with bounded phase error, to the end of the run.
-     - Model lock-time runs with the target beyond the fine range.
-     - pending
+     - Logic case ``lock_windows``. Model lock-time runs with the target
+       beyond the fine range.
+     - logic covered, model pending
