@@ -1,10 +1,10 @@
 """Cases of the logic testbench: the RTL in Icarus, its twin and the model's plant."""
 
 import json
-from bisect import bisect_left, bisect_right
 import os
 import random
 import sys
+from bisect import bisect_left, bisect_right
 from pathlib import Path
 
 import cocotb
@@ -14,9 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import handover, lock_cycle, pushing_null, true_step  # noqa: E402
 from harness import Harness, dco_table, start_clock  # noqa: E402
 from model import control  # noqa: E402
-from model.control import (COMMAND, COMMAND_PRESET, COMMAND_TRIM, FRACTION_BITS, HOLD,  # noqa: E402
-                           MID, PRESET_CODES, PRESET_FINE, RATIO, SEARCH, STATUS, STATUS_N_ERROR,
-                           TOP, TRACK, TRIM, TRIM_12, TRIM_WINDOW, ACQUIRE, UP, DOWN)
+from model.control import (ACQUIRE, COMMAND, COMMAND_PRESET, COMMAND_TRIM, DOWN,  # noqa: E402
+                           FRACTION_BITS, HOLD, PRESET_CODES, PRESET_FINE, RATIO, SEARCH, STATUS,
+                           STATUS_N_ERROR, TOP, TRACK, TRIM, TRIM_12, TRIM_WINDOW, UP)
 
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 
@@ -64,7 +64,7 @@ def check_steps(harness, dco):
 
 async def lock_from_reset(dut, corner, n, name, seed=1):
     await start_clock(dut)
-    harness = Harness(dut, name, print)
+    harness = Harness(dut, name)
     dco = dco_table(corner)
     await harness.reset(registers={RATIO: n} if n != 12 else {}, dco=dco, seed=seed)
     await harness.run(LOCK_RUN)
@@ -94,7 +94,7 @@ async def lock(dut, corner, n):
 async def measured_steps(dut):
     """Neighbouring steps are measured, and lock comes only after the visits."""
     await start_clock(dut)
-    harness = Harness(dut, "measured_steps", print)
+    harness = Harness(dut, "measured_steps")
     dco = dco_table("tt")
     await harness.reset(registers={}, dco=dco, seed=5)
     await harness.run(LOCK_RUN)
@@ -133,7 +133,7 @@ async def run_trim(harness, limit):
 @cocotb.test()
 async def trim_success(dut):
     await start_clock(dut)
-    harness = Harness(dut, "trim_success", print)
+    harness = Harness(dut, "trim_success")
     dco = dco_table("tt")
     await harness.reset(registers={RATIO: 14, TRIM_WINDOW: 4, COMMAND: COMMAND_TRIM}, dco=dco)
     step = await run_trim(harness, 60000)
@@ -150,7 +150,7 @@ async def trim_success(dut):
 
 async def trim_failure(dut, name, pushing, expected):
     await start_clock(dut)
-    harness = Harness(dut, name, print)
+    harness = Harness(dut, name)
     dco = dco_table("tt", dac_pushing=pushing)
     await harness.reset(registers={RATIO: 13, TRIM_WINDOW: 3, COMMAND: COMMAND_TRIM}, dco=dco)
     step = await run_trim(harness, 20000)
@@ -176,7 +176,7 @@ async def trim_fail_high_end(dut):
 @cocotb.test()
 async def ratio_writes(dut):
     await start_clock(dut)
-    harness = Harness(dut, "ratio_writes", print)
+    harness = Harness(dut, "ratio_writes")
     await harness.reset(dco=dco_table("tt"))
     await harness.run(40)
     before = harness.history[-1]
@@ -212,7 +212,7 @@ async def ratio_writes(dut):
 
 async def beyond_reach(dut, name, scale, band):
     await start_clock(dut)
-    harness = Harness(dut, name, print)
+    harness = Harness(dut, name)
     base = dco_table("tt")
     dco = dco_table("tt", band_fast_hz=[f * scale for f in base.table["band_fast_hz"]],
                     band_slow_hz=[f * scale for f in base.table["band_slow_hz"]],
@@ -243,7 +243,7 @@ async def beyond_reach_fast(dut):
 @cocotb.test()
 async def slip_relock(dut):
     await start_clock(dut)
-    harness = Harness(dut, "slip_relock", print)
+    harness = Harness(dut, "slip_relock")
     await harness.reset(registers={RATIO: 14}, dco=dco_table("tt"))
     await harness.run(LOCK_RUN, until=lambda step: step.outputs.lock)
     await harness.run(64)
@@ -299,7 +299,7 @@ async def preset_start(harness, band=16, fine=128):
 async def gray_skew(dut):
     """Divider edges swept through the rising edge of clk_ref, with jitter."""
     await start_clock(dut)
-    harness = Harness(dut, "gray_skew", print)
+    harness = Harness(dut, "gray_skew")
     await preset_start(harness)
     cycles = 1100
     edges = directed_edges(cycles + 2, lambda k: -1500 + 3000 * k / cycles, 40, 3)
@@ -316,7 +316,7 @@ async def gray_skew(dut):
 
 async def signed_slips(dut, name, extra, band):
     await start_clock(dut)
-    harness = Harness(dut, name, print)
+    harness = Harness(dut, name)
     await preset_start(harness)
     cycles = 700
     edges = directed_edges(cycles + 2, lambda k: 5000, 0, 1)
@@ -352,7 +352,7 @@ async def signed_slips_slow(dut):
 async def lock_windows(dut):
     """Lock needs three clean 64-cycle windows in a row."""
     await start_clock(dut)
-    harness = Harness(dut, "lock_windows", print)
+    harness = Harness(dut, "lock_windows")
     await preset_start(harness)
     cycles = 420
     bits = [k % 2 for k in range(cycles)]
@@ -373,7 +373,7 @@ async def lock_windows(dut):
 async def pinned_no_wrap(dut):
     """bb held at one level pins the accumulator; the fine code never wraps."""
     await start_clock(dut)
-    harness = Harness(dut, "pinned_no_wrap", print)
+    harness = Harness(dut, "pinned_no_wrap")
     await preset_start(harness, band=31, fine=250)
     cycles = 900
     edges = directed_edges(2 * cycles + 4, lambda k: 5000, 0, 4)
@@ -408,7 +408,7 @@ async def band_pairs(dut):
     """A tracking band move in lock between every adjacent pair of bands at tt."""
     await start_clock(dut)
     dco = dco_table("tt")
-    harness = Harness(dut, "band_pairs", print)
+    harness = Harness(dut, "band_pairs")
     misses = []
     n, start_code, rate = 14, 221, 0.003
     for band in range(31):

@@ -53,10 +53,9 @@ class Step:
 class Harness:
     """Drives the RTL and the twin with the same stimulus and compares them every cycle."""
 
-    def __init__(self, dut, name, log):
+    def __init__(self, dut, name):
         self.dut = dut
         self.name = name
-        self.log = log
         self.checks = 0
         self.failures = 0
         self.notes = []
