@@ -429,7 +429,7 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
 
 All 26 cases passed with no failed check and no unknown output in the reset
 test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision
-711c41a, 115 s of CPU time). The lock times below come from the RTL and the
+0c9666d, 105 s of CPU time). The lock times below come from the RTL and the
 twin around the model's synthetic DCO tables, so they are model figures. N is
 written in the first cycle where it is not 12.
 
