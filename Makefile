@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop dco pushing signoff plots clean
+.PHONY: all test loop dco pushing logic signoff plots clean
 
 all: test loop
 
@@ -30,6 +30,10 @@ dco: $(VENV)/installed
 
 pushing: $(VENV)/installed
 	signoff sim $(CONFIG) pushing --corner tt
+
+# control logic around the model, with its reset test
+logic: $(VENV)/installed
+	signoff sim $(CONFIG) logic --corner tt
 
 plots: loop dco
 
