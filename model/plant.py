@@ -20,7 +20,9 @@ control logic drives them; Codes below is one such. A low en holds the ring
 and the divider. The divide ratio N is the attribute ratio. Supply volts,
 temperature, DCO timing noise (seconds added to the DCO's edges in the tail
 and in the first half, positive delays them) and the reference edge's jitter
-(seconds, positive late) can be given for each cycle.
+(seconds, positive late) can be given for each cycle. With trace set to a
+list, every stretch of constant frequency is appended to it as (start time,
+DCO phase in cycles, frequency).
 """
 
 from collections import namedtuple
@@ -65,10 +67,24 @@ class Plant:
         self.sampled = 0
         self.codes = None
         self.edges = []
+        self.periods = {}
+        self.gains = {}
+        self.trace = None
 
     def frequency(self, codes, pb, supply, temperature):
-        rail = self.dco.rail_voltage(supply, codes.rail_step)
-        return self.dco.frequency(codes.coarse, codes.fine, codes.prop, pb, codes.dac, rail, temperature)
+        # the table lookups dominate a cycle, so their results are kept for the run
+        key = (codes.coarse, codes.fine, codes.prop, pb)
+        period = self.periods.get(key)
+        if period is None:
+            period = self.periods[key] = self.dco.period(*key)
+        key = (codes.dac, codes.rail_step, supply, temperature)
+        gain = self.gains.get(key)
+        if gain is None:
+            if len(self.gains) > 4096:
+                self.gains.clear()
+            rail = self.dco.rail_voltage(supply, codes.rail_step)
+            gain = self.gains[key] = self.dco.gain(codes.dac, rail, temperature)
+        return gain / period
 
     def run(self, codes, until, noise, supply, temperature):
         """DCO phase from now to UNTIL, keeping the times of divider edges passed."""
@@ -77,6 +93,8 @@ class Plant:
             return
         frequency = self.frequency(codes, self.pb, supply, temperature)
         self.phase -= noise * frequency
+        if self.trace is not None:
+            self.trace.append((self.now, self.phase, frequency))
         while self.phase + frequency * (until - self.now) >= self.next_edge:
             edge = self.now + (self.next_edge - self.phase) / frequency
             self.edges.append(edge)
