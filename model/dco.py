@@ -189,14 +189,16 @@ class Dco:
     def fine_kick(self, before, after):
         """Edge shift in seconds when the fine code steps from BEFORE to AFTER.
 
-        A step that toggles bit 4 or above takes the measured all-bit kick,
-        a smaller one the least significant bit's.
+        The shift grows with the switches that toggle, so it is interpolated
+        between the measured least significant bit alone (weight 1) and every
+        bit at once (weight 255) by the binary weight of the bits toggled.
         """
         if before == after:
             return 0.0
         toggled = _code("fine", before, FINE_TOP) ^ _code("fine", after, FINE_TOP)
-        kind = "all" if toggled >> 4 else "lsb"
-        return self.kicks[f"fine_{kind}_{'up' if after > before else 'down'}"]
+        way = "up" if after > before else "down"
+        lsb, every = self.kicks[f"fine_lsb_{way}"], self.kicks[f"fine_all_{way}"]
+        return lsb + (every - lsb) * (toggled - 1) / (FINE_TOP - 1)
 
     def pb_kick(self, before, after, prop):
         """Edge shift in seconds when pb changes with PROP units switched."""
@@ -215,7 +217,7 @@ def _toml_value(value):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise TableError(f"{value!r} can't be written to a table")
-        return repr(value)
+        return repr(float(value))
     if isinstance(value, (list, tuple)):
         return "[" + ", ".join(_toml_value(item) for item in value) + "]"
     raise TableError(f"{value!r} of type {type(value).__name__} can't be written to a table")

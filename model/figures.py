@@ -61,28 +61,32 @@ def loop_bandwidth(step, lsb, ki, gain):
     return bandwidth(frequencies, transfer), float(np.max(np.abs(transfer)))
 
 
-def spur(trace, carrier, offset, start, stop):
+def spur(trace, carrier, offset, start, stop, points=16):
     """Sideband at OFFSET Hz from the carrier, in dBc, from a plant trace between START and STOP.
 
     The trace's stretches of constant frequency give the DCO's timing error
-    against an ideal clock at CARRIER Hz, x(t) = theta(t) / carrier - t, and
-    its Fourier component at OFFSET is integrated stretch by stretch.
+    against an ideal clock at CARRIER Hz, x(t) = theta(t) / carrier - t, which
+    is sampled POINTS times a period of OFFSET over a whole number of periods.
+    Its straight-line trend is removed, because x holds an arbitrary offset of
+    nanoseconds that would otherwise leak into the sideband, and a Hann window
+    takes the component at OFFSET.
     """
     times = np.array([item[0] for item in trace])
     phases = np.array([item[1] for item in trace])
     frequencies = np.array([item[2] for item in trace])
-    ends = np.append(times[1:], times[-1])
-    inside = (times >= start) & (ends <= stop) & (ends > times)
-    if inside.sum() < 8:
+    if times.size < 8 or np.any(np.diff(times) < 0):
+        raise ValueError("a spur needs a trace of at least 8 stretches in time order")
+    periods = math.floor((stop - start) * offset)
+    if periods < 8 or start < times[0] or stop > times[-1] + 1 / offset:
         raise ValueError("too little of the trace lies between start and stop")
-    begin, end = times[inside], ends[inside]
-    slope = frequencies[inside] / carrier - 1
-    intercept = phases[inside] / carrier - begin - slope * begin
-    omega = 2 * math.pi * offset
-
-    def primitive(t):
-        turn = np.exp(-1j * omega * t)
-        return turn * (1j * (intercept + slope * t) / omega + slope / omega ** 2)
-    component = np.sum(primitive(end) - primitive(begin)) / (end[-1] - begin[0])
-    amplitude = 2 * math.pi * carrier * abs(component)
-    return 20 * math.log10(amplitude) if amplitude > 0 else -math.inf
+    sample = start + np.arange(periods * points) / (offset * points)
+    index = np.searchsorted(times, sample, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("the trace starts after the first sample")
+    x = (phases[index] + frequencies[index] * (sample - times[index])) / carrier - sample
+    relative = sample - sample[0]
+    x = x - np.polyval(np.polyfit(relative, x, 1), relative)
+    window = np.hanning(x.size)
+    amplitude = 2 * abs(np.sum(window * x * np.exp(-2j * math.pi * offset * relative))) / np.sum(window)
+    value = 2 * math.pi * carrier * amplitude / 2
+    return 20 * math.log10(value) if value > 0 else -math.inf

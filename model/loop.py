@@ -37,6 +37,7 @@ class Record:
     fine: np.ndarray
     prop: np.ndarray
     mode: np.ndarray
+    count: np.ndarray
     trace: list | None
 
 
@@ -79,7 +80,7 @@ class Loop:
         supply = _per_cycle("supply", self.supply, cycles, plant.supply)
         temperature = _per_cycle("temperature", self.temperature, cycles, plant.temperature)
 
-        names = ("error", "bb", "lock", "coarse", "fine", "prop", "mode")
+        names = ("error", "bb", "lock", "coarse", "fine", "prop", "mode", "count")
         columns = {name: np.zeros(cycles) for name in names}
         bb, count = 0, 0
         for k in range(cycles):
@@ -94,6 +95,7 @@ class Loop:
             row["fine"][k] = codes.fine
             row["prop"][k] = codes.prop
             row["mode"][k] = logic.state.mode
+            row["count"][k] = count
         return Record(tie=columns["error"] + jitter, trace=plant.trace, **columns)
 
 
@@ -120,3 +122,10 @@ def lock_cycle(record, bound=LOCK_ERROR):
     broken = np.flatnonzero(~steady)
     return int(broken[-1]) + 1 if broken.size else 0
 
+
+
+def held(record, start):
+    """Whether lock stays asserted from cycle START to the end with one divider edge every cycle."""
+    lock = np.asarray(record.lock[start:]) > 0
+    steps = np.diff(np.asarray(record.count[start - 1:]))
+    return bool(lock.size and lock.all() and np.all(steps == 1))

@@ -108,6 +108,9 @@ def test_kicks_by_direction_and_size_of_the_code_step():
     assert dco.fine_kick(127, 128) == pytest.approx(5e-14)
     assert dco.fine_kick(128, 127) == pytest.approx(-6e-14)
     assert dco.fine_kick(50, 50) == 0
+    # bits 0 to 4 toggle, a weight of 31 of the 255 that every bit has
+    assert dco.fine_kick(15, 16) == pytest.approx(3e-14 + (5e-14 - 3e-14) * 30 / 254)
+    assert dco.fine_kick(16, 15) == pytest.approx(-4e-14 + (-6e-14 + 4e-14) * 30 / 254)
 
 
 def test_codes_outside_their_range_raise():

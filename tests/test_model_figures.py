@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from model import control, figures, noise  # noqa: E402
 from model.bbpd import Detector  # noqa: E402
 from model.dco import Dco  # noqa: E402
-from model.loop import Loop, Record, lock_cycle  # noqa: E402
+from model.loop import Loop, Record, held, lock_cycle  # noqa: E402
 from model.plant import Codes, Plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -115,6 +115,16 @@ def test_spur_of_a_triangle_of_timing_error():
     assert figures.spur(trace, carrier, 2 * RATE, 0, (2 * cycles - 1) * period / 2) < expected - 30
 
 
+def test_spur_ignores_a_large_offset_and_a_stray_window():
+    carrier, depth, cycles = 672e6, 1e-4, 400
+    trace = [(start, phase + 12345.678, frequency) for start, phase, frequency in triangle_trace(carrier, depth, cycles)]
+    period = 1 / RATE
+    amplitude = 8 / math.pi ** 2 * depth * period / 4
+    expected = 20 * math.log10(2 * math.pi * carrier * amplitude / 2)
+    found = figures.spur(trace, carrier, RATE, 0.3 * period, 390.7 * period)
+    assert found == pytest.approx(expected, abs=0.3)
+
+
 def test_spur_refuses_a_short_trace():
     with pytest.raises(ValueError):
         figures.spur(triangle_trace(672e6, 1e-4, 2), 672e6, RATE, 0, 1e-6)
@@ -123,12 +133,24 @@ def test_spur_refuses_a_short_trace():
 def test_lock_cycle_of_records():
     def record(lock, error):
         zeros = np.zeros(len(lock))
-        return Record(np.array(error, dtype=float), zeros, zeros, np.array(lock), zeros, zeros, zeros, zeros, None)
+        return Record(np.array(error, dtype=float), zeros, zeros, np.array(lock), zeros, zeros, zeros, zeros,
+                      np.arange(len(lock)), None)
     assert lock_cycle(record([0, 0, 1, 1, 1], [1, 1, 0, 0, 0])) == 2
     assert lock_cycle(record([0, 1, 0, 1, 1], [0, 0, 0, 0, 0])) == 3
     assert lock_cycle(record([0, 1, 1, 1, 0], [0, 0, 0, 0, 0])) is None
     assert lock_cycle(record([1, 1, 1, 1, 1], [0, 0, 1e-9, 0, 0])) == 3
     assert lock_cycle(record([1, 1, 1, 1, 1], [0, 0, math.nan, 0, 0])) == 3
+
+
+def test_held_needs_lock_and_one_divider_edge_a_cycle():
+    zeros = np.zeros(6)
+    def record(lock, count):
+        return Record(zeros, zeros, zeros, np.array(lock), zeros, zeros, zeros, zeros, np.array(count), None)
+    assert held(record([0, 1, 1, 1, 1, 1], [1, 2, 3, 4, 5, 6]), 1)
+    assert not held(record([0, 1, 1, 0, 1, 1], [1, 2, 3, 4, 5, 6]), 1)
+    assert not held(record([0, 1, 1, 1, 1, 1], [1, 2, 3, 5, 6, 7]), 1)
+    assert not held(record([0, 1, 1, 1, 1, 1], [1, 2, 3, 3, 4, 5]), 1)
+    assert not held(record([0, 1, 1, 1, 1, 1], [1, 2, 3, 4, 5, 6]), 6)
 
 
 def test_model_loop_locks_at_each_ratio_on_the_typical_table():
