@@ -186,7 +186,10 @@ def test_fine_kicks_shift_the_edges_after_the_code_step():
         if one.error is not None:
             assert one.error == pytest.approx(-REFERENCE / 4, abs=1e-15)
             shifts.append(two.error - one.error)
-    expected = [0, 0, 0.5e-12, 0.5e-12, 0, 0, 0.5e-12, 2.5e-12, 2.5e-12]
+    # 0 to 15 toggles a weight of 15 and 15 to 16 a weight of 31, of the 255 of every bit
+    fifteen = 0.5e-12 + 1.5e-12 * 14 / 254
+    sixteen = fifteen + 0.5e-12 + 1.5e-12 * 30 / 254
+    expected = [0, 0, 0.5e-12, 0.5e-12, 0, 0, fifteen, sixteen, sixteen]
     assert shifts == pytest.approx(expected, abs=1e-16)
 
 
