@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/cuave.toml
 RUNS := build/signoff/cuave.sim
 
-.PHONY: all test loop dco pushing signoff plots sweep-crossings clean
+.PHONY: all test loop dco pushing model signoff plots sweep-crossings clean
 
 all: test loop
 
@@ -21,7 +21,12 @@ dco:
 pushing:
 	signoff sim $(CONFIG) pushing --corner tt
 
-plots: loop dco
+# block runs and the phase-domain model at typical, with the phase-noise plot
+model:
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) doc/phase_noise.py $(RUNS).model/spec/model/tt doc/phase_noise.png
+
+plots: loop dco model
 
 # every bench at every corner, as CI runs it
 signoff:

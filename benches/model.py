@@ -20,7 +20,8 @@ sys.path.insert(0, str(ROOT))
 import decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
-from model import control, figures, ring, tables  # noqa: E402
+from model import control, figures, noise, ring, tables  # noqa: E402
+from model.bbpd import Detector  # noqa: E402
 from model.dco import Dco, table_text  # noqa: E402
 from model.loop import Loop, held, lock_cycle  # noqa: E402
 from model.noise import DcoNoise  # noqa: E402
@@ -61,6 +62,13 @@ ISF_SPACING = 2
 ISF_STEPS_PER_CYCLE = 100
 KICK_WIDTH = 20e-12
 
+# reference leads of the detector runs: a toggling pair for the buffer's delay,
+# then small leads of each sign, each after a large one of the other sign,
+# because near its offset the sampler keeps its last decision
+DETECTOR_TOGGLE = (200e-12, -200e-12)
+DETECTOR_LEADS = (1e-12, 2.5e-12, 4e-12, 6e-12, 8.5e-12, 12e-12, 17e-12)
+DETECTOR_RESET = 300e-12
+
 NOISE_PHASES = 8
 NOISE_NODES = ("a_p", "a_n", "b_p", "b_n")
 
@@ -73,6 +81,11 @@ TONE_VOLTS = 0.010
 STEP_VOLTS = 0.010
 # pushing after trim is held to 0.2 by its own row, so the supply runs take that bound
 PUSHING_BOUND = 0.2
+# reference tones for the jitter transfer, small against the detector's spread
+TONES = 12
+TONE_SPAN = (0.5e6, 16e6)
+TONE_PEAK = 0.5e-12
+TRANSFER_CYCLES = 1 << 16
 RAMP_KELVIN_PER_S = 10e3
 RAMP_SECONDS = 1e-3
 
@@ -298,6 +311,57 @@ def noise_run(header, netlist, folder, band, bias):
     return frequencies, np.array([row[:, 1] ** 2 for row in rows])
 
 
+def detector_run(header, netlist, folder):
+    """The transistor detector's offset and metastable width, from the smallest lead of each
+    sign that changes its decision."""
+    bbpd = load_block_bench("bbpd")
+    vdd = decks.corner_vdd()
+    includes = spice.include_lines(header, netlist)
+
+    def decided(name, leads, shift):
+        spice.run(bbpd.deck(includes, leads, name, shift), name, folder)
+        wave = spice.read_wrdata(Path(folder) / f"{name}.txt")
+        return bbpd.decisions(wave, vdd, len(leads))
+
+    toggled = decided("detector_toggle", DETECTOR_TOGGLE, 0.0)
+    if [bool(row[1]) for row in toggled] != [lead > 0 for lead in DETECTOR_TOGGLE]:
+        raise spice.SpiceError("the detector does not follow a 200 ps lead and lag")
+    delay = -float(np.mean([row[0] - lead for row, lead in zip(toggled, DETECTOR_TOGGLE)]))
+    sequence = []
+    for lead in DETECTOR_LEADS:
+        sequence += [-DETECTOR_RESET, lead, DETECTOR_RESET, -lead]
+    rows = decided("detector_leads", sequence, delay)
+    rises = rows[1::4]
+    falls = rows[3::4]
+    return (threshold([row[0] for row in rises], [bool(row[1]) for row in rises]),
+            threshold([row[0] for row in falls], [not row[1] for row in falls]))
+
+
+def threshold(leads, changed):
+    """Lead between the largest that left the decision as it was and the smallest that changed it.
+
+    Leads are signed as the change asks (positive to set the output), so the
+    smallest change is the one nearest the offset.
+    """
+    sign = 1 if sum(leads) > 0 else -1
+    kept = [sign * lead for lead, moved in zip(leads, changed) if not moved]
+    moved = [sign * lead for lead, moved in zip(leads, changed) if moved]
+    if not kept or not moved or max(kept) > min(moved):
+        raise spice.SpiceError(f"the detector's decisions do not change once over leads {leads} ({changed})")
+    return sign * (max(kept) + min(moved)) / 2
+
+
+def load_block_bench(name):
+    """A block testbench script of benches/blocks as a module, for its deck and decisions."""
+    import importlib.util
+
+    sys.path.insert(1, str(ROOT / "benches" / "blocks"))
+    spec = importlib.util.spec_from_file_location(f"block_{name}", ROOT / "benches" / "blocks" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def blocks(header, netlist, folder):
     """Every block run the model needs, and the DCO table and noise made from them."""
     sizing = corner_sizing()
@@ -311,6 +375,7 @@ def blocks(header, netlist, folder):
         stepped = pool.submit(step_run, header, netlist, folder, band, hz, temperature)
         sensitivity, residual, phases, bias = isf_run(header, netlist, folder, band, 1 / hz)
         frequencies, densities = noise_run(header, netlist, folder, band, bias)
+        rise, fall = detector_run(header, netlist, folder)
         unit, kicks, rail, unloaded, gains = stepped.result()
 
     vdd = decks.corner_vdd()
@@ -320,6 +385,7 @@ def blocks(header, netlist, folder):
     dco = Dco(content)
     density = ring.frequency_noise(sensitivity, phases, frequencies, densities)
     return dict(dco=dco, band=band, unit=unit, kicks=kicks, residual=residual, sensitivity=sensitivity,
+                detector=Detector.from_thresholds(rise, fall),
                 noise=DcoNoise(frequencies, density), noise_frequencies=frequencies, noise_density=density)
 
 
@@ -328,44 +394,74 @@ def locked_codes(record, start):
     return int(record.coarse[-1]), int(np.median(record.fine[start:])), int(record.prop[-1])
 
 
-def ratio_figures(dco, noise_model, ratio, seed):
+def ratio_figures(dco, noise_model, offset, width, ratio, seed):
     """Jitter, bandwidth, spur and lock time at one N from one long run."""
     registers = {control.TRIM_12 + ratio - 12: TABLE_DAC}
     cycles = LOCK_START + SETTLE_CYCLES + ANALYSIS_CYCLES
-    record = Loop(dco, ratio, registers=registers, dco_noise=noise_model, seed=seed, trace=True).run(cycles)
+    record = Loop(dco, ratio, registers=registers, detector=Detector(offset, width), dco_noise=noise_model,
+                  seed=seed, trace=True).run(cycles)
     locked = lock_cycle(record)
-    if locked is None or locked > LOCK_START:
-        raise RuntimeError(f"N = {ratio}: the model did not lock within {LOCK_START} cycles")
     start = LOCK_START + SETTLE_CYCLES
+    if locked is None or locked > LOCK_START:
+        # no lock, so the run's length is a lower bound of the lock time and nothing is linearised
+        period = 1 / REFERENCE_HZ
+        errors = np.nan_to_num(record.error[start:], nan=period / 2)
+        return dict(jitter=figures.jitter(errors), bandwidth=None, lock=cycles / REFERENCE_HZ, locked=False,
+                    band=int(record.coarse[-1]), units=int(record.prop[-1]), spread=float(np.std(errors)),
+                    spur=None)
     coarse, fine, units = locked_codes(record, start)
     frequency = dco.frequency(coarse, fine)
     step = (dco.frequency(coarse, fine, units, 1) - dco.frequency(coarse, fine, units, 0)) / frequency
     lsb = (dco.frequency(coarse, fine) - dco.frequency(coarse, min(fine + 1, 255))) / frequency
     ki = units * control.RESET_VALUES[control.KI_UNIT]
-    gain = figures.detector_gain(record.error[start:])
-    bandwidth, peak = figures.loop_bandwidth(step, lsb, ki, gain)
+    gain = figures.detector_gain(record.error[start:], offset, width)
+    linear, _ = figures.loop_bandwidth(step, lsb, ki, gain)
+    bandwidth, peak = transfer_run(dco, noise_model, offset, width, ratio, seed)
     carrier = ratio * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
     return dict(
         jitter=figures.jitter(record.tie[start:]),
-        bandwidth=bandwidth, peak=peak, gain=gain, step=step, lsb=lsb, units=units, band=coarse,
+        bandwidth=bandwidth, peak=peak, linear=linear, step=step, lsb=lsb, units=units, band=coarse,
         spread=float(np.std(record.error[start:])),
         spur=figures.spur(record.trace, carrier, REFERENCE_HZ, start * period, (cycles - 1) * period),
-        lock=locked / REFERENCE_HZ,
+        lock=locked / REFERENCE_HZ, locked=True,
     )
 
 
-def stress(dco, ratio, seed, supply=None, temperature=None):
+def transfer_run(dco, noise_model, offset, width, ratio, seed):
+    """Jitter transfer at a set of reference tones, from the output's own response to each, and its -3 dB point."""
+    registers = {control.TRIM_12 + ratio - 12: TABLE_DAC}
+    start = LOCK_START + SETTLE_CYCLES
+    cycles = start + TRANSFER_CYCLES
+    wanted = np.logspace(math.log10(TONE_SPAN[0]), math.log10(TONE_SPAN[1]), TONES)
+    frequencies = noise.bin_frequencies(REFERENCE_HZ, TRANSFER_CYCLES, wanted)
+    rng = np.random.default_rng(seed)
+    time_s = (np.arange(cycles) - start) / REFERENCE_HZ
+    modulation = sum(TONE_PEAK * np.cos(2 * math.pi * frequency * time_s + rng.uniform(0, 2 * math.pi))
+                     for frequency in frequencies)
+    modulation[:start] = 0.0
+    record = Loop(dco, ratio, registers=registers, detector=Detector(offset, width), dco_noise=noise_model,
+                  seed=seed, reference=modulation).run(cycles)
+    locked = lock_cycle(record)
+    if locked is None or locked > LOCK_START:
+        return None, None
+    gains = [noise.tone(record.tie[start:], REFERENCE_HZ, frequency)
+             / noise.tone(modulation[start:], REFERENCE_HZ, frequency) for frequency in frequencies]
+    return noise.bandwidth(frequencies, gains), float(np.max(np.abs(gains)))
+
+
+def stress(dco, offset, width, ratio, seed, supply=None, temperature=None):
     """Lock held with one divider edge a cycle from LOCK_START to the end, and the largest |e| there."""
     registers = {control.TRIM_12 + ratio - 12: TABLE_DAC}
     cycles = len(supply if supply is not None else temperature)
-    record = Loop(dco, ratio, registers=registers, seed=seed, supply=supply, temperature=temperature).run(cycles)
+    record = Loop(dco, ratio, registers=registers, detector=Detector(offset, width), seed=seed, supply=supply,
+                  temperature=temperature).run(cycles)
     errors = record.error[LOCK_START:]
     worst = float(np.max(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
     return held(record, LOCK_START), worst
 
 
-def supply_runs(content, ratio, seed):
+def supply_runs(content, offset, width, ratio, seed):
     """Each supply tone and the step, from LOCK_START on, at both signs of the pushing bound."""
     vdd = decks.corner_vdd()
     results = {}
@@ -375,21 +471,25 @@ def supply_runs(content, ratio, seed):
             cycles = LOCK_START + max(2000, int(3 * REFERENCE_HZ / tone))
             time_s = (np.arange(cycles) - LOCK_START) / REFERENCE_HZ
             supply = vdd + np.where(time_s > 0, TONE_VOLTS * np.sin(2 * math.pi * tone * time_s), 0.0)
-            results[(sign, tone)] = stress(dco, ratio, seed, supply=supply)
+            results[(sign, tone)] = stress(dco, offset, width, ratio, seed, supply=supply)
         cycles = LOCK_START + 3000
         supply = vdd + np.where(np.arange(cycles) > LOCK_START, STEP_VOLTS, 0.0)
-        results[(sign, "step")] = stress(dco, ratio, seed, supply=supply)
+        results[(sign, "step")] = stress(dco, offset, width, ratio, seed, supply=supply)
     return results
 
 
-def ramp_run(dco, ratio, seed):
+def ramp_run(dco, offset, width, ratio, seed):
     """A warm-up of 10 C in 1 ms from LOCK_START, from the corner's temperature or ending at 125 C."""
     rise = RAMP_KELVIN_PER_S * RAMP_SECONDS
     first = min(dco.temperature, TEMPERATURES[-1] - rise)
     cycles = LOCK_START + int(RAMP_SECONDS * REFERENCE_HZ)
     time_s = np.clip((np.arange(cycles) - LOCK_START) / REFERENCE_HZ, 0, None)
-    kept, worst = stress(dco, ratio, seed, temperature=first + RAMP_KELVIN_PER_S * time_s)
+    kept, worst = stress(dco, offset, width, ratio, seed, temperature=first + RAMP_KELVIN_PER_S * time_s)
     return kept, worst, first, first + rise
+
+
+def megahertz(value):
+    return "not taken" if value is None else f"{value / 1e6:.2f} MHz"
 
 
 def main():
@@ -408,9 +508,11 @@ def main():
     (Path(folder) / "dco_noise.csv").write_text("\n".join(rows) + "\n")
 
     model_started = time.monotonic()
-    per_ratio = {ratio: ratio_figures(dco, found["noise"], ratio, seed=ratio) for ratio in (12, 13, 14, 15)}
-    supply = supply_runs(dco.table, 15, seed=5)
-    ramp_held, ramp_worst, ramp_from, ramp_to = ramp_run(dco, 15, 6)
+    offset, width = found["detector"].offset, found["detector"].width
+    per_ratio = {ratio: ratio_figures(dco, found["noise"], offset, width, ratio, seed=ratio)
+                 for ratio in (12, 13, 14, 15)}
+    supply = supply_runs(dco.table, offset, width, 15, seed=5)
+    ramp_held, ramp_worst, ramp_from, ramp_to = ramp_run(dco, offset, width, 15, 6)
 
     carrier = RATIO * REFERENCE_HZ
     offsets = [1e4, 1e5, 1e6, 1e7]
@@ -418,13 +520,19 @@ def main():
     print(f"lock band {found['band']}, unit step {found['unit'] * 1e12:.4f} ps, ISF fit residual "
           f"{found['residual'] * 1e12:.3f} ps rms")
     print("free-running DCO phase noise at 672 MHz, estimate from .noise and the ISF: "
-          + ", ".join(f"{level:.1f} dBc/Hz at {offset:.0e} Hz" for offset, level in zip(offsets, levels)))
+          + ", ".join(f"{level:.1f} dBc/Hz at {where:.0e} Hz" for where, level in zip(offsets, levels)))
+    print(f"detector offset {offset * 1e12:.2f} ps, metastable width {width * 1e12:.2f} ps")
     print("kicks (ps): " + ", ".join(f"{name} {value * 1e12:.4f}" for name, value in found["kicks"].items()))
     for ratio, values in per_ratio.items():
+        if not values["locked"]:
+            print(f"ratio {ratio}: no lock in {values['lock'] * 1e6:.0f} us (band {values['band']}, units "
+                  f"{values['units']}), so the bandwidth and spur are not taken; jitter of the unlocked run "
+                  f"{values['jitter'] * 1e12:.1f} ps")
+            continue
         print(f"ratio {ratio}: band {values['band']}, units {values['units']}, step {values['step'] * 1e6:.1f} ppm, "
               f"fine lsb {values['lsb'] * 1e6:.1f} ppm, detector spread {values['spread'] * 1e12:.2f} ps, "
-              f"gain {values['gain'] * 1e-12:.3f} /ps, peak {values['peak']:.2f}, "
-              f"jitter {values['jitter'] * 1e12:.2f} ps, bandwidth {values['bandwidth'] / 1e6:.2f} MHz, "
+              f"jitter {values['jitter'] * 1e12:.2f} ps, bandwidth {megahertz(values['bandwidth'])} "
+              f"(peak {values['peak'] or math.nan:.2f}, linearised {megahertz(values['linear'])}), "
               f"spur {values['spur']:.1f} dBc, lock {values['lock'] * 1e6:.1f} us")
     for (sign, tone), (kept, worst) in supply.items():
         what = "10 mV step" if tone == "step" else f"20 mVpp tone at {tone / 1e3:g} kHz"
@@ -436,10 +544,15 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
-    print(f"jitter_ps = {max(values['jitter'] for values in per_ratio.values()) * 1e12:.3f}")
-    print(f"lock_us = {max(values['lock'] for values in per_ratio.values()) * 1e6:.2f}")
-    print(f"spur_dbc = {max(values['spur'] for values in per_ratio.values()):.2f}")
-    print(f"bw_mhz = {max(values['bandwidth'] for values in per_ratio.values()) / 1e6:.3f}")
+    every = per_ratio.values()
+    print(f"jitter_ps = {max(values['jitter'] for values in every) * 1e12:.3f}")
+    print(f"lock_us = {max(values['lock'] for values in every) * 1e6:.2f}")
+    if all(values["locked"] for values in every):
+        print(f"spur_dbc = {max(values['spur'] for values in every):.2f}")
+    if all(values["locked"] and values["bandwidth"] is not None for values in every):
+        print(f"bw_mhz = {max(values['bandwidth'] for values in every) / 1e6:.3f}")
+    else:
+        print("the jitter transfer was not taken at every N, because a run did not lock")
     print(f"supply_held = {int(all(kept for kept, _ in supply.values()))}")
     print(f"supply_error_ps = {max(worst for _, worst in supply.values()) * 1e12:.1f}")
     print(f"ramp_held = {int(ramp_held)}")

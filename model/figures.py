@@ -18,12 +18,16 @@ def jitter(tie, rate=REFERENCE_HZ, band=JITTER_BAND, segment=SEGMENT):
     return integrated(frequencies, density, *band)
 
 
-def detector_gain(errors, offset=0.0):
-    """Small-signal gain of the detector's sign, d E[2 bb - 1] / d e, in 1/s.
+def detector_gain(errors, offset=0.0, width=0.0):
+    """Small-signal gain of the detector, d E[2 bb - 1] / d e, in 1/s.
 
-    For a sign of e + s with e spread by the loop's own jitter, the mean output
-    moves by 2 p(offset) s for a small s, where p is the density of e. The
-    density is a Gaussian kernel estimate, its width from Silverman's rule.
+    The errors e spread by the loop's own jitter are taken as independent
+    draws of density p. A plain sign (WIDTH 0) then moves its mean output by
+    2 p(offset) s for a small s. With a metastable width the output keeps its
+    last decision inside offset +- width / 2, and it is set with probability
+    P+ (above the width) and cleared with P- (below it), which gives
+    2 (p(top) P- + p(bottom) P+) / (P+ + P-)^2. The density is a Gaussian
+    kernel estimate, its width from Silverman's rule.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 100 or not np.all(np.isfinite(errors)):
@@ -31,9 +35,17 @@ def detector_gain(errors, offset=0.0):
     spread = np.std(errors)
     if not spread > 0:
         raise ValueError("the errors do not spread, so the detector gain is unbounded")
-    width = 1.06 * spread * errors.size ** -0.2
-    density = np.mean(np.exp(-0.5 * ((errors - offset) / width) ** 2)) / (width * math.sqrt(2 * math.pi))
-    return 2 * density
+    if not width >= 0:
+        raise ValueError(f"metastable width {width!r} is negative")
+    kernel = 1.06 * spread * errors.size ** -0.2
+
+    def density(at):
+        return np.mean(np.exp(-0.5 * ((errors - at) / kernel) ** 2)) / (kernel * math.sqrt(2 * math.pi))
+    top, bottom = offset + width / 2, offset - width / 2
+    above, below = np.mean(errors > top), np.mean(errors < bottom)
+    if not above + below > 0:
+        raise ValueError("every error lies inside the metastable width")
+    return 2 * (density(top) * below + density(bottom) * above) / (above + below) ** 2
 
 
 def loop_transfer(frequencies, step, lsb, ki, gain, period=1 / REFERENCE_HZ):

@@ -37,6 +37,20 @@ def test_detector_gain_of_gaussian_and_uniform_errors():
     assert figures.detector_gain(gaussian, offset=3 * sigma) < 0.05 * figures.detector_gain(gaussian)
 
 
+def test_detector_gain_with_a_metastable_width_matches_a_simulated_detector():
+    rng = np.random.default_rng(2)
+    sigma, width, nudge = 4e-12, 3e-12, 0.2e-12
+    draws = rng.normal(0, sigma, 200000)
+    means = []
+    for shift in (-nudge, nudge):
+        detector = Detector(0.0, width)
+        means.append(np.mean([2 * detector.decide(value + shift) - 1 for value in draws]))
+    simulated = (means[1] - means[0]) / (2 * nudge)
+    found = figures.detector_gain(rng.normal(0, sigma, 200000), 0.0, width)
+    assert found == pytest.approx(simulated, rel=0.15)
+    assert found > figures.detector_gain(rng.normal(0, sigma, 200000))
+
+
 def test_detector_gain_refuses_garbled_errors():
     with pytest.raises(ValueError):
         figures.detector_gain(np.zeros(1000))
@@ -44,6 +58,8 @@ def test_detector_gain_refuses_garbled_errors():
         figures.detector_gain(np.ones(10))
     with pytest.raises(ValueError):
         figures.detector_gain(np.append(np.ones(200), np.nan))
+    with pytest.raises(ValueError):
+        figures.detector_gain(np.linspace(-1e-12, 1e-12, 200), 0.0, 4e-12)
 
 
 def test_loop_transfer_of_the_proportional_path_alone():

@@ -31,25 +31,26 @@ def test_detector_is_a_sign_about_its_offset():
     assert Detector().decide(-1e-15) == 0
 
 
-def test_metastable_width_gives_both_bits_inside_and_none_outside():
-    detector = Detector(width=2e-12, seed=3)
-    inside = [detector.decide(0.5e-12) for _ in range(400)]
-    assert 150 < sum(inside) < 250
-    assert all(detector.decide(1.1e-12) == 1 for _ in range(100))
-    assert all(detector.decide(-1.1e-12) == 0 for _ in range(100))
+def test_inside_the_width_the_last_decision_holds():
+    detector = Detector(offset=1e-12, width=4e-12)
+    assert detector.decide(3.5e-12) == 1
+    assert detector.decide(0.0) == 1
+    assert detector.decide(-0.9e-12) == 1
+    assert detector.decide(-1.1e-12) == 0
+    assert detector.decide(2.9e-12) == 0
+    assert detector.decide(3.1e-12) == 1
+    assert Detector(width=1e-12, last=1).decide(0.0) == 1
+    assert Detector(width=1e-12, last=0).decide(0.0) == 0
 
 
-def test_detector_seed_repeats():
-    one, two = Detector(width=1e-12, seed=7), Detector(width=1e-12, seed=7)
-    assert [one.decide(0.0) for _ in range(50)] == [two.decide(0.0) for _ in range(50)]
-
-
-def test_detector_figures_and_refusals():
-    detector = Detector.from_figures({"bbpd.offset_ps": -3.0, "bbpd.meta_width_ps": 0.5})
-    assert detector.offset == pytest.approx(-3e-12)
-    assert detector.width == pytest.approx(0.5e-12)
+def test_detector_from_thresholds_and_refusals():
+    detector = Detector.from_thresholds(5e-12, -3e-12)
+    assert detector.offset == pytest.approx(1e-12)
+    assert detector.width == pytest.approx(8e-12)
     with pytest.raises(ValueError):
-        Detector.from_figures({"bbpd.offset_ps": 1.0})
+        Detector.from_thresholds(-3e-12, 5e-12)
+    with pytest.raises(ValueError):
+        Detector.from_thresholds(float("nan"), 0.0)
     with pytest.raises(ValueError):
         Detector(width=-1e-12)
     with pytest.raises(ValueError):
