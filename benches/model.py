@@ -21,7 +21,7 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 from model import control, figures, noise, ring, tables  # noqa: E402
-from model.bbpd import Detector  # noqa: E402
+from model.bbpd import Detector, threshold  # noqa: E402
 from model.dco import Dco, table_text  # noqa: E402
 from model.loop import Loop, held, lock_cycle  # noqa: E402
 from model.noise import DcoNoise  # noqa: E402
@@ -66,7 +66,7 @@ KICK_WIDTH = 20e-12
 # then small leads of each sign, each after a large one of the other sign,
 # because near its offset the sampler keeps its last decision
 DETECTOR_TOGGLE = (200e-12, -200e-12)
-DETECTOR_LEADS = (1e-12, 2.5e-12, 4e-12, 6e-12, 8.5e-12, 12e-12, 17e-12)
+DETECTOR_LEADS = (-6e-12, -3e-12, 0.0, 2e-12, 4e-12, 6.5e-12, 9.5e-12, 13e-12, 18e-12)
 DETECTOR_RESET = 300e-12
 
 NOISE_PHASES = 8
@@ -333,22 +333,11 @@ def detector_run(header, netlist, folder):
     rows = decided("detector_leads", sequence, delay)
     rises = rows[1::4]
     falls = rows[3::4]
-    return (threshold([row[0] for row in rises], [bool(row[1]) for row in rises]),
-            threshold([row[0] for row in falls], [not row[1] for row in falls]))
-
-
-def threshold(leads, changed):
-    """Lead between the largest that left the decision as it was and the smallest that changed it.
-
-    Leads are signed as the change asks (positive to set the output), so the
-    smallest change is the one nearest the offset.
-    """
-    sign = 1 if sum(leads) > 0 else -1
-    kept = [sign * lead for lead, moved in zip(leads, changed) if not moved]
-    moved = [sign * lead for lead, moved in zip(leads, changed) if moved]
-    if not kept or not moved or max(kept) > min(moved):
-        raise spice.SpiceError(f"the detector's decisions do not change once over leads {leads} ({changed})")
-    return sign * (max(kept) + min(moved)) / 2
+    try:
+        return (threshold([row[0] for row in rises], [bool(row[1]) for row in rises], 1),
+                threshold([row[0] for row in falls], [not row[1] for row in falls], -1))
+    except ValueError as error:
+        raise spice.SpiceError(f"detector: {error}") from None
 
 
 def load_block_bench(name):

@@ -36,3 +36,19 @@ class Detector:
         if abs(excess) >= self.width / 2:
             self.last = 1 if excess > 0 else 0
         return self.last
+
+
+def threshold(leads, changed, sign):
+    """Lead between the largest that left the decision as it was and the smallest that changed it.
+
+    CHANGED tells for each lead whether the decision changed from the state a
+    large lead of the other sign left. SIGN is 1 where the leads set the
+    output and -1 where they clear it.
+    """
+    if sign not in (1, -1) or len(leads) != len(changed):
+        raise ValueError("threshold needs a sign of 1 or -1 and one flag a lead")
+    kept = [sign * lead for lead, moved in zip(leads, changed) if not moved]
+    moved = [sign * lead for lead, moved in zip(leads, changed) if moved]
+    if not kept or not moved or max(kept) > min(moved):
+        raise ValueError(f"the decisions do not change once over the leads {list(leads)} ({list(changed)})")
+    return sign * (max(kept) + min(moved)) / 2
