@@ -391,8 +391,8 @@ def ratio_figures(dco, noise_model, offset, width, ratio, seed):
                   seed=seed, trace=True).run(cycles)
     locked = lock_cycle(record)
     start = LOCK_START + SETTLE_CYCLES
-    if locked is None or locked > LOCK_START:
-        # no lock, so the run's length is a lower bound of the lock time and nothing is linearised
+    if locked is None or locked > start:
+        # no lock before the analysis, so the run's length is a lower bound of the lock time
         period = 1 / REFERENCE_HZ
         errors = np.nan_to_num(record.error[start:], nan=period / 2)
         return dict(jitter=figures.jitter(errors), bandwidth=None, lock=cycles / REFERENCE_HZ, locked=False,
@@ -432,7 +432,7 @@ def transfer_run(dco, noise_model, offset, width, ratio, seed):
     record = Loop(dco, ratio, registers=registers, detector=Detector(offset, width), dco_noise=noise_model,
                   seed=seed, reference=modulation).run(cycles)
     locked = lock_cycle(record)
-    if locked is None or locked > LOCK_START:
+    if locked is None or locked > start:
         return None, None
     gains = [noise.tone(record.tie[start:], REFERENCE_HZ, frequency)
              / noise.tone(modulation[start:], REFERENCE_HZ, frequency) for frequency in frequencies]
