@@ -1,0 +1,218 @@
+Phase-domain model
+==================
+
+The model steps the loop once a reference cycle. The control logic is its
+bit-true twin (``model/control.py``), and the DCO, divider and detector are
+tables and equations taken from transistor runs at the corner being judged.
+The ``model`` testbench makes those runs itself through ``$SIGNOFF_HEADER``
+and ``$SIGNOFF_NETLIST``, builds the model from them and prints its figures.
+
+Loop equations
+--------------
+
+::
+
+    t_ref[k]  = k T + j[k]                          reference edge, crystal jitter j
+    codes[k]  = logic(bb[k-1], count[k-1])          twin, on the rising edge
+    theta(t)  = integral of f(codes, pb, rail, temperature) dt, less the DCO's noise
+    t_div     : theta(t_div) = m N                  divider edge
+    e[k]      = t_div - t_ref[k]                    error at the detector
+    bb[k]     = 1 if e[k] > offset + w/2, 0 if e[k] < offset - w/2, else bb[k-1]
+    pb        = bb[k] from t_ref[k] + T/2           proportional units, straight from bb
+    count[k]  = divider edges up to t_ref[k] + T/2  Gray counter, captured on the falling edge
+
+A new fine code acts from the rising edge, and ``bb`` switches the
+proportional units from the falling edge, as the retiming flop gives it. Code
+steps and ``pb`` steps shift the ring's edges by their measured kicks. The
+output's timing error is e[k] + j[k], taken once a reference cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Contents
+   * - ``model/dco.py``
+     - Frequency from coarse, fine, units, ``pb``, DAC code, rail and
+       temperature, interpolated from a table. Its table format is given in
+       the module.
+   * - ``model/bbpd.py``
+     - The detector: a sign with an offset, holding its last decision inside
+       its metastable width.
+   * - ``model/plant.py``
+     - One reference cycle of DCO, divider and detector around the twin's
+       codes.
+   * - ``model/loop.py``
+     - The run: twin, plant and noise for a number of cycles.
+   * - ``model/ring.py``, ``model/tables.py``
+     - Edge fits, kicks, impulse sensitivity, frequency noise and the DCO
+       table from the transistor runs.
+   * - ``model/noise.py``, ``model/figures.py``
+     - Noise sequences, spectra, jitter, jitter transfer, spur and lock time.
+
+Synthetic tables for the logic testbench are in ``tests/cases/dco_*.toml``,
+written by ``tests/cases/dco_tables.py``. They span the first loop's CI run at
+each corner and are not measurements.
+
+Block runs
+----------
+
+Every run is of the DCO chain of the ``dco`` testbench (rail switch, trim DAC,
+ring core, both banks, output buffer and divider) at DAC code 64, the rail's
+middle level and N = 14, except the detector runs. Frequencies are timed on
+the ring's differential output with trapezoidal integration at 50 time steps
+a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Run
+     - Gives
+     - Length
+   * - Bands
+     - Fine code 0 at coarse codes 0, 1, 2, 4, 8, 16 and 31, fine code 255
+       at 0, 16 and 31, and fine code 128 at 16. Other bands are
+       interpolated in the code.
+     - Two transients, 2 counted cycles a code
+   * - Steps
+     - Period step of the proportional capacitor, and the kicks of ``pb`` and
+       of fine steps 128 to 129 and 127 to 128, in the band whose mid code
+       lies nearest 672 MHz. The same transient is then run to the end of its
+       first window at the other two of −40, 27 and 125 °C.
+     - 7 windows of 5 counted cycles
+   * - Impulse sensitivity
+     - 20 kicks of ±6 fC on ``a_p`` two cycles apart, stepping through the
+       cycle, at 100 time steps a cycle, fitted by five harmonics
+     - About 50 cycles
+   * - Device noise
+     - ``.noise`` of the current into ``a_p`` with the four ring nodes held at
+       eight points of one cycle, thermal and flicker, with the sparse solver
+     - The chain without its divider
+   * - Detector
+     - Reference buffer and detector: the buffer's delay, then leads of both
+       signs after large leads of the other sign
+     - 2 and 36 reference cycles
+
+The core switches one proportional capacitor, while the uniform gain table
+switches four units in every band, so the model shares the measured step
+among four units. The kicks of a fine code step are interpolated by the
+binary weight of the bits it toggles.
+
+Noise
+-----
+
+Every noise figure is an estimate. ngspice devices are silent in a transient,
+so the DCO's noise comes from its impulse sensitivity and the noise currents
+of ``.noise``, and the jitter of a noiseless run counts only as the loop's
+deterministic limit cycle and dither.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Source
+     - Model
+   * - DCO
+     - S_y(f) = 4 (⟨h² W⟩ + ⟨h √F(f)⟩²), from the sensitivity h of ``a_p``
+       over the cycle, the white part W and the rest F of its noise current
+       at each bias point. The other three ring nodes are taken as copies of
+       ``a_p`` shifted in phase.
+   * - Reference
+     - An assumed 48 MHz crystal oscillator of −135, −150, −157 and
+       −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond. This is
+       an assumption of the model, not a measurement.
+   * - Detector
+     - Its offset and metastable width from the detector runs.
+   * - Modulator
+     - The twin's first-order modulator on the fine bank.
+
+The divider's, buffers' and DAC's own noise is not in the model.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Taken as
+   * - ``jitter_ps``
+     - Integrated rms jitter of the output's timing error, 10 kHz to 20 MHz,
+       over 32,768 cycles after lock and 2,000 cycles of settling, worst of
+       N = 12 to 15.
+   * - ``lock_us``
+     - Time from reset release to the lock after which lock holds and
+       |e| stays within 0.35 ns to the end of the run, with the trim code
+       loaded from its register, worst of N = 12 to 15. A run that has not
+       locked by 4,400 cycles, where the analysis of the other figures
+       starts, gives its own length.
+   * - ``spur_dbc``
+     - Sideband at 48 MHz of the DCO's timing error, sampled 16 times a
+       reference period from the plant's stretches of constant frequency,
+       trend removed and Hann windowed, worst of N = 12 to 15.
+   * - ``bw_mhz``
+     - Highest −3 dB point of the jitter transfer measured with 12 reference
+       tones of 0.5 ps from 0.5 to 16 MHz over 65,536 cycles, highest of
+       N = 12 to 15. A linearised value is printed beside it only as a check.
+
+The testbench also runs N = 15 through a 20 mVpp supply tone at 30 kHz to
+10 MHz and a 10 mV supply step, each with pushing of +0.2 and −0.2 (the
+pushing limit, because the band table is measured at one DAC code), and a
+warm-up of 10 °C in 1 ms. It prints whether lock held with one divider edge a
+cycle, and the largest error.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 24
+
+   * - Figure (model)
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - ``jitter_ps``
+     - ≤ 15
+     - 6.63
+     - 8.96
+     - 4.24
+     - see below
+   * - ``lock_us``
+     - ≤ 40
+     - 27.6
+     - 34.7
+     - 50.9 (missed)
+     -
+   * - ``spur_dbc``
+     - ≤ −35
+     - −95.4
+     - −84.4
+     - −57.4
+     -
+   * - ``bw_mhz``
+     - ≤ 4.8, 2.4 to 3.6 at tt
+     - 5.52 (missed)
+     - 7.40 (missed)
+     - 5.00 (missed)
+     -
+
+The figures are from ``signoff sim signoff/cuave.toml model --corner C``, on
+revision 884a2c9 at tt and ff and 84272d9 at ss, each on the schematics with
+estimated wire loads. Every figure is the model's, and the jitter is an
+estimate from device noise. At ff the lock took 50.9 µs at N = 13 and
+42.5 µs at N = 12, and 26.2 µs at N = 14 and 15 (design notes, Phase-domain
+model). In every supply run lock held with one divider edge a cycle, and the
+largest error, 6.9 ns at tt for a 100 kHz tone, comes from the integral path
+slewing against the pushing bound. The warm-up held lock with at most 20 ps of
+error at tt.
+
+The bandwidth misses its rows because the core's single proportional
+capacitor gives a step of 2.5e-4 to 3.1e-4 at tt, where the model puts the
+target at 1.5e-4 (design notes, Phase-domain model). ``doc/phase_noise.png``
+shows the output's phase noise by source at tt, made by
+``doc/phase_noise.py`` from a ``model`` run folder.
