@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/cuave.toml
 RUNS := build/signoff/cuave.sim
 
-.PHONY: all test loop dco pushing model signoff plots sweep-crossings clean
+.PHONY: all test loop dco pushing model logic signoff plots sweep-crossings clean
 
 all: test loop
 
@@ -25,6 +25,10 @@ pushing:
 model:
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) doc/phase_noise.py $(RUNS).model/spec/model/tt doc/phase_noise.png
+
+# control logic around the model, with its reset test
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 plots: loop dco model
 
