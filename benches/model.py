@@ -27,7 +27,6 @@ from model.loop import Loop, held, lock_cycle  # noqa: E402
 from model.noise import DcoNoise  # noqa: E402
 from model.plant import REFERENCE_HZ  # noqa: E402
 
-RING = ("a_p", "a_n")
 RATIO = 14
 TABLE_DAC = 64
 START = 8e-9
@@ -225,7 +224,7 @@ def step_run(header, netlist, folder, band, hz, corner_temperature):
     heating = []
     for index, temperature in enumerate(others):
         heating += [f"option temp={temperature:g}", f"tran {step:.4e} {first_end:.6e} 0 {step:.4e}",
-                  f"wrdata temperature_{index}.txt v(a_p) v(a_n)"]
+                    f"wrdata temperature_{index}.txt v(a_p) v(a_n)"]
     edges, bounds, changes, rail = window_run(header, netlist, folder, "steps", windows, step, after=heating)
 
     lines = ring.window_lines(edges, bounds)

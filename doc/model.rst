@@ -168,48 +168,42 @@ Results
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 12 24
+   :widths: 34 24 14 14 14
 
    * - Figure (model)
      - Limit
      - tt
      - ss
      - ff
-     - Run
    * - ``jitter_ps``
      - ≤ 15
      - 6.63
      - 8.96
      - 4.24
-     - see below
    * - ``lock_us``
      - ≤ 40
      - 27.6
      - 34.7
      - 50.9 (missed)
-     -
    * - ``spur_dbc``
      - ≤ −35
      - −95.4
      - −84.4
      - −57.4
-     -
    * - ``bw_mhz``
      - ≤ 4.8, 2.4 to 3.6 at tt
-     - 5.52 (missed)
-     - 7.40 (missed)
+     - 5.48 (missed)
+     - 7.41 (missed)
      - 5.00 (missed)
-     -
 
-The figures are from ``signoff sim signoff/cuave.toml model --corner C``, on
-revision 884a2c9 at tt and ff and 84272d9 at ss, each on the schematics with
-estimated wire loads. Every figure is the model's, and the jitter is an
-estimate from device noise. At ff the lock took 50.9 µs at N = 13 and
-42.5 µs at N = 12, and 26.2 µs at N = 14 and 15 (design notes, Phase-domain
-model). In every supply run lock held with one divider edge a cycle, and the
-largest error, 6.9 ns at tt for a 100 kHz tone, comes from the integral path
-slewing against the pushing bound. The warm-up held lock with at most 20 ps of
-error at tt.
+The figures are from ``signoff sim signoff/cuave.toml model --corner C
+--samples 0`` on revision b0bbec9, each on the schematics with estimated wire
+loads. Every figure is the model's, and the jitter is an estimate from device
+noise. At ff the lock took 50.9 µs at N = 13 and 42.5 µs at N = 12, against
+26.9 and 28.2 µs at N = 14 and 15 (design notes, Phase-domain model). In every
+supply run lock held with one divider edge a cycle, and the largest error,
+6.9 ns at tt for a 100 kHz tone, comes from the integral path slewing against
+the pushing bound. The warm-up held lock with at most 34 ps of error.
 
 The bandwidth misses its rows because the core's single proportional
 capacitor gives a step of 2.5e-4 to 3.1e-4 at tt, where the model puts the
