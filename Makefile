@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop dco pushing logic signoff plots clean
+.PHONY: all test loop dco pushing model logic signoff plots clean
 
 all: test loop
 
@@ -31,11 +31,16 @@ dco: $(VENV)/installed
 pushing: $(VENV)/installed
 	signoff sim $(CONFIG) pushing --corner tt
 
+# block runs and the phase-domain model at typical, with the phase-noise plot
+model: $(VENV)/installed
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) doc/phase_noise.py $(RUNS).model/spec/model/tt doc/phase_noise.png
+
 # control logic around the model, with its reset test
 logic: $(VENV)/installed
 	signoff sim $(CONFIG) logic --corner tt
 
-plots: loop dco
+plots: loop dco model
 
 # every bench at every corner, as CI runs it
 signoff: $(VENV)/installed

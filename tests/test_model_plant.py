@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.bbpd import Detector  # noqa: E402
+from model.bbpd import Detector, threshold  # noqa: E402
 from model.dco import Dco  # noqa: E402
 from model.plant import Codes, Plant  # noqa: E402
 from tests.test_model_dco import simple_table  # noqa: E402
@@ -31,31 +31,52 @@ def test_detector_is_a_sign_about_its_offset():
     assert Detector().decide(-1e-15) == 0
 
 
-def test_metastable_width_gives_both_bits_inside_and_none_outside():
-    detector = Detector(width=2e-12, seed=3)
-    inside = [detector.decide(0.5e-12) for _ in range(400)]
-    assert 150 < sum(inside) < 250
-    assert all(detector.decide(1.1e-12) == 1 for _ in range(100))
-    assert all(detector.decide(-1.1e-12) == 0 for _ in range(100))
+def test_inside_the_width_the_last_decision_holds():
+    detector = Detector(offset=1e-12, width=4e-12)
+    assert detector.decide(3.5e-12) == 1
+    assert detector.decide(0.0) == 1
+    assert detector.decide(-0.9e-12) == 1
+    assert detector.decide(-1.1e-12) == 0
+    assert detector.decide(2.9e-12) == 0
+    assert detector.decide(3.1e-12) == 1
+    assert Detector(width=1e-12, last=1).decide(0.0) == 1
+    assert Detector(width=1e-12, last=0).decide(0.0) == 0
 
 
-def test_detector_seed_repeats():
-    one, two = Detector(width=1e-12, seed=7), Detector(width=1e-12, seed=7)
-    assert [one.decide(0.0) for _ in range(50)] == [two.decide(0.0) for _ in range(50)]
-
-
-def test_detector_figures_and_refusals():
-    detector = Detector.from_figures({"bbpd.offset_ps": -3.0, "bbpd.meta_width_ps": 0.5})
-    assert detector.offset == pytest.approx(-3e-12)
-    assert detector.width == pytest.approx(0.5e-12)
+def test_detector_from_thresholds_and_refusals():
+    detector = Detector.from_thresholds(5e-12, -3e-12)
+    assert detector.offset == pytest.approx(1e-12)
+    assert detector.width == pytest.approx(8e-12)
     with pytest.raises(ValueError):
-        Detector.from_figures({"bbpd.offset_ps": 1.0})
+        Detector.from_thresholds(-3e-12, 5e-12)
+    with pytest.raises(ValueError):
+        Detector.from_thresholds(float("nan"), 0.0)
     with pytest.raises(ValueError):
         Detector(width=-1e-12)
     with pytest.raises(ValueError):
         Detector(offset=float("nan"))
     with pytest.raises(ValueError):
         Detector().decide(float("inf"))
+
+
+def test_threshold_of_setting_and_clearing_leads():
+    leads = [-2e-12, 1e-12, 3e-12, 6e-12, 10e-12]
+    assert threshold(leads, [False, False, False, True, True], 1) == pytest.approx(4.5e-12)
+    assert threshold(leads[::-1], [True, True, False, False, False], 1) == pytest.approx(4.5e-12)
+    clearing = [2e-12, -1e-12, -4e-12, -7e-12]
+    assert threshold(clearing, [False, False, True, True], -1) == pytest.approx(-2.5e-12)
+
+
+def test_threshold_refuses_decisions_that_do_not_change_once():
+    leads = [1e-12, 3e-12, 6e-12]
+    with pytest.raises(ValueError):
+        threshold(leads, [True, True, True], 1)
+    with pytest.raises(ValueError):
+        threshold(leads, [False, False, False], 1)
+    with pytest.raises(ValueError):
+        threshold(leads, [False, True, False], 1)
+    with pytest.raises(ValueError):
+        threshold(leads, [False, True], 1)
 
 
 # plant
@@ -186,7 +207,10 @@ def test_fine_kicks_shift_the_edges_after_the_code_step():
         if one.error is not None:
             assert one.error == pytest.approx(-REFERENCE / 4, abs=1e-15)
             shifts.append(two.error - one.error)
-    expected = [0, 0, 0.5e-12, 0.5e-12, 0, 0, 0.5e-12, 2.5e-12, 2.5e-12]
+    # 0 to 15 toggles a weight of 15 and 15 to 16 a weight of 31, of the 255 of every bit
+    fifteen = 0.5e-12 + 1.5e-12 * 14 / 254
+    sixteen = fifteen + 0.5e-12 + 1.5e-12 * 30 / 254
+    expected = [0, 0, 0.5e-12, 0.5e-12, 0, 0, fifteen, sixteen, sixteen]
     assert shifts == pytest.approx(expected, abs=1e-16)
 
 
