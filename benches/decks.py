@@ -51,10 +51,11 @@ def dco_chain(vdd="vdd", pb="pb"):
     """rail_switch, trim_dac, dco_core, both banks, outbuf and the divider that loads it.
 
     The banks' drivers sit on the DCO rail, so the trim sees their supply
-    sensitivity together with the ring's.
+    sensitivity together with the ring's. The ring nodes that outbuf leaves
+    free carry ring_load, a copy of what outbuf presents to a_p.
     """
     lines = [
-        f"xrail {vdd} vrail s1 s0 rail_switch",
+        f"xrail {vdd} 0 vrail s1 s0 rail_switch",
         f"xdac vrail 0 {bus('d', 7)} vg trim_dac",
         f"xcore vrail 0 en vg {pb} a_p a_n b_p b_n dco_core",
         f"xcoarse a_p a_n b_p b_n {bus('c', 5)} vrail 0 coarse_bank",
@@ -63,6 +64,7 @@ def dco_chain(vdd="vdd", pb="pb"):
         "cclk clk 0 100f",
         f"xmmd {vdd} 0 clk p2 p1 p0 div mmd",
     ]
+    lines += [f"xload_{node} {vdd} 0 {node} ring_load" for node in ("a_n", "b_p", "b_n")]
     return lines
 
 
