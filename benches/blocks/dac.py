@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Testbench of the trim DAC: range, linearity, source impedance and power over every code."""
+
+import numpy as np
+
+from common import arguments, report, spice
+
+CODES = 128
+# the rail sits about this far under vdd in the middle level of rail_switch
+RAIL_DROP = 0.05
+TEST_CURRENT = 1e-7
+
+
+def linearity(volts):
+    """LSB, DNL of every step in LSB, and whether the output rises at every code."""
+    values = np.asarray(volts, dtype=float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise ValueError("the DAC outputs must be a finite vector of at least three codes")
+    lsb = (values[-1] - values[0]) / (values.size - 1)
+    if not lsb > 0:
+        raise ValueError(f"the DAC output does not rise from the first code to the last ({lsb!r} V a code)")
+    steps = np.diff(values)
+    return lsb, steps / lsb - 1, bool(np.all(steps > 0))
+
+
+def deck(includes, rail, name):
+    lines = [
+        "trim dac testbench",
+        includes,
+        f"vrail vrail 0 dc {rail}",
+        "xdac vrail 0 d6 d5 d4 d3 d2 d1 d0 vg trim_dac",
+        "itest 0 vg dc 0",
+    ]
+    lines += [f"vd{bit} d{bit} 0 dc 0" for bit in range(7)]
+    body = []
+    for code in range(CODES):
+        body += [f"alter vd{bit} = {rail if code >> bit & 1 else 0}" for bit in range(7)]
+        body += ["alter itest dc = 0", "op", f"echo code {code} $&v(vg) $&i(vrail)",
+                 f"alter itest dc = {TEST_CURRENT}", "op", f"echo loaded {code} $&v(vg)"]
+    return "\n".join(lines + [spice.control("\n".join(body)), ".end", ""])
+
+
+def parse(log):
+    """Output, rail current and loaded output of every code from the echo lines."""
+    table = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "code":
+            table.setdefault(int(fields[1]), {}).update(volts=float(fields[2]), current=-float(fields[3]))
+        elif len(fields) == 3 and fields[0] == "loaded":
+            table.setdefault(int(fields[1]), {}).update(loaded=float(fields[2]))
+    missing = [code for code in range(CODES) if len(table.get(code, {})) != 3]
+    if missing:
+        raise spice.SpiceError(f"no complete result for codes {missing[:8]}")
+    return [table[code] for code in range(CODES)]
+
+
+def main():
+    args = arguments(__doc__, ["trim_dac"])
+    supply = None
+    for line in open(args.header):
+        if line.strip().lower().startswith(".param vdd"):
+            supply = float(line.split("=")[1])
+    if supply is None:
+        raise spice.SpiceError(f"{args.header} sets no vdd")
+    rail = supply - RAIL_DROP
+
+    rows = parse(spice.run(deck(args.includes, rail, "dac"), "dac", args.out))
+    volts = np.array([row["volts"] for row in rows])
+    impedance = np.array([(row["loaded"] - row["volts"]) / TEST_CURRENT for row in rows])
+    lsb, dnl, rising = linearity(volts)
+    report({
+        "dac.low_share": volts[0] / rail,
+        "dac.high_share": volts[-1] / rail,
+        "dac.lsb_mv": lsb * 1e3,
+        "dac.dnl_min": dnl.min(),
+        "dac.dnl_max": dnl.max(),
+        "dac.monotonic": float(rising),
+        "dac.source_kohm_max": impedance.max() / 1e3,
+        "dac.source_worst_code": float(impedance.argmax()),
+        "dac.power_uw": max(row["current"] for row in rows) * rail * 1e6,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, OSError) as error:
+        raise SystemExit(f"dac testbench failed: {error}")

@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
+
+from dac import linearity  # noqa: E402
+
+
+def test_an_ideal_ramp_has_no_dnl():
+    lsb, dnl, rising = linearity(0.1 + 0.006 * np.arange(128))
+    assert lsb == pytest.approx(0.006)
+    assert np.allclose(dnl, 0.0, atol=1e-9)
+    assert rising
+
+
+def test_a_doubled_step_reads_plus_one_and_the_next_steps_shrink():
+    volts = 0.006 * np.arange(17, dtype=float)
+    volts[9:] += 0.006
+    lsb, dnl, rising = linearity(volts)
+    assert lsb == pytest.approx(0.006 * 17 / 16)
+    assert dnl[8] == pytest.approx(2 * 16 / 17 - 1)
+    assert dnl[8] > 0.8 and dnl[0] < 0
+    assert rising
+
+
+def test_a_reversed_step_is_not_monotonic():
+    volts = 0.006 * np.arange(16, dtype=float)
+    volts[[6, 7]] = volts[[7, 6]]
+    _, dnl, rising = linearity(volts)
+    assert not rising
+    assert dnl.min() < -1.5
+
+
+def test_a_falling_output_or_garbled_input_fails():
+    with pytest.raises(ValueError):
+        linearity(0.006 * np.arange(16)[::-1])
+    with pytest.raises(ValueError):
+        linearity([0.1, float("nan"), 0.2])
+    with pytest.raises(ValueError):
+        linearity([0.1, 0.2])
+    with pytest.raises(ValueError):
+        linearity(np.ones((4, 4)))
