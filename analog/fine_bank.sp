@@ -73,38 +73,38 @@ xsh_a_p m_a_p vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * about 100 kohm to the ring node, far above the bridge's impedance, holds the bridged node
 * at the ring's dc level; left floating it swung below vss and charged up over microseconds
 xrm_a_p m_a_p a_p vss sky130_fd_pr__res_xhigh_po w=0.69 l=35
-* 32 units
-xu_a_p_7 m_a_p y_a_p_7 sky130_fd_pr__cap_mim_m3_1 w=6.355 l=6.355
+* 32 units, and 0.32 um2 more for the junction of its restore
+xu_a_p_7 m_a_p y_a_p_7 sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
 * scaled with its plate, so every bit keeps the same rc and junction share
 xs_a_p_7 y_a_p_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 * restore, minimum: the off unit follows the bridged node
 xr_a_p_7 y_a_p_7 f7_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 16 units
-xu_a_p_6 m_a_p y_a_p_6 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+* 16 units, and 0.32 um2 more for the junction of its restore
+xu_a_p_6 m_a_p y_a_p_6 sky130_fd_pr__cap_mim_m3_1 w=4.486 l=4.486
 * scaled with its plate
 xs_a_p_6 y_a_p_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 * restore, minimum: the off unit follows the bridged node
 xr_a_p_6 y_a_p_6 f6_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 8 units
-xu_a_p_5 m_a_p y_a_p_5 sky130_fd_pr__cap_mim_m3_1 w=3.103 l=3.103
+* 8 units, and 0.32 um2 more for the junction of its restore
+xu_a_p_5 m_a_p y_a_p_5 sky130_fd_pr__cap_mim_m3_1 w=3.154 l=3.154
 * scaled with its plate
 xs_a_p_5 y_a_p_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * restore, minimum: the off unit follows the bridged node
 xr_a_p_5 y_a_p_5 f5_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 4 units
-xu_a_p_4 m_a_p y_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+* 4 units, and 0.32 um2 more for the junction of its restore
+xu_a_p_4 m_a_p y_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=2.223 l=2.223
 * scaled with its plate
 xs_a_p_4 y_a_p_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * restore, minimum: the off unit follows the bridged node
 xr_a_p_4 y_a_p_4 f4_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2 units
-xu_a_p_3 m_a_p y_a_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.476 l=1.476
+* 2 units, and 0.32 um2 more for the junction of its restore
+xu_a_p_3 m_a_p y_a_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.581 l=1.581
 * scaled with its plate
 xs_a_p_3 y_a_p_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * restore, minimum: the off unit follows the bridged node
 xr_a_p_3 y_a_p_3 f3_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 unit
-xu_a_p_2 m_a_p y_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* 1 unit, and 0.32 um2 more for the junction of its restore
+xu_a_p_2 m_a_p y_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.149 l=1.149
 * small
 xs_a_p_2 y_a_p_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * restore, minimum: the off unit follows the bridged node
@@ -128,37 +128,37 @@ xsh_a_n m_a_n vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xrm_a_n m_a_n a_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=35
 * matched
-xu_a_n_7 m_a_n y_a_n_7 sky130_fd_pr__cap_mim_m3_1 w=6.355 l=6.355
+xu_a_n_7 m_a_n y_a_n_7 sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
 * matched
 xs_a_n_7 y_a_n_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 * matched
 xr_a_n_7 y_a_n_7 f7_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_a_n_6 m_a_n y_a_n_6 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xu_a_n_6 m_a_n y_a_n_6 sky130_fd_pr__cap_mim_m3_1 w=4.486 l=4.486
 * matched
 xs_a_n_6 y_a_n_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 * matched
 xr_a_n_6 y_a_n_6 f6_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_a_n_5 m_a_n y_a_n_5 sky130_fd_pr__cap_mim_m3_1 w=3.103 l=3.103
+xu_a_n_5 m_a_n y_a_n_5 sky130_fd_pr__cap_mim_m3_1 w=3.154 l=3.154
 * matched
 xs_a_n_5 y_a_n_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * matched
 xr_a_n_5 y_a_n_5 f5_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_a_n_4 m_a_n y_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xu_a_n_4 m_a_n y_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=2.223 l=2.223
 * matched
 xs_a_n_4 y_a_n_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xr_a_n_4 y_a_n_4 f4_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_a_n_3 m_a_n y_a_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.476 l=1.476
+xu_a_n_3 m_a_n y_a_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.581 l=1.581
 * matched
 xs_a_n_3 y_a_n_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * matched
 xr_a_n_3 y_a_n_3 f3_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_a_n_2 m_a_n y_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu_a_n_2 m_a_n y_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.149 l=1.149
 * matched
 xs_a_n_2 y_a_n_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
@@ -181,37 +181,37 @@ xsh_b_p m_b_p vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xrm_b_p m_b_p b_p vss sky130_fd_pr__res_xhigh_po w=0.69 l=35
 * matched
-xu_b_p_7 m_b_p y_b_p_7 sky130_fd_pr__cap_mim_m3_1 w=6.355 l=6.355
+xu_b_p_7 m_b_p y_b_p_7 sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
 * matched
 xs_b_p_7 y_b_p_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 * matched
 xr_b_p_7 y_b_p_7 f7_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_p_6 m_b_p y_b_p_6 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xu_b_p_6 m_b_p y_b_p_6 sky130_fd_pr__cap_mim_m3_1 w=4.486 l=4.486
 * matched
 xs_b_p_6 y_b_p_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 * matched
 xr_b_p_6 y_b_p_6 f6_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_p_5 m_b_p y_b_p_5 sky130_fd_pr__cap_mim_m3_1 w=3.103 l=3.103
+xu_b_p_5 m_b_p y_b_p_5 sky130_fd_pr__cap_mim_m3_1 w=3.154 l=3.154
 * matched
 xs_b_p_5 y_b_p_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * matched
 xr_b_p_5 y_b_p_5 f5_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_p_4 m_b_p y_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xu_b_p_4 m_b_p y_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=2.223 l=2.223
 * matched
 xs_b_p_4 y_b_p_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xr_b_p_4 y_b_p_4 f4_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_p_3 m_b_p y_b_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.476 l=1.476
+xu_b_p_3 m_b_p y_b_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.581 l=1.581
 * matched
 xs_b_p_3 y_b_p_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * matched
 xr_b_p_3 y_b_p_3 f3_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_p_2 m_b_p y_b_p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu_b_p_2 m_b_p y_b_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.149 l=1.149
 * matched
 xs_b_p_2 y_b_p_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
@@ -234,37 +234,37 @@ xsh_b_n m_b_n vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xrm_b_n m_b_n b_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=35
 * matched
-xu_b_n_7 m_b_n y_b_n_7 sky130_fd_pr__cap_mim_m3_1 w=6.355 l=6.355
+xu_b_n_7 m_b_n y_b_n_7 sky130_fd_pr__cap_mim_m3_1 w=6.38 l=6.38
 * matched
 xs_b_n_7 y_b_n_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 * matched
 xr_b_n_7 y_b_n_7 f7_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_n_6 m_b_n y_b_n_6 sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xu_b_n_6 m_b_n y_b_n_6 sky130_fd_pr__cap_mim_m3_1 w=4.486 l=4.486
 * matched
 xs_b_n_6 y_b_n_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 * matched
 xr_b_n_6 y_b_n_6 f6_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_n_5 m_b_n y_b_n_5 sky130_fd_pr__cap_mim_m3_1 w=3.103 l=3.103
+xu_b_n_5 m_b_n y_b_n_5 sky130_fd_pr__cap_mim_m3_1 w=3.154 l=3.154
 * matched
 xs_b_n_5 y_b_n_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * matched
 xr_b_n_5 y_b_n_5 f5_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_n_4 m_b_n y_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+xu_b_n_4 m_b_n y_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=2.223 l=2.223
 * matched
 xs_b_n_4 y_b_n_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xr_b_n_4 y_b_n_4 f4_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_n_3 m_b_n y_b_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.476 l=1.476
+xu_b_n_3 m_b_n y_b_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.581 l=1.581
 * matched
 xs_b_n_3 y_b_n_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * matched
 xr_b_n_3 y_b_n_3 f3_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xu_b_n_2 m_b_n y_b_n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xu_b_n_2 m_b_n y_b_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.149 l=1.149
 * matched
 xs_b_n_2 y_b_n_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched

@@ -1,10 +1,9 @@
 """Tuning curves of the transistor DCO chain at the trimmed gate bias."""
 
 import csv
+import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -16,151 +15,75 @@ import measure  # noqa: E402
 import trim  # noqa: E402
 from spice import corner  # noqa: E402
 
-TARGET_HZ = 648e6
-SKIP = 3
-CYCLES = 7
-SURVEY_CYCLES = 4
-STEPS_PER_CYCLE = 50
-MARGIN = 1.15
+RATIO = 14
+SAMPLE_DAC = 64
 
-# two whole divider cycles, so its load pattern averages out of the small pb step
-PB_CYCLES = 28
-
-# The trim DAC takes vg about 20 mV up within 60 ns of the ring starting, which
-# moves f by 0.3 %, so every code of a sweep is measured in one transient after it.
-START = 60e-9
-
-# The survey only sizes the sweeps, so it is measured straight after the ring
-# starts, before vg has settled.
-SURVEY_START = 1e-9
-
-# survey bounds, wide enough for every corner
-SURVEY = {(0, 0): (600e6, 1.8e9), (31, 255): (250e6, 700e6)}
-
-# fine span in coarse steps, only used to size the sweeps
+# fine span in coarse steps, only used to size the windows
 FINE_SPAN_STEPS = 2.0
 
-# The ring's own differential output is timed, because its slow edges interpolate
-# far better between time points than the sharp edges of clk.
-RING = ("a_p", "a_n")
+# band ends: one cycle to take up the new codes, then the counted cycles; a
+# mismatch sample counts from the first edge after the change, which is
+# enough for the overlap alone
+SKIP = 1
+CYCLES = 3
+SAMPLE_SKIP = 0
+SAMPLE_CYCLES = 2
+START = 10e-9
+
+# coarse codes of each transient, so every transient's step suits its fastest band
+GROUPS = ((0, 7), (8, 17), (18, 31))
+
+PB_CYCLES = 12
 
 
-@dataclass
-class Segment:
-    codes: decks.Codes
-    period: float
-    cycles: int = CYCLES
-
-    @property
-    def slowest(self):
-        return 1 / (MARGIN * self.period)
-
-    @property
-    def length(self):
-        return (SKIP + self.cycles + 1) * MARGIN * self.period
-
-
-def survey(header, netlist, folder, dac):
-    """Frequency of the fastest and the slowest code, which bound every other run."""
-    def measured(item):
-        index, ((coarse, fine), (slowest, fastest)) = item
-        runs = [(decks.Codes(coarse=coarse, fine=fine, dac=dac), None)]
-        return decks.frequencies(header, netlist, folder, runs, name=f"survey_{dac}_{index}",
-                                 cycles=SURVEY_CYCLES, skip=SKIP, slowest=slowest / MARGIN,
-                                 start=SURVEY_START, step=1 / (STEPS_PER_CYCLE * fastest),
-                                 node=RING, exact=True)[0]
-
-    with ThreadPoolExecutor(2) as pool:
-        return list(pool.map(measured, enumerate(SURVEY.items())))
-
-
-def predicted_period(ends, coarse, fine):
-    """Period by linear interpolation in capacitance between the two survey codes."""
-    fastest, slowest = ends
-    if not fastest > slowest > 0:
-        raise ValueError(f"survey frequencies {fastest!r} and {slowest!r} are not fastest then slowest")
+def predicted_period(period, coarse, fine):
+    """Period at a bank code, with the fine code counted as a share of FINE_SPAN_STEPS coarse steps."""
     decks.Codes(coarse=coarse, fine=fine).check()
-    share = (coarse + FINE_SPAN_STEPS * fine / 255) / (31 + FINE_SPAN_STEPS)
-    return 1 / fastest + share * (1 / slowest - 1 / fastest)
+    return period(coarse + FINE_SPAN_STEPS * (fine - 128) / 255)
 
 
-def nearest_band(ends, target=TARGET_HZ):
-    """Coarse code whose predicted mid-code frequency lies nearest TARGET."""
-    hz = [1 / predicted_period(ends, coarse, 128) for coarse in range(32)]
-    return int(np.argmin([abs(value - target) for value in hz]))
+def band_spans(period, dac, coarse_codes, cycles, skip=SKIP):
+    """Fine 0 and fine 255 of each coarse code."""
+    return [trim.Span(decks.Codes(coarse=coarse, fine=fine, dac=dac), 1 / predicted_period(period, coarse, fine),
+                      cycles=cycles, skip=skip, tag=(coarse, fine))
+            for coarse in coarse_codes for fine in (0, 255)]
 
 
-def sweep(header, netlist, folder, name, segments):
-    """Frequency of every segment of one transient whose codes step from segment to segment."""
-    if not segments:
-        raise ValueError("no segments")
-    step = min(segment.period for segment in segments) / STEPS_PER_CYCLE
-    return decks.frequencies(header, netlist, folder, [(segment.codes, None) for segment in segments],
-                             name=name, cycles=[segment.cycles for segment in segments], skip=SKIP,
-                             slowest=[segment.slowest for segment in segments], start=START, step=step,
-                             node=RING, exact=True)
-
-
-def split(segments, extra):
-    """SEGMENTS cut in two groups of about equal time points, EXTRA added to the group
-    that holds the period nearest its own."""
-    if len(segments) < 2 or not extra:
-        raise ValueError(f"{len(segments)} segments and {len(extra)} extra can't be split in two")
-
-    def cost(group):
-        return sum(segment.length for segment in group) / min(segment.period for segment in group)
-
-    best = None
-    for cut in range(1, len(segments)):
-        groups = [list(segments[:cut]), list(segments[cut:])]
-        nearest = min((0, 1), key=lambda side: min(abs(segment.period - extra[0].period)
-                                                   for segment in groups[side]))
-        groups[nearest] += extra
-        longest = max(cost(group) for group in groups)
-        if best is None or longest < best[0]:
-            best = (longest, groups)
-    return best[1]
-
-
-def sweeps(header, netlist, folder, name, segments, extra):
-    """Frequencies of SEGMENTS and of EXTRA from two sweeps run side by side, in the order given."""
-    groups = split(segments, extra)
-    with ThreadPoolExecutor(2) as pool:
-        parts = list(pool.map(lambda item: sweep(header, netlist, folder, f"{name}_{item[0]}", item[1]),
-                              enumerate(groups)))
-    found = {id(segment): hz for group, part in zip(groups, parts) for segment, hz in zip(group, part)}
-    return [found[id(segment)] for segment in segments], [found[id(segment)] for segment in extra]
-
-
-def band_segments(ends, dac, pb_band):
-    """Fine 0 and fine 255 of every coarse code, then the pb windows in PB_BAND."""
-    segments = [Segment(decks.Codes(coarse=coarse, fine=fine, dac=dac), predicted_period(ends, coarse, fine))
-                for coarse in range(32) for fine in (0, 255)]
-
-    # vg settles again after the jump to this band, so the first pb-low window is only
-    # a wait, and the low level is measured before and after the high one
-    period = predicted_period(ends, pb_band, 128)
-    extra = [Segment(decks.Codes(coarse=pb_band, fine=128, dac=dac, pb=pb), period, PB_CYCLES)
-             for pb in (0, 0, 1, 0)]
-    return segments, extra
+def pb_spans(band, dac):
+    """pb low, high and low again, so a linear drift leaves the step."""
+    return [trim.Span(band.codes(dac, pb=pb), band.hz, cycles=PB_CYCLES, skip=SKIP, tag=("pb", index))
+            for index, pb in enumerate((0, 1, 0))]
 
 
 def pb_levels(pb_hz):
-    """Frequency with pb high and with pb low, from the windows wait, low, high, low."""
-    hz = measure.series("pb frequencies", pb_hz, 4)
-    if hz.size != 4:
-        raise ValueError(f"{hz.size} pb windows, 4 expected")
-    fast, slow = hz[2], (hz[1] + hz[3]) / 2
+    """Frequency with pb high and with pb low, from the windows low, high, low."""
+    hz = measure.series("pb frequencies", pb_hz, 3)
+    if hz.size != 3:
+        raise ValueError(f"{hz.size} pb windows, 3 expected")
+    fast, slow = hz[1], (hz[0] + hz[2]) / 2
     if not fast > slow:
         raise ValueError(f"pb high gives {fast:.6g} Hz, not faster than {slow:.6g} Hz")
     return float(fast), float(slow)
 
 
-def band_ends(header, netlist, folder, dac, ends, pb_band):
-    """f at fine 255 and at fine 0 for every coarse code, and f at both pb levels in PB_BAND."""
-    segments, extra = band_segments(ends, dac, pb_band)
-    hz, pb_hz = sweeps(header, netlist, folder, "bands", segments, extra)
-    return np.array(hz[1::2]), np.array(hz[0::2]), pb_levels(pb_hz)
+def band_ends(header, netlist, folder, period, dac, cycles, pb_band=None, skip=SKIP):
+    """f at fine 255 and at fine 0 of every coarse code, and the pb windows' frequencies in PB_BAND."""
+    ends = {}
+    pb_hz = []
+    for first, last in GROUPS:
+        spans = band_spans(period, dac, range(first, last + 1), cycles, skip)
+        if pb_band is not None and first <= pb_band.coarse <= last:
+            spans += pb_spans(pb_band, dac)
+        step = trim.step_for(max(span.hz for span in spans))
+        for span, window in trim.run_spans(header, netlist, folder, f"bands_{first}_{last}", spans, step,
+                                           dac_settle=0.0, rail_settle=0.0, probes=(), start=START):
+            if span.tag[0] == "pb":
+                pb_hz.append(window.hz)
+            else:
+                ends[span.tag] = window.hz
+    fine_min = np.array([ends[(coarse, 255)] for coarse in range(32)])
+    fine_max = np.array([ends[(coarse, 0)] for coarse in range(32)])
+    return fine_min, fine_max, pb_hz
 
 
 def step_ppm(fast, slow):
@@ -188,22 +111,35 @@ def write_table(path, fine_min, fine_max):
 def main():
     started = time.monotonic()
     header, netlist, folder = corner()
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    # trim in the band that holds the target, found at mid-scale gate bias
-    trim_band = nearest_band(survey(header, netlist, folder, 64))
-    trimmed = trim.search(header, netlist, folder, coarse=trim_band, fine=128)
-    if "code" not in trimmed:
-        raise RuntimeError("trim search returned no code")
-    dac = int(trimmed["code"])
-    trim_s = time.monotonic() - started
+    table = trim.band_table(header, netlist, folder)
+    period = trim.period_model(table)
 
-    ends = survey(header, netlist, folder, dac)
-    fine_min, fine_max, (fast, slow) = band_ends(header, netlist, folder, dac, ends, trim_band)
+    # a mismatch sample measures the band overlap alone, at mid-scale gate bias
+    if sample:
+        fine_min, fine_max, _ = band_ends(header, netlist, folder, period, SAMPLE_DAC, SAMPLE_CYCLES,
+                                          skip=SAMPLE_SKIP)
+        overlaps = measure.band_overlaps(fine_min, fine_max)
+        print(f"overlap_min_pct = {overlaps.min():.2f}")
+        print(f"overlap_worst_band = {int(np.argmin(overlaps))}")
+        print(f"run_s = {time.monotonic() - started:.0f}")
+        return
+
+    # gate bias from the trim of the N = 14 band, placed from the survey alone
+    [band] = trim.bands_for(table, (RATIO,))
+    _, [surveyed] = trim.survey(header, netlist, folder, [band])
+    null = trim.interpolated_null(surveyed.differences)
+    dac = int(round(null))
+    band.hz *= trim.speed_at([surveyed], null)
+
+    fine_min, fine_max, pb_hz = band_ends(header, netlist, folder, period, dac, CYCLES, band)
+    fast, slow = pb_levels(pb_hz)
     overlaps = measure.band_overlaps(fine_min, fine_max)
     middle = (fast + slow) / 2
     dfp_ppm = step_ppm(fast, slow)
-    lsb_ppm = fine_lsb_ppm(fine_min, fine_max, trim_band, middle)
-    write_table(folder / "dco_table.csv", fine_min, fine_max)
+    lsb_ppm = fine_lsb_ppm(fine_min, fine_max, band.coarse, middle)
+    write_table(Path(folder) / "dco_table.csv", fine_min, fine_max)
 
     print(f"fmin_mhz = {fine_min.min() / 1e6:.3f}")
     print(f"fmax_mhz = {fine_max.max() / 1e6:.3f}")
@@ -213,10 +149,9 @@ def main():
     print(f"fine_lsb_ppm = {lsb_ppm:.1f}")
     print(f"lsb_per_dfp = {lsb_ppm / dfp_ppm:.3f}")
     print(f"pb_mhz = {middle / 1e6:.3f}")
-    print(f"trim_band = {trim_band}")
+    print(f"trim_band = {band.coarse}")
     print(f"trim_code = {dac}")
-    print(f"trim_failed = {int(bool(trimmed.get('fail', False)))}")
-    print(f"trim_s = {trim_s:.0f}")
+    print(f"trim_null_code = {null:.2f}")
     print(f"run_s = {time.monotonic() - started:.0f}")
 
 

@@ -47,12 +47,14 @@ def bus(prefix, width):
     return " ".join(f"{prefix}{index}" for index in reversed(range(width)))
 
 
-def dco_chain(vdd="vdd", pb="pb"):
+def dco_chain(vdd="vdd", pb="pb", buffer=True):
     """rail_switch, trim_dac, dco_core, both banks, outbuf and the divider that loads it.
 
     The banks' drivers sit on the DCO rail, so the trim sees their supply
     sensitivity together with the ring's. The ring nodes that outbuf leaves
-    free carry ring_load, a copy of what outbuf presents to a_p.
+    free carry ring_load, a copy of what outbuf presents to a_p. Without
+    BUFFER, a_p carries ring_load too and the chain ends at the ring, which
+    is how the DCO testbenches see it.
     """
     lines = [
         f"xrail {vdd} 0 vrail s1 s0 rail_switch",
@@ -60,11 +62,11 @@ def dco_chain(vdd="vdd", pb="pb"):
         f"xcore vrail 0 en vg {pb} a_p a_n b_p b_n dco_core",
         f"xcoarse a_p a_n b_p b_n {bus('c', 5)} vrail 0 coarse_bank",
         f"xfine a_p a_n b_p b_n {bus('f', 8)} vrail 0 fine_bank",
-        f"xout {vdd} 0 a_p clk outbuf",
-        "cclk clk 0 100f",
-        f"xmmd {vdd} 0 clk p2 p1 p0 div mmd",
     ]
-    lines += [f"xload_{node} {vdd} 0 {node} ring_load" for node in ("a_n", "b_p", "b_n")]
+    if buffer:
+        lines += [f"xout {vdd} 0 a_p clk outbuf", "cclk clk 0 100f", f"xmmd {vdd} 0 clk p2 p1 p0 div mmd"]
+    loaded = ("a_n", "b_p", "b_n") if buffer else ("a_p", "a_n", "b_p", "b_n")
+    lines += [f"xload_{node} {vdd} 0 {node} ring_load" for node in loaded]
     return lines
 
 
@@ -106,10 +108,28 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
 
 
-def stepped_sources(runs, changes, nominal, edge=100e-12):
-    """Sources that hold each run's codes and supply from its change time on."""
+def supply_ends(supply, nominal):
+    """Supply at the start and at the end of a run's window.
+
+    None is the corner's own supply, a number holds, and a pair (begin, end)
+    ramps linearly over the window.
+    """
+    if supply is None:
+        return nominal, nominal
+    if isinstance(supply, numbers.Real):
+        return float(supply), float(supply)
+    begin, end = supply
+    return float(begin), float(end)
+
+
+def stepped_sources(runs, changes, nominal, edge=100e-12, windows=None):
+    """Sources that hold each run's codes and supply from its change time on.
+
+    WINDOWS, one (begin, end) time pair a run, is needed only where a run ramps
+    its supply, and places the ramp.
+    """
     levels = [code_levels(codes) for codes, _ in runs]
-    supplies = [nominal if supply is None else supply for _, supply in runs]
+    ends = [supply_ends(supply, nominal) for _, supply in runs]
     lines = []
     for node in levels[0]:
         points = [(0, levels[0][node] * nominal)]
@@ -117,11 +137,24 @@ def stepped_sources(runs, changes, nominal, edge=100e-12):
             if before[node] != after[node]:
                 points += [(when, before[node] * nominal), (when + edge, after[node] * nominal)]
         lines.append(f"v{node} {node} 0 {pwl(points)}")
-    points = [(0, supplies[0])]
-    for when, before, after in zip(changes, supplies, supplies[1:]):
-        if before != after:
-            points += [(when, before), (when + edge, after)]
-    lines.append(f"vsup vdd 0 {pwl(points)}")
+
+    points = [(0.0, ends[0][0])]
+    for index, (begin, end) in enumerate(ends):
+        if index and begin != ends[index - 1][1]:
+            when = changes[index - 1]
+            points += [(when, ends[index - 1][1]), (when + edge, begin)]
+        if begin != end:
+            if windows is None:
+                raise ValueError(f"run {index} ramps its supply but no window times were given")
+            start, stop = windows[index]
+            points += [(start, begin), (stop, end)]
+    kept = [points[0]]
+    for time, value in points[1:]:
+        if time > kept[-1][0]:
+            kept.append((time, value))
+        elif value != kept[-1][1]:
+            raise ValueError(f"supply changes twice at {time!r} s")
+    lines.append(f"vsup vdd 0 {pwl(kept)}")
     return lines
 
 
@@ -148,12 +181,15 @@ def window_mean(t, v, start, stop):
 
 
 def settle_times(runs, dac_settle, rail_settle):
-    """Extra hold before each run's window, by what changed from the run before."""
+    """Extra hold before each run's window, by what changed from the run before.
+
+    A ramp that starts where the run before ended needs no hold.
+    """
     times = [0.0]
     for (before, supply_before), (after, supply_after) in zip(runs, runs[1:]):
         if before.dac != after.dac:
             times.append(dac_settle)
-        elif before.step != after.step or supply_before != supply_after:
+        elif before.step != after.step or supply_ends(supply_before, 0.0)[1] != supply_ends(supply_after, 0.0)[0]:
             times.append(rail_settle)
         else:
             times.append(0.0)
@@ -170,23 +206,54 @@ def per_run(name, value, count):
     return values
 
 
+@dataclass
+class Plan:
+    begins: list
+    lengths: list
+    changes: list
+    stop: float
+
+
+def plan(runs, cycles, skip, slowest, start, dac_settle, rail_settle):
+    """Window times of each run in one transient.
+
+    Each window is long enough for SKIP + CYCLES + 1 cycles at SLOWEST Hz and
+    opens after its run's settle time; the codes change at the start of that
+    settle time, START seconds after the ring starts for the first run.
+    """
+    count = len(runs)
+    cycles = per_run("cycles", cycles, count)
+    skip = per_run("skip", skip, count)
+    slowest = per_run("slowest", slowest, count)
+    begins, lengths, changes = [], [], []
+    clock = start
+    for index, settle in enumerate(settle_times(runs, dac_settle, rail_settle)):
+        if index:
+            changes.append(clock)
+        length = (skip[index] + cycles[index] + 1) / slowest[index]
+        begins.append(clock + settle)
+        lengths.append(length)
+        clock += settle + length
+    return Plan(begins, lengths, changes, clock)
+
+
 def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowest=450e6,
             start=100e-9, step=20e-12, probes=(), dac_settle=0.0, rail_settle=0.0, node="clk",
-            exact=False):
+            exact=False, buffer=True):
     """Clock frequency (Hz) and the mean of every probe node for each (Codes, supply) run.
 
-    A supply of None means the corner's own. The ring starts once, from en, and
-    runs START seconds before the first window, because the rail and the DAC
-    output take tens of nanoseconds to settle after the ring starts. Each run
-    then holds its codes for a settle time (DAC_SETTLE after a DAC code change,
-    RAIL_SETTLE after a rail step or a supply change) and then long enough for
-    SKIP + CYCLES cycles at SLOWEST Hz. CYCLES and SLOWEST can be given once or
-    for each run. The first SKIP edges of a window are dropped, and the probes
-    are averaged over the cycles that are counted. Every whole cycle left in
-    the window is counted, or with EXACT only the first CYCLES of them. STEP is
-    the largest time step, which moves the simulated frequency by a few 1e-4,
-    so a bench that compares these figures with another transient must use that
-    transient's step.
+    A supply of None means the corner's own, and a pair (begin, end) ramps
+    linearly over the run's window. The ring starts once, from en, and runs
+    START seconds before the first window. Each run then holds its codes for a
+    settle time (DAC_SETTLE after a DAC code change, RAIL_SETTLE after a rail
+    step or a supply change) and then long enough for SKIP + CYCLES + 1 cycles
+    at SLOWEST Hz. CYCLES, SKIP and SLOWEST can be given once or for each run.
+    The first SKIP edges of a window are dropped, and the probes are averaged
+    over the cycles that are counted. Every whole cycle left in the window is
+    counted, or with EXACT only the first CYCLES of them. STEP is the largest
+    time step, which moves the simulated frequency by a few 1e-4, so a bench
+    that compares these figures with another transient must use that
+    transient's step. Without BUFFER the chain ends at the ring (dco_chain).
 
     NODE is timed at half the run's supply. A pair of nodes (positive, negative)
     is timed instead where their difference crosses zero.
@@ -202,28 +269,22 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
         codes.check()
     nominal = corner_vdd()
     cycles = per_run("cycles", cycles, len(runs))
-    slowest = per_run("slowest", slowest, len(runs))
-    lengths = [(skip + count + 1) / hz for count, hz in zip(cycles, slowest)]
-    begins = []
-    changes = []
-    clock = start
-    for index, (settle, length) in enumerate(zip(settle_times(runs, dac_settle, rail_settle), lengths)):
-        if index:
-            changes.append(clock)
-        begins.append(clock + settle)
-        clock += settle + length
-    stop = clock
+    skip = per_run("skip", skip, len(runs))
+    times = plan(runs, cycles, skip, slowest, start, dac_settle, rail_settle)
+    spans = [(begin, begin + length) for begin, length in zip(times.begins, times.lengths)]
 
     timed = [node] if isinstance(node, str) else list(node)
     if len(timed) not in (1, 2):
         raise ValueError(f"node {node!r} is neither one node nor a pair")
-    lines = [f"* dco frequency runs ({name})", include_lines(header, netlist, ["analog/mmd.sp"])]
+    if "clk" in timed and not buffer:
+        raise ValueError("clk is timed but the chain has no buffer")
+    lines = [f"* dco frequency runs ({name})", include_lines(header, netlist, ["analog/mmd.sp"] if buffer else [])]
     lines += ["ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
-    lines += stepped_sources(runs, changes, nominal)
-    lines += dco_chain()
+    lines += stepped_sources(runs, times.changes, nominal, windows=spans)
+    lines += dco_chain(buffer=buffer)
     vectors = " ".join(f"v({item})" for item in dict.fromkeys(timed + list(probes)))
     body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {name}.txt {vectors}"]
+            f"tran {step:.4e} {times.stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt {vectors}"]
     run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", name, folder)
 
     wave = read_wrdata(Path(folder) / f"{name}.txt")
@@ -231,12 +292,12 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
     if len(timed) == 2:
         signal = signal - wave[f"v({timed[1]})"]
     result = []
-    for begin, length, count, (_, supply) in zip(begins, lengths, cycles, runs):
-        inside = (wave["time"] >= begin) & (wave["time"] <= begin + length)
+    for (begin, end), count, dropped, (_, supply) in zip(spans, cycles, skip, runs):
+        inside = (wave["time"] >= begin) & (wave["time"] <= end)
         t, v = wave["time"][inside], signal[inside]
-        level = (nominal if supply is None else supply) / 2 if len(timed) == 1 else 0.0
-        hz = measure.frequency(t, v, level, skip=skip, cycles=count if exact else None)
-        edges = measure.crossings(t, v, level, "rise")[skip:]
+        level = sum(supply_ends(supply, nominal)) / 4 if len(timed) == 1 else 0.0
+        hz = measure.frequency(t, v, level, skip=dropped, cycles=count if exact else None)
+        edges = measure.crossings(t, v, level, "rise")[dropped:]
         if exact:
             edges = edges[:count + 1]
         means = {node: window_mean(t, wave[f"v({node})"][inside], edges[0], edges[-1]) for node in probes}
@@ -245,7 +306,8 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
 
 
 def frequencies(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowest=450e6,
-                start=100e-9, step=20e-12, dac_settle=0.0, rail_settle=0.0, node="clk", exact=False):
+                start=100e-9, step=20e-12, dac_settle=0.0, rail_settle=0.0, node="clk", exact=False,
+                buffer=True):
     """Clock frequency (Hz) for each (Codes, supply) run, in one transient (see windows)."""
     return [window.hz for window in windows(header, netlist, folder, runs, name, cycles, skip, slowest,
-                                            start, step, (), dac_settle, rail_settle, node, exact)]
+                                            start, step, (), dac_settle, rail_settle, node, exact, buffer)]

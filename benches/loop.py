@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import cosim  # noqa: E402
@@ -25,55 +27,131 @@ STEP = 25e-12
 HOLD_EDGES = 1
 FRACTION = 1 << 12
 
-
-def band_search(header, netlist, folder, target, dac):
-    """Largest coarse code whose mid-code frequency lies above the target, by binary search."""
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | (1 << bit)
-        # a coarse step is several percent, so a short settle will do here
-        frequency = decks.frequencies(
-            header, netlist, folder, [(decks.Codes(coarse=trial, dac=dac, ratio=RATIO), None)],
-            name=f"band_{trial}", step=STEP, start=30e-9)[0]
-        if frequency > target:
-            code = trial
-    return code
+LOCATE_CODES = (0, 64, 128, 192, 255)
+LOCATE_CYCLES = 6
+# fine codes either side of the located preset in its table, and each window
+# holds one whole divider cycle so the divider's load pattern averages out
+PRESET_SPREAD = 1
 
 
-def mean_codes(header, netlist, folder, target, bands, dac, low, high, name):
-    """Fractional fine code in each band, interpolated between LOW and HIGH, where
-    the mean of the pb states meets the target, and the pb step there."""
-    runs = [(decks.Codes(coarse=band, fine=fine, dac=dac, ratio=RATIO, pb=pb), None)
-            for band in bands for fine in (low, high) for pb in (0, 1)]
-    found = decks.frequencies(header, netlist, folder, runs, name=name, step=STEP)
-    result = []
-    for index, band in enumerate(bands):
-        pb0_low, pb1_low, pb0_high, pb1_high = found[4 * index:4 * index + 4]
-        mean_low, mean_high = (pb0_low + pb1_low) / 2, (pb0_high + pb1_high) / 2
-        if not mean_high < mean_low:
-            raise RuntimeError(f"fine code does not lower the frequency in band {band}")
-        code = low + (high - low) * (mean_low - target) / (mean_low - mean_high)
-        step = (pb1_low - pb0_low + pb1_high - pb0_high) / 2 / target
-        result.append((code, step))
-    return result
+def locate_spans(band, dac, neighbours=True):
+    """Fine codes across the band at pb low, which place the target to a few codes, and the
+    neighbouring bands at mid fine code, which show where the band search ends at this trim."""
+    spans = [trim.Span(decks.Codes(coarse=band.coarse, fine=fine, dac=dac, ratio=RATIO), band.hz,
+                       cycles=LOCATE_CYCLES, skip=1, tag=("locate", fine)) for fine in LOCATE_CODES]
+    if neighbours:
+        spans += [trim.Span(decks.Codes(coarse=coarse, fine=128, dac=dac, ratio=RATIO), band.hz * (1 - 0.05 * side),
+                            cycles=LOCATE_CYCLES, skip=1, tag=("mid", coarse))
+                  for side, coarse in ((-1, band.coarse - 1), (1, band.coarse + 1)) if 0 <= coarse <= 31]
+    return spans
 
 
-def fine_preset(header, netlist, folder, target, coarse, dac):
-    """Band, fractional fine code and pb step for the target.
+def searched_coarse(located, coarse, target):
+    """The band search's result at this trim, from mid-code frequencies of the band and its neighbours.
 
-    The target lies between the mid codes of COARSE and the next band, so both
-    are measured and the band whose fine code lands nearer mid-range is kept.
-    The code is then measured again four codes either side, because the fine
-    bank's steps are not equal over its range.
+    The search keeps the largest code still faster than the target, and the
+    band at mid-scale gate bias is at most one away from it.
     """
-    bands = [band for band in (coarse, coarse + 1) if band <= 31]
-    estimates = mean_codes(header, netlist, folder, target, bands, dac, 96, 160, "fine_bands")
-    _, band, estimate = min((abs(code - 128), band, code) for band, (code, _) in zip(bands, estimates))
-    low = int(min(max(round(estimate) - 4, 0), 247))
-    [(code, step)] = mean_codes(header, netlist, folder, target, [band], dac, low, low + 8, "fine_local")
-    if not 8 <= code <= 247:
-        raise RuntimeError(f"target {target / 1e6:.3f} MHz needs fine code {code:.1f} in band {band}")
-    return band, code, step
+    mid = {span.tag[1]: window.hz for span, window in located if span.tag[0] == "mid"}
+    mid[coarse] = next(window.hz for span, window in located if span.tag == ("locate", 128))
+    if mid[coarse] <= target:
+        if mid.get(coarse - 1, 0.0) > target:
+            return coarse - 1
+        raise RuntimeError(f"no band near {coarse} is faster than {target / 1e6:.3f} MHz at mid fine code")
+    if mid.get(coarse + 1, 0.0) > target:
+        return coarse + 1
+    return coarse
+
+
+def estimate_fine(located, target):
+    """Fractional fine code where the located frequencies meet TARGET, or None outside the band."""
+    points = sorted((span.tag[1], window.hz) for span, window in located if span.tag[0] == "locate")
+    codes = [code for code, _ in points]
+    hz = [value for _, value in points]
+    if len(points) < 2 or any(later >= earlier for earlier, later in zip(hz, hz[1:])):
+        raise RuntimeError(f"fine code does not lower the frequency: {points}")
+    if not hz[-1] <= target <= hz[0]:
+        return None
+    return float(np.interp(-target, [-value for value in hz], codes))
+
+
+def preset_runs(band, dac, fine):
+    """pb low and high at the fine codes around FINE, as the loop's own chain runs them."""
+    low = int(min(max(round(fine) - PRESET_SPREAD, 0), 255 - 2 * PRESET_SPREAD))
+    return [(decks.Codes(coarse=band.coarse, fine=code, dac=dac, ratio=RATIO, pb=pb), None)
+            for code in range(low, low + 2 * PRESET_SPREAD + 1) for pb in (0, 1)]
+
+
+def preset_from(runs, hz, target):
+    """Fractional fine code whose pb-averaged frequency meets TARGET, the mean fine LSB and the pb step.
+
+    Neighbouring codes are interpolated linearly, which is the mean frequency
+    the modulator gives when it dithers between them. The LSB and the pb step
+    are means over the table, since a single step of the fine bank can be far
+    from its mean.
+    """
+    table = {}
+    for (codes, _), value in zip(runs, hz):
+        table.setdefault(codes.fine, {})[codes.pb] = value
+    codes = sorted(table)
+    if any(set(table[code]) != {0, 1} for code in codes) or len(codes) < 2:
+        raise RuntimeError(f"the preset table lacks a pb state: {table}")
+    means = [(table[code][0] + table[code][1]) / 2 for code in codes]
+    lsb = (means[0] - means[-1]) / (codes[-1] - codes[0]) / target
+    if not lsb > 0:
+        raise RuntimeError(f"the fine code does not lower the frequency: {dict(zip(codes, means))}")
+    step = float(np.mean([table[code][1] - table[code][0] for code in codes])) / target
+    for (low, f_low), (high, f_high) in zip(zip(codes, means), zip(codes[1:], means[1:])):
+        if f_high < f_low and f_high <= target <= f_low:
+            return low + (f_low - target) / (f_low - f_high), lsb, step
+    side = 1 if target < min(means) else -1 if target > max(means) else 0
+    message = (f"no falling step of fine codes {codes[0]} to {codes[-1]} spans {target / 1e6:.3f} MHz: "
+               f"{[round(value / 1e6, 4) for value in means]} MHz")
+    if side:
+        raise OutsideTable(message, side)
+    raise RuntimeError(message)
+
+
+def presets(header, netlist, folder, target):
+    """Band, trim code, fractional fine preset, fine LSB and pb step for the target.
+
+    The trim is the logic's in the band that the band search finds at
+    mid-scale gate bias, the band is the one the search then finds at the
+    trimmed bias, so the target lies in its fine range, and the fine preset
+    comes from one table at the loop's own time step and settling, placed by a
+    few fine codes measured after the trim.
+    """
+    table = trim.band_table(header, netlist, folder)
+    [band] = trim.bands_for(table, (RATIO,))
+    trims, located = trim.search(header, netlist, folder, [band], extra=locate_spans)
+    dac = trims[RATIO].code
+    located = located[RATIO]
+    coarse = searched_coarse(located, band.coarse, target)
+    if coarse != band.coarse:
+        band.coarse = coarse
+        located = trim.run_spans(header, netlist, folder, "locate", locate_spans(band, dac, False),
+                                 trim.step_for(band.hz))
+    fine = estimate_fine(located, target)
+    if fine is None:
+        raise RuntimeError(f"{target / 1e6:.3f} MHz lies outside the fine range of band {band.coarse}")
+    for attempt in range(3):
+        runs = preset_runs(band, dac, fine)
+        hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
+                               slowest=target / trim.MARGIN, start=trim.START, step=STEP, dac_settle=0.0,
+                               rail_settle=0.0, node=("a_p", "a_n"), exact=True)
+        try:
+            preset, lsb, dfp = preset_from(runs, hz, target)
+            return band.coarse, dac, trims[RATIO].fail, preset, lsb, dfp
+        except OutsideTable as error:
+            # the located estimate missed by more than the table's spread, so the table moves on
+            fine += (2 * PRESET_SPREAD + 1) * error.side
+    raise RuntimeError(f"no preset table around fine code {fine:.1f} spans {target / 1e6:.3f} MHz")
+
+
+class OutsideTable(RuntimeError):
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
 
 
 def loop_deck(header, netlist, presets, logic, reference):
@@ -157,20 +235,16 @@ def main():
     target = RATIO * REFERENCE_HZ
     started = time.monotonic()
 
-    # presets by a short search on the transistor DCO
-    trimmed = trim.search(header, netlist, folder)
-    dac = trimmed["code"]
-    coarse, fine, dfp = fine_preset(header, netlist, folder, target,
-                                    band_search(header, netlist, folder, target, dac), dac)
-    presets = {"coarse": coarse, "dac": dac, "accumulator": round(fine * FRACTION)}
-    logic = cosim.build(folder, presets["accumulator"], KI, 0, HOLD_EDGES)
+    coarse, dac, failed, fine, lsb, dfp = presets(header, netlist, folder, target)
+    settings = {"coarse": coarse, "dac": dac, "accumulator": round(fine * FRACTION)}
+    logic = cosim.build(folder, settings["accumulator"], KI, 0, HOLD_EDGES)
     search_seconds = time.monotonic() - started
 
     # reference placed START_ERROR behind the third divider edge
-    div, buffer_delay = first_edges(header, netlist, folder, presets, logic)
+    div, buffer_delay = first_edges(header, netlist, folder, settings, logic)
     delay = div[2] - START_ERROR - buffer_delay - 100e-12
 
-    wave, loop_seconds = closed_loop(header, netlist, folder, presets, logic, delay)
+    wave, loop_seconds = closed_loop(header, netlist, folder, settings, logic, delay)
     ref = measure.crossings(wave["time"], wave["v(ref_buf)"], vdd / 2, "rise")
     div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
     instants, errors = measure.phase_pairs(ref, div)
@@ -184,19 +258,31 @@ def main():
     if len(errors) < HOLD_CYCLES + 10:
         raise RuntimeError(f"only {len(errors)} reference edges paired with the divider")
     settle, hold = settle_and_hold(errors)
+    locked = float(np.mean(codes[-HOLD_CYCLES:]))
 
-    print(f"trim code {dac}, band {coarse}, fine preset {fine:.2f}, pb step {dfp * 1e6:.0f} ppm")
+    print(f"trim code {dac}{' (trim failed)' if failed else ''}, band {coarse}, fine preset {fine:.2f}, "
+          f"fine code held {locked:.2f}, fine lsb {lsb * 1e6:.0f} ppm, pb step {dfp * 1e6:.0f} ppm")
     print(f"start_err_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"hold_pp_ps = {measure.peak_to_peak(hold) * 1e12:.2f}")
     print(f"hold_mean_ps = {hold.mean() * 1e12:.2f}")
     print(f"settle_cycles = {settle}")
     print(f"cycles_after_settle = {len(errors) - settle}")
+    print(f"preset_err_ppm = {preset_error_ppm(fine, locked, lsb):.1f}")
+    print(f"dfp_ppm = {dfp * 1e6:.1f}")
     print(f"search_minutes = {search_seconds / 60:.2f}")
     print(f"loop_minutes = {loop_seconds / 60:.2f}")
     # a loop that settles late is a measured miss of the hold row, not a failed run
     if len(errors) - settle < HOLD_CYCLES:
         print(f"settled after {settle} of {len(errors)} cycles, fewer than {HOLD_CYCLES} held")
     return 0
+
+
+def preset_error_ppm(preset, locked, lsb):
+    """Frequency of the preset against the locked one, in ppm; positive when the preset runs fast.
+
+    A higher fine code is slower, so a preset below the held code is fast.
+    """
+    return 1e6 * (locked - preset) * lsb
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply pushing of the transistor DCO after trim, with vdd driven ahead of the rail switch."""
+"""Supply pushing of the transistor DCO after trim in the band of each N, with vdd driven ahead of the rail switch."""
 
 import csv
 import sys
@@ -14,46 +14,91 @@ import measure  # noqa: E402
 import trim  # noqa: E402
 from spice import corner  # noqa: E402
 
-COARSE = 16
-FINE = 128
-RATIO = 14
-SWEEP_MV = range(-50, 51, 10)
-STEP = 20e-12
-CYCLES = 20
-# vg follows a supply step through the ladder with a time constant near 15 ns
-RAIL_SETTLE = 60e-9
+RATIOS = (12, 13, 14, 15)
+SURVEYED = (13,)
+
+# vdd ramps through eleven 10 mV bins centred on -50 to +50 mV
+BIN_MV = 10.0
+BINS = 11
+BIN_CYCLES = 7
+LEAD_CYCLES = 2
+
+
+def sweep_spans(band, code, vdd):
+    """A short window at the ramp's start, then the ramp through every bin at the middle rail level."""
+    low = vdd - (BINS * BIN_MV / 2) / 1000
+    codes = band.codes(code)
+    spans = [trim.Span(codes, band.hz, supply=round(low, 6), cycles=LEAD_CYCLES, skip=0, tag="lead")]
+    for index in range(BINS):
+        begin = low + index * BIN_MV / 1000
+        spans.append(trim.Span(codes, band.hz, supply=(round(begin, 6), round(begin + BIN_MV / 1000, 6)),
+                               cycles=BIN_CYCLES, skip=0, tag=("bin", index)))
+    return spans
+
+
+def sweep_points(results):
+    """Mean rail voltage and frequency of each bin, in ramp order."""
+    bins = sorted((span.tag[1], window) for span, window in results
+                  if isinstance(span.tag, tuple) and span.tag[0] == "bin")
+    if [index for index, _ in bins] != list(range(BINS)):
+        raise RuntimeError(f"the sweep returned bins {[index for index, _ in bins]}")
+    rails = np.array([window.means["vrail"] for _, window in bins])
+    hz = np.array([window.hz for _, window in bins])
+    return rails, hz
+
+
+def null_offset(rails, slopes):
+    """Rail voltage where the interval slope changes sign, relative to the middle bin, or None."""
+    centres = (rails[1:] + rails[:-1]) / 2
+    middle = rails[len(rails) // 2]
+    for (left, right), (low, high) in zip(zip(centres, centres[1:]), zip(slopes, slopes[1:])):
+        if low == 0:
+            return float(left - middle)
+        if np.sign(low) != np.sign(high):
+            return float(left + (right - left) * low / (low - high) - middle)
+    return None
 
 
 def main():
     header, netlist, folder = corner()
     vdd = decks.corner_vdd()
 
-    trimmed = trim.search(header, netlist, folder, coarse=COARSE, fine=FINE, ratio=RATIO)
+    table = trim.band_table(header, netlist, folder)
+    bands = trim.bands_for(table, RATIOS)
+    chosen = [band for band in bands if band.ratio in SURVEYED]
+    trims, sweeps = trim.search(header, netlist, folder, bands,
+                                extra=lambda band, code: sweep_spans(band, code, vdd), chosen=chosen)
 
-    # supply sweep at the middle level
-    codes = decks.Codes(coarse=COARSE, fine=FINE, dac=trimmed["code"], ratio=RATIO)
-    supplies = [round(vdd + millivolts / 1000, 4) for millivolts in SWEEP_MV]
-    runs = [(codes, supply) for supply in supplies]
-    points = trim.rail_runs(header, netlist, folder, "pushing", runs, 0.9 * trimmed["f_middle_hz"],
-                            STEP, CYCLES, RAIL_SETTLE)
-    hz = [point.hz for point in points]
-    slopes = measure.pushing(supplies, hz, vdd)
+    rows = []
+    worst = None
+    for band in bands:
+        found = trims[band.ratio]
+        rails, hz = sweep_points(sweeps[band.ratio])
+        slopes = measure.pushing(rails, hz, rails[BINS // 2])
+        peak = float(np.abs(slopes).max())
+        offset = null_offset(rails, slopes)
+        rows += [(band.ratio, band.coarse, found.code, rail, f, slope)
+                 for rail, f, slope in zip(rails, hz, list(slopes) + [""])]
+        where = "outside the sweep" if offset is None else f"{1e3 * offset:+.1f} mV"
+        print(f"N = {band.ratio}: band {band.coarse}, trim code {found.code}"
+              f"{' (trim failed)' if found.fail else ''}, pushing {peak:.4f}, "
+              f"{hz[0] / 1e6:.3f} to {hz[-1] / 1e6:.3f} MHz over rail {rails[0]:.4f} to {rails[-1]:.4f} V, "
+              f"null {where}")
+        print(f"pushing_n{band.ratio} = {peak:.4f}")
+        print(f"trim_code_n{band.ratio} = {found.code}")
+        if offset is not None:
+            print(f"null_offset_mv_n{band.ratio} = {1e3 * offset:.2f}")
+        if worst is None or peak > worst[0]:
+            worst = (peak, band.ratio)
 
     with open(Path(folder) / "pushing.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["vdd_v", "vrail_v", "f_hz", "pushing_to_next"])
-        for index, (supply, point) in enumerate(zip(supplies, points)):
-            slope = slopes[index] if index < len(slopes) else ""
-            writer.writerow([supply, point.rail, point.hz, slope])
+        writer.writerow(["ratio", "coarse", "dac", "vrail_v", "f_hz", "pushing_to_next"])
+        writer.writerows(rows)
 
-    lower, middle, upper = trimmed["rail_v"]
-    print(f"trim search: code {trimmed['code']} after {len(trimmed['steps'])} codes "
-          f"in {trimmed['seconds']:.0f} s, rail {1e3 * lower:.1f} / {1e3 * middle:.1f} / {1e3 * upper:.1f} mV")
-    print(f"sweep: {hz[0] / 1e6:.3f} to {hz[-1] / 1e6:.3f} MHz over vdd {supplies[0]} to {supplies[-1]} V")
-    print(f"pushing_max = {float(np.abs(slopes).max()):.4f}")
-    print(f"trim_code = {trimmed['code']}")
-    print(f"trim_fail = {int(trimmed['fail'])}")
-    print(f"null_offset_mv = {trimmed['null_offset_mv']:.2f}")
+    print(f"pushing_max = {worst[0]:.4f}")
+    print(f"pushing_worst_n = {worst[1]}")
+    print(f"trim_fail = {int(any(found.fail for found in trims.values()))}")
     return 0
 
 

@@ -1,10 +1,9 @@
-"""Triode-bias trim on the transistor DCO chain, searched as the trim logic searches it."""
+"""Triode-bias trim on the transistor DCO chain, with the result the trim logic would reach."""
 
 import csv
+import math
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,50 +14,221 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 
 CODES = 128
-SKIP = 4
-CYCLES = 12
-# shorter than a frequency run needs, because the search only compares windows
-# whose starts are alike
-START = 60e-9
-STEP = 40e-12
-SLOWEST_HZ = 350e6
-DAC_SETTLE = 50e-9
-RAIL_SETTLE = 20e-9
+LEVELS = ("high", "low")
+REFERENCE_HZ = 48e6
+
+# A half-integer count of steps a cycle makes the beat between the time grid and
+# the ring repeat every two cycles, so it averages out of even-cycle windows
+# instead of moving a short window's frequency by up to 1.5e-4.
+STEPS_PER_CYCLE = 50.5
+
+START = 20e-9
+MARGIN = 1.1
+
+# survey windows only place the null to a few codes, but a jump of 32 codes kicks
+# the coarse string through its switches' gates and takes some 30 ns to settle
+SURVEY_CODES = (24, 64, 104)
+SURVEY_SKIP = 1
+SURVEY_CYCLES = 4
+SURVEY_DAC_SETTLE = 30e-9
+SURVEY_RAIL_SETTLE = 10e-9
+
+# a step of one or two codes settles within about 20 ns, and a residue of
+# 0.1 mV at vg already moves f by 2e-5
+SKIP = 1
+CYCLES = 6
+DAC_SETTLE = 20e-9
+RAIL_SETTLE = 10e-9
+
+# band search windows, at mid-scale gate bias; the window lengths take the slowest
+# corner's period (about 1.05 ns + 78 ps a coarse code) and the step the fastest
+BAND_CODES = (4, 16, 28)
+BAND_CYCLES = 2
+BAND_START = 8e-9
+SLOW_PERIOD = (1.05e-9, 78e-12)
+FASTEST_HZ = 1.3e9
 
 
 @dataclass
-class Point:
+class Span:
+    """One window of a transient: codes, supply, its length in cycles and a tag."""
+    codes: decks.Codes
     hz: float
-    rail: float
+    supply: object = None
+    cycles: int = CYCLES
+    skip: int = SKIP
+    tag: object = None
 
 
-def rail_runs(header, netlist, folder, name, runs, slowest=SLOWEST_HZ, step=STEP, cycles=CYCLES,
-              rail_settle=RAIL_SETTLE):
-    """Frequency and mean vrail of each (Codes, supply) run, in one transient.
+@dataclass
+class Band:
+    ratio: int
+    coarse: int
+    fine: int = 128
+    hz: float = 0.0
 
-    A supply of None means the corner's own.
+    def codes(self, dac=64, level="middle", pb=0):
+        return decks.Codes(coarse=self.coarse, fine=self.fine, dac=dac, ratio=self.ratio,
+                           step=decks.RAIL_STEP[level], pb=pb)
+
+
+@dataclass
+class Trim:
+    band: Band
+    code: int
+    fail: bool
+    differences: dict = field(default_factory=dict)
+    rails: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)
+
+
+def run_spans(header, netlist, folder, name, spans, step, buffer=False, dac_settle=DAC_SETTLE,
+              rail_settle=RAIL_SETTLE, probes=("vrail",), start=START):
+    """Frequency and probe means of every span, in one transient from one ring start."""
+    if not spans:
+        raise ValueError("no spans")
+    found = decks.windows(header, netlist, folder, [(span.codes, span.supply) for span in spans], name=name,
+                          cycles=[span.cycles for span in spans], skip=[span.skip for span in spans],
+                          slowest=[span.hz / MARGIN for span in spans], start=start, step=step,
+                          probes=probes, dac_settle=dac_settle, rail_settle=rail_settle,
+                          node=("a_p", "a_n"), exact=True, buffer=buffer)
+    return list(zip(spans, found))
+
+
+def step_for(hz):
+    return 1 / (STEPS_PER_CYCLE * hz)
+
+
+def band_table(header, netlist, folder, name="bands", dac=64, buffer=False):
+    """Frequency at fine mid-code of the coarse codes in BAND_CODES, fastest first."""
+    spans = [Span(decks.Codes(coarse=coarse, fine=128, dac=dac), 1 / (SLOW_PERIOD[0] + SLOW_PERIOD[1] * (coarse + 1)),
+                  cycles=BAND_CYCLES, skip=SURVEY_SKIP, tag=coarse) for coarse in BAND_CODES]
+    results = run_spans(header, netlist, folder, name, spans, step_for(FASTEST_HZ), buffer=buffer,
+                        dac_settle=0.0, rail_settle=0.0, probes=(), start=BAND_START)
+    return {span.tag: window.hz for span, window in results}
+
+
+def period_model(table):
+    """Period against coarse code, piecewise linear through the measured codes and extended past them."""
+    codes = np.array(sorted(table), dtype=float)
+    periods = np.array([1 / table[int(code)] for code in codes])
+    if codes.size < 2 or not np.all(np.isfinite(periods)) or np.any(np.diff(periods) <= 0):
+        raise ValueError(f"the period does not grow with the coarse code: {table}")
+
+    def period(coarse):
+        if coarse < codes[0]:
+            index = 0
+        elif coarse > codes[-1]:
+            index = codes.size - 2
+        else:
+            return float(np.interp(coarse, codes, periods))
+        slope = (periods[index + 1] - periods[index]) / (codes[index + 1] - codes[index])
+        return float(periods[index] + slope * (coarse - codes[index]))
+    return period
+
+
+def searched_band(period, target):
+    """The coarse code the band search ends on: the largest code still faster than TARGET at mid fine.
+
+    A higher code means more capacitance, so the search keeps a trial bit while
+    the divided DCO still outruns the reference.
     """
-    windows = decks.windows(header, netlist, folder, runs, name=name, cycles=cycles, skip=SKIP,
-                            slowest=slowest, step=step, start=START, probes=("vrail",),
-                            dac_settle=DAC_SETTLE, rail_settle=rail_settle)
-    return [Point(window.hz, window.means["vrail"]) for window in windows]
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | (1 << bit)
+        if 1 / period(trial) > target:
+            code = trial
+    return code
 
 
-def single_runs(header, netlist, folder, name, runs, slowest=SLOWEST_HZ, step=STEP):
-    """One transient for each run, two at a time, so every window follows its own start."""
-    with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(rail_runs, header, netlist, folder, f"{name}_{index}", [item], slowest, step)
-                for index, item in enumerate(runs)]
-        return [job.result()[0] for job in jobs]
+def bands_for(table, ratios):
+    period = period_model(table)
+    result = []
+    for ratio in ratios:
+        coarse = searched_band(period, ratio * REFERENCE_HZ)
+        result.append(Band(ratio, coarse, 128, 1 / period(coarse)))
+    return result
+
+
+def difference_spans(band, codes, cycles=CYCLES, skip=SKIP):
+    """Upper and lower rail windows of each code, ordered so the rail steps once a code."""
+    spans = []
+    for index, code in enumerate(codes):
+        levels = LEVELS if index % 2 == 0 else LEVELS[::-1]
+        spans += [Span(band.codes(code, level), band.hz, cycles=cycles, skip=skip, tag=(band.ratio, code, level))
+                  for level in levels]
+    return spans
+
+
+def collect(results, trims):
+    """Fill each band's differences and rail levels from tagged windows."""
+    points = {span.tag: window for span, window in results if is_difference(span)}
+    for (ratio, code, level), window in points.items():
+        other = points.get((ratio, code, "low" if level == "high" else "high"))
+        if other is None or level != "high":
+            continue
+        trims[ratio].differences[code] = window.hz - other.hz
+        trims[ratio].levels[code] = (window.hz + other.hz) / 2
+        trims[ratio].rails[code] = (other.means.get("vrail"), window.means.get("vrail"))
+
+
+def interpolated_null(differences):
+    """Fractional code where f_upper - f_lower crosses zero, linear between the nearest codes around it.
+
+    Without a sign change the line through the two codes nearest the smaller
+    difference is extended, and the result is clipped to the code range.
+    """
+    codes = sorted(differences)
+    if len(codes) < 2:
+        raise ValueError("two codes at least are needed to place the null")
+    values = [differences[code] for code in codes]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"differences are not finite: {differences}")
+    for (low, d_low), (high, d_high) in zip(zip(codes, values), zip(codes[1:], values[1:])):
+        if d_low == 0:
+            return float(low)
+        if np.sign(d_low) != np.sign(d_high):
+            return low + (high - low) * d_low / (d_low - d_high)
+    nearest = int(np.argmin(np.abs(values)))
+    pair = (nearest - 1, nearest) if nearest == len(codes) - 1 else (nearest, nearest + 1)
+    (low, high), (d_low, d_high) = [codes[i] for i in pair], [values[i] for i in pair]
+    if d_low == d_high:
+        return float(codes[nearest])
+    return float(min(max(low + (high - low) * d_low / (d_low - d_high), 0), CODES - 1))
+
+
+def logic_code(differences, codes=CODES):
+    """The trim logic's result from measured differences, or None where they can't decide it.
+
+    Where two neighbouring codes change sign, the logic's binary search ends on
+    that pair and keeps the code with the smaller difference, whatever path it
+    took, as long as the difference is monotonic in the code. Where both end
+    codes are measured and agree in sign, the logic fails and keeps the end
+    code with the smaller difference.
+    """
+    for code in sorted(differences):
+        if code + 1 in differences:
+            low, high = differences[code], differences[code + 1]
+            if low == 0:
+                return code, False
+            if high == 0:
+                return code + 1, False
+            if np.sign(low) != np.sign(high):
+                return (code if abs(low) <= abs(high) else code + 1), False
+    if 0 in differences and codes - 1 in differences:
+        low, high = differences[0], differences[codes - 1]
+        if np.sign(low) == np.sign(high):
+            return (0 if abs(low) <= abs(high) else codes - 1), True
+    return None
 
 
 def sign_search(differences, codes=CODES):
     """Code at the sign change of f_upper - f_lower, and whether the search failed.
 
-    DIFFERENCES takes a list of codes and returns their differences. Both end codes
-    come first. Ends of one sign fail the search and keep the end with the smaller
-    difference. Otherwise a binary search brackets the sign change and keeps the
-    bracketing code with the smaller difference.
+    DIFFERENCES takes a list of codes and returns their differences. This is the
+    trim logic's own order: both end codes first, then a binary search that
+    keeps the bracketing code with the smaller difference. Ends of one sign fail
+    the search and keep the end with the smaller difference.
     """
     low, high = 0, codes - 1
     low_difference, high_difference = differences([low, high])
@@ -81,6 +251,137 @@ def sign_search(differences, codes=CODES):
     return high, False
 
 
+def confirm_codes(null, measured, codes=CODES):
+    """The codes either side of NULL and the one nearest it, less those already measured.
+
+    Three codes take up a survey that places the null a code off.
+    """
+    centre = int(min(max(round(null), 1), codes - 2))
+    return [code for code in (centre - 1, centre, centre + 1) if code not in measured]
+
+
+def predicted_nulls(surveyed, bands):
+    """Null of each band, linear in coarse code between the surveyed bands' nulls."""
+    known = sorted((trim.band.coarse, interpolated_null(trim.differences)) for trim in surveyed)
+    coarse = [item[0] for item in known]
+    nulls = [item[1] for item in known]
+    result = {}
+    for band in bands:
+        if len(known) == 1 or coarse[0] == coarse[-1]:
+            value = nulls[0]
+        else:
+            value = nulls[0] + (band.coarse - coarse[0]) * (nulls[-1] - nulls[0]) / (coarse[-1] - coarse[0])
+        result[band.ratio] = float(min(max(value, 0), CODES - 1))
+    return result
+
+
+def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, codes=SURVEY_CODES):
+    """Differences at CODES in the CHOSEN bands (the first and last of BANDS), in one transient."""
+    if chosen is None:
+        chosen = [bands[0]] if len(bands) == 1 else [bands[0], bands[-1]]
+    trims = {band.ratio: Trim(band, -1, False) for band in bands}
+    spans = []
+    for band in chosen:
+        spans += difference_spans(band, codes, SURVEY_CYCLES, SURVEY_SKIP)
+    results = run_spans(header, netlist, folder, name, spans, step_for(max(band.hz for band in chosen)),
+                        dac_settle=SURVEY_DAC_SETTLE, rail_settle=SURVEY_RAIL_SETTLE)
+    collect(results, trims)
+    return trims, [trims[band.ratio] for band in chosen]
+
+
+def speed_at(surveyed, code):
+    """Frequency at CODE against mid-scale code 64, from the surveyed bands' mean levels."""
+    ratios = []
+    for trim in surveyed:
+        codes = sorted(trim.levels)
+        hz = [trim.levels[item] for item in codes]
+        ratios.append(np.interp(code, codes, hz) / np.interp(64, codes, hz))
+    return float(np.mean(ratios))
+
+
+def search(header, netlist, folder, bands, extra=None, rounds=4, name="trim", chosen=None,
+           survey_codes=SURVEY_CODES):
+    """The logic's trim code in each band, found from a survey and confirmed at the codes around the null.
+
+    The survey places the null in the CHOSEN bands (by default the first and
+    last), and the bands between take a null linear in their coarse code.
+    Every undecided band then runs the pair of codes around its null, all in
+    one transient, until a pair changes sign. EXTRA(band, code) gives spans that
+    then run at each band's final code, in a transient of their own. Returns
+    the trims and, for each band, the extra spans' results.
+    """
+    trims, surveyed = survey(header, netlist, folder, bands, name=f"{name}_survey", chosen=chosen,
+                             codes=survey_codes)
+    nulls = predicted_nulls(surveyed, bands)
+    for band in bands:
+        band.hz *= speed_at(surveyed, nulls[band.ratio])
+    surveyed = {trim.band.ratio: dict(trim.differences) for trim in surveyed}
+
+    # survey windows are short, so only confirming windows decide the code
+    for trim in trims.values():
+        trim.differences = {}
+    pending = list(bands)
+    for attempt in range(rounds):
+        spans = []
+        for band in pending:
+            trim = trims[band.ratio]
+            if trim.differences:
+                nulls[band.ratio] = interpolated_null({**surveyed.get(band.ratio, {}), **trim.differences})
+            spans += difference_spans(band, next_codes(nulls[band.ratio], trim.differences))
+        results = run_spans(header, netlist, folder, f"{name}_confirm_{attempt}", spans,
+                            step_for(max(band.hz for band in pending)))
+        collect(results, trims)
+        pending = [band for band in pending if logic_code(trims[band.ratio].differences) is None]
+        if not pending:
+            break
+    if pending:
+        raise RuntimeError("trim not settled after "
+                           + "; ".join(f"{rounds} rounds in band {band.coarse} (null near code "
+                                       f"{nulls[band.ratio]:.1f}): {trims[band.ratio].differences}"
+                                       for band in pending))
+    for band in bands:
+        trims[band.ratio].code, trims[band.ratio].fail = logic_code(trims[band.ratio].differences)
+    write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
+
+    extras = {}
+    if extra is not None:
+        for band in bands:
+            extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
+                                           extra(band, trims[band.ratio].code), step_for(band.hz))
+    return trims, extras
+
+
+def next_codes(null, measured, codes=CODES):
+    """Codes to measure next: those around NULL, then the nearest unmeasured ones either side,
+    or the far end once the codes at one end agree."""
+    nearest = confirm_codes(null, measured, codes)
+    if nearest:
+        return nearest
+    guess = min(max(round(null), 0), codes - 1)
+    if guess in (0, 1, codes - 2, codes - 1):
+        far = codes - 1 if guess < codes / 2 else 0
+        return [far] if far not in measured else []
+    below = [code for code in range(guess, -1, -1) if code not in measured][:1]
+    above = [code for code in range(guess, codes) if code not in measured][:1]
+    return below + above
+
+
+def write_steps(path, trims, surveyed):
+    """Every measured difference, survey and confirming windows apart."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["ratio", "coarse", "dac", "window", "f_upper_minus_lower_hz"])
+        for trim in trims:
+            for code, difference in sorted(surveyed.get(trim.band.ratio, {}).items()):
+                writer.writerow([trim.band.ratio, trim.band.coarse, code, "survey", f"{difference:.1f}"])
+            for code, difference in sorted(trim.differences.items()):
+                writer.writerow([trim.band.ratio, trim.band.coarse, code, "confirm", f"{difference:.1f}"])
+
+
+def is_difference(span):
+    return isinstance(span.tag, tuple) and len(span.tag) == 3 and span.tag[2] in LEVELS
+
+
 def null_offset(lower, middle, upper):
     """Rail voltage, relative to MIDDLE, where the local slope df/dV crosses zero.
 
@@ -98,53 +399,7 @@ def null_offset(lower, middle, upper):
     return float(crossing - volts[1])
 
 
-def search(header, netlist, folder, coarse=16, fine=128, ratio=14, step=STEP):
-    """Trim code for the given band and ratio, with the steps that found it."""
-    started = time.monotonic()
-    folder = Path(folder)
-    steps = []
-    rails = {}
-    slowest = [SLOWEST_HZ]
-
-    def chain(code, level):
-        return decks.Codes(coarse=coarse, fine=fine, dac=code, ratio=ratio, step=decks.RAIL_STEP[level])
-
-    # the two levels of a code run side by side, each from its own start, which
-    # keeps the slow settling of vg after a rail step out of the difference
-    def differences(codes):
-        runs = [(chain(code, level), None) for code in codes for level in ("high", "low")]
-        name = "trim_" + "_".join(str(code) for code in codes)
-        points = single_runs(header, netlist, folder, name, runs, slowest[0], step)
-        if not steps:
-            slowest[0] = 0.9 * min(point.hz for point in points)
-        result = []
-        for index, code in enumerate(codes):
-            upper, lower = points[2 * index], points[2 * index + 1]
-            steps.append((code, upper.hz, lower.hz))
-            rails[code] = (lower, upper)
-            result.append(upper.hz - lower.hz)
-        return result
-
-    code, fail = sign_search(differences)
-
-    # back to the middle level
-    (middle,) = single_runs(header, netlist, folder, "trim_middle", [(chain(code, "middle"), None)],
-                            slowest[0], step)
-    lower, upper = rails[code]
-    offset = null_offset(lower, middle, upper)
-    seconds = time.monotonic() - started
-
-    with open(folder / "trim_steps.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["code", "f_upper_hz", "f_lower_hz"])
-        writer.writerows(steps)
-    return {
-        "code": code,
-        "fail": fail,
-        "steps": steps,
-        "null_offset_mv": 1e3 * offset,
-        "f_middle_hz": middle.hz,
-        "rail_v": (lower.rail, middle.rail, upper.rail),
-        "time_step": step,
-        "seconds": seconds,
-    }
+@dataclass
+class Point:
+    hz: float
+    rail: float

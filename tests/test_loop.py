@@ -8,57 +8,78 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import decks  # noqa: E402
 import loop  # noqa: E402
+import trim  # noqa: E402
 
 TARGET = 672e6
 
 
-def linear_dco(top, lsb, step, bands=None):
-    """A DCO whose frequency falls by LSB a fine code from TOP, with pb adding STEP."""
-    bands = bands or {}
-
-    def frequencies(header, netlist, folder, runs, **options):
-        return [(top + bands.get(codes.coarse, 0.0)) * (1 - lsb * codes.fine + step * codes.pb)
-                for codes, _ in runs]
-    return frequencies
+def located(top, lsb):
+    band = trim.Band(14, 11, hz=top)
+    return [(span, decks.Window(top * (1 - lsb * span.tag[1]), {})) for span in loop.locate_spans(band, 57)]
 
 
-@pytest.fixture
-def dco(monkeypatch):
-    def install(*args, **kwargs):
-        monkeypatch.setattr(decks, "frequencies", linear_dco(*args, **kwargs))
-    return install
-
-
-def test_mean_codes_meets_target_between_pb_states(dco):
-    lsb, step = 3e-4, 4e-4
-    top = TARGET / (1 - lsb * 150 + step / 2)
-    dco(top, lsb, step)
-    [(code, measured)] = loop.mean_codes("h", "n", "f", TARGET, [11], 57, 96, 160, "x")
-    assert code == pytest.approx(150, abs=0.05)
-    assert measured == pytest.approx(step * top / TARGET, rel=1e-6)
-
-
-def test_mean_codes_refuses_a_rising_fine_code(dco):
-    dco(TARGET, -3e-4, 4e-4)
-    with pytest.raises(RuntimeError):
-        loop.mean_codes("h", "n", "f", TARGET, [11], 57, 96, 160, "x")
-
-
-@pytest.mark.parametrize("near, far", [(11, 12), (12, 11)])
-def test_fine_preset_keeps_the_band_nearer_mid_code(dco, near, far):
+def test_estimate_fine_meets_the_target_between_located_codes():
     lsb = 3e-4
-    top = TARGET / (1 - lsb * 130)
-    # the far band needs a code about 110 away from mid
-    dco(top, lsb, 0.0, bands={near: 0.0, far: top * lsb * 110 * (1 if far > near else -1)})
-    band, code, _ = loop.fine_preset("h", "n", "f", TARGET, min(near, far), 57)
-    assert band == near
-    assert code == pytest.approx(130, abs=0.1)
+    top = TARGET / (1 - lsb * 150)
+    assert loop.estimate_fine(located(top, lsb), TARGET) == pytest.approx(150, abs=0.01)
 
 
-def test_fine_preset_refuses_a_target_out_of_reach(dco):
-    dco(TARGET * 0.9, 3e-4, 0.0)
+def test_estimate_fine_outside_the_band_or_rising():
+    assert loop.estimate_fine(located(TARGET * 0.99, 3e-4), TARGET) is None
     with pytest.raises(RuntimeError):
-        loop.fine_preset("h", "n", "f", TARGET, 11, 57)
+        loop.estimate_fine(located(TARGET, -3e-4), TARGET)
+
+
+def table(lsb, step, top, codes=range(148, 153)):
+    runs = [(decks.Codes(coarse=11, fine=code, pb=pb), None) for code in codes for pb in (0, 1)]
+    hz = [top * (1 - lsb * codes.fine + step * codes.pb) for codes, _ in runs]
+    return runs, hz
+
+
+def test_preset_from_interpolates_the_pb_mean_between_neighbours():
+    lsb, step = 3.9e-4, 3.4e-4
+    top = TARGET / (1 - lsb * 150.3 + step / 2)
+    runs, hz = table(lsb, step, top)
+    preset, found_lsb, found_step = loop.preset_from(runs, hz, TARGET)
+    assert preset == pytest.approx(150.3, abs=1e-3)
+    assert found_lsb == pytest.approx(lsb * top / TARGET, rel=1e-3)
+    assert found_step == pytest.approx(step * top / TARGET, rel=1e-3)
+
+
+def test_preset_from_refuses_a_target_outside_or_a_missing_state():
+    lsb, step = 3.9e-4, 3.4e-4
+    runs, hz = table(lsb, step, TARGET / (1 - lsb * 160))
+    with pytest.raises(RuntimeError):
+        loop.preset_from(runs, hz, TARGET)
+    runs, hz = table(lsb, step, TARGET / (1 - lsb * 150))
+    with pytest.raises(RuntimeError):
+        loop.preset_from(runs[:-1], hz[:-1], TARGET)
+    runs, hz = table(-lsb, step, TARGET / (1 + lsb * 150))
+    with pytest.raises(RuntimeError):
+        loop.preset_from(runs, hz, TARGET)
+
+
+def test_preset_from_steps_over_a_flat_code():
+    lsb, step = 3.9e-4, 3.4e-4
+    runs, hz = table(lsb, step, TARGET / (1 - lsb * 150.6 + step / 2))
+    # code 150 reads the same as 149, and the target lies between 150 and 151
+    hz = [value if codes.fine != 150 else hz[index - 2] for index, ((codes, _), value) in enumerate(zip(runs, hz))]
+    preset, found_lsb, _ = loop.preset_from(runs, hz, TARGET)
+    assert 150 < preset < 151
+    assert found_lsb == pytest.approx(lsb * 4 / 4 * (TARGET / (1 - lsb * 150.6 + step / 2)) / TARGET, rel=1e-3)
+
+
+def test_preset_runs_centre_on_the_estimate_and_stay_in_range():
+    band = trim.Band(14, 11)
+    fines = sorted({codes.fine for codes, _ in loop.preset_runs(band, 57, 150.6)})
+    assert fines == list(range(151 - loop.PRESET_SPREAD, 152 + loop.PRESET_SPREAD))
+    fines = sorted({codes.fine for codes, _ in loop.preset_runs(band, 57, 254.2)})
+    assert fines[-1] == 255 and len(fines) == 2 * loop.PRESET_SPREAD + 1
+
+
+def test_preset_error_sign_follows_the_faster_preset():
+    assert loop.preset_error_ppm(150.0, 150.2, 4e-4) == pytest.approx(80.0)
+    assert loop.preset_error_ppm(150.2, 150.0, 4e-4) == pytest.approx(-80.0)
 
 
 def test_fine_codes_reads_bits_in_order():
@@ -89,3 +110,30 @@ def test_settle_and_hold_never_settled():
     errors = np.tile([60e-12, -60e-12], 40)
     settle, _ = loop.settle_and_hold(errors)
     assert settle == len(errors)
+
+
+def mids(values):
+    located = [(trim.Span(decks.Codes(), 1.0, tag=("mid", coarse)), decks.Window(hz, {}))
+               for coarse, hz in values.items() if coarse != 11]
+    located.append((trim.Span(decks.Codes(), 1.0, tag=("locate", 128)), decks.Window(values[11], {})))
+    return located
+
+
+def test_searched_coarse_moves_to_the_neighbour_that_the_search_keeps():
+    assert loop.searched_coarse(mids({10: 700e6, 11: 680e6, 12: 660e6}), 11, TARGET) == 11
+    assert loop.searched_coarse(mids({10: 700e6, 11: 690e6, 12: 675e6}), 11, TARGET) == 12
+    assert loop.searched_coarse(mids({10: 690e6, 11: 670e6, 12: 650e6}), 11, TARGET) == 10
+    with pytest.raises(RuntimeError):
+        loop.searched_coarse(mids({10: 671e6, 11: 660e6, 12: 650e6}), 11, TARGET)
+
+
+def test_preset_from_says_which_side_the_target_lies_on():
+    lsb, step = 3.9e-4, 3.4e-4
+    runs, hz = table(lsb, step, TARGET / (1 - lsb * 160))
+    with pytest.raises(loop.OutsideTable) as below:
+        loop.preset_from(runs, hz, TARGET)
+    assert below.value.side == 1
+    runs, hz = table(lsb, step, TARGET / (1 - lsb * 140))
+    with pytest.raises(loop.OutsideTable) as above:
+        loop.preset_from(runs, hz, TARGET)
+    assert above.value.side == -1

@@ -120,3 +120,134 @@ def test_settle_follows_what_changed():
             (Codes(dac=41, step=3), None), (Codes(dac=41, step=3), 1.81), (Codes(dac=41, step=3, fine=90), 1.81)]
     assert settle_times(runs, 50e-9, 20e-9) == [0.0, 20e-9, 50e-9, 0.0, 20e-9, 0.0]
     assert settle_times(runs, 20e-9, 50e-9) == [0.0, 50e-9, 20e-9, 0.0, 50e-9, 0.0]
+
+
+# trim from windows
+
+from decks import Window  # noqa: E402
+import decks  # noqa: E402
+import trim  # noqa: E402
+
+
+def fake_dco(monkeypatch, nulls, slope=0.15e6, levels=None):
+    """decks.windows for a DCO whose f_upper - f_lower is SLOPE * (null - code), null by coarse code."""
+    calls = []
+
+    def windows(header, netlist, folder, runs, **options):
+        calls.append((options["name"], runs, options))
+        result = []
+        for codes, supply in runs:
+            rail = {0b11: 1.78, 0b01: 1.757, 0b00: 1.735}[codes.step]
+            difference = slope * (nulls(codes.coarse) - codes.dac)
+            hz = 650e6 - 1e6 * codes.coarse + difference * (rail - 1.757) / 0.045
+            result.append(Window(hz, {"vrail": rail}))
+        return result
+
+    monkeypatch.setattr(decks, "windows", windows)
+    return calls
+
+
+def test_logic_code_keeps_the_nearer_code_of_a_changing_pair():
+    assert trim.logic_code({40: 3.0, 41: -1.0}) == (41, False)
+    assert trim.logic_code({41: -1.0, 40: 0.5}) == (40, False)
+    assert trim.logic_code({40: 1.0, 42: -1.0}) is None
+    assert trim.logic_code({12: 0.0, 13: -2.0}) == (12, False)
+
+
+def test_logic_code_fails_when_both_ends_agree():
+    assert trim.logic_code({0: 2.0, 1: 1.8, 127: 5.0}) == (0, True)
+    assert trim.logic_code({0: -9.0, 127: -2.0, 126: -2.1}) == (127, True)
+    assert trim.logic_code({0: 2.0, 127: -2.0}) is None
+
+
+def test_logic_code_agrees_with_the_binary_search():
+    for null in (0.3, 17.6, 54.5, 54.51, 101.2):
+        table = {code: 0.2 * (null - code) for code in range(128)}
+        searched = trim.sign_search(lambda codes: [table[code] for code in codes])
+        assert trim.logic_code({code: table[code] for code in (int(null), int(null) + 1)}) == searched
+
+
+def test_interpolated_null_between_and_beyond_the_codes():
+    assert trim.interpolated_null({32: 2.0, 64: -2.0, 96: -6.0}) == pytest.approx(48.0)
+    assert trim.interpolated_null({96: -6.0, 64: -2.0, 32: 2.0}) == pytest.approx(48.0)
+    assert trim.interpolated_null({32: 6.0, 64: 2.0}) == pytest.approx(80.0)
+    assert trim.interpolated_null({0: -1.0, 32: -3.0}) == 0.0
+    with pytest.raises(ValueError):
+        trim.interpolated_null({32: 2.0})
+    with pytest.raises(ValueError):
+        trim.interpolated_null({32: 2.0, 64: float("nan")})
+
+
+def test_confirm_codes_skips_what_is_measured():
+    assert trim.confirm_codes(54.6, {}) == [54, 55, 56]
+    assert trim.confirm_codes(54.4, {}) == [53, 54, 55]
+    assert trim.confirm_codes(54.6, {54: 1.0}) == [55, 56]
+    assert trim.confirm_codes(127.0, {}) == [125, 126, 127]
+    assert trim.confirm_codes(-3.0, {}) == [0, 1, 2]
+
+
+def test_searched_band_is_the_last_code_still_faster():
+    period = trim.period_model({2: 1.2e9, 10: 900e6, 18: 700e6, 26: 560e6, 31: 500e6})
+    target = 672e6
+    band = trim.searched_band(period, target)
+    assert 1 / period(band) > target > 1 / period(band + 1)
+    assert trim.searched_band(period, 2e9) == 0
+    assert trim.searched_band(period, 100e6) == 31
+
+
+def test_period_model_extends_past_the_ends_and_refuses_a_falling_period():
+    period = trim.period_model({2: 1e9, 10: 1 / 1.4e-9})
+    assert period(0) == pytest.approx(0.9e-9)
+    assert period(6) == pytest.approx(1.2e-9)
+    assert period(12) == pytest.approx(1.5e-9)
+    with pytest.raises(ValueError):
+        trim.period_model({2: 1e9, 10: 1.2e9})
+
+
+def test_bands_follow_the_ratio():
+    table = {2: 1.2e9, 10: 900e6, 18: 700e6, 26: 560e6, 31: 500e6}
+    bands = trim.bands_for(table, (12, 15))
+    assert bands[0].coarse > bands[1].coarse
+    assert [band.ratio for band in bands] == [12, 15]
+
+
+def test_search_finds_each_bands_code_and_runs_the_extra_at_it(monkeypatch, tmp_path):
+    calls = fake_dco(monkeypatch, lambda coarse: 40.3 + 0.8 * coarse)
+    bands = [trim.Band(12, 20, hz=576e6), trim.Band(13, 17, hz=624e6), trim.Band(15, 12, hz=720e6)]
+    swept = []
+
+    def extra(band, code):
+        swept.append((band.ratio, code))
+        return [trim.Span(band.codes(code), band.hz, tag=("sweep", code))]
+
+    trims, extras = trim.search("h", "n", tmp_path, bands, extra=extra)
+    for band in bands:
+        null = 40.3 + 0.8 * band.coarse
+        assert trims[band.ratio].code == round(null)
+        assert not trims[band.ratio].fail
+        assert [span.tag for span, _ in extras[band.ratio]] == [("sweep", round(null))]
+    assert calls[0][0] == "trim_survey"
+    assert len(calls[0][1]) == 2 * 2 * len(trim.SURVEY_CODES)
+
+
+def test_search_reports_a_failed_trim_with_the_nearer_end(monkeypatch, tmp_path):
+    fake_dco(monkeypatch, lambda coarse: 140.0)
+    trims, _ = trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert (trims[14].code, trims[14].fail) == (127, True)
+
+
+def test_next_codes_move_to_the_far_end_when_one_end_agrees():
+    assert trim.next_codes(54.4, {}) == [53, 54, 55]
+    assert trim.next_codes(0.0, {0: 2.0, 1: 1.9, 2: 1.8}) == [127]
+    assert trim.next_codes(127.0, {125: -1.9, 126: -2.0, 127: -2.1}) == [0]
+    assert trim.next_codes(40.0, {39: 1.5, 40: 1.0, 41: 0.5}) == [38, 42]
+
+
+def test_search_runs_every_pending_band_in_one_confirming_transient(monkeypatch, tmp_path):
+    calls = fake_dco(monkeypatch, lambda coarse: 50.6 if coarse > 14 else 52.4)
+    bands = [trim.Band(12, 16, hz=576e6), trim.Band(15, 10, hz=720e6)]
+    trims, _ = trim.search("h", "n", tmp_path, bands)
+    confirming = [call for call in calls if call[0].startswith("trim_confirm")]
+    assert len(confirming[0][1]) == 2 * 3 * len(bands)
+    assert trims[12].code == 51 and trims[15].code == 52
+    assert (tmp_path / "trim_steps.csv").read_text().count("confirm") >= 4
