@@ -35,6 +35,11 @@ GROUPS = ((0, 7), (8, 17), (18, 31))
 
 PB_CYCLES = 12
 
+# The jump from the last band of a transient to the pb band changes the ring's
+# current, and vg follows the rail through the coarse string with about 8 ns,
+# which read as a pb step of twice its size. The pb windows wait 40 cycles first.
+PB_WAIT_CYCLES = 40
+
 
 def predicted_period(period, coarse, fine):
     """Period at a bank code, with the fine code counted as a share of FINE_SPAN_STEPS coarse steps."""
@@ -50,9 +55,10 @@ def band_spans(period, dac, coarse_codes, cycles, skip=SKIP):
 
 
 def pb_spans(band, dac):
-    """pb low, high and low again, so a linear drift leaves the step."""
-    return [trim.Span(band.codes(dac, pb=pb), band.hz, cycles=PB_CYCLES, skip=SKIP, tag=("pb", index))
-            for index, pb in enumerate((0, 1, 0))]
+    """A wait at pb low, then pb low, high and low again, so a linear drift leaves the step."""
+    wait = trim.Span(band.codes(dac), band.hz, cycles=1, skip=PB_WAIT_CYCLES, tag=("pb", "wait"))
+    return [wait] + [trim.Span(band.codes(dac, pb=pb), band.hz, cycles=PB_CYCLES, skip=SKIP, tag=("pb", index))
+                     for index, pb in enumerate((0, 1, 0))]
 
 
 def pb_levels(pb_hz):
@@ -78,7 +84,8 @@ def band_ends(header, netlist, folder, period, dac, cycles, pb_band=None, skip=S
         for span, window in trim.run_spans(header, netlist, folder, f"bands_{first}_{last}", spans, step,
                                            dac_settle=0.0, rail_settle=0.0, probes=(), start=START):
             if span.tag[0] == "pb":
-                pb_hz.append(window.hz)
+                if span.tag[1] != "wait":
+                    pb_hz.append(window.hz)
             else:
                 ends[span.tag] = window.hz
     fine_min = np.array([ends[(coarse, 255)] for coarse in range(32)])

@@ -11,7 +11,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import decks  # noqa: E402
-import measure  # noqa: E402
 
 CODES = 128
 LEVELS = ("high", "low")
@@ -222,35 +221,6 @@ def logic_code(differences, codes=CODES):
     return None
 
 
-def sign_search(differences, codes=CODES):
-    """Code at the sign change of f_upper - f_lower, and whether the search failed.
-
-    DIFFERENCES takes a list of codes and returns their differences. This is the
-    trim logic's own order: both end codes first, then a binary search that
-    keeps the bracketing code with the smaller difference. Ends of one sign fail
-    the search and keep the end with the smaller difference.
-    """
-    low, high = 0, codes - 1
-    low_difference, high_difference = differences([low, high])
-    if np.sign(low_difference) == np.sign(high_difference):
-        if abs(low_difference) <= abs(high_difference):
-            return low, True
-        return high, True
-
-    while high - low > 1:
-        middle = (low + high) // 2
-        (difference,) = differences([middle])
-        if difference == 0:
-            return middle, False
-        if np.sign(difference) == np.sign(low_difference):
-            low, low_difference = middle, difference
-        else:
-            high, high_difference = middle, difference
-    if abs(low_difference) <= abs(high_difference):
-        return low, False
-    return high, False
-
-
 def confirm_codes(null, measured, codes=CODES):
     """The codes either side of NULL and the one nearest it, less those already measured.
 
@@ -380,26 +350,3 @@ def write_steps(path, trims, surveyed):
 
 def is_difference(span):
     return isinstance(span.tag, tuple) and len(span.tag) == 3 and span.tag[2] in LEVELS
-
-
-def null_offset(lower, middle, upper):
-    """Rail voltage, relative to MIDDLE, where the local slope df/dV crosses zero.
-
-    Each argument is a Point. The slopes between neighbouring levels belong to the
-    midpoints of their intervals, and the zero is interpolated (or extrapolated)
-    linearly between them, which places the vertex of the parabola through the three.
-    """
-    volts = measure.increasing("rail levels", [lower.rail, middle.rail, upper.rail], 3)
-    hz = measure.series("frequencies", [lower.hz, middle.hz, upper.hz], 3)
-    slopes = np.diff(hz) / np.diff(volts)
-    centres = (volts[1:] + volts[:-1]) / 2
-    if slopes[0] == slopes[1]:
-        raise ValueError("the three levels lie on one line, so the null can't be placed")
-    crossing = centres[0] + slopes[0] * (centres[1] - centres[0]) / (slopes[0] - slopes[1])
-    return float(crossing - volts[1])
-
-
-@dataclass
-class Point:
-    hz: float
-    rail: float

@@ -77,7 +77,7 @@ def test_band_ends_sorts_fine_ends_and_pb_levels(dco_model):
         assert options["node"] == ("a_p", "a_n") and options["exact"] is True and options["buffer"] is False
         fastest = max(options["slowest"]) * trim.MARGIN
         assert options["step"] == pytest.approx(1 / (trim.STEPS_PER_CYCLE * fastest))
-    assert sum(len(runs) for runs, _ in asked) == 64 + 3
+    assert sum(len(runs) for runs, _ in asked) == 64 + 4
 
 
 def test_pb_levels_take_the_mean_of_the_low_windows_around_the_high_one():

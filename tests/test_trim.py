@@ -7,7 +7,30 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from decks import Codes, settle_times, window_mean  # noqa: E402
-from trim import Point, null_offset, sign_search  # noqa: E402
+
+
+def sign_search(differences, codes=128):
+    """The trim logic's own order, against which the testbenches' shortcut is checked.
+
+    DIFFERENCES takes a list of codes and returns their differences. Both end
+    codes come first; ends of one sign fail and keep the end with the smaller
+    difference, otherwise a binary search keeps the bracketing code with the
+    smaller difference.
+    """
+    low, high = 0, codes - 1
+    low_difference, high_difference = differences([low, high])
+    if np.sign(low_difference) == np.sign(high_difference):
+        return (low, True) if abs(low_difference) <= abs(high_difference) else (high, True)
+    while high - low > 1:
+        middle = (low + high) // 2
+        (difference,) = differences([middle])
+        if difference == 0:
+            return middle, False
+        if np.sign(difference) == np.sign(low_difference):
+            low, low_difference = middle, difference
+        else:
+            high, high_difference = middle, difference
+    return (low, False) if abs(low_difference) <= abs(high_difference) else (high, False)
 
 
 def recorder(difference):
@@ -54,42 +77,6 @@ def test_search_stops_on_an_exact_zero():
     differences, asked = recorder(lambda code: float(code - 63))
     assert sign_search(differences) == (63, False)
     assert asked == [0, 127, 63]
-
-
-# null offset
-
-def parabola_points(vertex, middle=1.75, step=0.025, curvature=-4e9, top=650e6):
-    return [Point(top + curvature * (volts - vertex) ** 2, volts)
-            for volts in (middle - step, middle, middle + step)]
-
-
-@pytest.mark.parametrize("offset", [-0.030, -0.004, 0.0, 0.011, 0.060])
-def test_null_offset_places_the_vertex(offset):
-    lower, middle, upper = parabola_points(1.75 + offset)
-    assert null_offset(lower, middle, upper) == pytest.approx(offset, abs=1e-9)
-
-
-def test_null_offset_with_uneven_levels_and_either_curvature():
-    for curvature in (-3e9, 5e9):
-        points = [Point(700e6 + curvature * (volts - 1.7612) ** 2, volts) for volts in (1.731, 1.7563, 1.7788)]
-        assert null_offset(*points) == pytest.approx(1.7612 - 1.7563, abs=1e-9)
-
-
-def test_null_offset_sign_follows_the_side():
-    below = null_offset(*parabola_points(1.74))
-    above = null_offset(*parabola_points(1.76))
-    assert below < 0 < above
-
-
-def test_null_offset_refuses_a_straight_line_and_bad_levels():
-    line = [Point(600e6 + 1e8 * volts, volts) for volts in (1.725, 1.75, 1.775)]
-    with pytest.raises(ValueError):
-        null_offset(*line)
-    lower, middle, upper = parabola_points(1.75)
-    with pytest.raises(ValueError):
-        null_offset(upper, middle, lower)
-    with pytest.raises(ValueError):
-        null_offset(lower, Point(float("nan"), 1.75), upper)
 
 
 # window mean
@@ -163,7 +150,7 @@ def test_logic_code_fails_when_both_ends_agree():
 def test_logic_code_agrees_with_the_binary_search():
     for null in (0.3, 17.6, 54.5, 54.51, 101.2):
         table = {code: 0.2 * (null - code) for code in range(128)}
-        searched = trim.sign_search(lambda codes: [table[code] for code in codes])
+        searched = sign_search(lambda codes: [table[code] for code in codes])
         assert trim.logic_code({code: table[code] for code in (int(null), int(null) + 1)}) == searched
 
 
