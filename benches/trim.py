@@ -99,7 +99,7 @@ def step_for(hz):
 
 
 def band_table(header, netlist, folder, name="bands", dac=64, buffer=False):
-    """Frequency at fine mid-code of the coarse codes in BAND_CODES, fastest first."""
+    """Frequency at fine mid-code of each coarse code in BAND_CODES."""
     spans = [Span(decks.Codes(coarse=coarse, fine=128, dac=dac), 1 / (SLOW_PERIOD[0] + SLOW_PERIOD[1] * (coarse + 1)),
                   cycles=BAND_CYCLES, skip=SURVEY_SKIP, tag=coarse) for coarse in BAND_CODES]
     results = run_spans(header, netlist, folder, name, spans, step_for(FASTEST_HZ), buffer=buffer,
