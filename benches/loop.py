@@ -133,7 +133,17 @@ def presets(header, netlist, folder, target):
                                  trim.step_for(band.hz))
     fine = estimate_fine(located, target)
     if fine is None:
-        raise RuntimeError(f"{target / 1e6:.3f} MHz lies outside the fine range of band {band.coarse}")
+        # Where the bands overlap by less than half a span, the band search can end on a band
+        # whose fine range stops short of the target, and the logic moves the band by one once
+        # the accumulator sits at its end, so the testbench takes that neighbour.
+        lowest = min(window.hz for span, window in located if span.tag[0] == "locate")
+        band.coarse += 1 if target < lowest else -1
+        located = trim.run_spans(header, netlist, folder, "locate_moved", locate_spans(band, dac, False),
+                                 trim.step_for(band.hz))
+        fine = estimate_fine(located, target)
+        if fine is None:
+            raise RuntimeError(f"{target / 1e6:.3f} MHz lies outside the fine ranges of bands "
+                               f"{band.coarse - 1} to {band.coarse + 1}")
     for attempt in range(3):
         runs = preset_runs(band, dac, fine)
         hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
