@@ -117,33 +117,35 @@ def presets(header, netlist, folder, target):
 
     The trim is the logic's in the band that the band search finds at
     mid-scale gate bias, the band is the one the search then finds at the
-    trimmed bias, so the target lies in its fine range, and the fine preset
-    comes from one table at the loop's own time step and settling, placed by a
-    few fine codes measured after the trim.
+    trimmed bias (or its neighbour, where that band's fine range misses the
+    target), and the fine preset comes from one table at the loop's own time
+    step and settling, placed by a few fine codes measured after the trim.
     """
     table = trim.band_table(header, netlist, folder)
     [band] = trim.bands_for(table, (RATIO,))
-    trims, located = trim.search(header, netlist, folder, [band], extra=locate_spans)
+    trims, _ = trim.search(header, netlist, folder, [band])
     dac = trims[RATIO].code
-    located = located[RATIO]
+
+    # the trim moves the band by a few percent, so the search is repeated at its code
+    table = trim.band_table(header, netlist, folder, name="bands_trimmed", dac=dac)
+    [band] = trim.bands_for(table, (RATIO,))
+    located = trim.run_spans(header, netlist, folder, "locate", locate_spans(band, dac), trim.step_for(band.hz))
     coarse = searched_coarse(located, band.coarse, target)
-    if coarse != band.coarse:
-        band.coarse = coarse
-        located = trim.run_spans(header, netlist, folder, "locate", locate_spans(band, dac, False),
-                                 trim.step_for(band.hz))
-    fine = estimate_fine(located, target)
+    fine = estimate_fine(located, target) if coarse == band.coarse else None
     if fine is None:
         # Where the bands overlap by less than half a span, the band search can end on a band
         # whose fine range stops short of the target, and the logic moves the band by one once
         # the accumulator sits at its end, so the testbench takes that neighbour.
-        lowest = min(window.hz for span, window in located if span.tag[0] == "locate")
-        band.coarse += 1 if target < lowest else -1
+        if coarse == band.coarse:
+            lowest = min(window.hz for span, window in located if span.tag[0] == "locate")
+            coarse += 1 if target < lowest else -1
+        band.coarse = coarse
         located = trim.run_spans(header, netlist, folder, "locate_moved", locate_spans(band, dac, False),
                                  trim.step_for(band.hz))
         fine = estimate_fine(located, target)
         if fine is None:
-            raise RuntimeError(f"{target / 1e6:.3f} MHz lies outside the fine ranges of bands "
-                               f"{band.coarse - 1} to {band.coarse + 1}")
+            raise RuntimeError(f"{target / 1e6:.3f} MHz lies outside the fine range of band {band.coarse} "
+                               f"and of the band the search ends on")
     for attempt in range(3):
         runs = preset_runs(band, dac, fine)
         hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
