@@ -43,3 +43,23 @@ def test_a_falling_output_or_garbled_input_fails():
         linearity([0.1, 0.2])
     with pytest.raises(ValueError):
         linearity(np.ones((4, 4)))
+
+
+def test_parse_finds_results_between_warnings():
+    from dac import CODES, parse
+    lines = []
+    for code in range(CODES):
+        lines.append(f"code {code} {0.1 + 0.006 * code:.6f} -7.09014E-05")
+        lines.append(f"Warning: Eta0 = -0.0286 is negative.loaded {code} {0.1 + 0.006 * code + 0.001:.6f}")
+    table = parse("\n".join(lines))
+    assert table[5]["volts"] == pytest.approx(0.13)
+    assert table[5]["current"] == pytest.approx(7.09014e-05)
+    assert table[5]["loaded"] == pytest.approx(0.131)
+
+
+def test_parse_refuses_a_missing_code():
+    from dac import CODES, parse
+    import spice
+    lines = [f"code {code} 0.2 -1e-5\nloaded {code} 0.21" for code in range(CODES) if code != 40]
+    with pytest.raises(spice.SpiceError):
+        parse("\n".join(lines))

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Testbench of the trim DAC: range, linearity, source impedance and power over every code."""
 
+import re
+
 import numpy as np
 
 from common import arguments, report, spice
@@ -9,6 +11,8 @@ CODES = 128
 # the rail sits about this far under vdd in the middle level of rail_switch
 RAIL_DROP = 0.05
 TEST_CURRENT = 1e-7
+NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
+RESULT = re.compile(rf"\b(code|loaded) (\d+) ((?:{NUMBER}) {NUMBER}|{NUMBER})(?!\S)")
 
 
 def linearity(volts):
@@ -41,14 +45,18 @@ def deck(includes, rail, name):
 
 
 def parse(log):
-    """Output, rail current and loaded output of every code from the echo lines."""
+    """Output, rail current and loaded output of every code from the echo lines.
+
+    ngspice writes its warnings to the same log, sometimes inside an echo
+    line, so the fields are searched for rather than read by position.
+    """
     table = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] == "code":
-            table.setdefault(int(fields[1]), {}).update(volts=float(fields[2]), current=-float(fields[3]))
-        elif len(fields) == 3 and fields[0] == "loaded":
-            table.setdefault(int(fields[1]), {}).update(loaded=float(fields[2]))
+    for match in RESULT.finditer(log):
+        kind, code, values = match.group(1), int(match.group(2)), match.group(3).split()
+        if kind == "code":
+            table.setdefault(code, {}).update(volts=float(values[0]), current=-float(values[1]))
+        else:
+            table.setdefault(code, {}).update(loaded=float(values[0]))
     missing = [code for code in range(CODES) if len(table.get(code, {})) != 3]
     if missing:
         raise spice.SpiceError(f"no complete result for codes {missing[:8]}")
