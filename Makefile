@@ -30,15 +30,21 @@ plots: loop dco
 signoff:
 	signoff run $(CONFIG)
 
-# block testbenches at the crossings of the specification's ranges, outside CI
+# testbenches at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSED := build/signoff/crossings.sim.dco/spec/dco
 crossings:
+	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in dac detector divider dco; do \
-			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
+		signoff sim benches/crossings.toml dco --corner $$corner --samples 0 > build/crossings/$$corner-dco.txt 2>&1 || status=1; \
+		cp $(CROSSED)/$$corner/header.spice build/crossings/$$corner-header.spice || status=1; \
+		for bench in dac bbpd divider; do \
+			$(PYTHON) benches/blocks/$$bench.py --header build/crossings/$$corner-header.spice \
+				--out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.txt 2>&1 || status=1; \
 		done; \
 	done; \
+	cat build/crossings/*.txt; \
 	exit $$status
 
 clean:
