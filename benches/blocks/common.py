@@ -29,14 +29,16 @@ def arguments(description, cells, parents=()):
         parser.error("no corner header: give --header or run through signoff")
     if not args.out:
         parser.error("no run folder: give --out or run through signoff")
-    files = [Path(args.header)]
-    files += [Path(args.netlist)] if args.netlist else [ANALOG / f"{cell}.sp" for cell in cells]
+    # ngspice runs in the output folder, so every path is made absolute
+    files = [Path(args.header).resolve()]
+    files += [Path(args.netlist).resolve()] if args.netlist else [ANALOG / f"{cell}.sp" for cell in cells]
     files += [ANALOG / f"{cell}.sp" for cell in parents]
     for path in files:
         if not path.exists():
             parser.error(f"{path} does not exist")
     args.includes = "\n".join(f".include {path}" for path in files)
-    args.out = Path(args.out)
+    args.header = files[0]
+    args.out = Path(args.out).resolve()
     return args
 
 
