@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop dco pushing model logic signoff plots clean
+.PHONY: all test loop dco pushing supply model logic signoff plots crossings clean
 
 all: test loop
 
@@ -40,11 +40,31 @@ model: $(VENV)/installed
 logic: $(VENV)/installed
 	signoff sim $(CONFIG) logic --corner tt
 
+supply: $(VENV)/installed
+	signoff sim $(CONFIG) supply --corner tt
+
 plots: loop dco model
 
 # every bench at every corner, as CI runs it
 signoff: $(VENV)/installed
 	signoff run $(CONFIG)
+
+# testbenches at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSED := build/signoff/crossings.sim.dco/spec/dco
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml dco --corner $$corner --samples 0 > build/crossings/$$corner-dco.txt 2>&1 || status=1; \
+		cp $(CROSSED)/$$corner/header.spice build/crossings/$$corner-header.spice || status=1; \
+		for bench in dac bbpd divider; do \
+			$(PYTHON) benches/blocks/$$bench.py --header build/crossings/$$corner-header.spice \
+				--out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.txt 2>&1 || status=1; \
+		done; \
+	done; \
+	cat build/crossings/*.txt; \
+	exit $$status
 
 clean:
 	rm -rf build
