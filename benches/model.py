@@ -6,7 +6,6 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -181,8 +180,8 @@ def band_runs(header, netlist, folder, sizing):
         edges, bounds, _, rail = window_run(header, netlist, folder, name, windows, step)
         return dict(zip(codes, window_hz(edges, bounds, windows))), rail
 
-    with ThreadPoolExecutor(2) as pool:
-        (fast, _), (slow, rail) = pool.map(run, [("bands_fast", FAST_CODES), ("bands_slow", SLOW_CODES)])
+    fast, _ = run(("bands_fast", FAST_CODES))
+    slow, rail = run(("bands_slow", SLOW_CODES))
     found = {**fast, **slow}
     return found, rail
 
@@ -359,12 +358,10 @@ def blocks(header, netlist, folder):
     draft = Dco(draft_table(found, rail, 1e-13))
     hz = draft.frequency(band, 128)
 
-    with ThreadPoolExecutor(2) as pool:
-        stepped = pool.submit(step_run, header, netlist, folder, band, hz, temperature)
-        sensitivity, residual, phases, bias = isf_run(header, netlist, folder, band, 1 / hz)
-        frequencies, densities = noise_run(header, netlist, folder, band, bias)
-        rise, fall = detector_run(header, netlist, folder)
-        unit, kicks, rail, unloaded, gains = stepped.result()
+    unit, kicks, rail, unloaded, gains = step_run(header, netlist, folder, band, hz, temperature)
+    sensitivity, residual, phases, bias = isf_run(header, netlist, folder, band, 1 / hz)
+    frequencies, densities = noise_run(header, netlist, folder, band, bias)
+    rise, fall = detector_run(header, netlist, folder)
 
     vdd = decks.corner_vdd()
     content = draft_table(found, rail, unit, temperature, TEMPERATURES, gains, kicks)
