@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was shown with a failing case,
 the plan was changed, and no limit was eased. Findings 13 to 16 come from a
-second reading of the plan and were checked by arithmetic only.
+second reading of the plan and were checked by arithmetic only. Findings 17
+to 24 come from reading the first transistor loop, its netlists, testbenches
+and corner runs, as a PLL designer would. Findings 25 to 31 come from a
+reading of the changed plan by a reader with no part in the changes, who
+showed each case with a cycle-by-cycle loop model of its own.
 
 The status column says what covers the finding in the current build. "Pending"
 means the part that carries the test is not built yet, and the case stands on
@@ -170,3 +174,160 @@ the pending list of the sign-off (``signoff/pending``).
      - Logic case ``lock_windows``. Model lock-time runs with the target
        beyond the fine range.
      - logic covered, model pending
+   * - 17
+     - The proportional step at 672 MHz is 157 ppm at ff, 342 at tt and 558
+       at ss, because a fixed capacitor meets a ring capacitance that the
+       band search sets per corner. The ff loop swings by about 200 ps each
+       way, the ss loop holds 86 ps peak to peak, and a loop set near 3 MHz
+       at tt lands near 5 MHz at ss.
+     - high
+     - Three binary-weighted proportional units, of which the logic switches
+       one to seven with ``bb``. The number, and the tracking integral with
+       it, comes from the band found, through a table generated from measured
+       unit steps, for a step of 1.5e-4 of the frequency at every N.
+     - Model ``loop_bw`` at every corner, ``lock_transistors`` at tt, ss and
+       ff, and the spread of the effective step over corners and N printed by
+       the gain rule.
+     - pending (the units are being sized; the model splits today's single
+       capacitor over the uniform table)
+   * - 18
+     - The gate bias ``vg`` is a node of about 100 kohm under four triode
+       gates. The ring pulls it by 6 mV at start, the DCO drifts by 1.5e-4 in
+       its first microsecond, and its pole near 10 MHz lets it lag the rail
+       at the supply tone.
+     - high
+     - A fine string of 16 taps of about 1.6 kohm with low-threshold switch
+       trees. The largest source impedance is 13 to 32 kohm over the corners
+       and crossings, and every plate of the banks has a dc restore.
+     - ``benches/blocks/dac.py`` (impedance, DNL),
+       ``benches/blocks/startup.py`` (drift from 100 ns to 1 us, 1.4e-6 at
+       tt), ``supply`` at 10 MHz in CI and 1 MHz outside it.
+     - covered at tt (drift), ``supply`` at every corner
+   * - 19
+     - ``rail_switch`` returns its inverters and decoupling to global node 0,
+       which the level above and LVS can't see. The output buffer loads
+       ``a_p`` alone and skews the ring.
+     - medium
+     - A ``vss`` port on every block. ``ring_load`` copies the buffer's first
+       two stages onto ``a_n``, ``b_p`` and ``b_n``.
+     - ``tests/test_netlists.py`` fails on node 0 inside a subcircuit and on
+       unequal loads of the four ring nodes.
+     - covered (``pytest``)
+   * - 20
+     - At ss the loop sat 50 cycles at -120 ps with the DCO's slow state on
+       frequency, because the preset was half a proportional step off and the
+       integral moves one fine LSB in 50 cycles. Running the gears on
+       transistors would take 30 to 34 minutes a corner.
+     - high
+     - Presets within a quarter of the proportional step, taken from the
+       tables that the model's script measures, and the transistor run starts
+       with the logic in tracking. The gears are shown by the model and the
+       logic testbench.
+     - ``loop`` prints ``preset_err_ppm`` at every corner and its CPU time.
+     - pending (the loop testbench in the specification's two-run form)
+   * - 21
+     - CI took 79 minutes and 477 CPU-minutes on 8 cores, and the next CI
+       machine may have two cores and stops at 120 minutes.
+     - high
+     - Code windows in one transient, mismatch samples that measure only the
+       overlap, no parallel ngspice runs inside a testbench, the 1 MHz supply
+       tone outside CI, and the loop in two runs.
+     - ``.ci/run`` prints its wall and CPU time.
+     - open (see the design notes for the CPU time of each testbench)
+   * - 22
+     - ``make test`` on a fresh clone fails until a virtual environment is
+       made by hand.
+     - low
+     - ``make test`` and ``make loop`` set up the environment themselves.
+     - A fresh clone with an empty HOME (``.ci/run``).
+     - covered (CI)
+   * - 23
+     - ``dco`` trimmed in band 12 and ``pushing`` and ``loop`` in band 16,
+       which no N uses. The null moves with the band, so one stored code can
+       take pushing from 0.154 towards 0.2.
+     - high
+     - The trim runs in the band of each N and the logic stores one code per
+       N. ``pushing`` is the worst over the four bands, each with its own
+       code.
+     - ``pushing`` prints each N's code and pushing at every corner.
+     - covered (``pushing``)
+   * - 24
+     - Three lock windows and both neighbouring band steps measured before
+       lock sum to about 40.9 us against the 40 us limit.
+     - medium
+     - Short neighbour settles sized for a 26-LSB error and the lock budget
+       re-derived in the control logic reference.
+     - Model ``lock_us`` with margin at every corner.
+     - pending (see 26)
+   * - 25
+     - A 20 mVpp supply tone near 40 to 75 kHz, with pushing at its 0.2
+       limit, slews the frequency faster than the tracking integral can
+       follow. The phase passes half a reference period and the Gray count
+       reads a slip (22 slips at a step of 1.5e-4 and an integral of 4.7e-6 a
+       cycle).
+     - high
+     - A tracking integral of at least 1e-5 of the frequency a cycle, or a
+       detector with no hold window.
+     - Model tone sweep from 30 kHz to 1 MHz at eight points a decade and on
+       to 10 MHz, pushing 0.2, every corner, no slip and phase under 8 ns.
+     - pending
+   * - 26
+     - The lock budget has no time for pulling the phase in at the start of
+       tracking. The ff model took 50.9 us at N = 13 with a swing of 1.7 ns
+       at tracking entry, and no logic case ran the longest path.
+     - high
+     - The last gear stays on until a 64-cycle window has a ``bb`` sum within
+       16, and that window counts as the first lock window. The pull-in
+       enters the budget.
+     - Model lock at every corner and N, with the worst path forced over 20
+       seeds, every run within 40 us.
+     - pending
+   * - 27
+     - At ss the gear integral steps, derived from the tracking integral,
+       scale with the few units there. A neighbour visit with the nominal
+       step 22 codes off settles 7.6 codes off, and a tracking band move with
+       a 4-code step error reaches 2.6 ns of phase.
+     - medium
+     - Gear integral steps in fine codes, independent of the units, 64-cycle
+       gears after a tracking move, and a measured step taken only after a
+       quiet last window.
+     - Logic cases ``band_pairs`` with the ss and ff tables and
+       ``measured_steps`` at ss.
+     - pending
+   * - 28
+     - A unit sized for four units at tt leaves ff needing 8 to 10 units
+       where it has seven, so the effective step spreads 1.78 times.
+     - medium
+     - The unit sized for about three units at tt near 672 MHz (about 48
+       ppm).
+     - The gain rule prints every band of tt, ss and ff at N = 12 to 15
+       within 1.25e-4 to 1.85e-4.
+     - pending
+   * - 29
+     - The jitter budget is understated. The fine LSB is 1.6 to 3
+       proportional steps, the detector's hold window 4 to 4.5, and the
+       reader's model reached 13.9 ps with 8 to 10 dB of peaking near 2 MHz.
+     - medium
+     - The budget restated from the model's figures by source, each marked as
+       an estimate.
+     - Model ``jitter_ps`` at each corner with the measured window and the
+       modulator on.
+     - pending
+   * - 30
+     - After a tracking band move at small overlap the fine code lands two
+       codes from the outer eighth, within reach of the settle's term, which
+       can move the band back.
+     - low
+     - The move is tested on the accumulator's top bits outside a settle,
+       with a wider threshold where the band step is large.
+     - Logic case ``band_pairs`` with a band step of 185 codes.
+     - pending
+   * - 31
+     - The stored trim codes reset with ``rst_n``, from which lock is timed,
+       and a trim write during the search is not seen.
+     - low
+     - Trim registers reset at power-on only, and a write of the programmed
+       N's trim restarts the search.
+     - Logic cases that trim, pulse ``rst_n`` and lock with the stored code,
+       and that write a trim during the search.
+     - pending
