@@ -1,4 +1,4 @@
-.subckt dco_core vrail vss en vg pb a_p a_n b_p b_n
+.subckt dco_core vrail vss en vg pb pe2 pe1 pe0 a_p a_n b_p b_n
 
 * delay inverters
 * minimum length, the ss speed target needs it
@@ -80,17 +80,100 @@ xhold_a_p a_p enb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 * overpowers the ring through its load
 xhold_a_n a_n en vrail vrail sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* proportional capacitor
+* proportional units
+* a disabled unit holds its switch open, the state pb high gives, so the band search
+* (prop = 0) and every pb-high state put the same load on the ring
+* minimum, static
+xn_pen2 pen2 pe2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, static
+xp_pen2 pen2 pe2 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* matched
+xn_pen1 pen1 pe1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xp_pen1 pen1 pe1 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* matched
+xn_pen0 pen0 pe0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xp_pen0 pen0 pe0 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* unit gate drives, nor of pb and the inverted enable
+* minimum, four switch gates settle well inside half a reference cycle
+xn_g4_pb g4 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum
-xn_pbn pbn pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum
-xp_pbn pbn pb vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_g4_pe g4 pen2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series pair at twice the nfet
+xp_g4_pe s_g4 pen2 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* series pair at twice the nfet
+xp_g4_pb g4 pb s_g4 vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* matched
+xn_g2_pb g2 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xn_g2_pe g2 pen1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xp_g2_pe s_g2 pen1 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* matched
+xp_g2_pb g2 pb s_g2 vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* matched
+xn_g1_pb g1 pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xn_g1_pe g1 pen0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xp_g1_pe s_g1 pen0 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* matched
+xp_g1_pb g1 pb s_g1 vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* unit legs
+* identical legs, so the units are binary by count; the four-leg unit has a leg on
+* every ring node, the two-leg unit sits on a_p and a_n, the one-leg unit on b_p,
+* and a dummy leg held open on b_n gives every node two legs of fixed load
 * smallest mim
-xcp_a b_p pmid sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-* divider shunt, sized for the step
-xcp_b pmid vss sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
-* small, its drain adds to the shunt
-xsw_p pmid pbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_a_p_4 a_p m_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* divider shunt, sized for the unit step
+xsh_a_p_4 m_a_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* four times minimum, holds the shunt at vss through the ring's edges
+xsw_a_p_4 m_a_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched
+xc_a_n_4 a_n m_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* matched
+xsh_a_n_4 m_a_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* matched
+xsw_a_n_4 m_a_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched
+xc_b_p_4 b_p m_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* matched
+xsh_b_p_4 m_b_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* matched
+xsw_b_p_4 m_b_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched
+xc_b_n_4 b_n m_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* matched
+xsh_b_n_4 m_b_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* matched
+xsw_b_n_4 m_b_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched
+xc_a_p_2 a_p m_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* matched
+xsh_a_p_2 m_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* matched
+xsw_a_p_2 m_a_p_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched
+xc_a_n_2 a_n m_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* matched
+xsh_a_n_2 m_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* matched
+xsw_a_n_2 m_a_n_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched
+xc_b_p_1 b_p m_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* matched
+xsh_b_p_1 m_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* matched
+xsw_b_p_1 m_b_p_1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* matched
+xc_b_n_d b_n m_b_n_d sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* matched
+xsh_b_n_d m_b_n_d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* matched, gate on vss
+xsw_b_n_d m_b_n_d vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * wire loads at 0.15 fF/um on met2
 * stages side by side, ring nodes cross the core and run on to the banks, 90 um each
@@ -119,7 +202,27 @@ cw_vrail vrail vss 15f
 * control inputs and local nets, 20 um and 5 um
 cw_en en vss 3f
 cw_pb pb vss 3f
+cw_pe2 pe2 vss 3f
+cw_pe1 pe1 vss 3f
+cw_pe0 pe0 vss 3f
 cw_enb enb vss 0.8f
-cw_pbn pbn vss 0.8f
-cw_pmid pmid vss 0.4f
+cw_pen2 pen2 vss 0.8f
+cw_pen1 pen1 vss 0.8f
+cw_pen0 pen0 vss 0.8f
+cw_s_g4 s_g4 vss 0.2f
+cw_s_g2 s_g2 vss 0.2f
+cw_s_g1 s_g1 vss 0.2f
+* unit gate lines to the legs, 60 um round the four nodes, 30 um over the a stage, 5 um
+cw_g4 g4 vss 9f
+cw_g2 g2 vss 4.5f
+cw_g1 g1 vss 0.8f
+* plate to switch, 3 um
+cw_m_a_p_4 m_a_p_4 vss 0.4f
+cw_m_a_n_4 m_a_n_4 vss 0.4f
+cw_m_b_p_4 m_b_p_4 vss 0.4f
+cw_m_b_n_4 m_b_n_4 vss 0.4f
+cw_m_a_p_2 m_a_p_2 vss 0.4f
+cw_m_a_n_2 m_a_n_2 vss 0.4f
+cw_m_b_p_1 m_b_p_1 vss 0.4f
+cw_m_b_n_d m_b_n_d vss 0.4f
 .ends dco_core

@@ -15,6 +15,8 @@ class Codes:
     step: int = RAIL_STEP["middle"]
     ratio: int = 14
     pb: int = 0
+    # proportional units that pb switches, none in band search and trim
+    prop: int = 0
 
     def check(self):
         if not 0 <= self.coarse <= 31:
@@ -27,6 +29,8 @@ class Codes:
             raise ValueError(f"rail step {self.step:02b} is not a rail level")
         if not 12 <= self.ratio <= 15:
             raise ValueError(f"divide ratio {self.ratio} outside 12 to 15")
+        if not 0 <= self.prop <= 7:
+            raise ValueError(f"proportional units {self.prop} outside 0 to 7")
 
 
 def bits(value, width):
@@ -56,7 +60,7 @@ def dco_chain(vdd="vdd", pb="pb"):
     lines = [
         f"xrail {vdd} vrail s1 s0 rail_switch",
         f"xdac vrail 0 {bus('d', 7)} vg trim_dac",
-        f"xcore vrail 0 en vg {pb} a_p a_n b_p b_n dco_core",
+        f"xcore vrail 0 en vg {pb} {bus('pe', 3)} a_p a_n b_p b_n dco_core",
         f"xcoarse a_p a_n b_p b_n {bus('c', 5)} vrail 0 coarse_bank",
         f"xfine a_p a_n b_p b_n {bus('f', 8)} vrail 0 fine_bank",
         f"xout {vdd} 0 a_p clk outbuf",
@@ -75,6 +79,7 @@ def static_codes(codes):
     lines += bit_sources("d", codes.dac, 7)
     lines += bit_sources("s", codes.step, 2)
     lines += bit_sources("p", codes.ratio - 8, 3)
+    lines += bit_sources("pe", codes.prop, 3)
     lines.append(f"vpb pb 0 dc {'{vdd}' if codes.pb else '0'}")
     return lines
 
@@ -91,7 +96,7 @@ def corner_vdd():
 def code_levels(codes):
     """Source name and logic level of every code input, for one set of codes."""
     fields = [("c", 5, codes.coarse), ("f", 8, codes.fine), ("d", 7, codes.dac),
-              ("s", 2, codes.step), ("p", 3, codes.ratio - 8)]
+              ("s", 2, codes.step), ("p", 3, codes.ratio - 8), ("pe", 3, codes.prop)]
     levels = {}
     for prefix, width, value in fields:
         for index in range(width):
