@@ -129,49 +129,49 @@ xp_g1_pb g1 pb s_g1 vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * smallest mim
 xc_a_p_4 a_p m_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * divider shunt, sized for the unit step
-xsh_a_p_4 m_a_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_a_p_4 m_a_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * four times minimum, holds the shunt at vss through the ring's edges
 xsw_a_p_4 m_a_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xc_a_n_4 a_n m_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * matched
-xsh_a_n_4 m_a_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_a_n_4 m_a_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xsw_a_n_4 m_a_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xc_b_p_4 b_p m_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * matched
-xsh_b_p_4 m_b_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_b_p_4 m_b_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xsw_b_p_4 m_b_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xc_b_n_4 b_n m_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * matched
-xsh_b_n_4 m_b_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_b_n_4 m_b_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xsw_b_n_4 m_b_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xc_a_p_2 a_p m_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * matched
-xsh_a_p_2 m_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_a_p_2 m_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xsw_a_p_2 m_a_p_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xc_a_n_2 a_n m_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * matched
-xsh_a_n_2 m_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_a_n_2 m_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xsw_a_n_2 m_a_n_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xc_b_p_1 b_p m_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * matched
-xsh_b_p_1 m_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_b_p_1 m_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched
 xsw_b_p_1 m_b_p_1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
 xc_b_n_d b_n m_b_n_d sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * matched
-xsh_b_n_d m_b_n_d vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsh_b_n_d m_b_n_d vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
 * matched, gate on vss
 xsw_b_n_d m_b_n_d vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 

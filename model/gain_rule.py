@@ -24,7 +24,7 @@ BANDS = 32
 MAX_UNITS = 7
 SINGLE_UNITS = (1, 2, 4)
 RATIOS = (12, 13, 14, 15)
-COLUMNS = ["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm"]
+COLUMNS = ["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm", "repeat_ppm"]
 DESIGN_TARGET_PPM = 300.0
 
 
@@ -56,9 +56,11 @@ def read_steps(paths):
             record = dict(zip(COLUMNS, row))
             try:
                 ratio, band, units = int(record["ratio"]), int(record["band"]), int(record["units"])
-                ppm = float(record["step_ppm"])
+                ppm, repeat = float(record["step_ppm"]), float(record["repeat_ppm"])
             except ValueError as error:
                 raise ValueError(f"{path} line {number}: {error}") from None
+            if not math.isfinite(repeat) or repeat < 0:
+                raise ValueError(f"{path} line {number}: repeat difference {record['repeat_ppm']} is not a size")
             if ratio not in RATIOS or not 0 <= band < BANDS or not 1 <= units <= MAX_UNITS:
                 raise ValueError(f"{path} line {number}: ratio, band or units out of range")
             if not math.isfinite(ppm) or ppm <= 0:

@@ -27,7 +27,7 @@ def steps_file(tmp_path, rows, header=HEADER, columns=COLUMNS, name="prop_steps_
 
 
 def rows_for(corner="tt", ratio=14, band=11, steps=((1, 80), (2, 160), (4, 320))):
-    return [f"{corner},{ratio},{band},128,55,6.72e8,{units},{ppm}" for units, ppm in steps]
+    return [f"{corner},{ratio},{band},128,55,6.72e8,{units},{ppm},1.5" for units, ppm in steps]
 
 
 def test_setting_step_sums_the_bits():
@@ -114,14 +114,15 @@ def test_read_steps_reads_every_corner_and_ratio(tmp_path):
     (rows_for(), "", COLUMNS),
     (rows_for(), HEADER, "corner,ratio,band\n"),
     (rows_for()[:2], HEADER, COLUMNS),
-    (rows_for() + ["tt,14,11,128,55,6.72e8,4,330"], HEADER, COLUMNS),
-    (rows_for()[:2] + ["tt,14,12,128,55,6.72e8,4,320"], HEADER, COLUMNS),
-    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,4,nan"], HEADER, COLUMNS),
-    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,4,-320"], HEADER, COLUMNS),
-    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,four,320"], HEADER, COLUMNS),
-    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,4"], HEADER, COLUMNS),
-    (rows_for()[:2] + ["tt,16,11,128,55,6.72e8,4,320"], HEADER, COLUMNS),
-    (rows_for()[:2] + ["tt,14,32,128,55,6.72e8,4,320"], HEADER, COLUMNS),
+    (rows_for() + ["tt,14,11,128,55,6.72e8,4,330,1.5"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,14,12,128,55,6.72e8,4,320,1.5"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,4,nan,1.5"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,4,-320,1.5"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,four,320,1.5"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,4,320"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,14,11,128,55,6.72e8,4,320,-1"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,16,11,128,55,6.72e8,4,320,1.5"], HEADER, COLUMNS),
+    (rows_for()[:2] + ["tt,14,32,128,55,6.72e8,4,320,1.5"], HEADER, COLUMNS),
 ])
 def test_read_steps_refuses_garbled_files(tmp_path, rows, header, columns):
     with pytest.raises(ValueError):

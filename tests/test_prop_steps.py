@@ -56,10 +56,10 @@ def test_nearest_bands_refuse_garbled_surveys_or_a_target_outside_them(bands, hz
 
 
 def test_sequence_puts_every_slow_window_between_fast_ones():
-    order = prop.sequence((1, 2, 4, 7))
+    order = prop.sequence((1, 2, 4, 7), repeats=2)
     kinds = [kind for kind, _, _ in order]
-    assert kinds == ["wait", "fast"] + ["slow", "fast"] * 4
-    assert [setting for kind, setting, _ in order if kind == "slow"] == [1, 2, 4, 7]
+    assert kinds == ["wait", "fast"] + ["slow", "fast"] * 8
+    assert [setting for kind, setting, _ in order if kind == "slow"] == [1, 2, 4, 7] * 2
     assert all(pb == (kind != "slow") for kind, _, pb in order)
 
 
@@ -77,13 +77,25 @@ def test_unit_steps_remove_a_quadratic_drift_of_the_fast_state():
     hz, times, fast = windows_with_drift(order, steps)
     found = prop.unit_steps(order, hz, times)
     for setting, step in steps.items():
-        ppm, _ = found[setting]
-        assert ppm == pytest.approx(1e6 * step / (1 - step / 2), rel=1e-4)
-    assert found[1][1] == pytest.approx(fast[2], rel=1e-9)
+        ppm, _, repeat = found[setting]
+        assert ppm == pytest.approx(1e6 * step / (1 - step / 2), rel=1e-6)
+        assert repeat == pytest.approx(0.0, abs=1e-3)
+    first, second = [index for index, (kind, setting, _) in enumerate(order) if kind == "slow" and setting == 1]
+    assert found[1][1] == pytest.approx((fast[first] + fast[second]) / 2, rel=1e-9)
+
+
+def test_unit_steps_average_the_repeats_and_give_their_difference():
+    order = prop.sequence((1, 2), repeats=2)
+    hz, times, _ = windows_with_drift(order, {1: 80e-6, 2: 160e-6})
+    later = [index for index, (kind, setting, _) in enumerate(order) if kind == "slow" and setting == 1][1]
+    hz[later] = hz[later] * (1 - 4e-6)
+    ppm, _, repeat = prop.unit_steps(order, hz, times)[1]
+    assert ppm == pytest.approx(82.0, abs=0.05)
+    assert repeat == pytest.approx(4.0, abs=0.05)
 
 
 def test_unit_steps_refuse_a_slow_window_that_runs_fast():
-    order = prop.sequence((1, 2))
+    order = prop.sequence((1, 2), repeats=1)
     hz, times, _ = windows_with_drift(order, {1: 80e-6, 2: -10e-6})
     with pytest.raises(ValueError):
         prop.unit_steps(order, hz, times)
@@ -97,16 +109,16 @@ def test_unit_steps_refuse_a_slow_window_that_runs_fast():
     lambda hz, times: (hz, times[::-1]),
 ])
 def test_unit_steps_refuse_garbled_windows(change):
-    order = prop.sequence((1, 2))
+    order = prop.sequence((1, 2), repeats=2)
     hz, times, _ = windows_with_drift(order, {1: 80e-6, 2: 160e-6})
     with pytest.raises(ValueError):
         prop.unit_steps(order, *change(list(hz), times))
 
 
 def test_unit_steps_refuse_an_order_without_fast_neighbours():
-    order = [("slow", 1, 0), ("fast", 1, 1), ("fast", 2, 1), ("slow", 2, 0)]
+    order = [("fast", 1, 1), ("fast", 1, 1), ("slow", 1, 0), ("fast", 2, 1), ("fast", 2, 1), ("slow", 2, 0)]
     with pytest.raises(ValueError):
-        prop.unit_steps(order, [699e6, 700e6, 700e6, 698e6], [1e-7, 2e-7, 3e-7, 4e-7])
+        prop.unit_steps(order, [700e6, 700e6, 699e6, 700e6, 700e6, 698e6], 1e-7 * np.arange(1, 7))
 
 
 def ring_crossings(frequency, cycles, duty=0.47, noise=0.0, start=10e-9):
