@@ -3,8 +3,10 @@
 
 The step of one unit is inversely proportional to the ring's capacitance, and the
 coarse code is linear in that capacitance, so the inverse step is interpolated
-linearly in band code. A band that several corners use gets the count whose worst
-step over those corners lies nearest the target.
+linearly in band code. The bands from the lowest to the highest measured one must
+fit one window of steps around the target, as narrow as the counts allow, and every
+band takes the count inside it whose worst step over the corners that use the band
+lies nearest the target.
 """
 
 import argparse
@@ -24,7 +26,7 @@ BANDS = 32
 MAX_UNITS = 7
 SINGLE_UNITS = (1, 2, 4)
 RATIOS = (12, 13, 14, 15)
-COLUMNS = ["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm", "repeat_ppm"]
+COLUMNS = ["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm", "error_ppm"]
 DESIGN_TARGET_PPM = 300.0
 
 
@@ -56,11 +58,11 @@ def read_steps(paths):
             record = dict(zip(COLUMNS, row))
             try:
                 ratio, band, units = int(record["ratio"]), int(record["band"]), int(record["units"])
-                ppm, repeat = float(record["step_ppm"]), float(record["repeat_ppm"])
+                ppm, uncertainty = float(record["step_ppm"]), float(record["error_ppm"])
             except ValueError as error:
                 raise ValueError(f"{path} line {number}: {error}") from None
-            if not math.isfinite(repeat) or repeat < 0:
-                raise ValueError(f"{path} line {number}: repeat difference {record['repeat_ppm']} is not a size")
+            if not math.isfinite(uncertainty) or uncertainty < 0:
+                raise ValueError(f"{path} line {number}: standard error {record['error_ppm']} is not a size")
             if ratio not in RATIOS or not 0 <= band < BANDS or not 1 <= units <= MAX_UNITS:
                 raise ValueError(f"{path} line {number}: ratio, band or units out of range")
             if not math.isfinite(ppm) or ppm <= 0:
@@ -137,23 +139,59 @@ def worst_error(steps, target):
     return float(np.max(np.abs(np.log(values / target))))
 
 
-def band_units(corners, band, target):
-    """Units for BAND: the corners whose measured bands span it, else the nearest ones,
-    and the count whose worst step over them lies nearest the target."""
-    if not target > 0:
-        raise ValueError(f"target {target} is not positive")
+def band_steps(corners, band):
+    """Steps of one to seven units in BAND, a row for each corner that uses the band:
+    those whose measured bands span it, else the nearest ones."""
     distances = {name: corner.distance(band) for name, corner in corners.items()}
     nearest = min(distances.values())
-    chosen = [corners[name] for name, distance in distances.items() if distance == nearest]
-    singles = [corner.single(band) for corner in chosen]
-    errors = [worst_error([setting_step(single, units) for single in singles], target)
-              for units in range(1, MAX_UNITS + 1)]
-    return 1 + int(np.argmin(errors))
+    singles = [corners[name].single(band) for name, distance in distances.items() if distance == nearest]
+    return np.array([[setting_step(single, units) for units in range(1, MAX_UNITS + 1)] for single in singles])
+
+
+def window(steps_by_band, target):
+    """Narrowest window (low, high) that holds TARGET and, for every band, a count whose
+    steps at all of its corners lie inside."""
+    if not target > 0:
+        raise ValueError(f"target {target} is not positive")
+    if not steps_by_band:
+        raise ValueError("no bands")
+    values = np.concatenate([steps.ravel() for steps in steps_by_band])
+    best = None
+    for low in sorted({target, *values[values <= target].tolist()}):
+        high = target
+        for steps in steps_by_band:
+            inside = [steps[:, count].max() for count in range(MAX_UNITS) if steps[:, count].min() >= low]
+            if not inside:
+                break
+            high = max(high, min(inside))
+        else:
+            if best is None or high / low < best[1] / best[0]:
+                best = (low, high)
+    if best is None:
+        raise ValueError(f"no count of units reaches {target} ppm in every band")
+    return best
+
+
+def band_units(steps, target, bounds):
+    """Count for one band: of those whose steps lie within BOUNDS, the one whose worst
+    step lies nearest the target, or of all counts where none does."""
+    low, high = bounds
+    counts = [count for count in range(MAX_UNITS) if steps[:, count].min() >= low and steps[:, count].max() <= high]
+    counts = counts or list(range(MAX_UNITS))
+    return 1 + min(counts, key=lambda count: worst_error(steps[:, count], target))
+
+
+def choose(points, target):
+    """Units for every band, and the window that the measured bands hold."""
+    corners = corners_of(points)
+    steps = [band_steps(corners, band) for band in range(BANDS)]
+    used = [point.band for point in points]
+    bounds = window(steps[min(used):max(used) + 1], target)
+    return [band_units(band, target, bounds) for band in steps], bounds
 
 
 def table(points, target):
-    corners = corners_of(points)
-    return [band_units(corners, band, target) for band in range(BANDS)]
+    return choose(points, target)[0]
 
 
 def spread(points, units):
@@ -215,9 +253,9 @@ def read_table(path=TABLE):
 
 
 def report(points, target):
-    units = table(points, target)
+    units, (low, high) = choose(points, target)
     ratio, effective = spread(points, units)
-    print(f"target {target:g} ppm: spread {ratio:.3f}")
+    print(f"target {target:g} ppm: window {low:.1f} to {high:.1f} ppm, measured spread {ratio:.3f}")
     for point, count, step in effective:
         print(f"  {point.corner} N {point.ratio} band {point.band}: {count} units, {step:.1f} ppm")
     return units

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -50,25 +51,63 @@ def test_inverse_step_is_interpolated_in_band_code():
         steep.single(0)
 
 
-def test_units_meet_the_target_on_a_flat_corner():
-    corners = {"tt": Corner([point("tt", 12, 8, 75.0), point("tt", 15, 12, 75.0)])}
-    assert gain_rule.band_units(corners, 10, 300.0) == 4
-    assert gain_rule.band_units(corners, 10, 150.0) == 2
-    assert gain_rule.band_units(corners, 10, 10.0) == 1
-    assert gain_rule.band_units(corners, 10, 5000.0) == 7
+def flat(corner, unit, low, high):
+    return Corner([point(corner, 12, low, unit), point(corner, 15, high, unit)])
+
+
+def test_flat_corner_meets_the_target_exactly():
+    steps = gain_rule.band_steps({"tt": flat("tt", 75.0, 8, 12)}, 10)
+    assert steps.shape == (1, 7)
+    bounds = gain_rule.window([steps], 300.0)
+    assert bounds == pytest.approx((300.0, 300.0))
+    assert gain_rule.band_units(steps, 300.0, bounds) == 4
+
+
+@pytest.mark.parametrize("first, second", [(100.0, 70.0), (70.0, 100.0)])
+def test_window_is_set_by_the_band_that_needs_it_widest_in_either_order(first, second):
+    # 70 ppm a unit gives 280 or 350 and 100 ppm gives 300, so 280 to 300 holds both
+    bands = [np.array([[unit * count for count in range(1, 8)]]) for unit in (first, second)]
+    assert gain_rule.window(bands, 300.0) == pytest.approx((280.0, 300.0))
+    units = [gain_rule.band_units(steps, 300.0, (280.0, 300.0)) for steps in bands]
+    assert units == ([3, 4] if first == 100.0 else [4, 3])
+
+
+def test_window_always_holds_the_target():
+    bands = [np.array([[50.0 * count for count in range(1, 8)]])]
+    assert gain_rule.window(bands, 120.0) == pytest.approx((100.0, 120.0))
     with pytest.raises(ValueError):
-        gain_rule.band_units(corners, 10, 0.0)
+        gain_rule.window(bands, 0.0)
+    with pytest.raises(ValueError):
+        gain_rule.window([], 120.0)
 
 
-def test_shared_band_takes_the_count_with_the_smaller_worst_error_in_either_order():
-    slow = Corner([point("ss", 12, 8, 100.0), point("ss", 15, 12, 100.0)])
-    fast = Corner([point("ff", 12, 10, 50.0), point("ff", 15, 14, 50.0)])
-    # two units give 200 and 100 ppm, three give 300 and 150, four give 400 and 200
+def test_a_band_outside_the_window_takes_the_count_nearest_the_target():
+    steps = np.array([[10.0 * count for count in range(1, 8)]])
+    assert gain_rule.band_units(steps, 300.0, (280.0, 300.0)) == 7
+    assert gain_rule.band_units(steps, 5.0, (280.0, 300.0)) == 1
+
+
+def test_shared_band_takes_a_count_that_holds_both_corners_in_either_order():
+    slow, fast = flat("ss", 100.0, 8, 12), flat("ff", 70.0, 10, 14)
     for corners in ({"ss": slow, "ff": fast}, {"ff": fast, "ss": slow}):
-        assert gain_rule.band_units(corners, 11, 200.0) == 3
+        steps = gain_rule.band_steps(corners, 11)
+        assert sorted(steps[:, 0]) == pytest.approx([70.0, 100.0])
+        # two units give 140 and 200, three give 210 and 300, beyond the target
+        bounds = gain_rule.window([steps], 200.0)
+        assert bounds == pytest.approx((140.0, 200.0))
+        assert gain_rule.band_units(steps, 200.0, bounds) == 2
     # outside both spans, only the nearest corner counts
-    assert gain_rule.band_units({"ss": slow, "ff": fast}, 2, 200.0) == 2
-    assert gain_rule.band_units({"ss": slow, "ff": fast}, 20, 200.0) == 4
+    assert gain_rule.band_steps({"ss": slow, "ff": fast}, 2)[:, 0] == pytest.approx([100.0])
+    assert gain_rule.band_steps({"ss": slow, "ff": fast}, 20)[:, 0] == pytest.approx([70.0])
+
+
+def test_choose_fits_the_measured_bands_and_fills_the_rest():
+    points = [point("ss", 12, 8, 100.0), point("ss", 15, 10, 100.0),
+              point("ff", 12, 11, 70.0), point("ff", 15, 13, 70.0)]
+    units, bounds = gain_rule.choose(points, 300.0)
+    assert bounds == pytest.approx((280.0, 300.0))
+    assert units == [3] * 11 + [4] * 21
+    assert gain_rule.table(points, 300.0) == units
 
 
 def test_worst_error_takes_the_farther_step_in_either_order():

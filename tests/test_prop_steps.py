@@ -55,109 +55,77 @@ def test_nearest_bands_refuse_garbled_surveys_or_a_target_outside_them(bands, hz
         prop.nearest_bands(bands, hz)
 
 
-def test_sequence_puts_every_slow_window_between_fast_ones():
-    order = prop.sequence((1, 2, 4, 7), repeats=2)
-    kinds = [kind for kind, _, _ in order]
-    assert kinds == ["wait", "fast"] + ["slow", "fast"] * 8
-    assert [setting for kind, setting, _ in order if kind == "slow"] == [1, 2, 4, 7] * 2
-    assert all(pb == (kind != "slow") for kind, _, pb in order)
+def test_record_starts_and_ends_high_with_pairs_of_low_segments():
+    assert prop.record(3, 1) == [1, 0, 1, 0, 1, 0, 1]
+    assert prop.record(2, 3) == [1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1]
 
 
-def windows_with_drift(order, steps, drift=(700e6, 2e13, -4e19)):
-    """Window frequencies and times of a ring whose fast state drifts as a quadratic in time."""
-    times = 100e-9 + 60e-9 * np.arange(len(order))
-    fast = np.polyval(drift[::-1], times)
-    hz = [f if kind != "slow" else f * (1 - steps[setting]) for f, (kind, setting, _) in zip(fast, order)]
-    return hz, times, fast
-
-
-def test_unit_steps_remove_a_quadratic_drift_of_the_fast_state():
-    order = prop.sequence((1, 2, 4, 7))
-    steps = {1: 80e-6, 2: 160e-6, 4: 320e-6, 7: 560e-6}
-    hz, times, fast = windows_with_drift(order, steps)
-    found = prop.unit_steps(order, hz, times)
-    for setting, step in steps.items():
-        ppm, _, repeat = found[setting]
-        assert ppm == pytest.approx(1e6 * step / (1 - step / 2), rel=1e-6)
-        assert repeat == pytest.approx(0.0, abs=1e-3)
-    first, second = [index for index, (kind, setting, _) in enumerate(order) if kind == "slow" and setting == 1]
-    assert found[1][1] == pytest.approx((fast[first] + fast[second]) / 2, rel=1e-9)
-
-
-def test_unit_steps_average_the_repeats_and_give_their_difference():
-    order = prop.sequence((1, 2), repeats=2)
-    hz, times, _ = windows_with_drift(order, {1: 80e-6, 2: 160e-6})
-    later = [index for index, (kind, setting, _) in enumerate(order) if kind == "slow" and setting == 1][1]
-    hz[later] = hz[later] * (1 - 4e-6)
-    ppm, _, repeat = prop.unit_steps(order, hz, times)[1]
-    assert ppm == pytest.approx(82.0, abs=0.05)
-    assert repeat == pytest.approx(4.0, abs=0.05)
-
-
-def test_unit_steps_refuse_a_slow_window_that_runs_fast():
-    order = prop.sequence((1, 2), repeats=1)
-    hz, times, _ = windows_with_drift(order, {1: 80e-6, 2: -10e-6})
+def test_slow_fractions_share_intervals_between_low_spans():
+    edges = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert prop.slow_fractions(edges, [(0.5, 2.25), (3.0, 3.5)]) == pytest.approx([0.5, 1.0, 0.25, 0.5])
+    assert prop.slow_fractions(edges, []) == pytest.approx([0.0] * 4)
     with pytest.raises(ValueError):
-        prop.unit_steps(order, hz, times)
+        prop.slow_fractions(edges, [(1.0, 3.0), (2.0, 2.5)])
+    with pytest.raises(ValueError):
+        prop.slow_fractions(edges, [(2.0, 2.0)])
+    with pytest.raises(ValueError):
+        prop.slow_fractions([0.0, 2.0, 1.0], [(0.5, 1.5)])
+
+
+def toggled_ring(step_ppm=100.0, frequency=672e6, drift=(3e-4, -2e-4, 1e-4), duty=0.46, pairs=3,
+                 segment=3 / 48e6, start=50e-9, noise=0.0, seed=3):
+    """Crossings of a ring whose period drifts as a cubic in time and lengthens by the
+    step while pb is low, with pb low in every other segment."""
+    lows = [(start + segment * (2 * index + 1), start + segment * (2 * index + 2)) for index in range(pairs)]
+    stop = start + segment * (2 * pairs + 1)
+    extra = step_ppm * 1e-6 / (1 - step_ppm * 0.5e-6)
+    time, crossings = start, []
+    while time < stop:
+        share = (time - start) / (stop - start)
+        half = 0.5 / frequency * (1 + sum(c * share ** (power + 1) for power, c in enumerate(drift)))
+        low = any(begin <= time < end for begin, end in lows)
+        crossings.append(time)
+        time += half * (1 + extra) if low else half
+    crossings = np.array(crossings) + noise * np.random.default_rng(seed).standard_normal(len(crossings))
+    rises, falls = crossings[0::2], crossings[1::2] + (duty - 0.5) / frequency
+    return rises, falls, lows
+
+
+def test_fit_step_recovers_the_step_and_fast_frequency_under_drift():
+    for step in (40.0, 400.0):
+        rises, falls, lows = toggled_ring(step)
+        ppm, fast, error = prop.fit_step(rises, falls, lows)
+        assert ppm == pytest.approx(step, rel=0.01)
+        assert error < 0.01 * step
+        assert fast == pytest.approx(672e6 / (1 + 3e-4 / 2 - 2e-4 / 4 + 1e-4 / 8), rel=2e-4)
+
+
+def test_fit_step_tells_a_factor_of_two_and_gives_the_error_of_crossing_noise():
+    found = []
+    for seed in range(8):
+        rises, falls, lows = toggled_ring(40.0, noise=0.2e-12, seed=seed)
+        found.append(prop.fit_step(rises, falls, lows))
+    steps, errors = np.array([ppm for ppm, _, _ in found]), np.array([error for _, _, error in found])
+    assert steps.mean() == pytest.approx(40.0, abs=1.0)
+    assert 0.3 < errors.mean() < 1.5
+    assert steps.std() < 2 * errors.mean()
+    rises, falls, lows = toggled_ring(80.0, noise=0.2e-12)
+    assert prop.fit_step(rises, falls, lows)[0] == pytest.approx(80.0, abs=2.0)
+
+
+def test_fit_step_refuses_a_ring_that_runs_faster_with_pb_low():
+    rises, falls, lows = toggled_ring(-50.0)
+    with pytest.raises(ValueError):
+        prop.fit_step(rises, falls, lows)
 
 
 @pytest.mark.parametrize("change", [
-    lambda hz, times: (hz[:-1], times),
-    lambda hz, times: (hz, times[:-1]),
-    lambda hz, times: (hz[:4] + [float("nan")] + hz[5:], times),
-    lambda hz, times: (hz[:4] + [0.0] + hz[5:], times),
-    lambda hz, times: (hz, times[::-1]),
+    lambda rises, falls, lows: (rises, falls, []),
+    lambda rises, falls, lows: (rises[:4], falls[:4], lows),
+    lambda rises, falls, lows: (rises, np.delete(falls, 40), lows),
+    lambda rises, falls, lows: (rises[::-1], falls, lows),
+    lambda rises, falls, lows: (rises, falls, [(0.0, 1.0)]),
 ])
-def test_unit_steps_refuse_garbled_windows(change):
-    order = prop.sequence((1, 2), repeats=2)
-    hz, times, _ = windows_with_drift(order, {1: 80e-6, 2: 160e-6})
+def test_fit_step_refuses_missing_or_garbled_crossings(change):
     with pytest.raises(ValueError):
-        prop.unit_steps(order, *change(list(hz), times))
-
-
-def test_unit_steps_refuse_an_order_without_fast_neighbours():
-    order = [("fast", 1, 1), ("fast", 1, 1), ("slow", 1, 0), ("fast", 2, 1), ("fast", 2, 1), ("slow", 2, 0)]
-    with pytest.raises(ValueError):
-        prop.unit_steps(order, [700e6, 700e6, 699e6, 700e6, 700e6, 698e6], 1e-7 * np.arange(1, 7))
-
-
-def ring_crossings(frequency, cycles, duty=0.47, noise=0.0, start=10e-9):
-    period = 1 / frequency
-    rises = start + period * np.arange(cycles + 1)
-    falls = rises[:-1] + duty * period
-    jitter = np.random.default_rng(1)
-    return rises + noise * jitter.standard_normal(rises.size), falls + noise * jitter.standard_normal(falls.size)
-
-
-def test_fitted_frequency_is_exact_on_clean_crossings_at_any_duty_cycle():
-    for duty in (0.3, 0.5, 0.7):
-        rises, falls = ring_crossings(672e6, 40, duty)
-        hz, instant = prop.fitted_frequency(rises, falls, 40)
-        assert hz == pytest.approx(672e6, rel=1e-9)
-        assert rises[0] < instant < rises[-1]
-
-
-def test_fitted_frequency_averages_crossing_noise_better_than_the_end_points():
-    rises, falls = ring_crossings(672e6, 42, noise=0.2e-12)
-    hz, _ = prop.fitted_frequency(rises, falls, 42)
-    assert abs(hz / 672e6 - 1) < 2e-6
-
-
-def test_fitted_frequency_uses_only_the_cycles_asked_for():
-    rises, falls = ring_crossings(672e6, 10)
-    longer = np.concatenate([rises, rises[-1] + 2e-9 * np.arange(1, 4)])
-    hz, _ = prop.fitted_frequency(longer, falls, 10)
-    assert hz == pytest.approx(672e6, rel=1e-9)
-
-
-@pytest.mark.parametrize("change", [
-    lambda rises, falls: (rises[:5], falls),
-    lambda rises, falls: (rises, falls[:-1]),
-    lambda rises, falls: (rises, np.sort(np.append(falls, falls[3]))),
-    lambda rises, falls: (rises, np.sort(np.append(falls, falls[3] + 1e-11))),
-    lambda rises, falls: (rises[::-1], falls),
-])
-def test_fitted_frequency_refuses_missing_or_garbled_crossings(change):
-    rises, falls = ring_crossings(672e6, 10)
-    with pytest.raises(ValueError):
-        prop.fitted_frequency(*change(rises, falls), 10)
+        prop.fit_step(*change(*toggled_ring()))

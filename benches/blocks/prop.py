@@ -24,6 +24,7 @@ import spice  # noqa: E402
 REFERENCE_HZ = 48e6
 RATIOS = (12, 13, 14, 15)
 SETTINGS = (1, 2, 4, 7)
+SINGLE_UNITS = (1, 2, 4)
 FINE = 128
 CHAIN = ("dco_core", "coarse_bank", "fine_bank", "trim_dac", "rail_switch", "div23", "div_retime", "outbuf")
 DATA = spice.ROOT / "model" / "data"
@@ -32,17 +33,19 @@ DATA = spice.ROOT / "model" / "data"
 STEP = 25e-12
 START = 100e-9
 
+# pb toggles every SEGMENT reference periods, and each setting's record holds PAIRS
+# low segments between high ones, after WAIT high periods in a new band; segments
+# shorter than three periods leave the step too close to the drift to tell apart
+SEGMENT = 3
+PAIRS = 3
+WAIT = 16
+
+# the ring's frequency drifts over a microsecond after a band change, so each
+# setting's record gets its own drift of the period, a cubic in time
+DRIFT_ORDER = 3
+
 SKIP = 3
 MARGIN = 1.15
-
-# whole divider cycles, so the divider's load pattern averages out of each window
-DIVIDER_CYCLES = 3
-
-# every setting is measured twice, which shows the reading's repeatability
-REPEATS = 2
-
-# the drift over a microsecond bends too much for one fit through a whole band
-DRIFT_WINDOWS = 4
 
 # every other band, since the coarse bank is linear in capacitance
 SURVEY_BANDS = tuple(range(0, 31, 2)) + (31,)
@@ -98,82 +101,63 @@ def nearest_bands(bands, hz, ratios=RATIOS):
     return chosen, dict(zip(every.tolist(), predicted.tolist()))
 
 
-def sequence(settings=SETTINGS, repeats=REPEATS):
-    """Window order in one band: a wait, then the fast state around every setting's slow one,
-    REPEATS times over.
+def record(pairs=PAIRS, segment=SEGMENT):
+    """pb level of each reference period of one setting's record: high, then low and
+    high PAIRS times, each for SEGMENT periods."""
+    return [1] * segment + ([0] * segment + [1] * segment) * pairs
 
-    Every pb-high state is the same, so each slow window lies between two fast ones
-    and the drift of the ring across them can be fitted out.
+
+def slow_fractions(edges, lows):
+    """Share of each interval between successive EDGES that lies inside one of the
+    (start, stop) spans in LOWS."""
+    edges = measure.increasing("edges", edges, 2)
+    fractions = np.zeros(edges.size - 1)
+    for start, stop in lows:
+        if not stop > start:
+            raise ValueError(f"low span {start!r} to {stop!r} is empty")
+        overlap = np.clip(np.minimum(edges[1:], stop) - np.maximum(edges[:-1], start), 0, None)
+        fractions += overlap / np.diff(edges)
+    if np.any(fractions > 1 + 1e-9):
+        raise ValueError("low spans overlap")
+    return fractions
+
+
+def fit_step(rises, falls, lows, order=DRIFT_ORDER):
+    """Step in ppm between the fast and the slow state, the fast frequency, and the
+    standard error of the step, from the ring's crossings while pb toggles.
+
+    Every crossing time is fitted as a polynomial in crossing number (the fast half
+    period and its drift), plus the extra time of each half period spent slow, plus
+    an offset of the falling crossings for the duty cycle. LOWS are the spans with pb
+    low, and the crossings are all those of one record.
     """
-    order = [("wait", settings[0], 1), ("fast", settings[0], 1)]
-    for _ in range(repeats):
-        for index, setting in enumerate(settings):
-            following = settings[(index + 1) % len(settings)]
-            order += [("slow", setting, 0), ("fast", following, 1)]
-    return order
+    rises = measure.increasing("rising crossings", rises, 2)
+    falls = measure.increasing("falling crossings", falls, 2)
+    edges = np.concatenate([rises, falls])
+    falling = np.concatenate([np.zeros(rises.size), np.ones(falls.size)])
+    sequence = np.argsort(edges, kind="stable")
+    edges, falling = edges[sequence], falling[sequence]
+    if np.any(np.diff(falling) == 0):
+        raise ValueError("rising and falling crossings do not alternate")
+    if edges.size < 4 * (order + 3):
+        raise ValueError(f"{edges.size} crossings are too few for the fit")
+    slow = np.concatenate([[0.0], np.cumsum(slow_fractions(edges, lows))])
+    if not 0 < slow[-1] < edges.size - 1:
+        raise ValueError("the record has no low span or no high one")
 
-
-def fitted_frequency(rises, falls, cycles):
-    """Frequency over CYCLES cycles from the first of RISES, and the mean crossing time.
-
-    One period and an offset for each edge are fitted to every rising and falling
-    crossing, which averages the time-step noise of single crossings and leaves the
-    duty cycle out.
-    """
-    cycles = measure.count("cycles", cycles, 2)
-    rises = measure.increasing("rising crossings", rises, cycles + 1)[:cycles + 1]
-    falls = measure.increasing("falling crossings", falls, 1)
-    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
-    if falls.size != cycles:
-        raise ValueError(f"{falls.size} falling crossings in {cycles} cycles")
-    times = np.concatenate([rises, falls])
-    design = np.zeros((times.size, 3))
-    design[:, 0] = np.concatenate([np.arange(cycles + 1), np.arange(cycles)])
-    design[:cycles + 1, 1] = 1
-    design[cycles + 1:, 2] = 1
-    period = np.linalg.lstsq(design, times, rcond=None)[0][0]
-    if not period > 0:
+    number = np.arange(edges.size) / (edges.size - 1)
+    design = np.column_stack([number ** power for power in range(order + 2)] + [slow, falling])
+    solution, residual, _, _ = np.linalg.lstsq(design, edges, rcond=None)
+    drift = np.polynomial.polynomial.Polynomial(solution[:order + 2]).deriv()
+    half = float(drift(0.5)) / (edges.size - 1)
+    extra = float(solution[order + 2])
+    if not half > 0:
         raise ValueError("crossings do not advance")
-    return 1 / period, float(times.mean())
-
-
-def unit_steps(order, hz, times):
-    """Step of each setting in ppm, fast against slow, the fast frequency there, and the
-    largest difference between repeats of the setting.
-
-    ORDER is the window order of one band, as sequence gives it, with the frequency
-    and mean time of each window. The fast state at a slow window is a second-order
-    fit in time through the DRIFT_WINDOWS nearest fast windows, which removes the
-    ring's drift.
-    """
-    frequencies = measure.series("window frequencies", hz, len(order))
-    instants = measure.series("window times", times, len(order))
-    if frequencies.size != len(order) or instants.size != len(order):
-        raise ValueError(f"{frequencies.size} frequencies and {instants.size} times for {len(order)} windows")
-    if np.any(frequencies <= 0) or np.any(np.diff(instants) <= 0):
-        raise ValueError("window frequencies must be positive and their times rising")
-    fast = np.array([index for index, (kind, _, _) in enumerate(order) if kind == "fast"])
-    slow = [index for index, (kind, _, _) in enumerate(order) if kind == "slow"]
-    if not slow:
-        raise ValueError("no slow windows")
-    if fast.size < DRIFT_WINDOWS or any(not fast[0] < index < fast[-1] for index in slow):
-        raise ValueError("every slow window must lie between fast ones")
-    found = {}
-    for index in slow:
-        nearest = np.sort(fast[np.argsort(np.abs(fast - index), kind="stable")[:DRIFT_WINDOWS]])
-        scale = np.ptp(instants[nearest])
-        drift = np.polyfit((instants[nearest] - instants[index]) / scale, frequencies[nearest], 2)
-        high = float(drift[-1])
-        low = frequencies[index]
-        setting = order[index][1]
-        if not high > low:
-            raise ValueError(f"setting {setting} is not slower with pb low ({low:.6g} against {high:.6g} Hz)")
-        found.setdefault(setting, []).append((1e6 * (high - low) / ((high + low) / 2), high))
-    steps = {}
-    for setting, repeats in found.items():
-        ppm = [value for value, _ in repeats]
-        steps[setting] = (float(np.mean(ppm)), float(np.mean([high for _, high in repeats])), float(np.ptp(ppm)))
-    return steps
+    if not extra > 0:
+        raise ValueError(f"pb low does not slow the ring ({extra:.3g} s a half period)")
+    variance = float(residual[0]) / (edges.size - design.shape[1]) if residual.size else 0.0
+    spread = np.sqrt(variance * np.linalg.inv(design.T @ design)[order + 2, order + 2])
+    return 1e6 * 2 * extra / (2 * half + extra), 1 / (2 * half), 1e6 * spread / half
 
 
 def chain_netlist(folder):
@@ -194,8 +178,18 @@ def windows(header, netlist, folder, name, runs, cycles, slowest, vdd):
         raise ValueError("one cycle count and one lowest frequency are needed for every run")
     lengths = [(SKIP + count + 1) / hz for count, hz in zip(cycles, slowest)]
     begins = START + np.concatenate([[0.0], np.cumsum(lengths)[:-1]])
-    stop = begins[-1] + lengths[-1]
+    time, ring = transient(header, netlist, folder, name, runs, begins, begins[-1] + lengths[-1], vdd)
+    found = []
+    for begin, length, count in zip(begins, lengths, cycles):
+        inside = (time >= begin) & (time <= begin + length)
+        rises = measure.crossings(time[inside], ring[inside], 0.0, "rise")[SKIP:]
+        found.append((count / (rises[count] - rises[0]), float(rises[:count + 1].mean())))
+    return found
 
+
+def transient(header, netlist, folder, name, runs, begins, stop, vdd):
+    """The ring's differential output over one transient in which each of RUNS holds
+    its codes from its time in BEGINS on."""
     lines = [f"* proportional unit steps ({name})", spice.include_lines(header, netlist, ["analog/mmd.sp"]),
              "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += decks.stepped_sources([(codes, None) for codes in runs], list(begins[1:]), vdd)
@@ -203,16 +197,8 @@ def windows(header, netlist, folder, name, runs, cycles, slowest, vdd):
     body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save v(a_p) v(a_n)",
             f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata {name}.txt v(a_p) v(a_n)"]
     spice.run("\n".join(lines) + "\n" + spice.control("\n".join(body)) + "\n.end\n", name, folder)
-
     wave = spice.read_wrdata(Path(folder) / f"{name}.txt")
-    time, ring = wave["time"], wave["v(a_p)"] - wave["v(a_n)"]
-    found = []
-    for begin, length, count in zip(begins, lengths, cycles):
-        inside = (time >= begin) & (time <= begin + length)
-        rises = measure.crossings(time[inside], ring[inside], 0.0, "rise")[SKIP:]
-        falls = measure.crossings(time[inside], ring[inside], 0.0, "fall")
-        found.append(fitted_frequency(rises, falls, count))
-    return found
+    return wave["time"], wave["v(a_p)"] - wave["v(a_n)"]
 
 
 def survey(header, netlist, folder, dac, vdd):
@@ -222,20 +208,28 @@ def survey(header, netlist, folder, dac, vdd):
     return [hz for hz, _ in found]
 
 
-def measure_steps(header, netlist, folder, dac, bands, predicted, vdd, settings=SETTINGS):
-    """Unit steps of every setting in each ratio's band, from one transient."""
-    order = sequence(settings)
-    runs, cycles, slowest = [], [], []
+def measure_steps(header, netlist, folder, dac, bands, vdd, settings=SETTINGS):
+    """Step of every setting in each ratio's band, with its standard error, from one transient."""
+    period = 1 / REFERENCE_HZ
+    runs, records = [], []
     for ratio, band in bands.items():
-        for _, setting, pb in order:
-            runs.append(decks.Codes(coarse=band, fine=FINE, dac=dac, ratio=ratio, prop=setting, pb=pb))
-            cycles.append(DIVIDER_CYCLES * ratio)
-            slowest.append(predicted[band] / MARGIN)
-    found = windows(header, netlist, folder, "steps", runs, cycles, slowest, vdd)
+        codes = dict(coarse=band, fine=FINE, dac=dac, ratio=ratio)
+        runs += [decks.Codes(**codes, prop=settings[0], pb=1)] * WAIT
+        for setting in settings:
+            first = len(runs)
+            runs += [decks.Codes(**codes, prop=setting, pb=pb) for pb in record()]
+            records.append((ratio, setting, first, len(runs)))
+    begins = START + period * np.arange(len(runs))
+    time, ring = transient(header, netlist, folder, "steps", runs, begins, begins[-1] + period, vdd)
+    rises = measure.crossings(time, ring, 0.0, "rise")
+    falls = measure.crossings(time, ring, 0.0, "fall")
+
     steps = {}
-    for index, ratio in enumerate(bands):
-        part = found[index * len(order):(index + 1) * len(order)]
-        steps[ratio] = unit_steps(order, [hz for hz, _ in part], [instant for _, instant in part])
+    for ratio, setting, first, last in records:
+        lows = [(begins[index], begins[index] + period) for index in range(first, last) if not runs[index].pb]
+        start, stop = begins[first], begins[last - 1] + period
+        steps.setdefault(ratio, {})[setting] = fit_step(rises[(rises > start) & (rises < stop)],
+                                                        falls[(falls > start) & (falls < stop)], lows)
     return steps
 
 
@@ -248,13 +242,14 @@ def revision():
 
 
 def write_steps(path, corner, dac, bands, steps, command):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         handle.write(f"# generated by {command}\n")
         writer = csv.writer(handle)
-        writer.writerow(["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm", "repeat_ppm"])
+        writer.writerow(["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm", "error_ppm"])
         for ratio, band in bands.items():
-            for units, (ppm, fast, repeat) in sorted(steps[ratio].items()):
-                writer.writerow([corner, ratio, band, FINE, dac, f"{fast:.6e}", units, f"{ppm:.2f}", f"{repeat:.2f}"])
+            for units, (ppm, fast, error) in sorted(steps[ratio].items()):
+                writer.writerow([corner, ratio, band, FINE, dac, f"{fast:.6e}", units, f"{ppm:.2f}", f"{error:.2f}"])
 
 
 def main():
@@ -267,6 +262,8 @@ def main():
     parser.add_argument("--settings", type=int, nargs="+", default=list(SETTINGS))
     parser.add_argument("--write", action="store_true", help="write model/data/prop_steps_CORNER.csv")
     args = parser.parse_args()
+    if args.write and (args.bands or tuple(args.ratios) != RATIOS or not set(SINGLE_UNITS) <= set(args.settings)):
+        parser.error("--write needs the survey, every ratio and the settings 1, 2 and 4")
 
     header = Path(args.header).resolve()
     corner, vdd = header_fields(header.read_text())
@@ -280,21 +277,18 @@ def main():
         if len(args.bands) != len(args.ratios):
             parser.error("give one band for each ratio")
         bands = dict(zip(args.ratios, args.bands))
-        predicted = {band: ratio * REFERENCE_HZ for ratio, band in bands.items()}
     else:
         hz = survey(header, netlist, folder, args.dac, vdd)
         for band, value in zip(SURVEY_BANDS, hz):
             print(f"survey band {band}: {value / 1e6:.2f} MHz")
-        bands, predicted = nearest_bands(SURVEY_BANDS, hz, args.ratios)
+        bands, _ = nearest_bands(SURVEY_BANDS, hz, args.ratios)
 
-    steps = measure_steps(header, netlist, folder, args.dac, bands, predicted, vdd, tuple(args.settings))
+    steps = measure_steps(header, netlist, folder, args.dac, bands, vdd, tuple(args.settings))
     for ratio, band in bands.items():
-        for units, (ppm, fast, repeat) in sorted(steps[ratio].items()):
+        for units, (ppm, fast, error) in sorted(steps[ratio].items()):
             print(f"N {ratio} band {band} units {units}: {ppm:.1f} ppm at {fast / 1e6:.2f} MHz, "
-                  f"repeats {repeat:.1f} ppm apart")
+                  f"standard error {error:.2f} ppm")
     if args.write:
-        if args.bands or tuple(args.ratios) != RATIOS:
-            parser.error("--write needs the survey and every ratio")
         write_steps(DATA / f"prop_steps_{corner}.csv", corner, args.dac, bands, steps, command)
 
 
