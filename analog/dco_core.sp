@@ -123,9 +123,9 @@ xp_g1_pe s_g1 pen0 vrail vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xp_g1_pb g1 pb s_g1 vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * unit legs
-* identical legs, so the units are binary by count; the four-leg unit has a leg on
-* every ring node, the two-leg unit sits on a_p and a_n, the one-leg unit on b_p,
-* and a dummy leg held open on b_n gives every node two legs of fixed load
+* every leg is the same, so the units are binary by count
+* the four-leg unit has a leg on each ring node, the two-leg unit sits on a_p and a_n,
+* the one-leg unit on b_p, and a dummy leg held open on b_n, so each node carries two legs
 * smallest mim
 xc_a_p_4 a_p m_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 * divider shunt, sized for the unit step
@@ -209,6 +209,7 @@ cw_enb enb vss 0.8f
 cw_pen2 pen2 vss 0.8f
 cw_pen1 pen1 vss 0.8f
 cw_pen0 pen0 vss 0.8f
+* nor stack nodes, 1 um
 cw_s_g4 s_g4 vss 0.2f
 cw_s_g2 s_g2 vss 0.2f
 cw_s_g1 s_g1 vss 0.2f
