@@ -208,7 +208,7 @@ def survey(header, netlist, folder, dac, vdd):
     return [hz for hz, _ in found]
 
 
-def measure_steps(header, netlist, folder, dac, bands, vdd, settings=SETTINGS):
+def measure_steps(header, netlist, folder, dac, bands, vdd, settings=SETTINGS, pairs=PAIRS):
     """Step of every setting in each ratio's band, with its standard error, from one transient."""
     period = 1 / REFERENCE_HZ
     runs, records = [], []
@@ -217,7 +217,7 @@ def measure_steps(header, netlist, folder, dac, bands, vdd, settings=SETTINGS):
         runs += [decks.Codes(**codes, prop=settings[0], pb=1)] * WAIT
         for setting in settings:
             first = len(runs)
-            runs += [decks.Codes(**codes, prop=setting, pb=pb) for pb in record()]
+            runs += [decks.Codes(**codes, prop=setting, pb=pb) for pb in record(pairs)]
             records.append((ratio, setting, first, len(runs)))
     begins = START + period * np.arange(len(runs))
     time, ring = transient(header, netlist, folder, "steps", runs, begins, begins[-1] + period, vdd)
@@ -260,10 +260,12 @@ def main():
     parser.add_argument("--ratios", type=int, nargs="+", default=list(RATIOS))
     parser.add_argument("--bands", type=int, nargs="+", help="bands for the ratios, instead of a survey")
     parser.add_argument("--settings", type=int, nargs="+", default=list(SETTINGS))
+    parser.add_argument("--pairs", type=int, default=PAIRS, help="low segments in each setting's record")
     parser.add_argument("--write", action="store_true", help="write model/data/prop_steps_CORNER.csv")
     args = parser.parse_args()
-    if args.write and (args.bands or tuple(args.ratios) != RATIOS or not set(SINGLE_UNITS) <= set(args.settings)):
-        parser.error("--write needs the survey, every ratio and the settings 1, 2 and 4")
+    if args.write and (args.bands or tuple(args.ratios) != RATIOS or not set(SINGLE_UNITS) <= set(args.settings)
+                       or args.pairs != PAIRS):
+        parser.error("--write needs the survey, every ratio, the settings 1, 2 and 4 and the usual record")
 
     header = Path(args.header).resolve()
     corner, vdd = header_fields(header.read_text())
@@ -283,7 +285,7 @@ def main():
             print(f"survey band {band}: {value / 1e6:.2f} MHz")
         bands, _ = nearest_bands(SURVEY_BANDS, hz, args.ratios)
 
-    steps = measure_steps(header, netlist, folder, args.dac, bands, vdd, tuple(args.settings))
+    steps = measure_steps(header, netlist, folder, args.dac, bands, vdd, tuple(args.settings), args.pairs)
     for ratio, band in bands.items():
         for units, (ppm, fast, error) in sorted(steps[ratio].items()):
             print(f"N {ratio} band {band} units {units}: {ppm:.1f} ppm at {fast / 1e6:.2f} MHz, "
