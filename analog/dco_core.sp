@@ -126,52 +126,85 @@ xp_g1_pb g1 pb s_g1 vrail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * every leg is the same, so the units are binary by count
 * the four-leg unit has a leg on each ring node, the two-leg unit sits on a_p and a_n,
 * the one-leg unit on b_p, and a dummy leg held open on b_n, so each node carries two legs
-* smallest mim
-xc_a_p_4 a_p m_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-* divider shunt, sized for the unit step
-xsh_a_p_4 m_a_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+* series pair of 1.4 um mims, near one 1 um mim in value with less spread over the cap corners
+xca_a_p_4 a_p x_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xcb_a_p_4 x_a_p_4 m_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* minimum, held off, its junction gives the mid node a dc path
+xk_a_p_4 x_a_p_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* divider shunt of nineteen smallest mims, which move with the cap corner more than one plate,
+* so the step, about the pair squared over the shunt, moves 20 % there rather than 40 %
+xsh_a_p_4 m_a_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * four times minimum, holds the shunt at vss through the ring's edges
 xsw_a_p_4 m_a_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
-xc_a_n_4 a_n m_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xca_a_n_4 a_n x_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
-xsh_a_n_4 m_a_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcb_a_n_4 x_a_n_4 m_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xk_a_n_4 x_a_n_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xsh_a_n_4 m_a_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * matched
 xsw_a_n_4 m_a_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
-xc_b_p_4 b_p m_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xca_b_p_4 b_p x_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
-xsh_b_p_4 m_b_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcb_b_p_4 x_b_p_4 m_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xk_b_p_4 x_b_p_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xsh_b_p_4 m_b_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * matched
 xsw_b_p_4 m_b_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
-xc_b_n_4 b_n m_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xca_b_n_4 b_n x_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
-xsh_b_n_4 m_b_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcb_b_n_4 x_b_n_4 m_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xk_b_n_4 x_b_n_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xsh_b_n_4 m_b_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * matched
 xsw_b_n_4 m_b_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
-xc_a_p_2 a_p m_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xca_a_p_2 a_p x_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
-xsh_a_p_2 m_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcb_a_p_2 x_a_p_2 m_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xk_a_p_2 x_a_p_2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xsh_a_p_2 m_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * matched
 xsw_a_p_2 m_a_p_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
-xc_a_n_2 a_n m_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xca_a_n_2 a_n x_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
-xsh_a_n_2 m_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcb_a_n_2 x_a_n_2 m_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xk_a_n_2 x_a_n_2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xsh_a_n_2 m_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * matched
 xsw_a_n_2 m_a_n_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
-xc_b_p_1 b_p m_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xca_b_p_1 b_p x_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
-xsh_b_p_1 m_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcb_b_p_1 x_b_p_1 m_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xk_b_p_1 x_b_p_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xsh_b_p_1 m_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * matched
 xsw_b_p_1 m_b_p_1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
-xc_b_n_d b_n m_b_n_d sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xca_b_n_d b_n x_b_n_d sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
-xsh_b_n_d m_b_n_d vss sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
+xcb_b_n_d x_b_n_d m_b_n_d sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* matched
+xk_b_n_d x_b_n_d vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* matched
+xsh_b_n_d m_b_n_d vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=19
 * matched, gate on vss
 xsw_b_n_d m_b_n_d vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -217,7 +250,15 @@ cw_s_g1 s_g1 vss 0.2f
 cw_g4 g4 vss 9f
 cw_g2 g2 vss 4.5f
 cw_g1 g1 vss 0.8f
-* plate to switch, 3 um
+* mid node of the pair, 1.5 um, and plate to switch, 3 um
+cw_x_a_p_4 x_a_p_4 vss 0.2f
+cw_x_a_n_4 x_a_n_4 vss 0.2f
+cw_x_b_p_4 x_b_p_4 vss 0.2f
+cw_x_b_n_4 x_b_n_4 vss 0.2f
+cw_x_a_p_2 x_a_p_2 vss 0.2f
+cw_x_a_n_2 x_a_n_2 vss 0.2f
+cw_x_b_p_1 x_b_p_1 vss 0.2f
+cw_x_b_n_d x_b_n_d vss 0.2f
 cw_m_a_p_4 m_a_p_4 vss 0.4f
 cw_m_a_n_4 m_a_n_4 vss 0.4f
 cw_m_b_p_4 m_b_p_4 vss 0.4f

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Proportional units for each coarse band, from the measured unit steps and a target step.
 
-The step of one unit is inversely proportional to the ring's capacitance, and the
+The step of one leg is inversely proportional to the ring's capacitance, and the
 coarse code is linear in that capacitance, so the inverse step is interpolated
 linearly in band code. The bands from the lowest to the highest measured one must
 fit one window of steps around the target, as narrow as the counts allow, and every
@@ -82,23 +82,32 @@ def read_steps(paths):
 
 
 def setting_step(single, units):
-    """Step of a setting, as the sum of the single-unit steps of its bits."""
+    """Measured step of a setting, as the sum of the single-unit steps of its bits."""
     if not 0 <= units <= MAX_UNITS:
         raise ValueError(f"{units} units outside 0 to {MAX_UNITS}")
     return sum(single[weight] for weight in SINGLE_UNITS if units & weight)
 
 
+def leg_step(steps):
+    """Step of one leg, by least squares through every measured setting, since the
+    legs are identical and a setting of n units switches n of them."""
+    counts = np.array(sorted(steps), dtype=float)
+    values = np.array([steps[count] for count in sorted(steps)])
+    if counts.size == 0:
+        raise ValueError("no measured settings")
+    return float(counts @ values / (counts @ counts))
+
+
 class Corner:
-    """Single-unit steps against band code at one corner."""
+    """Step of one leg against band code at one corner."""
 
     def __init__(self, points):
         points = sorted(points, key=lambda point: point.band)
         self.bands = np.array([point.band for point in points], dtype=float)
         if self.bands.size < 2 or np.any(np.diff(self.bands) <= 0):
             raise ValueError("a corner needs at least two measured bands, all different")
-        self.inverse = {weight: np.array([1 / point.steps[weight] for point in points])
-                        for weight in SINGLE_UNITS}
-        self.slope = {weight: np.polyfit(self.bands, values, 1)[0] for weight, values in self.inverse.items()}
+        self.inverse = np.array([1 / leg_step(point.steps) for point in points])
+        self.slope = np.polyfit(self.bands, self.inverse, 1)[0]
 
     @property
     def span(self):
@@ -108,22 +117,19 @@ class Corner:
         low, high = self.span
         return max(low - band, 0.0, band - high)
 
-    def single(self, band):
-        """Single-unit steps in BAND: interpolated inside the measured bands, and
-        outside them continued from the nearest end with the corner's fitted slope."""
+    def leg(self, band):
+        """Leg step in BAND: interpolated inside the measured bands, and outside them
+        continued from the nearest end with the corner's fitted slope."""
         low, high = self.span
-        steps = {}
-        for weight, values in self.inverse.items():
-            if band < low:
-                inverse = values[0] + self.slope[weight] * (band - low)
-            elif band > high:
-                inverse = values[-1] + self.slope[weight] * (band - high)
-            else:
-                inverse = np.interp(band, self.bands, values)
-            if not inverse > 0:
-                raise ValueError(f"band {band} lies too far from the measured ones to extrapolate")
-            steps[weight] = 1 / inverse
-        return steps
+        if band < low:
+            inverse = self.inverse[0] + self.slope * (band - low)
+        elif band > high:
+            inverse = self.inverse[-1] + self.slope * (band - high)
+        else:
+            inverse = np.interp(band, self.bands, self.inverse)
+        if not inverse > 0:
+            raise ValueError(f"band {band} lies too far from the measured ones to extrapolate")
+        return 1 / inverse
 
 
 def corners_of(points):
@@ -144,8 +150,8 @@ def band_steps(corners, band):
     those whose measured bands span it, else the nearest ones."""
     distances = {name: corner.distance(band) for name, corner in corners.items()}
     nearest = min(distances.values())
-    singles = [corners[name].single(band) for name, distance in distances.items() if distance == nearest]
-    return np.array([[setting_step(single, units) for units in range(1, MAX_UNITS + 1)] for single in singles])
+    legs = [corners[name].leg(band) for name, distance in distances.items() if distance == nearest]
+    return np.array([[leg * units for units in range(1, MAX_UNITS + 1)] for leg in legs])
 
 
 def window(steps_by_band, target):
@@ -195,8 +201,8 @@ def table(points, target):
 
 
 def spread(points, units):
-    """Effective step of every measured point with the table's units, and the ratio of
-    the largest to the smallest."""
+    """Measured step of every point with the table's units, and the ratio of the
+    largest to the smallest. A setting that was not measured is the sum of its bits."""
     effective = []
     for point in points:
         count = units[point.band]

@@ -40,15 +40,24 @@ def test_setting_step_sums_the_bits():
         gain_rule.setting_step(single, 8)
 
 
+def test_leg_step_is_the_least_squares_share_of_every_setting():
+    assert gain_rule.leg_step({1: 10.0, 2: 20.0, 4: 40.0, 7: 70.0}) == pytest.approx(10.0)
+    # the seven-unit reading weighs most
+    assert gain_rule.leg_step({1: 20.0, 7: 70.0}) == pytest.approx((20 + 490) / 50)
+    assert gain_rule.leg_step({4: 44.0}) == pytest.approx(11.0)
+    with pytest.raises(ValueError):
+        gain_rule.leg_step({})
+
+
 def test_inverse_step_is_interpolated_in_band_code():
     corner = Corner([point("tt", 12, 10, 100.0), point("tt", 15, 20, 50.0)])
     # 1/100 and 1/50 meet half way at 1/66.7, where a mean of the steps would give 75
-    assert corner.single(15)[1] == pytest.approx(200 / 3)
-    assert corner.single(25)[1] == pytest.approx(40.0)
-    assert corner.single(10)[4] == pytest.approx(400.0)
+    assert corner.leg(15) == pytest.approx(200 / 3)
+    assert corner.leg(25) == pytest.approx(40.0)
+    assert corner.leg(10) == pytest.approx(100.0)
     steep = Corner([point("tt", 12, 10, 100.0), point("tt", 15, 12, 50.0)])
     with pytest.raises(ValueError):
-        steep.single(0)
+        steep.leg(0)
 
 
 def flat(corner, unit, low, high):

@@ -34,11 +34,14 @@ STEP = 25e-12
 START = 100e-9
 
 # pb toggles every SEGMENT reference periods, and each setting's record holds PAIRS
-# low segments between high ones, after WAIT high periods in a new band; segments
-# shorter than three periods leave the step too close to the drift to tell apart
+# low segments between high ones; segments shorter than three periods leave the
+# step too close to the drift to tell apart
 SEGMENT = 3
 PAIRS = 3
-WAIT = 16
+
+# high periods in a new band before its first record, because the ring drifts by
+# up to 1e-4 over the first few hundred nanoseconds there
+WAIT = 32
 
 # the ring's frequency drifts over a microsecond after a band change, so each
 # setting's record gets its own drift of the period, a cubic in time
