@@ -1,31 +1,70 @@
-PYTHON ?= python3
 CONFIG := signoff/cuave.toml
 RUNS := build/signoff/cuave.sim
+VENV := .venv
 
-.PHONY: all test loop dco pushing signoff plots sweep-crossings clean
+# every target runs the venv's python, for signoff's testbench commands too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := python3
+
+.PHONY: all test loop dco pushing supply model logic signoff plots crossings clean
 
 all: test loop
 
-test:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # closed loop at typical, with its lock-transient plot
-loop:
+loop: $(VENV)/installed
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt doc/lock_transient.png
 
-dco:
-	signoff sim $(CONFIG) dco --corner tt
+dco: $(VENV)/installed
+	signoff sim $(CONFIG) dco --corner tt --samples 0
 	$(PYTHON) benches/plot_tuning.py $(RUNS).dco/spec/dco/tt doc/tuning_curves.png
 
-pushing:
+pushing: $(VENV)/installed
 	signoff sim $(CONFIG) pushing --corner tt
 
-plots: loop dco
+# block runs and the phase-domain model at typical, with the phase-noise plot
+model: $(VENV)/installed
+	signoff sim $(CONFIG) model --corner tt --samples 0
+	$(PYTHON) doc/phase_noise.py $(RUNS).model/spec/model/tt doc/phase_noise.png
+
+# control logic around the model, with its reset test
+logic: $(VENV)/installed
+	signoff sim $(CONFIG) logic --corner tt
+
+supply: $(VENV)/installed
+	signoff sim $(CONFIG) supply --corner tt
+
+plots: loop dco model
 
 # every bench at every corner, as CI runs it
-signoff:
+signoff: $(VENV)/installed
 	signoff run $(CONFIG)
+
+# testbenches at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSED := build/signoff/crossings.sim.dco/spec/dco
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml dco --corner $$corner --samples 0 > build/crossings/$$corner-dco.txt 2>&1 || status=1; \
+		cp $(CROSSED)/$$corner/header.spice build/crossings/$$corner-header.spice || status=1; \
+		for bench in dac bbpd divider; do \
+			$(PYTHON) benches/blocks/$$bench.py --header build/crossings/$$corner-header.spice \
+				--out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.txt 2>&1 || status=1; \
+		done; \
+	done; \
+	cat build/crossings/*.txt; \
+	exit $$status
 
 clean:
 	rm -rf build
