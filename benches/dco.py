@@ -1,6 +1,7 @@
 """Tuning curves of the transistor DCO chain at the trimmed gate bias."""
 
 import csv
+import dataclasses
 import os
 import sys
 import time
@@ -9,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
 
 import decks  # noqa: E402
+import gain_rule  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 from spice import corner  # noqa: E402
@@ -54,10 +57,16 @@ def band_spans(period, dac, coarse_codes, cycles, skip=SKIP):
             for coarse in coarse_codes for fine in (0, 255)]
 
 
-def pb_spans(band, dac):
-    """A wait at pb low, then pb low, high and low again, so a linear drift leaves the step."""
-    wait = trim.Span(band.codes(dac), band.hz, cycles=1, skip=PB_WAIT_CYCLES, tag=("pb", "wait"))
-    return [wait] + [trim.Span(band.codes(dac, pb=pb), band.hz, cycles=PB_CYCLES, skip=SKIP, tag=("pb", index))
+def pb_spans(band, dac, units):
+    """A wait at pb low, then pb low, high and low again, so a linear drift leaves the step.
+
+    pb switches UNITS proportional units, as in tracking.
+    """
+    def codes(pb):
+        return dataclasses.replace(band.codes(dac, pb=pb), prop=units)
+
+    wait = trim.Span(codes(0), band.hz, cycles=1, skip=PB_WAIT_CYCLES, tag=("pb", "wait"))
+    return [wait] + [trim.Span(codes(pb), band.hz, cycles=PB_CYCLES, skip=SKIP, tag=("pb", index))
                      for index, pb in enumerate((0, 1, 0))]
 
 
@@ -72,14 +81,15 @@ def pb_levels(pb_hz):
     return float(fast), float(slow)
 
 
-def band_ends(header, netlist, folder, period, dac, cycles, pb_band=None, skip=SKIP):
-    """f at fine 255 and at fine 0 of every coarse code, and the pb windows' frequencies in PB_BAND."""
+def band_ends(header, netlist, folder, period, dac, cycles, pb_band=None, skip=SKIP, units=0):
+    """f at fine 255 and at fine 0 of every coarse code, and the pb windows' frequencies in PB_BAND
+    with UNITS proportional units."""
     ends = {}
     pb_hz = []
     for first, last in GROUPS:
         spans = band_spans(period, dac, range(first, last + 1), cycles, skip)
         if pb_band is not None and first <= pb_band.coarse <= last:
-            spans += pb_spans(pb_band, dac)
+            spans += pb_spans(pb_band, dac, units)
         step = trim.step_for(max(span.hz for span in spans))
         for span, window in trim.run_spans(header, netlist, folder, f"bands_{first}_{last}", spans, step,
                                            dac_settle=0.0, rail_settle=0.0, probes=(), start=START):
@@ -140,7 +150,8 @@ def main():
     dac = int(round(null))
     band.hz *= trim.speed_at([surveyed], null)
 
-    fine_min, fine_max, pb_hz = band_ends(header, netlist, folder, period, dac, CYCLES, band)
+    units = gain_rule.read_table()[band.coarse]
+    fine_min, fine_max, pb_hz = band_ends(header, netlist, folder, period, dac, CYCLES, band, units=units)
     fast, slow = pb_levels(pb_hz)
     overlaps = measure.band_overlaps(fine_min, fine_max)
     middle = (fast + slow) / 2
@@ -153,6 +164,7 @@ def main():
     print(f"overlap_min_pct = {overlaps.min():.2f}")
     print(f"overlap_worst_band = {int(np.argmin(overlaps))}")
     print(f"dfp_ppm = {dfp_ppm:.1f}")
+    print(f"dfp_units = {units}")
     print(f"fine_lsb_ppm = {lsb_ppm:.1f}")
     print(f"lsb_per_dfp = {lsb_ppm / dfp_ppm:.3f}")
     print(f"pb_mhz = {middle / 1e6:.3f}")

@@ -9,9 +9,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
 
 import cosim  # noqa: E402
 import decks  # noqa: E402
+import gain_rule  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 from spice import control, corner, include_lines, read_wrdata, run  # noqa: E402
@@ -22,7 +24,8 @@ CYCLES = 120
 HOLD_CYCLES = 64
 START_ERROR = -120e-12
 SETTLE_BAND = 25e-12
-KI = 82
+# tracking Ki for each proportional unit on, the logic's reset value of ki_unit
+KI_UNIT = 20
 STEP = 25e-12
 HOLD_EDGES = 1
 FRACTION = 1 << 12
@@ -75,11 +78,17 @@ def estimate_fine(located, target):
     return float(np.interp(-target, [-value for value in hz], codes))
 
 
-def preset_runs(band, dac, fine):
-    """pb low and high at the fine codes around FINE, as the loop's own chain runs them."""
+def preset_runs(band, dac, fine, units=None):
+    """pb low and high at the fine codes around FINE, as the loop's own chain runs them, with
+    the proportional units that the gain table gives the band (or UNITS)."""
+    units = tracking_units(band.coarse) if units is None else units
     low = int(min(max(round(fine) - PRESET_SPREAD, 0), 255 - 2 * PRESET_SPREAD))
-    return [(decks.Codes(coarse=band.coarse, fine=code, dac=dac, ratio=RATIO, pb=pb), None)
+    return [(decks.Codes(coarse=band.coarse, fine=code, dac=dac, ratio=RATIO, pb=pb, prop=units), None)
             for code in range(low, low + 2 * PRESET_SPREAD + 1) for pb in (0, 1)]
+
+
+def tracking_units(coarse):
+    return gain_rule.read_table()[coarse]
 
 
 def preset_from(runs, hz, target):
@@ -168,7 +177,8 @@ class OutsideTable(RuntimeError):
 
 def loop_deck(header, netlist, presets, logic, reference):
     vdd = decks.corner_vdd()
-    codes = decks.Codes(coarse=presets["coarse"], dac=presets["dac"], ratio=RATIO)
+    codes = decks.Codes(coarse=presets["coarse"], dac=presets["dac"], ratio=RATIO,
+                        prop=tracking_units(presets["coarse"]))
     lines = ["* cuave closed loop", include_lines(header, netlist, ["analog/mmd.sp"])]
     lines += [f"vsup vdd 0 dc {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += [line for line in decks.static_codes(codes) if not line.startswith(("vf", "vpb"))]
@@ -216,7 +226,7 @@ def closed_loop(header, netlist, folder, presets, logic, delay):
             "wrdata loop.txt v(ref_buf) v(div) v(bb) " + " ".join(f"v(f{i})" for i in range(8))]
     started = time.monotonic()
     log = run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", "loop", folder)
-    cosim.check_log(log, presets["accumulator"], KI, 0, HOLD_EDGES)
+    cosim.check_log(log, presets["accumulator"], presets["ki"], 0, HOLD_EDGES)
     return read_wrdata(Path(folder) / "loop.txt"), time.monotonic() - started
 
 
@@ -248,8 +258,9 @@ def main():
     started = time.monotonic()
 
     coarse, dac, failed, fine, lsb, dfp = presets(header, netlist, folder, target)
-    settings = {"coarse": coarse, "dac": dac, "accumulator": round(fine * FRACTION)}
-    logic = cosim.build(folder, settings["accumulator"], KI, 0, HOLD_EDGES)
+    units = tracking_units(coarse)
+    settings = {"coarse": coarse, "dac": dac, "accumulator": round(fine * FRACTION), "ki": KI_UNIT * units}
+    logic = cosim.build(folder, settings["accumulator"], settings["ki"], 0, HOLD_EDGES)
     search_seconds = time.monotonic() - started
 
     # reference placed START_ERROR behind the third divider edge
@@ -273,7 +284,8 @@ def main():
     locked = float(np.mean(codes[-HOLD_CYCLES:]))
 
     print(f"trim code {dac}{' (trim failed)' if failed else ''}, band {coarse}, fine preset {fine:.2f}, "
-          f"fine code held {locked:.2f}, fine lsb {lsb * 1e6:.0f} ppm, pb step {dfp * 1e6:.0f} ppm")
+          f"fine code held {locked:.2f}, fine lsb {lsb * 1e6:.0f} ppm, pb step {dfp * 1e6:.0f} ppm "
+          f"with {units} units, ki {settings['ki']}")
     print(f"start_err_ps = {abs(errors[0]) * 1e12:.2f}")
     print(f"hold_pp_ps = {measure.peak_to_peak(hold) * 1e12:.2f}")
     print(f"hold_mean_ps = {hold.mean() * 1e12:.2f}")

@@ -6,7 +6,6 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -45,9 +44,6 @@ BAND_CYCLES = 2
 # corner's own temperature
 STEP_WINDOWS = [(1, 128), (0, 128), (1, 128), (1, 129), (1, 128), (1, 127), (1, 128)]
 STEP_CYCLES = 5
-# The core switches one proportional capacitor, and the gain table switches four
-# units in every band, so the model shares the measured step among four units.
-STEP_UNITS = 4
 KICK_NAMES = ["pb_fall", "pb_rise", "fine_lsb_up", "fine_lsb_down", "fine_all_down", "fine_all_up"]
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -96,9 +92,10 @@ class Window:
     pb: int
     cycles: int
     hz: float
+    units: int = 0
 
     def codes(self, dac=TABLE_DAC):
-        return decks.Codes(coarse=self.coarse, fine=self.fine, dac=dac, ratio=RATIO, pb=self.pb)
+        return decks.Codes(coarse=self.coarse, fine=self.fine, dac=dac, ratio=RATIO, pb=self.pb, prop=self.units)
 
 
 def corner_sizing():
@@ -181,8 +178,7 @@ def band_runs(header, netlist, folder, sizing):
         edges, bounds, _, rail = window_run(header, netlist, folder, name, windows, step)
         return dict(zip(codes, window_hz(edges, bounds, windows))), rail
 
-    with ThreadPoolExecutor(2) as pool:
-        (fast, _), (slow, rail) = pool.map(run, [("bands_fast", FAST_CODES), ("bands_slow", SLOW_CODES)])
+    (fast, _), (slow, rail) = run(("bands_fast", FAST_CODES)), run(("bands_slow", SLOW_CODES))
     found = {**fast, **slow}
     return found, rail
 
@@ -210,14 +206,17 @@ def lock_step(hz):
     return 1 / (STEPS_PER_CYCLE * 1.2 * hz)
 
 
-def step_run(header, netlist, folder, band, hz, corner_temperature):
-    """Unit step and the kicks of pb and the fine code in the lock band, then the band's
-    frequency at the other two of -40, 27 and 125 C over the same start and first window."""
+def step_run(header, netlist, folder, band, hz, corner_temperature, units):
+    """Step of one proportional unit and the kicks of pb and the fine code in the lock band,
+    with pb switching UNITS units, then the band's frequency at the other two of -40, 27
+    and 125 C over the same start and first window."""
     if corner_temperature not in TEMPERATURES:
         raise spice.SpiceError(f"corner temperature {corner_temperature} is not one of {TEMPERATURES}")
+    if not 1 <= units <= 7:
+        raise spice.SpiceError(f"{units} proportional units give no pb step to measure")
     others = [value for value in TEMPERATURES if value != corner_temperature]
     # the first window is long enough for a ring a fifth slower at another temperature
-    windows = [Window(band, fine, pb, STEP_CYCLES, hz / (1.25 if index == 0 else 1.05))
+    windows = [Window(band, fine, pb, STEP_CYCLES, hz / (1.25 if index == 0 else 1.05), units)
                for index, (pb, fine) in enumerate(STEP_WINDOWS)]
     step = lock_step(hz)
     first_end = schedule(windows)[0][0][1]
@@ -229,8 +228,8 @@ def step_run(header, netlist, folder, band, hz, corner_temperature):
 
     lines = ring.window_lines(edges, bounds)
     periods = [line.period for line in lines]
-    unit = (periods[1] - (periods[0] + periods[2]) / 2) / STEP_UNITS
-    kicks = {name: ring.kick(before, after, when) / (STEP_UNITS if name.startswith("pb") else 1)
+    unit = (periods[1] - (periods[0] + periods[2]) / 2) / units
+    kicks = {name: ring.kick(before, after, when) / (units if name.startswith("pb") else 1)
              for name, before, after, when in zip(KICK_NAMES, lines, lines[1:], changes)}
 
     own = window_hz(edges, bounds[:1], windows[:1])[0]
@@ -359,12 +358,11 @@ def blocks(header, netlist, folder):
     draft = Dco(draft_table(found, rail, 1e-13))
     hz = draft.frequency(band, 128)
 
-    with ThreadPoolExecutor(2) as pool:
-        stepped = pool.submit(step_run, header, netlist, folder, band, hz, temperature)
-        sensitivity, residual, phases, bias = isf_run(header, netlist, folder, band, 1 / hz)
-        frequencies, densities = noise_run(header, netlist, folder, band, bias)
-        rise, fall = detector_run(header, netlist, folder)
-        unit, kicks, rail, unloaded, gains = stepped.result()
+    units = control.read_gain_table()[band]
+    unit, kicks, rail, unloaded, gains = step_run(header, netlist, folder, band, hz, temperature, units)
+    sensitivity, residual, phases, bias = isf_run(header, netlist, folder, band, 1 / hz)
+    frequencies, densities = noise_run(header, netlist, folder, band, bias)
+    rise, fall = detector_run(header, netlist, folder)
 
     vdd = decks.corner_vdd()
     content = draft_table(found, rail, unit, temperature, TEMPERATURES, gains, kicks)
@@ -372,7 +370,7 @@ def blocks(header, netlist, folder):
     content["unit_period_s"] = [float(unloaded)]
     dco = Dco(content)
     density = ring.frequency_noise(sensitivity, phases, frequencies, densities)
-    return dict(dco=dco, band=band, unit=unit, kicks=kicks, residual=residual, sensitivity=sensitivity,
+    return dict(dco=dco, band=band, units=units, unit=unit, kicks=kicks, residual=residual, sensitivity=sensitivity,
                 detector=Detector.from_thresholds(rise, fall),
                 noise=DcoNoise(frequencies, density), noise_frequencies=frequencies, noise_density=density)
 
@@ -509,8 +507,8 @@ def main():
     carrier = RATIO * REFERENCE_HZ
     offsets = [1e4, 1e5, 1e6, 1e7]
     levels = found["noise"].phase_noise(carrier, offsets)
-    print(f"lock band {found['band']}, unit step {found['unit'] * 1e12:.4f} ps, ISF fit residual "
-          f"{found['residual'] * 1e12:.3f} ps rms")
+    print(f"lock band {found['band']}, unit step {found['unit'] * 1e12:.4f} ps from {found['units']} units, "
+          f"ISF fit residual {found['residual'] * 1e12:.3f} ps rms")
     print("free-running DCO phase noise at 672 MHz, estimate from .noise and the ISF: "
           + ", ".join(f"{level:.1f} dBc/Hz at {where:.0e} Hz" for where, level in zip(offsets, levels)))
     print(f"detector offset {offset * 1e12:.2f} ps, metastable width {width * 1e12:.2f} ps")

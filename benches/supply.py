@@ -2,14 +2,17 @@
 """Clock TIE of the transistor DCO and output buffer after trim, with a sine on vdd ahead of the rail switch."""
 
 import csv
+import dataclasses
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
 
 import decks  # noqa: E402
+import gain_rule  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 from spice import control, corner, include_lines, read_wrdata, run  # noqa: E402
@@ -60,7 +63,8 @@ def main():
     [band] = trim.bands_for(table, (RATIO,))
     trims, _ = trim.search(header, netlist, folder, [band])
     found = trims[RATIO]
-    codes = band.codes(found.code)
+    # the units that tracking switches in this band, held with pb low
+    codes = dataclasses.replace(band.codes(found.code), prop=gain_rule.read_table()[band.coarse])
 
     points, windows, stop = schedule(vdd)
     step = trim.step_for(band.hz)
@@ -93,7 +97,8 @@ def main():
     for frequency, clk_tie, ring_tie, rail_pp in rows:
         print(f"{frequency / 1e6:g} MHz tone: clk TIE {clk_tie * 1e12:.2f} ps pp, ring TIE {ring_tie * 1e12:.2f} ps pp, "
               f"vrail {rail_pp * 1e3:.1f} mV pp")
-    print(f"trim: band {band.coarse} of N = {RATIO}, code {found.code}{' (trim failed)' if found.fail else ''}")
+    print(f"trim: band {band.coarse} of N = {RATIO}, code {found.code}{' (trim failed)' if found.fail else ''}, "
+          f"{codes.prop} proportional units held with pb low")
     print(f"tie_pp_ps = {figures[10e6] * 1e12:.2f}")
     print(f"tie_1mhz_pp_ps = {figures[1e6] * 1e12:.2f}")
     print(f"trim_code = {found.code}")

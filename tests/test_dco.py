@@ -14,13 +14,14 @@ from plot_tuning import read_table  # noqa: E402
 TABLE = {2: 1.0e9, 10: 800e6, 18: 650e6, 26: 550e6, 31: 500e6}
 
 
-def linear_bands(top=1e9, coarse_step=0.03, fine_step=4e-4, pb_step=3e-4):
-    """decks.windows for a DCO whose period grows linearly with the bank codes."""
+def linear_bands(top=1e9, coarse_step=0.03, fine_step=4e-4, unit_step=1e-4):
+    """decks.windows for a DCO whose period grows linearly with the bank codes, and
+    whose proportional units speed it up by UNIT_STEP each with pb high."""
     asked = []
 
     def windows(header, netlist, folder, runs, **options):
         asked.append((runs, options))
-        return [decks.Window(top / (1 + coarse_step * codes.coarse + fine_step * codes.fine) * (1 + pb_step * codes.pb),
+        return [decks.Window(top / (1 + coarse_step * codes.coarse + fine_step * codes.fine) * (1 + unit_step * codes.prop * codes.pb),
                              {}) for codes, _ in runs]
     return windows, asked
 
@@ -64,7 +65,7 @@ def test_groups_cover_every_coarse_code_once():
 def test_band_ends_sorts_fine_ends_and_pb_levels(dco_model):
     asked = dco_model()
     band = trim.Band(14, 12, hz=1e9 / (1 + 0.03 * 12 + 4e-4 * 128))
-    fine_min, fine_max, pb_hz = dco.band_ends("h", "n", "f", trim.period_model(TABLE), 51, 4, band)
+    fine_min, fine_max, pb_hz = dco.band_ends("h", "n", "f", trim.period_model(TABLE), 51, 4, band, units=3)
     assert fine_max[3] == pytest.approx(1e9 / (1 + 0.03 * 3))
     assert fine_min[3] == pytest.approx(1e9 / (1 + 0.03 * 3 + 4e-4 * 255))
     assert np.all(fine_max > fine_min)
@@ -78,6 +79,16 @@ def test_band_ends_sorts_fine_ends_and_pb_levels(dco_model):
         fastest = max(options["slowest"]) * trim.MARGIN
         assert options["step"] == pytest.approx(1 / (trim.STEPS_PER_CYCLE * fastest))
     assert sum(len(runs) for runs, _ in asked) == 64 + 4
+    props = [codes.prop for runs, _ in asked for codes, _ in runs]
+    assert props.count(3) == 4 and props.count(0) == 64
+
+
+def test_pb_spans_switch_the_units_they_are_given():
+    band = trim.Band(14, 12, hz=700e6)
+    spans = dco.pb_spans(band, 51, 5)
+    assert [span.codes.pb for span in spans] == [0, 0, 1, 0]
+    assert {span.codes.prop for span in spans} == {5}
+    assert {span.codes.coarse for span in spans} == {12}
 
 
 def test_pb_levels_take_the_mean_of_the_low_windows_around_the_high_one():

@@ -71,9 +71,11 @@ def test_preset_from_steps_over_a_flat_code():
 
 def test_preset_runs_centre_on_the_estimate_and_stay_in_range():
     band = trim.Band(14, 11)
-    fines = sorted({codes.fine for codes, _ in loop.preset_runs(band, 57, 150.6)})
+    runs = loop.preset_runs(band, 57, 150.6, units=3)
+    fines = sorted({codes.fine for codes, _ in runs})
     assert fines == list(range(151 - loop.PRESET_SPREAD, 152 + loop.PRESET_SPREAD))
-    fines = sorted({codes.fine for codes, _ in loop.preset_runs(band, 57, 254.2)})
+    assert {codes.prop for codes, _ in runs} == {3}
+    fines = sorted({codes.fine for codes, _ in loop.preset_runs(band, 57, 254.2, units=3)})
     assert fines[-1] == 255 and len(fines) == 2 * loop.PRESET_SPREAD + 1
 
 
