@@ -27,7 +27,9 @@ MAX_UNITS = 7
 SINGLE_UNITS = (1, 2, 4)
 RATIOS = (12, 13, 14, 15)
 COLUMNS = ["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm", "error_ppm"]
-DESIGN_TARGET_PPM = 300.0
+DESIGN_TARGET_PPM = 150.0
+# the bandwidth at tt stays within its rows from 125 to 185 ppm
+BOUNDING_TARGETS_PPM = (125.0, 185.0)
 
 
 @dataclass(frozen=True)
@@ -265,7 +267,8 @@ def report(points, target):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--target", type=float, default=DESIGN_TARGET_PPM, help="step in ppm for the table")
-    parser.add_argument("--also", type=float, nargs="*", default=[], help="further targets to print")
+    parser.add_argument("--also", type=float, nargs="*", default=list(BOUNDING_TARGETS_PPM),
+                        help="further targets to print")
     parser.add_argument("--write", action="store_true", help=f"write {TABLE.relative_to(ROOT)}")
     args = parser.parse_args(argv)
 

@@ -26,7 +26,7 @@ RATIOS = (12, 13, 14, 15)
 SETTINGS = (1, 2, 4, 7)
 SINGLE_UNITS = (1, 2, 4)
 FINE = 128
-CHAIN = ("dco_core", "coarse_bank", "fine_bank", "trim_dac", "rail_switch", "div23", "div_retime", "outbuf")
+CHAIN = ("dco_core", "coarse_bank", "fine_bank", "trim_dac", "rail_switch", "ring_load")
 DATA = spice.ROOT / "model" / "data"
 
 # the loop testbench's time step and start, so the steps are those the loop sees
@@ -34,14 +34,13 @@ STEP = 25e-12
 START = 100e-9
 
 # pb toggles every SEGMENT reference periods, and each setting's record holds PAIRS
-# low segments between high ones; segments shorter than three periods leave the
-# step too close to the drift to tell apart
-SEGMENT = 3
-PAIRS = 3
+# low segments between high ones
+SEGMENT = 2
+PAIRS = 2
 
-# high periods in a new band before its first record, because the ring drifts by
-# up to 1e-4 over the first few hundred nanoseconds there
-WAIT = 32
+# high periods in a new band before its first record, for vg to follow the rail
+# after the band's current step
+WAIT = 4
 
 # the ring's frequency drifts over a microsecond after a band change, so each
 # setting's record gets its own drift of the period, a cubic in time
@@ -193,10 +192,10 @@ def windows(header, netlist, folder, name, runs, cycles, slowest, vdd):
 def transient(header, netlist, folder, name, runs, begins, stop, vdd):
     """The ring's differential output over one transient in which each of RUNS holds
     its codes from its time in BEGINS on."""
-    lines = [f"* proportional unit steps ({name})", spice.include_lines(header, netlist, ["analog/mmd.sp"]),
+    lines = [f"* proportional unit steps ({name})", spice.include_lines(header, netlist),
              "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += decks.stepped_sources([(codes, None) for codes in runs], list(begins[1:]), vdd)
-    lines += decks.dco_chain()
+    lines += decks.dco_chain(buffer=False)
     body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save v(a_p) v(a_n)",
             f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata {name}.txt v(a_p) v(a_n)"]
     spice.run("\n".join(lines) + "\n" + spice.control("\n".join(body)) + "\n.end\n", name, folder)
