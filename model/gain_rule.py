@@ -3,10 +3,10 @@
 
 The step of one leg is inversely proportional to the ring's capacitance, and the
 coarse code is linear in that capacitance, so the inverse step is interpolated
-linearly in band code. The bands from the lowest to the highest measured one must
-fit one window of steps around the target, as narrow as the counts allow, and every
-band takes the count inside it whose worst step over the corners that use the band
-lies nearest the target.
+linearly in band code. No band can come nearer the target than its nearest count
+allows, and within that reach the bands from the lowest to the highest measured one
+fit the narrowest window of steps that the counts allow. Every band takes the count
+inside it whose worst step over the corners that use the band lies nearest the target.
 """
 
 import argparse
@@ -156,27 +156,37 @@ def band_steps(corners, band):
     return np.array([[leg * units for units in range(1, MAX_UNITS + 1)] for leg in legs])
 
 
+def nearest_error(steps, target):
+    """Worst distance from TARGET of the count that lies nearest it, for one band."""
+    return min(worst_error(steps[:, count], target) for count in range(MAX_UNITS))
+
+
 def window(steps_by_band, target):
-    """Narrowest window (low, high) that holds TARGET and, for every band, a count whose
-    steps at all of its corners lie inside."""
+    """Narrowest window (low, high) in which every band has a count whose steps at all of
+    its corners lie, among those that keep every band as near the target as its nearest
+    count allows."""
     if not target > 0:
         raise ValueError(f"target {target} is not positive")
     if not steps_by_band:
         raise ValueError("no bands")
-    values = np.concatenate([steps.ravel() for steps in steps_by_band])
+    reach = max(nearest_error(steps, target) for steps in steps_by_band) + 1e-12
+    floor, ceiling = target * math.exp(-reach), target * math.exp(reach)
+    lows = sorted({float(steps[:, count].min()) for steps in steps_by_band for count in range(MAX_UNITS)
+                   if floor <= steps[:, count].min() <= ceiling})
     best = None
-    for low in sorted({target, *values[values <= target].tolist()}):
-        high = target
+    for low in lows:
+        high = low
         for steps in steps_by_band:
-            inside = [steps[:, count].max() for count in range(MAX_UNITS) if steps[:, count].min() >= low]
+            inside = [steps[:, count].max() for count in range(MAX_UNITS)
+                      if steps[:, count].min() >= low and steps[:, count].max() <= ceiling]
             if not inside:
                 break
             high = max(high, min(inside))
         else:
             if best is None or high / low < best[1] / best[0]:
-                best = (low, high)
+                best = (low, float(high))
     if best is None:
-        raise ValueError(f"no count of units reaches {target} ppm in every band")
+        raise ValueError(f"no window of counts lies around {target} ppm")
     return best
 
 
@@ -258,7 +268,10 @@ def read_table(path=TABLE):
 def report(points, target):
     units, (low, high) = choose(points, target)
     ratio, effective = spread(points, units)
-    print(f"target {target:g} ppm: window {low:.1f} to {high:.1f} ppm, measured spread {ratio:.3f}")
+    steps = [step for _, _, step in effective]
+    print(f"target {target:g} ppm: window {low:.1f} to {high:.1f} ppm, measured {min(steps):.1f} to "
+          f"{max(steps):.1f} ppm, spread {ratio:.3f}, worst {100 * (math.exp(worst_error(steps, target)) - 1):.1f} % "
+          f"from the target")
     for point, count, step in effective:
         print(f"  {point.corner} N {point.ratio} band {point.band}: {count} units, {step:.1f} ppm")
     return units

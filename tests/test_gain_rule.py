@@ -81,9 +81,17 @@ def test_window_is_set_by_the_band_that_needs_it_widest_in_either_order(first, s
     assert units == ([3, 4] if first == 100.0 else [4, 3])
 
 
-def test_window_always_holds_the_target():
+def test_window_keeps_every_band_as_near_the_target_as_its_nearest_count():
     bands = [np.array([[50.0 * count for count in range(1, 8)]])]
-    assert gain_rule.window(bands, 120.0) == pytest.approx((100.0, 120.0))
+    # 100 lies 17 % below 120 and 150 lies 25 % above
+    assert gain_rule.window(bands, 120.0) == pytest.approx((100.0, 100.0))
+    assert gain_rule.band_units(bands[0], 120.0, (100.0, 100.0)) == 2
+    # the 80-ppm band lies 33 % high at best, which lets the 50-ppm band move up to 150
+    # and the window shrink from 100 to 160 to 150 to 160
+    bands.append(np.array([[80.0 * count for count in range(1, 8)]]))
+    assert gain_rule.window(bands, 120.0) == pytest.approx((150.0, 160.0))
+    assert gain_rule.window(bands[::-1], 120.0) == pytest.approx((150.0, 160.0))
+    assert [gain_rule.band_units(steps, 120.0, (150.0, 160.0)) for steps in bands] == [3, 2]
     with pytest.raises(ValueError):
         gain_rule.window(bands, 0.0)
     with pytest.raises(ValueError):
