@@ -76,7 +76,7 @@ a cycle.
        interpolated in the code.
      - Two transients, 2 counted cycles a code
    * - Steps
-     - Period step of the proportional capacitor, and the kicks of ``pb`` and
+     - Period step of one proportional unit, and the kicks of ``pb`` and
        of fine steps 128 to 129 and 127 to 128, in the band whose mid code
        lies nearest 672 MHz. The same transient is then run to the end of its
        first window at the other two of −40, 27 and 125 °C.
@@ -94,10 +94,10 @@ a cycle.
        signs after large leads of the other sign
      - 2 and 36 reference cycles
 
-The core switches one proportional capacitor, while the uniform gain table
-switches four units in every band, so the model shares the measured step
-among four units. The kicks of a fine code step are interpolated by the
-binary weight of the bits it toggles.
+The steps run switches the proportional units that the gain table gives the
+lock band, and the model divides the measured step and the ``pb`` kicks by
+that count. The kicks of a fine code step are interpolated by the binary
+weight of the bits it toggles.
 
 Noise
 -----
