@@ -68,18 +68,18 @@ of this design environment. `signoff` judges every figure against the locked
 limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, `signoff/pending`.
 
-Set up a virtual environment with the Python packages, then run the closed
-loop at typical (it writes `doc/lock_transient.png`):
-
-    python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && . .venv/bin/activate
-    make loop
-
-Run the tests:
+Run the tests, and the closed loop at typical (it writes
+`doc/lock_transient.png`). Each target sets up the Python virtual environment
+`.venv` on its first run:
 
     make test
+    make loop
 
-`make dco` and `make pushing` run the other testbenches at typical, and
-`make signoff` runs every testbench at every corner as CI does.
+`make dco`, `make pushing`, `make supply`, `make model` and `make logic` run the
+other testbenches at typical, `make crossings` runs the block testbenches at the
+crossings of the specification's ranges, and `make signoff` runs every
+testbench at every corner as CI does (`.ci/run`, which also prints its wall and
+CPU time).
 
 ## Repository
 
