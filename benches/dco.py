@@ -25,20 +25,26 @@ FINE_SPAN_STEPS = 2.0
 # mismatch sample counts from the first edge after the change, which is
 # enough for the overlap alone
 SKIP = 1
-CYCLES = 3
+CYCLES = 2
 SAMPLE_SKIP = 0
 SAMPLE_CYCLES = 2
 START = 10e-9
+
+# A mismatch sample runs at half the trim's steps a cycle, which lowers f by
+# about 2e-3 and moves a band's overlap by up to 2 points at tt. Coarser steps
+# save no time at ff, where Newton needs more iterations a step.
+SAMPLE_STEPS_PER_CYCLE = 25
 
 # coarse codes of each transient, so every transient's step suits its fastest band
 GROUPS = ((0, 7), (8, 17), (18, 31))
 
 PB_CYCLES = 12
 
-# The jump from the last band of a transient to the pb band changes the ring's
-# current, and vg follows the rail through the coarse string with about 8 ns,
-# which read as a pb step of twice its size. The pb windows wait 40 cycles first.
-PB_WAIT_CYCLES = 40
+# After a change of the ring's current the rail and vg settle for some 30 ns,
+# which once read as a pb step of twice its size behind a band jump. The pb
+# windows therefore run in a transient of their own, and wait 16 cycles after
+# the ring starts.
+PB_WAIT_CYCLES = 16
 
 
 def predicted_period(period, coarse, fine):
@@ -72,25 +78,25 @@ def pb_levels(pb_hz):
     return float(fast), float(slow)
 
 
-def band_ends(header, netlist, folder, period, dac, cycles, pb_band=None, skip=SKIP):
-    """f at fine 255 and at fine 0 of every coarse code, and the pb windows' frequencies in PB_BAND."""
+def band_ends(header, netlist, folder, period, dac, cycles, skip=SKIP, steps=trim.STEPS_PER_CYCLE):
+    """f at fine 255 and at fine 0 of every coarse code, STEPS time steps a cycle of each group's fastest band."""
     ends = {}
-    pb_hz = []
     for first, last in GROUPS:
         spans = band_spans(period, dac, range(first, last + 1), cycles, skip)
-        if pb_band is not None and first <= pb_band.coarse <= last:
-            spans += pb_spans(pb_band, dac)
-        step = trim.step_for(max(span.hz for span in spans))
+        step = trim.step_for(max(span.hz for span in spans), steps)
         for span, window in trim.run_spans(header, netlist, folder, f"bands_{first}_{last}", spans, step,
                                            dac_settle=0.0, rail_settle=0.0, probes=(), start=START):
-            if span.tag[0] == "pb":
-                if span.tag[1] != "wait":
-                    pb_hz.append(window.hz)
-            else:
-                ends[span.tag] = window.hz
+            ends[span.tag] = window.hz
     fine_min = np.array([ends[(coarse, 255)] for coarse in range(32)])
     fine_max = np.array([ends[(coarse, 0)] for coarse in range(32)])
-    return fine_min, fine_max, pb_hz
+    return fine_min, fine_max
+
+
+def pb_frequencies(header, netlist, folder, band, dac):
+    """Frequency of the pb windows low, high and low in BAND, in a transient of their own."""
+    results = trim.run_spans(header, netlist, folder, "pb", pb_spans(band, dac), trim.step_for(band.hz),
+                             dac_settle=0.0, rail_settle=0.0, probes=(), start=START)
+    return [window.hz for span, window in results if span.tag[1] != "wait"]
 
 
 def step_ppm(fast, slow):
@@ -120,18 +126,19 @@ def main():
     header, netlist, folder = corner()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    table = trim.band_table(header, netlist, folder)
-    period = trim.period_model(table)
-
     # a mismatch sample measures the band overlap alone, at mid-scale gate bias
     if sample:
-        fine_min, fine_max, _ = band_ends(header, netlist, folder, period, SAMPLE_DAC, SAMPLE_CYCLES,
-                                          skip=SAMPLE_SKIP)
+        table = trim.band_table(header, netlist, folder, steps=SAMPLE_STEPS_PER_CYCLE)
+        fine_min, fine_max = band_ends(header, netlist, folder, trim.period_model(table), SAMPLE_DAC,
+                                       SAMPLE_CYCLES, skip=SAMPLE_SKIP, steps=SAMPLE_STEPS_PER_CYCLE)
         overlaps = measure.band_overlaps(fine_min, fine_max)
         print(f"overlap_min_pct = {overlaps.min():.2f}")
         print(f"overlap_worst_band = {int(np.argmin(overlaps))}")
         print(f"run_s = {time.monotonic() - started:.0f}")
         return
+
+    table = trim.band_table(header, netlist, folder)
+    period = trim.period_model(table)
 
     # gate bias from the trim of the N = 14 band, placed from the survey alone
     [band] = trim.bands_for(table, (RATIO,))
@@ -140,8 +147,8 @@ def main():
     dac = int(round(null))
     band.hz *= trim.speed_at([surveyed], null)
 
-    fine_min, fine_max, pb_hz = band_ends(header, netlist, folder, period, dac, CYCLES, band)
-    fast, slow = pb_levels(pb_hz)
+    fine_min, fine_max = band_ends(header, netlist, folder, period, dac, CYCLES)
+    fast, slow = pb_levels(pb_frequencies(header, netlist, folder, band, dac))
     overlaps = measure.band_overlaps(fine_min, fine_max)
     middle = (fast + slow) / 2
     dfp_ppm = step_ppm(fast, slow)

@@ -94,15 +94,15 @@ def run_spans(header, netlist, folder, name, spans, step, buffer=False, dac_sett
     return list(zip(spans, found))
 
 
-def step_for(hz):
-    return 1 / (STEPS_PER_CYCLE * hz)
+def step_for(hz, steps=STEPS_PER_CYCLE):
+    return 1 / (steps * hz)
 
 
-def band_table(header, netlist, folder, name="bands", dac=64, buffer=False):
-    """Frequency at fine mid-code of each coarse code in BAND_CODES."""
+def band_table(header, netlist, folder, name="bands", dac=64, buffer=False, steps=STEPS_PER_CYCLE):
+    """Frequency at fine mid-code of each coarse code in BAND_CODES, STEPS time steps a cycle at FASTEST_HZ."""
     spans = [Span(decks.Codes(coarse=coarse, fine=128, dac=dac), 1 / (SLOW_PERIOD[0] + SLOW_PERIOD[1] * (coarse + 1)),
                   cycles=BAND_CYCLES, skip=SURVEY_SKIP, tag=coarse) for coarse in BAND_CODES]
-    results = run_spans(header, netlist, folder, name, spans, step_for(FASTEST_HZ), buffer=buffer,
+    results = run_spans(header, netlist, folder, name, spans, step_for(FASTEST_HZ, steps), buffer=buffer,
                         dac_settle=0.0, rail_settle=0.0, probes=(), start=BAND_START)
     return {span.tag: window.hz for span, window in results}
 

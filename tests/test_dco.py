@@ -61,23 +61,41 @@ def test_groups_cover_every_coarse_code_once():
 
 # band ends through the windows
 
-def test_band_ends_sorts_fine_ends_and_pb_levels(dco_model):
+def test_band_ends_sorts_fine_ends_at_the_band_step(dco_model):
     asked = dco_model()
-    band = trim.Band(14, 12, hz=1e9 / (1 + 0.03 * 12 + 4e-4 * 128))
-    fine_min, fine_max, pb_hz = dco.band_ends("h", "n", "f", trim.period_model(TABLE), 51, 4, band)
+    fine_min, fine_max = dco.band_ends("h", "n", "f", trim.period_model(TABLE), 51, 4)
     assert fine_max[3] == pytest.approx(1e9 / (1 + 0.03 * 3))
     assert fine_min[3] == pytest.approx(1e9 / (1 + 0.03 * 3 + 4e-4 * 255))
     assert np.all(fine_max > fine_min)
-    fast, slow = dco.pb_levels(pb_hz)
-    assert slow == pytest.approx(band.hz)
-    assert fast == pytest.approx(band.hz * (1 + 3e-4))
 
     assert len(asked) == len(dco.GROUPS)
     for runs, options in asked:
         assert options["node"] == ("a_p", "a_n") and options["exact"] is True and options["buffer"] is False
         fastest = max(options["slowest"]) * trim.MARGIN
         assert options["step"] == pytest.approx(1 / (trim.STEPS_PER_CYCLE * fastest))
-    assert sum(len(runs) for runs, _ in asked) == 64 + 4
+    assert sum(len(runs) for runs, _ in asked) == 64
+
+
+def test_band_ends_of_a_sample_take_the_coarser_step(dco_model):
+    asked = dco_model()
+    dco.band_ends("h", "n", "f", trim.period_model(TABLE), 64, 2, skip=0, steps=dco.SAMPLE_STEPS_PER_CYCLE)
+    for runs, options in asked:
+        fastest = max(options["slowest"]) * trim.MARGIN
+        assert options["step"] == pytest.approx(1 / (dco.SAMPLE_STEPS_PER_CYCLE * fastest))
+        assert set(options["skip"]) == {0}
+
+
+def test_pb_windows_run_alone_at_the_trim_step(dco_model):
+    asked = dco_model()
+    band = trim.Band(14, 12, hz=1e9 / (1 + 0.03 * 12 + 4e-4 * 128))
+    fast, slow = dco.pb_levels(dco.pb_frequencies("h", "n", "f", band, 51))
+    assert slow == pytest.approx(band.hz)
+    assert fast == pytest.approx(band.hz * (1 + 3e-4))
+
+    [(runs, options)] = asked
+    assert [codes.pb for codes, _ in runs] == [0, 0, 1, 0]
+    assert {codes.dac for codes, _ in runs} == {51}
+    assert options["step"] == pytest.approx(1 / (trim.STEPS_PER_CYCLE * band.hz))
 
 
 def test_pb_levels_take_the_mean_of_the_low_windows_around_the_high_one():
