@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop dco pushing supply model logic signoff plots crossings clean
+.PHONY: all test loop dco pushing supply supply-tones model logic signoff plots crossings clean
 
 all: test loop
 
@@ -42,6 +42,14 @@ logic: $(VENV)/installed
 
 supply: $(VENV)/installed
 	signoff sim $(CONFIG) supply --corner tt
+
+# the 1 MHz tone as well, outside CI, one corner after another
+supply-tones: $(VENV)/installed
+	status=0; \
+	for corner in tt ss ff; do \
+		signoff sim benches/tones.toml supply --corner $$corner --out build/signoff/tones.$$corner || status=1; \
+	done; \
+	exit $$status
 
 plots: loop dco model
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Clock TIE of the transistor DCO and output buffer after trim, with a sine on vdd ahead of the rail switch."""
 
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -20,7 +21,8 @@ AMPLITUDE = 0.010
 SOURCE_OHMS = 1.0
 
 # each tone settles for a part of its period and is then timed over whole periods
-TONES = ((10e6, 50e-9, 2), (1e6, 100e-9, 1))
+TONE = (10e6, 50e-9, 2)
+SLOW_TONE = (1e6, 100e-9, 1)
 START = 40e-9
 
 
@@ -32,12 +34,12 @@ def sine(frequency, begin, length, nominal, points_per_period=40):
             for time in times]
 
 
-def schedule(nominal):
+def schedule(nominal, tones=(TONE,)):
     """Supply points of the whole run and the window of each tone that is timed."""
     points = [(0.0, nominal)]
     windows = []
     clock = START
-    for frequency, settle, periods in TONES:
+    for frequency, settle, periods in tones:
         length = settle + periods / frequency
         points += [point for point in sine(frequency, clock, length, nominal) if point[0] > points[-1][0]]
         windows.append((frequency, clock + settle, clock + length))
@@ -53,6 +55,9 @@ def edges_in(edges, begin, end):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--slow-tone", action="store_true", help="add the 1 MHz tone after the 10 MHz one")
+    tones = (TONE, SLOW_TONE) if parser.parse_args().slow_tone else (TONE,)
     header, netlist, folder = corner()
     vdd = decks.corner_vdd()
 
@@ -62,7 +67,7 @@ def main():
     found = trims[RATIO]
     codes = band.codes(found.code)
 
-    points, windows, stop = schedule(vdd)
+    points, windows, stop = schedule(vdd, tones)
     step = trim.step_for(band.hz)
     lines = ["* cuave supply tone", include_lines(header, netlist, ["analog/mmd.sp"])]
     lines += [f"vtone tone 0 {decks.pwl(points)}", f"rsource tone vdd {SOURCE_OHMS}",
@@ -94,8 +99,9 @@ def main():
         print(f"{frequency / 1e6:g} MHz tone: clk TIE {clk_tie * 1e12:.2f} ps pp, ring TIE {ring_tie * 1e12:.2f} ps pp, "
               f"vrail {rail_pp * 1e3:.1f} mV pp")
     print(f"trim: band {band.coarse} of N = {RATIO}, code {found.code}{' (trim failed)' if found.fail else ''}")
-    print(f"tie_pp_ps = {figures[10e6] * 1e12:.2f}")
-    print(f"tie_1mhz_pp_ps = {figures[1e6] * 1e12:.2f}")
+    print(f"tie_pp_ps = {figures[TONE[0]] * 1e12:.2f}")
+    if SLOW_TONE[0] in figures:
+        print(f"tie_1mhz_pp_ps = {figures[SLOW_TONE[0]] * 1e12:.2f}")
     print(f"trim_code = {found.code}")
     return 0
 

@@ -22,14 +22,22 @@ def test_sine_points_have_the_amplitude_and_start_at_zero_phase():
     assert quarter == pytest.approx(1.8 + supply.AMPLITUDE, abs=1e-4)
 
 
-def test_schedule_times_whole_periods_of_each_tone():
-    points, windows, stop = supply.schedule(1.8)
+@pytest.mark.parametrize("tones", [(supply.TONE,), (supply.TONE, supply.SLOW_TONE)])
+def test_schedule_times_whole_periods_of_each_tone(tones):
+    points, windows, stop = supply.schedule(1.8, tones)
+    assert len(windows) == len(tones)
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    for (frequency, _, periods), (tone, begin, end) in zip(supply.TONES, windows):
+    for (frequency, _, periods), (tone, begin, end) in zip(tones, windows):
         assert tone == frequency
         assert (end - begin) * frequency == pytest.approx(periods)
     assert stop == pytest.approx(windows[-1][2])
+
+
+def test_ci_schedule_holds_the_10_mhz_tone_alone():
+    _, [(tone, begin, end)], stop = supply.schedule(1.8)
+    assert tone == 10e6
+    assert stop == pytest.approx(supply.START + 50e-9 + 200e-9)
 
 
 def test_edges_in_refuses_a_window_without_enough_edges():

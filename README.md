@@ -78,8 +78,10 @@ Run the tests:
 
     make test
 
-`make dco` and `make pushing` run the other testbenches at typical, and
-`make signoff` runs every testbench at every corner as CI does.
+`make dco`, `make pushing` and `make supply` run the other testbenches at
+typical, and `make signoff` runs every testbench at every corner as CI does.
+`make supply-tones` runs the supply testbench with its 1 MHz tone as well, at
+every corner and outside CI.
 
 ## Repository
 
