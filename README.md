@@ -80,6 +80,8 @@ other testbenches at typical, `make crossings` runs the block testbenches at the
 crossings of the specification's ranges, and `make signoff` runs every
 testbench at every corner as CI does (`.ci/run`, which also prints its wall and
 CPU time).
+`make supply-tones` runs the supply testbench with its 1 MHz tone as well, at
+every corner and outside CI.
 
 ## Repository
 
