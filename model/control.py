@@ -29,15 +29,19 @@ START_CYCLES = 24
 SEARCH_WAIT = 4
 SEARCH_CYCLES = 128
 GEARS = 4
-GEAR_CYCLES = 64
-SHORT_CYCLES = 32
-FIRST_SHORT_GEAR = 1
-RETURN_GEAR = 2
-TRACK_GEAR = 2
+GEAR_CYCLES = (64, 32, 32, 64)
+SHORT_CYCLES = (32, 32, 32, 64)
+SETTLE_CYCLES = (64, 64, 64, 64)
+FIRST_SHORT_GEAR = 0
+RETURN_GEAR = 1
+TRACK_GEAR = 1
 PIN_CYCLES = 32
 OUTER = 32
+OUTER_WIDE = 16
+WIDE_STEP = 160
 VISIT_MARGIN = 16
 VALID_MARGIN = 8
+REPEAT_LIMIT = 4
 LOCK_WINDOW = 64
 LOCK_WINDOWS = 3
 BALANCE_LIMIT = 16
@@ -61,6 +65,7 @@ TRIM_IDLE, TRIM_LOW_END, TRIM_HIGH_END, TRIM_BISECT = range(4)
 RATIO, COMMAND, GEAR_SETTINGS, KI_UNIT = 0x0, 0x1, 0x2, 0x3
 TRIM_12, TRIM_13, TRIM_14, TRIM_15 = 0x4, 0x5, 0x6, 0x7
 TRIM_WINDOW, PRESET_CODES, PRESET_FINE, BAND_STEP = 0x8, 0x9, 0xA, 0xB
+TRIMS = (TRIM_12, TRIM_13, TRIM_14, TRIM_15)
 MONITOR_LOW, MONITOR_HIGH, MONITOR_COUNT, STATUS = 0xC, 0xD, 0xE, 0xF
 
 COMMAND_RESTART, COMMAND_TRIM, COMMAND_PRESET = 0x1, 0x2, 0x4
@@ -69,19 +74,19 @@ STATUS_LOCK, STATUS_BAND_FAIL, STATUS_TRIM_FAIL, STATUS_N_ERROR, STATUS_NOMINAL_
 
 RESET_VALUES = {
     RATIO: 12,
-    GEAR_SETTINGS: (2 << 8) | 64,
+    GEAR_SETTINGS: (40 << 10) | (2 << 8) | 64,
     KI_UNIT: 20,
     TRIM_12: 64, TRIM_13: 64, TRIM_14: 64, TRIM_15: 64,
     TRIM_WINDOW: 5,
     PRESET_CODES: (64 << 8) | (4 << 5) | BAND_MID,
     PRESET_FINE: MID >> 4,
-    BAND_STEP: 145,
+    BAND_STEP: 100,
     MONITOR_LOW: 0,
     MONITOR_HIGH: 0xFFFF,
 }
 
 WRITE_MASKS = {
-    GEAR_SETTINGS: 0x03FF,
+    GEAR_SETTINGS: 0xFFFF,
     KI_UNIT: 0xFFFF,
     TRIM_12: 0x7F, TRIM_13: 0x7F, TRIM_14: 0x7F, TRIM_15: 0x7F,
     TRIM_WINDOW: 0xF,
@@ -101,6 +106,16 @@ def clamp(value, low, high):
 
 def sign(value):
     return (value > 0) - (value < 0)
+
+
+def gear_gains(settings, gear):
+    """Proportional term (fine LSBs) and integral step (accumulator LSBs) of a gear.
+
+    Both fall by the same power of two from gear to gear, so every gear pulls
+    the accumulator in with the same time constant.
+    """
+    kp_start, shift, ki_start = settings & 0xFF, (settings >> 8) & 0x3, settings >> 10
+    return kp_start >> (shift * gear), min((ki_start << 9) >> (shift * gear), KI_TOP)
 
 
 def read_gain_table(path=GAIN_TABLE):
@@ -214,6 +229,10 @@ class State:
     gear_count: int = 0
     pin_count: int = 0
     slip_sum: int = 0
+    gear_balance: int = 0
+    gear_code: int = 0
+    gear_steady: int = 0
+    repeats: int = 0
     home_band: int = BAND_MID
     home_accumulator: int = MID
     up_step: int = 0
@@ -224,6 +243,7 @@ class State:
     steps_measured: int = 0
     settling: int = 0
     moved_up: int = 0
+
     band_fail: int = 0
 
     # lock_det
@@ -261,6 +281,15 @@ class Control:
                 raise ValueError(f"N = {value} outside 12 to 15")
             mask = WRITE_MASKS.get(address, 0xF)
             self.state.registers[address] = value & mask
+
+    def reset(self):
+        """A pulse of rst_n: every register returns to its reset value but the
+        trim codes, which only por_n clears."""
+        trims = {address: self.state.registers[address] for address in TRIMS}
+        self.state = State()
+        self.state.registers.update(trims)
+        self.dlf.reset()
+        self.pending_write = None
 
     # register port
 
@@ -324,8 +353,6 @@ class Control:
         saturated = accumulator in (0, TOP)
 
         # gains and steps
-        kp_start = registers[GEAR_SETTINGS] & 0xFF
-        ki_shift = (registers[GEAR_SETTINGS] >> 8) & 0x3
         ki_track = s.units * registers[KI_UNIT]
         nominal = registers[BAND_STEP]
         nominal_step = nominal << FRACTION_BITS
@@ -384,34 +411,50 @@ class Control:
         lock_set = clean and s.clean_windows == LOCK_WINDOWS - 1
 
         # track
+        # a band step too large for the outer eighth to leave hysteresis moves
+        # at the outer sixteenth instead
         track_move = 0
         track_preset = accumulator
-        track_settled = bool(s.settling) and s.gear == GEARS - 1 and s.gear_count == SHORT_CYCLES - 1
+        low_edge = OUTER_WIDE if step_down > WIDE_STEP << FRACTION_BITS else OUTER
+        high_edge = FINE_TOP + 1 - (OUTER_WIDE if step_up > WIDE_STEP << FRACTION_BITS else OUTER)
         if s.settling:
             pass
-        elif code < OUTER and s.band > 0:
+        elif code < low_edge and s.band > 0:
             track_move, track_preset = -1, min(accumulator + step_down, TOP)
-        elif code >= FINE_TOP + 1 - OUTER and s.band < BANDS - 1:
+        elif code >= high_edge and s.band < BANDS - 1:
             track_move, track_preset = 1, max(accumulator - step_up, 0)
 
         # acquire
         short = s.phase != GEARING
-        gear_ki = min(ki_track << (ki_shift * (GEARS - s.gear)), KI_TOP)
-        gear_kp = kp_start >> s.gear
-        gear_end = s.gear_count == (SHORT_CYCLES if short else GEAR_CYCLES) - 1
+        gear_kp, gear_ki = gear_gains(registers[GEAR_SETTINGS], s.gear)
         last_gear = s.gear == GEARS - 1
-        pinned = not short and saturated and s.pin_count == PIN_CYCLES - 1
+        if s.settling:
+            gear_cycles = SETTLE_CYCLES[s.gear]
+        else:
+            gear_cycles = (SHORT_CYCLES if short else GEAR_CYCLES)[s.gear]
+        gear_end = s.gear_count == gear_cycles - 1
+        pinned = saturated and s.pin_count == PIN_CYCLES - 1
         slip_sum = clamp(s.slip_sum + (delta - 1), -128, 127)
         settled = gear_end and last_gear
         visit_up = s.band < BANDS - 1 and code - nominal >= VISIT_MARGIN
         visit_down = s.band > 0 and code + nominal <= FINE_TOP - VISIT_MARGIN
-        neighbour_valid = VALID_MARGIN <= code <= FINE_TOP - VALID_MARGIN and slip_sum == 0
+
+        # the last gear's window, judged as a lock window
+        window_start = s.gear_count == 0
+        gear_balance = (0 if window_start else s.gear_balance) + (1 if bb else -1)
+        gear_steady = (window_start or bool(s.gear_steady and abs(code - s.gear_code) <= FINE_SPAN)) and not slip
+        quiet = gear_steady and abs(gear_balance) <= BALANCE_LIMIT
+        neighbour_valid = VALID_MARGIN <= code <= FINE_TOP - VALID_MARGIN and quiet
+
+        # A neighbour beyond reach slips or pins. Its visit ends at once, and the
+        # gears run again at home, because the phase has run far off.
+        abandon = s.phase in (UP, DOWN) and (slip or pinned)
 
         # what acquire does at this edge: 'move' moves the band and restarts the
         # gears, 'shift' does so with the fine code shifted by the nominal step,
         # 'visit' starts a short settle, 'done' hands over to tracking
         action, direction, target_band, target_phase, target = None, 0, s.band, GEARING, MID
-        if pinned:
+        if pinned and not short:
             # slips outrank the end that bb pinned, because bb aliases when the
             # divider runs far off the reference
             if slip_sum != 0:
@@ -425,6 +468,8 @@ class Control:
                 action, direction, target = "shift", -1, min(accumulator + nominal_step, TOP)
             elif code >= FINE_TOP + 1 - OUTER and s.band < BANDS - 1:
                 action, direction, target = "shift", 1, max(accumulator - nominal_step, 0)
+            elif not quiet and s.repeats < REPEAT_LIMIT:
+                action = "repeat"
             elif s.steps_measured:
                 action = "done"
             elif visit_up:
@@ -435,6 +480,8 @@ class Control:
                 target_band, target = s.band - 1, min(accumulator + nominal_step, TOP)
             else:
                 action = "done"
+        elif abandon or (s.phase == RETURN and slip):
+            action, target_band, target = "regear", s.home_band, s.home_accumulator
         elif settled:
             if s.phase == UP and s.visit_down:
                 action, target_phase = "visit", DOWN
@@ -443,6 +490,8 @@ class Control:
             elif s.phase != RETURN:
                 action, target_phase = "return", RETURN
                 target_band, target = s.home_band, s.home_accumulator
+            elif not quiet and s.repeats < REPEAT_LIMIT:
+                action = "repeat"
             else:
                 action = "done"
         if action in ("move", "shift"):
@@ -496,7 +545,7 @@ class Control:
             load = True
         elif s.mode == ACQUIRE:
             ki, kp = gear_ki, gear_kp
-            if action in ("move", "shift", "visit", "return") and not acquire_fail:
+            if action in ("move", "shift", "visit", "return", "regear") and not acquire_fail:
                 load, preset_value = True, target
         elif s.mode == TRACK:
             if s.settling:
@@ -575,10 +624,15 @@ class Control:
                 x.pin_count, x.slip_sum = 0, 0
             elif action == "visit":
                 x.band, x.phase, x.gear, x.gear_count = target_band, target_phase, FIRST_SHORT_GEAR, 0
-                x.slip_sum = 0
+                x.pin_count, x.slip_sum = 0, 0
             elif action == "return":
                 x.band, x.phase, x.gear, x.gear_count = target_band, RETURN, RETURN_GEAR, 0
-                x.slip_sum = 0
+                x.pin_count, x.slip_sum = 0, 0
+            elif action == "regear":
+                x.band, x.phase, x.gear, x.gear_count = target_band, GEARING, 0, 0
+                x.pin_count, x.slip_sum = 0, 0
+            elif action == "repeat":
+                x.gear_count, x.slip_sum, x.repeats = 0, 0, s.repeats + 1
             elif not gear_end:
                 x.gear_count = s.gear_count + 1
             elif not last_gear:
@@ -589,34 +643,44 @@ class Control:
                 x.visit_down = int(visit_down)
             elif settled and not short and action == "done" and not s.steps_measured:
                 x.steps_measured, x.up_valid, x.down_valid = 1, 0, 0
-            if settled and s.phase == UP:
-                x.up_step, x.up_valid = max(s.home_accumulator - accumulator, 0), int(neighbour_valid)
-            elif settled and s.phase == DOWN:
-                x.down_step, x.down_valid = max(accumulator - s.home_accumulator, 0), int(neighbour_valid)
+            measured = int(settled and neighbour_valid and not abandon)
+            if (settled or abandon) and s.phase == UP:
+                x.up_step, x.up_valid = max(s.home_accumulator - accumulator, 0), measured
+            elif (settled or abandon) and s.phase == DOWN:
+                x.down_step, x.down_valid = max(accumulator - s.home_accumulator, 0), measured
         elif s.mode == TRACK and track_move and not loss:
             x.band = s.band + track_move
             x.settling, x.moved_up, x.gear, x.gear_count = 1, int(track_move > 0), TRACK_GEAR, 0
             x.home_accumulator = accumulator
         elif s.mode == TRACK and s.settling:
-            if track_settled:
+            if settled:
+                # a settle that did not end quiet keeps the step it had
                 x.settling, x.steps_measured = 0, 1
-                if s.moved_up:
-                    x.up_step, x.up_valid = max(s.home_accumulator - accumulator, 0), int(neighbour_valid)
-                else:
-                    x.down_step, x.down_valid = max(accumulator - s.home_accumulator, 0), int(neighbour_valid)
-            elif s.gear_count == SHORT_CYCLES - 1:
+                if s.moved_up and neighbour_valid:
+                    x.up_step, x.up_valid = max(s.home_accumulator - accumulator, 0), 1
+                elif neighbour_valid:
+                    x.down_step, x.down_valid = max(accumulator - s.home_accumulator, 0), 1
+            elif gear_end:
                 x.gear, x.gear_count = s.gear + 1, 0
             else:
                 x.gear_count = s.gear_count + 1
+        if s.mode == ACQUIRE or (s.mode == TRACK and s.settling):
+            x.gear_balance, x.gear_steady = gear_balance, int(gear_steady)
+            if window_start:
+                x.gear_code = code
         if enter_acquire or enter_track:
             x.settling = 0
         if enter_acquire:
             x.phase, x.gear, x.gear_count, x.pin_count, x.slip_sum = GEARING, 0, 0, 0, 0
+        if enter_acquire or (s.mode == ACQUIRE and action not in (None, "repeat")):
+            x.repeats = 0
 
-        # lock_det
+        # lock_det: the quiet last gear that ends acquisition is the first clean window
         if busy or enter_track:
             x.window_count, x.clean_windows, x.saturated_count, x.lock = 0, 0, 0, 0
             x.blank_count = 0
+            if enter_track and not preset and quiet:
+                x.clean_windows = 1
         elif s.mode == TRACK:
             x.blank_count = min(s.blank_count + 1, BLANK_CYCLES)
             x.saturated_count = 0 if loss or not saturated else (s.saturated_count + 1) & 31
@@ -650,6 +714,8 @@ class Control:
                     x.n_error = 0
             elif address in WRITE_MASKS:
                 x.registers[address] = value & WRITE_MASKS[address]
+                if address == TRIM_12 + n - 12:
+                    x.restart = 1
         if trim_finished and not busy:
             x.registers[TRIM_12 + n - 12] = trim_result
 

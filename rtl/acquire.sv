@@ -14,11 +14,11 @@ module acquire (
     input  logic        enter_track,
     input  logic        loss,
 
+    input  logic        bb,
     input  logic [4:0]  delta,
     input  logic [19:0] accumulator,
     input  logic [15:0] ki_unit,
-    input  logic [7:0]  kp_start,
-    input  logic [1:0]  ki_shift,
+    input  logic [15:0] gear_settings,
     input  logic [7:0]  nominal,
 
     output logic [4:0]  band,
@@ -29,6 +29,7 @@ module acquire (
     output logic [19:0] target,
     output logic        fail,
     output logic        done,
+    output logic        done_quiet,
     output logic        band_fail,
     output logic        nominal_only
 );
@@ -36,21 +37,28 @@ module acquire (
     localparam logic [19:0] TOP = 20'hfffff;
     localparam logic [19:0] MID = 20'h80000;
     localparam logic [1:0] GEARING = 2'd0, UP = 2'd1, DOWN = 2'd2, RETURN = 2'd3;
-    localparam int GEAR_CYCLES = 64;
+    localparam int LONG_CYCLES = 64;
     localparam int SHORT_CYCLES = 32;
-    localparam logic [1:0] FIRST_SHORT_GEAR = 2'd1;
-    localparam logic [1:0] RETURN_GEAR = 2'd2;
-    localparam logic [1:0] TRACK_GEAR = 2'd2;
+    localparam logic [1:0] VISIT_GEAR = 2'd0;
+    localparam logic [1:0] RETURN_GEAR = 2'd1;
+    localparam logic [1:0] TRACK_GEAR = 2'd1;
     localparam int PIN_CYCLES = 32;
     localparam int OUTER = 32;
     localparam int VISIT_MARGIN = 16;
     localparam int VALID_MARGIN = 8;
+    localparam int BALANCE_LIMIT = 16;
+    localparam int FINE_SPAN = 4;
+    localparam logic [2:0] REPEAT_LIMIT = 3'd4;
 
     logic [1:0]        phase;
     logic [1:0]        gear;
     logic [5:0]        gear_count;
     logic [4:0]        pin_count;
     logic signed [7:0] slip_sum;
+    logic signed [7:0] gear_balance;
+    logic [7:0]        gear_code;
+    logic              gear_steady;
+    logic [2:0]        repeats;
     logic [4:0]        home_band;
     logic [19:0]       home_accumulator;
     logic [19:0]       up_step;
@@ -71,10 +79,17 @@ module acquire (
         .units(table_units)
     );
 
-    logic [31:0] ki_gear;
+    // both gains fall by the same power of two from gear to gear
+    logic [7:0]  kp_start;
+    logic [1:0]  gear_shift;
+    logic [15:0] ki_start;
+    logic [3:0]  shift_amount;
 
-    assign ki_track = 19'(units) * 19'(ki_unit);
-    assign ki_gear  = {13'd0, ki_track} << (4'(ki_shift) * (4'd4 - 4'(gear)));
+    assign kp_start     = gear_settings[7:0];
+    assign gear_shift   = gear_settings[9:8];
+    assign ki_start     = {1'b0, gear_settings[15:10], 9'd0};
+    assign shift_amount = 4'(gear_shift) * 4'(gear);
+    assign ki_track     = 19'(units) * 19'(ki_unit);
 
     // steps, measured where a neighbour was reached
     logic [19:0] nominal_step;
@@ -104,7 +119,9 @@ module acquire (
     // where the gears stand
     logic [7:0]        code;
     logic              saturated;
+    logic              slip;
     logic              short;
+    logic              long_gear;
     logic              gear_end;
     logic              last_gear;
     logic              pinned;
@@ -113,7 +130,6 @@ module acquire (
     logic              settled;
     logic              visit_up_ok;
     logic              visit_down_ok;
-    logic              neighbour_valid;
     logic [20:0]       raised;
     logic [20:0]       lowered;
     logic [20:0]       home_raised;
@@ -121,29 +137,21 @@ module acquire (
     logic [19:0]       down_target;
     logic [19:0]       home_down_target;
 
-    assign code      = accumulator[19:12];
-    assign saturated = accumulator == 20'd0 || accumulator == TOP;
-    assign short     = phase != GEARING;
-    assign gear_end  = gear_count == (short ? 6'(SHORT_CYCLES - 1) : 6'(GEAR_CYCLES - 1));
-    assign last_gear = gear == 2'd3;
-    assign pinned    = !short && saturated && pin_count == 5'(PIN_CYCLES - 1);
+    assign code       = accumulator[19:12];
+    assign saturated  = accumulator == 20'd0 || accumulator == TOP;
+    assign slip       = delta != 5'd1;
+    assign short      = phase != GEARING;
+    assign last_gear  = gear == 2'd3;
+    assign long_gear  = settling || last_gear || (!short && gear == 2'd0);
+    assign gear_end   = gear_count == (long_gear ? 6'(LONG_CYCLES - 1) : 6'(SHORT_CYCLES - 1));
+    assign pinned     = saturated && pin_count == 5'(PIN_CYCLES - 1);
     assign slip_total = 9'(slip_sum) + $signed({4'd0, delta}) - 9'sd1;
-    assign slip_next = slip_total > 9'sd127 ? 8'sd127
-                     : slip_total < -9'sd128 ? -8'sd128 : slip_total[7:0];
-    assign settled   = gear_end && last_gear;
+    assign slip_next  = slip_total > 9'sd127 ? 8'sd127
+                      : slip_total < -9'sd128 ? -8'sd128 : slip_total[7:0];
+    assign settled    = gear_end && last_gear;
 
-    // a band move in tracking is followed by a short settle from TRACK_GEAR,
-    // which also measures the step where it was needed
-    logic track_settled;
-    logic settle_gear_end;
-
-    assign settle_gear_end = gear_count == 6'(SHORT_CYCLES - 1);
-    assign track_settled   = settling && last_gear && settle_gear_end;
-
-    assign visit_up_ok     = band != 5'd31 && 9'(code) >= 9'(nominal) + 9'(VISIT_MARGIN);
-    assign visit_down_ok   = band != 5'd0 && 9'(code) + 9'(nominal) <= 9'(255 - VISIT_MARGIN);
-    assign neighbour_valid = code >= 8'(VALID_MARGIN) && code <= 8'(255 - VALID_MARGIN)
-                          && slip_next == 8'sd0;
+    assign visit_up_ok   = band != 5'd31 && 9'(code) >= 9'(nominal) + 9'(VISIT_MARGIN);
+    assign visit_down_ok = band != 5'd0 && 9'(code) + 9'(nominal) <= 9'(255 - VISIT_MARGIN);
 
     assign raised      = {1'b0, accumulator} + {1'b0, nominal_step};
     assign lowered     = {1'b0, accumulator} - {1'b0, nominal_step};
@@ -152,8 +160,29 @@ module acquire (
     assign down_target = raised[20] ? TOP : raised[19:0];
     assign home_down_target = home_raised[20] ? TOP : home_raised[19:0];
 
+    // the last gear's window, judged as a lock window
+    logic              window_start;
+    logic signed [7:0] balance_next;
+    logic signed [8:0] code_error;
+    logic              steady_next;
+    logic              quiet;
+    logic              neighbour_valid;
+    logic              abandon;
+
+    assign window_start = gear_count == 6'd0;
+    assign balance_next = (window_start ? 8'sd0 : gear_balance) + (bb ? 8'sd1 : -8'sd1);
+    assign code_error   = $signed({1'b0, code}) - $signed({1'b0, gear_code});
+    assign steady_next  = (window_start || (gear_steady && code_error <= FINE_SPAN && code_error >= -FINE_SPAN))
+                       && !slip;
+    assign quiet        = steady_next && balance_next <= BALANCE_LIMIT && balance_next >= -BALANCE_LIMIT;
+    assign neighbour_valid = code >= 8'(VALID_MARGIN) && code <= 8'(255 - VALID_MARGIN) && quiet;
+
+    // A neighbour beyond reach slips or pins. Its visit ends at once, and the
+    // gears run again at home, because the phase has run far off.
+    assign abandon = (phase == UP || phase == DOWN) && (slip || pinned);
+
     // what this edge does
-    typedef enum logic [2:0] {NONE, MOVE, SHIFT, VISIT, BACK, DONE} action_t;
+    typedef enum logic [2:0] {NONE, MOVE, SHIFT, VISIT, BACK, REGEAR, REPEAT, DONE} action_t;
 
     action_t     action;
     logic        direction_up;
@@ -167,7 +196,7 @@ module acquire (
         direction_up = 1'b0;
         target_phase = GEARING;
         action_target = MID;
-        if (pinned) begin
+        if (pinned && !short) begin
             // slips outrank the end that bb pinned, because bb aliases when the
             // divider runs far off the reference
             action = MOVE;
@@ -184,6 +213,8 @@ module acquire (
                 action = SHIFT;
                 direction_up = 1'b1;
                 action_target = up_target;
+            end else if (!quiet && repeats != REPEAT_LIMIT) begin
+                action = REPEAT;
             end else if (steps_measured) begin
                 action = DONE;
             end else if (visit_up_ok) begin
@@ -198,6 +229,9 @@ module acquire (
             end else begin
                 action = DONE;
             end
+        end else if (abandon || (phase == RETURN && slip)) begin
+            action = REGEAR;
+            action_target = home_accumulator;
         end else if (settled) begin
             if (phase == UP && visit_down) begin
                 action = VISIT;
@@ -207,6 +241,8 @@ module acquire (
                 action = BACK;
                 target_phase = RETURN;
                 action_target = home_accumulator;
+            end else if (!quiet && repeats != REPEAT_LIMIT) begin
+                action = REPEAT;
             end else begin
                 action = DONE;
             end
@@ -216,9 +252,10 @@ module acquire (
     assign moved_band = direction_up ? {1'b0, band} + 6'd1 : {1'b0, band} - 6'd1;
     assign fail = acquiring && (action == MOVE || action == SHIFT) && moved_band[5];
     assign done = action == DONE;
+    assign done_quiet = quiet;
 
     always_comb begin
-        if (action == BACK)
+        if (action == BACK || action == REGEAR)
             target_band = home_band;
         else if (action == VISIT && short)
             target_band = home_band - 5'd1;
@@ -227,20 +264,26 @@ module acquire (
     end
 
     // loop filter controls while acquiring or tracking
+    logic [15:0] ki_gear;
+    logic [7:0]  kp_gear;
+
+    assign ki_gear = ki_start >> shift_amount;
+    assign kp_gear = kp_start >> shift_amount;
+
     always_comb begin
         ki = 16'd0;
         kp = 8'd0;
         load = 1'b0;
         target = MID;
         if (acquiring) begin
-            ki = ki_gear > 32'hffff ? 16'hffff : ki_gear[15:0];
-            kp = kp_start >> gear;
-            load = action != NONE && action != DONE && !fail;
+            ki = ki_gear;
+            kp = kp_gear;
+            load = action != NONE && action != DONE && action != REPEAT && !fail;
             target = action_target;
         end else if (tracking) begin
             if (settling) begin
-                ki = ki_gear > 32'hffff ? 16'hffff : ki_gear[15:0];
-                kp = kp_start >> gear;
+                ki = ki_gear;
+                kp = kp_gear;
             end else begin
                 ki = ki_track > 19'hffff ? 16'hffff : ki_track[15:0];
             end
@@ -258,6 +301,10 @@ module acquire (
             gear_count <= 6'd0;
             pin_count <= 5'd0;
             slip_sum <= 8'sd0;
+            gear_balance <= 8'sd0;
+            gear_code <= 8'd0;
+            gear_steady <= 1'b0;
+            repeats <= 3'd0;
             home_band <= 5'd16;
             home_accumulator <= MID;
             up_step <= 20'd0;
@@ -291,7 +338,7 @@ module acquire (
                 pin_count <= saturated ? pin_count + 5'd1 : 5'd0;
                 slip_sum <= slip_next;
                 case (action)
-                    MOVE, SHIFT: begin
+                    MOVE, SHIFT, REGEAR: begin
                         band <= target_band;
                         phase <= GEARING;
                         gear <= 2'd0;
@@ -302,8 +349,9 @@ module acquire (
                     VISIT: begin
                         band <= target_band;
                         phase <= target_phase;
-                        gear <= FIRST_SHORT_GEAR;
+                        gear <= VISIT_GEAR;
                         gear_count <= 6'd0;
+                        pin_count <= 5'd0;
                         slip_sum <= 8'sd0;
                     end
                     BACK: begin
@@ -311,7 +359,13 @@ module acquire (
                         phase <= RETURN;
                         gear <= RETURN_GEAR;
                         gear_count <= 6'd0;
+                        pin_count <= 5'd0;
                         slip_sum <= 8'sd0;
+                    end
+                    REPEAT: begin
+                        gear_count <= 6'd0;
+                        slip_sum <= 8'sd0;
+                        repeats <= repeats + 3'd1;
                     end
                     default: begin
                         if (!gear_end)
@@ -335,12 +389,12 @@ module acquire (
                     up_valid <= 1'b0;
                     down_valid <= 1'b0;
                 end
-                if (settled && phase == UP) begin
+                if ((settled || abandon) && phase == UP) begin
                     up_step <= home_accumulator > accumulator ? home_accumulator - accumulator : 20'd0;
-                    up_valid <= neighbour_valid;
-                end else if (settled && phase == DOWN) begin
+                    up_valid <= settled && neighbour_valid && !abandon;
+                end else if ((settled || abandon) && phase == DOWN) begin
                     down_step <= accumulator > home_accumulator ? accumulator - home_accumulator : 20'd0;
-                    down_valid <= neighbour_valid;
+                    down_valid <= settled && neighbour_valid && !abandon;
                 end
             end else if (tracking && (track_up || track_down) && !loss) begin
                 band <= track_up ? band + 5'd1 : band - 5'd1;
@@ -350,25 +404,34 @@ module acquire (
                 gear_count <= 6'd0;
                 home_accumulator <= accumulator;
             end else if (tracking && settling) begin
-                if (track_settled) begin
+                // a settle that did not end quiet keeps the step it had
+                if (settled) begin
                     settling <= 1'b0;
                     steps_measured <= 1'b1;
-                    if (moved_up) begin
+                    if (moved_up && neighbour_valid) begin
                         up_step <= home_accumulator > accumulator ? home_accumulator - accumulator : 20'd0;
-                        up_valid <= neighbour_valid;
-                    end else begin
+                        up_valid <= 1'b1;
+                    end else if (!moved_up && neighbour_valid) begin
                         down_step <= accumulator > home_accumulator ? accumulator - home_accumulator : 20'd0;
-                        down_valid <= neighbour_valid;
+                        down_valid <= 1'b1;
                     end
-                end else if (settle_gear_end) begin
+                end else if (gear_end) begin
                     gear <= gear + 2'd1;
                     gear_count <= 6'd0;
                 end else begin
                     gear_count <= gear_count + 6'd1;
                 end
             end
+            if (acquiring || (tracking && settling)) begin
+                gear_balance <= balance_next;
+                gear_steady <= steady_next;
+                if (window_start)
+                    gear_code <= code;
+            end
             if (enter || enter_track)
                 settling <= 1'b0;
+            if (enter || (acquiring && action != NONE && action != REPEAT))
+                repeats <= 3'd0;
             if (enter) begin
                 phase <= GEARING;
                 gear <= 2'd0;

@@ -1,5 +1,6 @@
 module cuave_ctrl (
     input  logic        clk_ref,
+    input  logic        por_n,
     input  logic        rst_n,
     input  logic        bb,
     input  logic        div,
@@ -33,8 +34,7 @@ module cuave_ctrl (
 
     // register file
     logic [3:0]  n;
-    logic [7:0]  kp_start;
-    logic [1:0]  ki_shift;
+    logic [15:0] gears;
     logic [15:0] ki_unit;
     logic [6:0]  trim_code;
     logic [3:0]  trim_window;
@@ -55,6 +55,7 @@ module cuave_ctrl (
     regs registers (
         .clk(clk_ref),
         .rst_n(rst_n),
+        .por_n(por_n),
         .addr(addr),
         .wdata(wdata),
         .we(we),
@@ -64,8 +65,7 @@ module cuave_ctrl (
         .monitor_count(monitor_count),
         .status(status),
         .n(n),
-        .kp_start(kp_start),
-        .ki_shift(ki_shift),
+        .gears(gears),
         .ki_unit(ki_unit),
         .trim_code(trim_code),
         .trim_window(trim_window),
@@ -173,6 +173,7 @@ module cuave_ctrl (
     logic [19:0] loop_target;
     logic        acquire_fail;
     logic        acquire_done;
+    logic        acquire_quiet;
     logic        band_fail;
     logic        nominal_only;
 
@@ -193,11 +194,11 @@ module cuave_ctrl (
         .tracking(mode == TRACK),
         .enter_track(enter_track),
         .loss(loss),
+        .bb(bb),
         .delta(delta),
         .accumulator(accumulator),
         .ki_unit(ki_unit),
-        .kp_start(kp_start),
-        .ki_shift(ki_shift),
+        .gear_settings(gears),
         .nominal(band_step),
         .band(band),
         .units(units),
@@ -207,6 +208,7 @@ module cuave_ctrl (
         .target(loop_target),
         .fail(acquire_fail),
         .done(acquire_done),
+        .done_quiet(acquire_quiet),
         .band_fail(band_fail),
         .nominal_only(nominal_only)
     );
@@ -215,6 +217,7 @@ module cuave_ctrl (
         .clk(clk_ref),
         .rst_n(rst_n),
         .clear(busy || enter_track),
+        .first_clean(enter_track && !preset && acquire_quiet),
         .run(mode == TRACK),
         .bb(bb),
         .slip(slip),

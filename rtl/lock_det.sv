@@ -2,6 +2,7 @@ module lock_det (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       clear,
+    input  logic       first_clean,
     input  logic       run,
     input  logic       bb,
     input  logic       slip,
@@ -59,8 +60,9 @@ module lock_det (
             blank_count <= 2'd0;
             lock <= 1'b0;
         end else if (clear) begin
+            // acquisition ends on a quiet window, which counts as the first
             window_count <= 6'd0;
-            clean_windows <= 2'd0;
+            clean_windows <= first_clean ? 2'd1 : 2'd0;
             saturated_count <= 5'd0;
             blank_count <= 2'd0;
             lock <= 1'b0;

@@ -1,6 +1,7 @@
 module regs (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        por_n,
     input  logic [3:0]  addr,
     input  logic [15:0] wdata,
     input  logic        we,
@@ -12,8 +13,7 @@ module regs (
     input  logic [15:0] status,
 
     output logic [3:0]  n,
-    output logic [7:0]  kp_start,
-    output logic [1:0]  ki_shift,
+    output logic [15:0] gears,
     output logic [15:0] ki_unit,
     output logic [6:0]  trim_code,
     output logic [3:0]  trim_window,
@@ -34,26 +34,37 @@ module regs (
     localparam logic [3:0] BAND_STEP = 4'hb, MONITOR_LOW = 4'hc, MONITOR_HIGH = 4'hd;
     localparam logic [3:0] MONITOR_COUNT = 4'he, STATUS = 4'hf;
 
-    logic [9:0] gears;
     logic [6:0] trims [4];
+    logic       trim_write;
 
-    assign kp_start  = gears[7:0];
-    assign ki_shift  = gears[9:8];
-    assign trim_code = trims[n[1:0]];
+    assign trim_code  = trims[n[1:0]];
+    assign trim_write = we && addr[3:2] == 2'b01;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            n <= 4'd12;
-            gears <= {2'd2, 8'd64};
-            ki_unit <= 16'd20;
+    // the trim codes survive rst_n, so a part trimmed once locks on its stored
+    // code after every later reset
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) begin
             trims[0] <= 7'd64;
             trims[1] <= 7'd64;
             trims[2] <= 7'd64;
             trims[3] <= 7'd64;
+        end else begin
+            if (trim_write)
+                trims[addr[1:0]] <= wdata[6:0];
+            if (trim_store)
+                trims[n[1:0]] <= trim_result;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n <= 4'd12;
+            gears <= {6'd40, 2'd2, 8'd64};
+            ki_unit <= 16'd20;
             trim_window <= 4'd5;
             preset_codes <= {7'd64, 3'd4, 5'd16};
             preset_fine <= 16'h8000;
-            band_step <= 8'd145;
+            band_step <= 8'd100;
             monitor_low <= 16'h0000;
             monitor_high <= 16'hffff;
             n_error <= 1'b0;
@@ -79,9 +90,10 @@ module regs (
                         trim_request <= wdata[1];
                         preset_request <= wdata[2];
                     end
-                    GEARS: gears <= wdata[9:0];
+                    GEARS: gears <= wdata;
                     KI_UNIT: ki_unit <= wdata;
-                    TRIM_12, TRIM_13, TRIM_14, TRIM_15: trims[addr[1:0]] <= wdata[6:0];
+                    // a new code for the running N starts the search again
+                    TRIM_12, TRIM_13, TRIM_14, TRIM_15: restart <= addr[1:0] == n[1:0];
                     TRIM_WINDOW: trim_window <= wdata[3:0];
                     PRESET_CODES: preset_codes <= wdata[14:0];
                     PRESET_FINE: preset_fine <= wdata;
@@ -94,15 +106,13 @@ module regs (
                     default: ;
                 endcase
             end
-            if (trim_store)
-                trims[n[1:0]] <= trim_result;
         end
     end
 
     always_comb begin
         case (addr)
             RATIO: rdata = {12'd0, n};
-            GEARS: rdata = {6'd0, gears};
+            GEARS: rdata = gears;
             KI_UNIT: rdata = ki_unit;
             TRIM_12, TRIM_13, TRIM_14, TRIM_15: rdata = {9'd0, trims[addr[1:0]]};
             TRIM_WINDOW: rdata = {12'd0, trim_window};

@@ -74,6 +74,7 @@ module cuave_ctrl_cosim #(
 
     cuave_ctrl control (
         .clk_ref(clk_ref),
+        .por_n(rst_n),
         .rst_n(rst_n),
         .bb(bb),
         .div(div),

@@ -84,12 +84,17 @@ class Harness:
     # set-up
 
     async def reset(self, registers=None, dco=None, ratio=None, seed=1, noise=1e-12,
-                    detector_width=2e-12, first_edge=0.5, reference_hz=48e6):
-        """Reset the RTL, write REGISTERS over the port, and start a twin that holds them."""
+                    detector_width=2e-12, first_edge=0.5, reference_hz=48e6, power_on=True):
+        """Reset the RTL, write REGISTERS over the port, and start a twin that holds them.
+
+        Without POWER_ON only rst_n is pulsed, and the trim codes stay.
+        """
         dut = self.dut
         self.random = random.Random(seed)
         self.noise = noise
         dut.rst_n.value = 0
+        if power_on:
+            dut.por_n.value = 0
         dut.bb.value = 0
         dut.div.value = 0
         dut.we.value = 0
@@ -97,9 +102,13 @@ class Harness:
         dut.wdata.value = 0
         await Timer(3 * PERIOD_PS, "ps")
         await FallingEdge(dut.clk_ref)
+        dut.por_n.value = 1
         dut.rst_n.value = 1
 
-        self.twin = control.Control()
+        if power_on or self.twin is None:
+            self.twin = control.Control()
+        else:
+            self.twin.reset()
         self.bb = 0
         self.count = 0
         self.cycle_index = 0

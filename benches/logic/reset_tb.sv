@@ -6,6 +6,7 @@ module reset_tb;
     localparam int CYCLES = 400;
 
     logic        clk_ref = 1'b0;
+    logic        por_n = 1'bx;
     logic        rst_n = 1'bx;
     logic        bb = 1'bx;
     logic        div = 1'bx;
@@ -59,6 +60,7 @@ module reset_tb;
 
     initial begin
         #(3 * HALF);
+        por_n = 1'b0;
         rst_n = 1'b0;
         #1;
 
@@ -77,6 +79,7 @@ module reset_tb;
         we = 1'b0;
         wdata = 16'h0;
         addr = 4'h0;
+        por_n = 1'b1;
         rst_n = 1'b1;
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
             @(negedge clk_ref);
