@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from figures import handover, lock_cycle, pushing_null, true_step  # noqa: E402
 from harness import Harness, dco_table, start_clock  # noqa: E402
 from model import control  # noqa: E402
-from model.control import (ACQUIRE, COMMAND, COMMAND_PRESET, COMMAND_TRIM, DOWN,  # noqa: E402
+from model.control import (ACQUIRE, BAND_STEP, COMMAND, COMMAND_PRESET, COMMAND_TRIM, DOWN,  # noqa: E402
                            FRACTION_BITS, HOLD, PRESET_CODES, PRESET_FINE, RATIO, SEARCH, STATUS,
                            STATUS_N_ERROR, TOP, TRACK, TRIM, TRIM_12, TRIM_WINDOW, UP)
 
@@ -27,6 +27,12 @@ HOLD_CYCLES = 128
 HOLD_ERROR = 100e-12
 STEP_TOLERANCE = 4
 TRIM_TOLERANCE = 4
+# the settle after a tracking move and one window beyond it
+SETTLE_WATCH = 3 * 64 + 64
+NOMINAL_ERROR = 22
+# a measured step may be this far off where a tracking move uses it
+MOVE_ERROR = 4
+MEASURED_TOLERANCE = 2
 
 
 def record(harness, **figures):
@@ -42,7 +48,7 @@ def status_bits(outputs):
             "mode": outputs.status >> 5 & 7}
 
 
-def check_steps(harness, dco):
+def check_steps(harness, dco, tolerance=STEP_TOLERANCE):
     """Steps measured before lock against the table's, at the home code."""
     state = handover(harness.history)
     measured = []
@@ -54,7 +60,7 @@ def check_steps(harness, dco):
             home = state.home_accumulator >> FRACTION_BITS
             expected = true_step(dco, state.home_band, home, up)
             value = size / (1 << FRACTION_BITS)
-            harness.check(expected is not None and abs(value - expected) <= STEP_TOLERANCE,
+            harness.check(expected is not None and abs(value - expected) <= tolerance,
                           f"{'up' if up else 'down'} step {value:.1f} against {expected}")
             measured.append(round(value, 1))
     return measured
@@ -109,6 +115,42 @@ async def measured_steps(dut):
                   "lock asserted before the neighbour visits ended")
     measured = check_steps(harness, dco)
     record(harness, steps=measured, visits=visits)
+
+
+def search_home(dco, n):
+    """Band that the search ends in, the last whose mid code runs above the target, and the
+    first fine code there that runs below it, both from the table."""
+    target = n * 48e6
+    band = max(code for code in range(32) if dco.frequency(code, 128) > target)
+    code = next(fine for fine in range(256) if dco.frequency(band, fine) <= target)
+    return band, code
+
+
+async def measured_with_error(dut, name, error):
+    """At ss, where codes are large and units few, the nominal step ERROR codes off."""
+    await start_clock(dut)
+    harness = Harness(dut, name)
+    dco = dco_table("ss")
+    n = 12
+    band, code = search_home(dco, n)
+    nominal = round(true_step(dco, band, code, True)) + error
+    await harness.reset(registers={BAND_STEP: nominal}, dco=dco, seed=7)
+    await harness.run(LOCK_RUN)
+    locked = lock_cycle(harness.history)
+    harness.check(locked is not None and locked <= LOCK_LIMIT, f"lock from cycle {locked}")
+    measured = check_steps(harness, dco, MEASURED_TOLERANCE)
+    harness.check(bool(measured), "no step was measured")
+    record(harness, nominal=nominal, steps=measured, lock_us=None if locked is None else round(locked / 48, 2))
+
+
+@cocotb.test()
+async def measured_steps_ss_long(dut):
+    await measured_with_error(dut, "measured_steps_ss_long", NOMINAL_ERROR)
+
+
+@cocotb.test()
+async def measured_steps_ss_short(dut):
+    await measured_with_error(dut, "measured_steps_ss_short", -NOMINAL_ERROR)
 
 
 # trim
@@ -169,6 +211,55 @@ async def trim_fail_low_end(dut):
 @cocotb.test()
 async def trim_fail_high_end(dut):
     await trim_failure(dut, "trim_fail_high_end", [-0.6, -0.3], 127)
+
+
+@cocotb.test()
+async def trim_kept_through_reset(dut):
+    """A trimmed code stays through a pulse of rst_n and is on the DAC from the first cycle."""
+    await start_clock(dut)
+    harness = Harness(dut, "trim_kept_through_reset")
+    dco = dco_table("tt")
+    await harness.reset(registers={TRIM_WINDOW: 0, COMMAND: COMMAND_TRIM}, dco=dco)
+    await run_trim(harness, 8000)
+    code, _ = await harness.read(TRIM_12)
+    await harness.reset(dco=dco, power_on=False, seed=2)
+    await harness.run(LOCK_RUN)
+    history = harness.history
+    harness.check(all(step.outputs.dac == code for step in history), f"the DAC left the stored code {code}")
+    locked = lock_cycle(history)
+    harness.check(locked is not None and locked <= LOCK_LIMIT, f"lock from cycle {locked}")
+    record(harness, trim_code=code, lock_us=None if locked is None else round(locked / 48, 2))
+
+
+@cocotb.test()
+async def trim_write_restarts(dut):
+    """A write to the trim of the programmed N restarts the search, one to another N's does not."""
+    await start_clock(dut)
+    harness = Harness(dut, "trim_write_restarts")
+    dco = dco_table("tt")
+    await harness.reset(dco=dco)
+    await harness.run(100)
+
+    async def restarted_after(address, value):
+        harness.write(address, value)
+        seen = False
+        for _ in range(3):
+            await harness.step()
+            seen = seen or bool(harness.twin.state.restart)
+        return seen
+
+    harness.check(not await restarted_after(TRIM_12 + 1, 40), "a write of TRIM_13 at N = 12 restarted the search")
+    harness.check(await restarted_after(TRIM_12, 50), "a write of TRIM_12 at N = 12 did not restart the search")
+    written = len(harness.history)
+    await harness.run(LOCK_RUN)
+    after = harness.history[written:]
+    harness.check(all(step.outputs.dac == 50 for step in after), "the DAC does not hold the written code")
+    entered = next((step.cycle for step in after if step.mode == ACQUIRE), None)
+    restart = harness.history[written - 2].cycle
+    # a whole search follows the restart, five bits of 4 + 128 cycles
+    harness.check(entered is not None and entered - restart >= 5 * 132, f"acquisition from cycle {entered}")
+    harness.check(lock_cycle(after) is not None, "no lock after the restart")
+    record(harness, acquisition_cycle=entered)
 
 
 # registers
@@ -334,7 +425,9 @@ async def signed_slips(dut, name, extra, band):
     if moves:
         entered = next(step.cycle for step in history if step.mode == ACQUIRE)
         # slips in any gear after the first move the band at that gear's end
-        harness.check(moves[0][0] - entered == 2 * 64, f"move {moves[0][0] - entered} cycles into the gears")
+        expected = control.GEAR_CYCLES[0] + control.GEAR_CYCLES[1]
+        harness.check(moves[0][0] - entered == expected,
+                      f"move {moves[0][0] - entered} cycles into the gears, expected {expected}")
     record(harness, moves=moves[:3])
 
 
@@ -403,21 +496,25 @@ async def pinned_no_wrap(dut):
     record(harness, ends=sorted(reached))
 
 
-@cocotb.test()
-async def band_pairs(dut):
-    """A tracking band move in lock between every adjacent pair of bands at tt."""
+async def band_pairs(dut, name, corner, bands, nominal=None):
+    """A tracking band move in lock from each of BANDS to the next, with the DCO cooled slowly."""
     await start_clock(dut)
-    dco = dco_table("tt")
-    harness = Harness(dut, "band_pairs")
+    dco = dco_table(corner)
+    harness = Harness(dut, name)
     misses = []
-    n, start_code, rate = 14, 221, 0.003
-    for band in range(31):
-        frequency = 0.5 * (dco.frequency(band, start_code, 4, 0) + dco.frequency(band, start_code, 4, 1))
+    n, rate = 14, 0.003
+    # three codes below the move, which a step over 160 codes puts in the outer sixteenth
+    start_code = 237 if nominal is not None and nominal > 160 else 221
+    # the ff table starts at -40 C, so its runs start warmer to leave room for the cooling
+    first = max(dco.temperature, -30.0)
+    extra = {BAND_STEP: nominal} if nominal is not None else {}
+    for band in bands:
+        frequency = 0.5 * sum(dco.frequency(band, start_code, 4, pb, temperature=first) for pb in (0, 1))
         await harness.reset(registers={RATIO: n, PRESET_CODES: (dco.dac << 8) | (4 << 5) | band,
-                                       PRESET_FINE: start_code << 8, COMMAND: COMMAND_PRESET},
+                                       PRESET_FINE: start_code << 8, COMMAND: COMMAND_PRESET, **extra},
                             dco=dco, first_edge=n, reference_hz=frequency / n)
         harness.hold_until_track = True
-        temperature, locked_at, moved_at = dco.temperature, None, None
+        temperature, locked_at, moved_at = first, None, None
         for _ in range(1400):
             step = await harness.step(plant_options={"temperature": temperature})
             if step.outputs.lock and locked_at is None:
@@ -426,7 +523,7 @@ async def band_pairs(dut):
                 temperature -= rate
             if locked_at is not None and step.outputs.coarse != band and moved_at is None:
                 moved_at = step.cycle
-            if moved_at is not None and step.cycle > moved_at + 128:
+            if moved_at is not None and step.cycle > moved_at + SETTLE_WATCH:
                 break
         after = [step for step in harness.history if locked_at is not None and step.cycle >= locked_at]
         ok = harness.check(locked_at is not None and moved_at is not None and moved_at > locked_at,
@@ -439,3 +536,32 @@ async def band_pairs(dut):
             misses.append(band)
         harness.hold_until_track = False
     record(harness, failed_pairs=misses)
+
+
+@cocotb.test()
+async def band_pairs_tt(dut):
+    await band_pairs(dut, "band_pairs_tt", "tt", range(31))
+
+
+def table_step(corner, error):
+    """The table's step from fine code 224 to the next band, ERROR codes long, as a measured
+    step would stand after a neighbour visit."""
+    dco = dco_table(corner)
+    return round(true_step(dco, 15, 224, True)) + error
+
+
+# every other band at ss and ff and on the wide table, to hold the testbench's run time
+@cocotb.test()
+async def band_pairs_ss(dut):
+    await band_pairs(dut, "band_pairs_ss", "ss", range(0, 31, 2), table_step("ss", MOVE_ERROR))
+
+
+@cocotb.test()
+async def band_pairs_ff(dut):
+    await band_pairs(dut, "band_pairs_ff", "ff", range(1, 31, 2), table_step("ff", MOVE_ERROR))
+
+
+@cocotb.test()
+async def band_pairs_wide(dut):
+    """The band step at the outer eighth is 185 codes."""
+    await band_pairs(dut, "band_pairs_wide", "wide", range(0, 31, 2), table_step("wide", MOVE_ERROR))
