@@ -75,7 +75,8 @@ NOISE_NODES = ("a_p", "a_n", "b_p", "b_n")
 SETTLE_CYCLES = 2000
 ANALYSIS_CYCLES = 1 << 15
 LOCK_START = 2400
-TONE_HZ = (30e3, 100e3, 300e3, 1e6, 3e6, 10e6)
+# 8 tones a decade from 30 kHz, and 10 MHz itself
+TONE_HZ = tuple(30e3 * 10 ** (k / 8) for k in range(21)) + (10e6,)
 TONE_VOLTS = 0.010
 STEP_VOLTS = 0.010
 # pushing after trim is held to 0.2 by its own row, so the supply runs take that bound
@@ -87,6 +88,11 @@ TONE_PEAK = 0.5e-12
 TRANSFER_CYCLES = 1 << 16
 RAMP_KELVIN_PER_S = 10e3
 RAMP_SECONDS = 1e-3
+# forced lock path: the target at a band's mid-code frequency and one search count above it
+FORCED_SEEDS = 20
+FORCED_COUNTS = (0, 1)
+FORCED_CYCLES = 2400
+SEARCH_COUNT = 128
 
 
 @dataclass
@@ -439,14 +445,16 @@ def transfer_run(dco, noise_model, offset, width, ratio, seed):
 
 
 def stress(dco, offset, width, ratio, seed, supply=None, temperature=None):
-    """Lock held with one divider edge a cycle from LOCK_START to the end, and the largest |e| there."""
+    """Lock held with one divider edge a cycle from LOCK_START to the end, the largest |e| there
+    and the number of cycles whose divider count was not one."""
     registers = {control.TRIM_12 + ratio - 12: TABLE_DAC}
     cycles = len(supply if supply is not None else temperature)
     record = Loop(dco, ratio, registers=registers, detector=Detector(offset, width), seed=seed, supply=supply,
                   temperature=temperature).run(cycles)
     errors = record.error[LOCK_START:]
     worst = float(np.max(np.abs(errors))) if np.all(np.isfinite(errors)) else math.inf
-    return held(record, LOCK_START), worst
+    slips = int(np.count_nonzero(np.diff(np.asarray(record.count[LOCK_START - 1:])) != 1))
+    return held(record, LOCK_START), worst, slips
 
 
 def supply_runs(content, offset, width, ratio, seed):
@@ -472,8 +480,31 @@ def ramp_run(dco, offset, width, ratio, seed):
     first = min(dco.temperature, TEMPERATURES[-1] - rise)
     cycles = LOCK_START + int(RAMP_SECONDS * REFERENCE_HZ)
     time_s = np.clip((np.arange(cycles) - LOCK_START) / REFERENCE_HZ, 0, None)
-    kept, worst = stress(dco, offset, width, ratio, seed, temperature=first + RAMP_KELVIN_PER_S * time_s)
+    kept, worst, _ = stress(dco, offset, width, ratio, seed, temperature=first + RAMP_KELVIN_PER_S * time_s)
     return kept, worst, first, first + rise
+
+
+def forced_target(dco, ratio, counts):
+    """Band whose mid-code frequency lies nearest the ratio's, and the target COUNTS search
+    counts above that frequency."""
+    band = min(range(32), key=lambda code: abs(dco.frequency(code, 128) - ratio * REFERENCE_HZ))
+    return band, dco.frequency(band, 128) * (1 + counts / SEARCH_COUNT)
+
+
+def forced_locks(dco, noise_model, offset, width):
+    """Lock cycles, or None, at each N and forced target over FORCED_SEEDS seeds."""
+    found = {}
+    for ratio in (12, 13, 14, 15):
+        registers = {control.TRIM_12 + ratio - 12: TABLE_DAC}
+        for counts in FORCED_COUNTS:
+            band, target = forced_target(dco, ratio, counts)
+            locks = []
+            for seed in range(1, FORCED_SEEDS + 1):
+                record = Loop(dco, ratio, registers=registers, detector=Detector(offset, width),
+                              dco_noise=noise_model, seed=seed, reference_hz=target / ratio).run(FORCED_CYCLES)
+                locks.append(lock_cycle(record))
+            found[(ratio, counts)] = (band, locks)
+    return found
 
 
 def megahertz(value):
@@ -504,6 +535,7 @@ def main():
     per_ratio = {ratio: ratio_figures(dco, found["noise"], offset, width, ratio, seed=ratio)
                  for ratio in (12, 13, 14, 15)}
     supply = supply_runs(dco.table, offset, width, 15, seed=5)
+    forced = forced_locks(dco, found["noise"], offset, width)
     ramp_held, ramp_worst, ramp_from, ramp_to = ramp_run(dco, offset, width, 15, 6)
 
     carrier = RATIO * REFERENCE_HZ
@@ -526,10 +558,16 @@ def main():
               f"jitter {values['jitter'] * 1e12:.2f} ps, bandwidth {megahertz(values['bandwidth'])} "
               f"(peak {values['peak'] or math.nan:.2f}, linearised {megahertz(values['linear'])}), "
               f"spur {values['spur']:.1f} dBc, lock {values['lock'] * 1e6:.1f} us")
-    for (sign, tone), (kept, worst) in supply.items():
-        what = "10 mV step" if tone == "step" else f"20 mVpp tone at {tone / 1e3:g} kHz"
+    for (sign, tone), (kept, worst, slips) in supply.items():
+        what = "10 mV step" if tone == "step" else f"20 mVpp tone at {tone / 1e3:.1f} kHz"
         print(f"pushing {sign * PUSHING_BOUND:+.1f}, {what}: lock {'held' if kept else 'lost'}, "
-              f"largest error {worst * 1e12:.0f} ps")
+              f"{slips} slips, largest error {worst * 1e12:.0f} ps")
+    for (ratio, counts), (band, locks) in forced.items():
+        taken = [cycles for cycles in locks if cycles is not None]
+        print(f"forced path N = {ratio}, band {band}, target {counts} counts above its mid code: "
+              f"{len(taken)} of {len(locks)} seeds locked, longest "
+              f"{max(taken) / REFERENCE_HZ * 1e6 if taken else math.nan:.1f} us, median "
+              f"{np.median(taken) / REFERENCE_HZ * 1e6 if taken else math.nan:.1f} us")
     print(f"warm-up {ramp_from:g} to {ramp_to:g} C in 1 ms: lock {'held' if ramp_held else 'lost'}, "
           f"largest error {ramp_worst * 1e12:.0f} ps")
 
@@ -545,8 +583,14 @@ def main():
         print(f"bw_mhz = {max(values['bandwidth'] for values in every) / 1e6:.3f}")
     else:
         print("the jitter transfer was not taken at every N, because a run did not lock")
-    print(f"supply_held = {int(all(kept for kept, _ in supply.values()))}")
-    print(f"supply_error_ps = {max(worst for _, worst in supply.values()) * 1e12:.1f}")
+    print(f"supply_held = {int(all(kept for kept, _, _ in supply.values()))}")
+    print(f"supply_slips = {sum(slips for _, _, slips in supply.values())}")
+    print(f"supply_error_ps = {max(worst for _, worst, _ in supply.values()) * 1e12:.1f}")
+    every_lock = [cycles for _, locks in forced.values() for cycles in locks]
+    if all(cycles is not None for cycles in every_lock):
+        print(f"lock_forced_us = {max(every_lock) / REFERENCE_HZ * 1e6:.2f}")
+    else:
+        print(f"lock_forced_unlocked = {sum(cycles is None for cycles in every_lock)}")
     print(f"ramp_held = {int(ramp_held)}")
     print(f"block_s = {block_seconds:.0f}")
     print(f"model_s = {time.monotonic() - model_started:.0f}")

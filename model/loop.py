@@ -45,7 +45,8 @@ class Loop:
     """The twin, plant and noise of one run. Sequences are indexed by reference cycle."""
 
     def __init__(self, dco, ratio, registers=None, units=None, detector=None, dco_noise=None,
-                 crystal=True, seed=1, supply=None, temperature=None, reference=None, trace=False):
+                 crystal=True, seed=1, supply=None, temperature=None, reference=None, trace=False,
+                 reference_hz=REFERENCE_HZ):
         if not 12 <= ratio <= 15:
             raise ValueError(f"N = {ratio} outside 12 to 15")
         self.dco = dco
@@ -60,11 +61,13 @@ class Loop:
         self.temperature = temperature
         self.reference = reference
         self.trace = trace
+        self.reference_hz = reference_hz
 
     def run(self, cycles):
         rng = np.random.default_rng(self.seed)
         logic = control.Control(self.registers, self.units)
-        plant = Plant(self.dco, self.detector, ratio=self.ratio, first_edge=rng.uniform(0, self.ratio))
+        plant = Plant(self.dco, self.detector, ratio=self.ratio, reference_hz=self.reference_hz,
+                      first_edge=rng.uniform(0, self.ratio))
         if self.trace:
             plant.trace = []
 

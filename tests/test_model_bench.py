@@ -54,3 +54,16 @@ def test_expected_frequency_runs_between_the_band_ends():
     assert bench.expected_hz(0, 0, sizing) == pytest.approx(1.2e9)
     assert bench.expected_hz(31, 255, sizing) == pytest.approx(0.4e9)
     assert 0.4e9 < bench.expected_hz(16, 128, sizing) < 1.2e9
+
+
+
+def test_forced_target_lies_counts_above_the_nearest_band():
+    from model.dco import Dco
+    dco = Dco.from_file(ROOT / "tests" / "cases" / "dco_tt.toml")
+    band, target = bench.forced_target(dco, 14, 1)
+    assert target == pytest.approx(dco.frequency(band, 128) * (1 + 1 / 128))
+    for other in (band - 1, band + 1):
+        assert abs(dco.frequency(band, 128) - 14 * 48e6) < abs(dco.frequency(other, 128) - 14 * 48e6)
+    assert bench.forced_target(dco, 14, 0) == (band, pytest.approx(dco.frequency(band, 128)))
+    # a higher N needs a faster band, which has less capacitance and a lower code
+    assert bench.forced_target(dco, 15, 1)[0] < band < bench.forced_target(dco, 12, 1)[0]
