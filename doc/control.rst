@@ -52,10 +52,13 @@ Ports
    * - ``clk_ref``
      - in
      - Buffered reference clock.
+   * - ``por_n``
+     - in
+     - Power-on reset of the trim registers alone, asynchronous.
    * - ``rst_n``
      - in
-     - Asynchronous reset, released synchronously to ``clk_ref`` by the chip's
-       reset controller.
+     - Asynchronous reset of everything else, released synchronously to
+       ``clk_ref`` by the chip's reset controller.
    * - ``bb``
      - in
      - Retimed detector bit, high when the reference leads. It changes after
@@ -106,9 +109,13 @@ the DCO is fast, so the bit (more capacitance) is kept. The search ends in the
 band whose mid-code frequency lies just above the target, and the number of
 proportional units is read from the gain table at that band.
 
-Acquisition runs four gears of 64 cycles from the fine code at mid. Each gear
-adds a digital proportional term to the fine code and a larger integral step,
-and both fall gear by gear to the tracking gains.
+Acquisition runs four gears from the fine code at mid. Each gear adds a
+digital proportional term to the fine code and an integral step to the
+accumulator, and both fall by the same power of two from gear to gear, so
+every gear pulls the accumulator in with the same time constant. Both are
+counted in fine codes and do not depend on the units, because the errors
+that the gears absorb (the search's count, the band step) are counted in
+codes too.
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +123,31 @@ and both fall gear by gear to the tracking gains.
    * - Phase
      - Proportional term (fine LSB)
      - Integral step (accumulator LSB a cycle)
-     - Default at 4 units
+     - Default
+     - Cycles
    * - gear g (0 to 3)
-     - ``kp_start`` >> g
-     - Ki_track << (``ki_shift`` · (4 − g))
-     - 64, 32, 16, 8 and 20480, 5120, 1280, 320
+     - ``kp_start`` >> (``gear_shift`` · g)
+     - (``ki_start`` · 512) >> (``gear_shift`` · g)
+     - 64, 16, 4, 1 and 20480, 5120, 1280, 320
+     - 64, 32, 32, 64
    * - tracking
      - 0
      - Ki_track = ``prop`` · ``KI_UNIT``
-     - 0 and 80
+     - 0 and 20 a unit
+     -
 
-The fine LSB is 4096 accumulator LSBs. The integral step and the analog
-proportional step both scale with the units, because the fine LSB and the unit
-step both scale with the ring's capacitance.
+The fine LSB is 4096 accumulator LSBs, so the gears integrate 5, 1.25, 0.31
+and 0.08 codes a cycle. Ki_track scales with the units, because the fine LSB
+and the unit step both scale with the ring's capacitance.
+
+The last gear runs again, up to four more times, until one of its 64-cycle
+windows is quiet: the sum of ``bb`` (+1 high, −1 low) within ±16, the fine
+code (the accumulator's MSBs) within ±4 of its value in the window's first
+cycle, and no slip. A quiet last window hands over to tracking and counts as
+the first clean lock window. The repeats take up the phase error left after
+the gears, which the proportional units alone would pull in at only one
+proportional step a cycle. After four repeats the loop hands over anyway,
+with no clean window counted.
 
 During the gears the band moves by one, with the fine code back at mid and
 the gears restarted, in these cases:
@@ -148,38 +167,47 @@ After the last gear a fine code in the outer eighth (below 32 or from 224 up)
 moves the band towards the middle of the range, shifts the fine code by the
 nominal step ``BAND_STEP`` and runs the gears again. The step to each
 neighbouring band is then measured before lock. The loop moves to the
-neighbour with the fine code shifted by the nominal step, settles in gears 1
-to 3 of 32 cycles each, and the step is the difference of the two settled
-accumulators. The lower neighbour follows the same way, and the loop returns
-to its band with its accumulator and settles in gears 2 and 3. A neighbour is
-visited only where its expected code lies 16 codes or more inside the range,
-and its result counts only if the settled code lies 8 or more inside the
-range with no slip in the last gear. A step that could not be measured takes
-the other neighbour's, and if neither was measured the nominal step stands and
-status bit 4 is set. This happens when the code lies near mid-range and the
-step is more than half the fine range, as it is at ff.
+neighbour with the fine code shifted by the nominal step and settles in gears
+0 to 3 (32, 32, 32 and 64 cycles), whose first term of 64 LSB covers a
+nominal step well over 22 LSB off. The step is the difference of the two
+settled accumulators, and it counts only if the neighbour's last window was
+quiet and its settled code lies 8 or more inside the range. A visit that
+slips or holds its accumulator at an end for 32 cycles is given up at once,
+and the loop returns to its band and runs the gears again. The lower
+neighbour follows the upper one the same way, and the loop returns to its
+band with its accumulator and settles in gears 1 to 3 (32, 32 and 64
+cycles), repeating the last gear until quiet as above. A neighbour is
+visited only where its expected code lies 16 codes or more inside the range.
+A step that could not be measured takes the other neighbour's, and if neither
+was measured the nominal step stands and status bit 4 is set.
 
 Tracking uses only the analog proportional units and Ki_track. A fine code
 that enters the outer eighth moves the band by one, shifts the accumulator by
-the measured step (its fraction kept) and runs a short settle in gears 2 and
-3 of 32 cycles, with lock kept asserted. The settle absorbs the error of the
-step and measures the step again at the code where it was needed.
+the measured step (its fraction kept) and settles in gears 1 to 3 of 64
+cycles each, with lock kept asserted. The settle measures the step again at
+the code where it was needed, and the new step replaces the old one only if
+the settle's last window was quiet. The rule reads the accumulator's MSBs,
+never the fine code with its proportional term, and is not tested during a
+settle. Where the step in use exceeds 160 codes, a move from 224 would land
+fewer than 32 codes above the lower threshold, so the band moves only in the
+outer sixteenth (below 16 or from 240 up). That leaves 224 − S codes between
+the landing code and the other threshold for a step of S codes (39 at 185).
 
 Lock
 ----
 
 ``lock_det`` runs in tracking over windows of 64 cycles. A window is clean
-when the sum of ``bb`` (+1 high, −1 low) lies within ±16 and the fine code
-(the accumulator's MSBs) stays within ±4 of its value in the window's first
-cycle. Lock is asserted at the end of the third clean window in a row.
+when it meets the quiet rule above. Lock is asserted at the end of the third
+clean window in a row, counting the quiet last gear that ended acquisition,
+so lock comes 128 cycles after the handover at the earliest.
 
 Only a cycle slip (a divider count other than one in a reference cycle) or an
 accumulator held at 0 or its top for 32 cycles drops lock. The loop then keeps
 its band and fine code and runs the gears again, and moves the band only by
 the rules of the gears. The measured steps are kept. Slips are ignored for
 the first 3 cycles of tracking, because the count pipeline still holds the
-cycles from before a preset start. A new N, a restart command or reset starts
-the band search again.
+cycles from before a preset start. A new N, a restart command, a write of the
+programmed N's trim code or reset starts the band search again.
 
 Gray counter capture
 --------------------
@@ -251,9 +279,9 @@ takes effect on the edge after its write.
      - Restart runs the band search, trim runs it and then the trim.
    * - 0x2
      - ``GEARS``
-     - [7:0] ``kp_start``, [9:8] ``ki_shift``
-     - 64, 2
-     - Gear gains.
+     - [7:0] ``kp_start``, [9:8] ``gear_shift``, [15:10] ``ki_start``
+     - 64, 2, 40
+     - Gear gains in fine codes, the same at every number of units.
    * - 0x3
      - ``KI_UNIT``
      - [15:0]
@@ -262,8 +290,10 @@ takes effect on the edge after its write.
    * - 0x4 to 0x7
      - ``TRIM_12`` to ``TRIM_15``
      - [6:0]
-     - 64
+     - 64 at ``por_n``
      - Trim DAC code for each N. The DAC takes the code of the programmed N.
+       These registers keep their codes through ``rst_n``. A write to the
+       programmed N's code restarts the band search.
    * - 0x8
      - ``TRIM_WINDOW``
      - [3:0]
@@ -282,7 +312,7 @@ takes effect on the edge after its write.
    * - 0xB
      - ``BAND_STEP``
      - [7:0]
-     - 145
+     - 100
      - Nominal band step in fine LSBs.
    * - 0xC
      - ``MONITOR_LOW``
@@ -309,6 +339,12 @@ takes effect on the edge after its write.
        2 trim, 3 acquisition, 4 tracking, 5 hold.
 
 The reset value of ``STATUS`` is band 16 in the start mode.
+
+Software that restores stored trim codes writes them before ``RATIO``. The
+write of ``RATIO`` restarts the search, and so does each later write of the
+running N's trim code, so a code written during a search or an acquisition
+never meets a window that was started with the old code. A write of another
+N's code takes no effect until that N is programmed.
 
 Lock time
 ---------

@@ -550,18 +550,18 @@ def table_step(corner, error):
     return round(true_step(dco, 15, 224, True)) + error
 
 
-# every other band at ss and ff and on the wide table, to hold the testbench's run time
+# every third band at ss and ff and on the wide table, to hold the testbench's run time
 @cocotb.test()
 async def band_pairs_ss(dut):
-    await band_pairs(dut, "band_pairs_ss", "ss", range(0, 31, 2), table_step("ss", MOVE_ERROR))
+    await band_pairs(dut, "band_pairs_ss", "ss", range(0, 31, 3), table_step("ss", MOVE_ERROR))
 
 
 @cocotb.test()
 async def band_pairs_ff(dut):
-    await band_pairs(dut, "band_pairs_ff", "ff", range(1, 31, 2), table_step("ff", MOVE_ERROR))
+    await band_pairs(dut, "band_pairs_ff", "ff", range(1, 31, 3), table_step("ff", MOVE_ERROR))
 
 
 @cocotb.test()
 async def band_pairs_wide(dut):
     """The band step at the outer eighth is 185 codes."""
-    await band_pairs(dut, "band_pairs_wide", "wide", range(0, 31, 2), table_step("wide", MOVE_ERROR))
+    await band_pairs(dut, "band_pairs_wide", "wide", range(2, 31, 3), table_step("wide", MOVE_ERROR))
