@@ -41,7 +41,7 @@ OUTER_WIDE = 16
 WIDE_STEP = 160
 VISIT_MARGIN = 16
 VALID_MARGIN = 8
-REPEAT_LIMIT = 4
+REPEAT_LIMIT = 2
 LOCK_WINDOW = 64
 LOCK_WINDOWS = 3
 BALANCE_LIMIT = 16
@@ -672,7 +672,7 @@ class Control:
             x.settling = 0
         if enter_acquire:
             x.phase, x.gear, x.gear_count, x.pin_count, x.slip_sum = GEARING, 0, 0, 0, 0
-        if enter_acquire or (s.mode == ACQUIRE and action not in (None, "repeat")):
+        if enter_acquire or (s.mode == ACQUIRE and action in ("move", "shift", "regear")):
             x.repeats = 0
 
         # lock_det: the quiet last gear that ends acquisition is the first clean window

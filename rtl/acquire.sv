@@ -48,7 +48,7 @@ module acquire (
     localparam int VALID_MARGIN = 8;
     localparam int BALANCE_LIMIT = 16;
     localparam int FINE_SPAN = 4;
-    localparam logic [2:0] REPEAT_LIMIT = 3'd4;
+    localparam logic [2:0] REPEAT_LIMIT = 3'd2;
 
     logic [1:0]        phase;
     logic [1:0]        gear;
@@ -430,7 +430,8 @@ module acquire (
             end
             if (enter || enter_track)
                 settling <= 1'b0;
-            if (enter || (acquiring && action != NONE && action != REPEAT))
+            // the repeats are shared by the whole acquisition, which bounds its length
+            if (enter || (acquiring && (action == MOVE || action == SHIFT || action == REGEAR)))
                 repeats <= 3'd0;
             if (enter) begin
                 phase <= GEARING;
