@@ -140,14 +140,15 @@ The fine LSB is 4096 accumulator LSBs, so the gears integrate 5, 1.25, 0.31
 and 0.08 codes a cycle. Ki_track scales with the units, because the fine LSB
 and the unit step both scale with the ring's capacitance.
 
-The last gear runs again, up to four more times, until one of its 64-cycle
-windows is quiet: the sum of ``bb`` (+1 high, −1 low) within ±16, the fine
+The last gear runs again until one of its 64-cycle windows is quiet, at most
+twice in one acquisition (a band move or a given-up visit starts the count
+again). A window is quiet with the sum of ``bb`` (+1 high, −1 low) within ±16, the fine
 code (the accumulator's MSBs) within ±4 of its value in the window's first
 cycle, and no slip. A quiet last window hands over to tracking and counts as
 the first clean lock window. The repeats take up the phase error left after
 the gears, which the proportional units alone would pull in at only one
-proportional step a cycle. After four repeats the loop hands over anyway,
-with no clean window counted.
+proportional step a cycle. Once both repeats are used the loop hands over
+anyway, with no clean window counted.
 
 During the gears the band moves by one, with the fine code back at mid and
 the gears restarted, in these cases:
@@ -352,8 +353,8 @@ Lock time
 The lock time is taken from reset release to the first assertion of lock after
 which lock holds to the end of the run. The specification allows 40 µs, with
 the trim loaded from its register. The budget counts every step at its longest
-in the sequence above, with one band move during acquisition and both
-neighbours visited.
+in the sequence above, with one band move during acquisition, both neighbours
+visited and two repeats of the last gear for the pull-in.
 
 .. list-table::
    :header-rows: 1
@@ -367,27 +368,35 @@ neighbours visited.
    * - band search, 5 × (4 + 128)
      - 660
      - 13.75
-   * - gears, 4 × 64
-     - 256
-     - 5.33
-   * - one band move and the gears again
-     - 256
-     - 5.33
-   * - upper and lower neighbours, 2 × 3 × 32, and the return, 2 × 32
-     - 256
-     - 5.33
-   * - lock detection, 3 × 64
+   * - gears, 64 + 32 + 32 + 64
      - 192
      - 4.00
+   * - one band move and the gears again
+     - 192
+     - 4.00
+   * - upper and lower neighbours, 2 × (3 × 32 + 64)
+     - 320
+     - 6.67
+   * - return, 32 + 32 + 64
+     - 128
+     - 2.67
+   * - pull-in, two repeats of the last gear
+     - 128
+     - 2.67
+   * - lock detection after the quiet handover, 2 × 64
+     - 128
+     - 2.67
    * - total
-     - 1,644
-     - 34.25
+     - 1,772
+     - 36.92
 
-The margin against 40 µs is 5.75 µs. The neighbour settles start from gear 1,
-whose proportional term of 32 LSB exceeds the error of the nominal step, so
-the loop captures the neighbour's frequency without a slip. The synthetic DCO tables of tt, ss and ff place the true
-step between 123 and 166 LSB, at most 22 LSB from the nominal 145. A second
-band move during acquisition adds 256 cycles and leaves 0.4 µs.
+The margin against 40 µs is 3.08 µs. The pull-in is the time that the phase
+left after the gears takes to come within the quiet window's balance. The last
+gear pulls it in with a digital term of 1 LSB (1.6 to 3 proportional steps)
+besides the units, where tracking has the units alone. If both repeats are
+used and the last window is still not quiet, lock detection needs a third
+window, 64 cycles (1.33 µs) more. A second band move during acquisition adds
+192 cycles.
 
 Timing constraints
 ------------------
@@ -431,9 +440,20 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
        over the last 128 cycles, measured steps within 4 LSB of the table's.
    * - ``measured_steps``
      - Neighbour visits before lock, and the step against the table's.
+   * - ``measured_steps_ss_long``, ``measured_steps_ss_short``
+     - At ss and N = 12, ``BAND_STEP`` 22 codes above and below the table's
+       step at the home code: lock within 40 µs, a step measured within 2
+       codes of the table's.
    * - ``trim_success``
      - Trim at N = 14 (window 2,048) within 4 codes of the table's null, rail
        levels, the stored code, lock after the trim.
+   * - ``trim_kept_through_reset``
+     - A trim at N = 12, then a pulse of ``rst_n`` alone: the stored code on
+       the DAC from the first cycle, and lock.
+   * - ``trim_write_restarts``
+     - During the search a write of ``TRIM_13`` at N = 12 restarts nothing,
+       and a write of ``TRIM_12`` restarts the search, whose whole length
+       follows with the new code on the DAC, then lock.
    * - ``trim_fail_low_end``, ``trim_fail_high_end``
      - Pushing of one sign at both ends: ``trim_fail`` set, the end code with
        the smaller difference kept (0 and 127), rail back at the middle.
@@ -459,9 +479,14 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
    * - ``pinned_no_wrap``
      - ``bb`` held low at band 31 and high at band 0: the accumulator pins,
        the fine code never wraps, ``band_fail`` is set.
-   * - ``band_pairs``
+   * - ``band_pairs_tt``
      - A tracking band move in lock from every band to the next at tt, with
-       the DCO cooled slowly: lock held, phase error within 2 ns.
+       the DCO cooled slowly and the nominal step at its reset value: lock
+       held through the move and its settle, phase error within 2 ns.
+   * - ``band_pairs_ss``, ``band_pairs_ff``, ``band_pairs_wide``
+     - The same from every third band with the ss and ff tables and with a
+       tt table whose band step at code 224 is 185 codes, each with the step
+       set 4 codes longer than the table's, as a measured step may be.
 
 All 26 cases passed with no failed check and no unknown output in the reset
 test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision

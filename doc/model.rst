@@ -157,11 +157,21 @@ Figures
        tones of 0.5 ps from 0.5 to 16 MHz over 65,536 cycles, highest of
        N = 12 to 15. A linearised value is printed beside it only as a check.
 
-The testbench also runs N = 15 through a 20 mVpp supply tone at 30 kHz to
-10 MHz and a 10 mV supply step, each with pushing of +0.2 and −0.2 (the
-pushing limit, because the band table is measured at one DAC code), and a
-warm-up of 10 °C in 1 ms. It prints whether lock held with one divider edge a
-cycle, and the largest error.
+The testbench also runs N = 15 through a 20 mVpp supply tone at 8 points a
+decade from 30 kHz and at 10 MHz, and through a 10 mV supply step, each with
+pushing of +0.2 and −0.2 (the pushing limit, because the band table is
+measured at one DAC code), and a warm-up of 10 °C in 1 ms. Each run starts
+from reset and is judged from cycle 2,400 on. It prints whether lock held with
+one divider edge a cycle, the cycles with any other count (``supply_slips``)
+and the largest error.
+
+The lock time of the longest path is taken apart from ``lock_us``. At each N
+the target is placed at the mid-code frequency of the band nearest it and one
+search count (1/128) above it, where the search may end in either of two
+bands and the loop then moves a band, visits both neighbours or both. Each
+target runs with 20 seeds for 2,400 cycles, and ``lock_forced_us`` is the
+longest lock of the 160 runs, or ``lock_forced_unlocked`` counts the runs
+that did not lock.
 
 Results
 -------
