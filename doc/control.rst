@@ -142,9 +142,9 @@ and the unit step both scale with the ring's capacitance.
 
 The last gear runs again until one of its 64-cycle windows is quiet, at most
 twice in one acquisition (a band move or a given-up visit starts the count
-again). A window is quiet with the sum of ``bb`` (+1 high, −1 low) within ±16, the fine
-code (the accumulator's MSBs) within ±4 of its value in the window's first
-cycle, and no slip. A quiet last window hands over to tracking and counts as
+again). A window is quiet when the sum of ``bb`` (+1 high, −1 low) lies
+within ±16, the fine code (the accumulator's MSBs) stays within ±4 of its
+value in the window's first cycle, and no slip is counted. A quiet last window hands over to tracking and counts as
 the first clean lock window. The repeats take up the phase error left after
 the gears, which the proportional units alone would pull in at only one
 proportional step a cycle. Once both repeats are used the loop hands over
@@ -398,6 +398,14 @@ used and the last window is still not quiet, lock detection needs a third
 window, 64 cycles (1.33 µs) more. A second band move during acquisition adds
 192 cycles.
 
+The ``model`` testbench forces the longest paths at each corner with the
+target at a band's mid-code frequency and one search count above it, at
+N = 12 to 15 with 20 seeds each. On revision 333855e every run locked, the
+longest after 37.02 µs at tt, 35.06 µs at ss and 39.69 µs at ff. The ff run
+gave up a neighbour visit on a slip and ran the gears again at home, a path
+that the budget does not count, and then took eight tracking windows to pass
+three clean ones (design notes, Phase-domain model).
+
 Timing constraints
 ------------------
 
@@ -488,9 +496,9 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
        tt table whose band step at code 224 is 185 codes, each with the step
        set 4 codes longer than the table's, as a measured step may be.
 
-All 26 cases passed with no failed check and no unknown output in the reset
+All 33 cases passed with no failed check and no unknown output in the reset
 test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision
-0c9666d, 105 s of CPU time). The lock times below come from the RTL and the
+69c76a9, 144.6 s of CPU time). The lock times below come from the RTL and the
 twin around the model's synthetic DCO tables, so they are model figures. N is
 written in the first cycle where it is not 12.
 
@@ -503,24 +511,28 @@ written in the first cycle where it is not 12.
      - N = 14
      - N = 15
    * - tt table
-     - 28.25
-     - 27.15
-     - 27.15
-     - 27.81
+     - 26.92
+     - 30.62
+     - 31.25
+     - 26.48
    * - ss table
      - 26.92
      - 27.69
-     - 27.15
+     - 30.60
      - 27.69
    * - ff table
-     - 27.58
-     - 28.48
+     - 27.79
+     - 27.94
      - 26.48
-     - 27.15
+     - 27.94
 
-In the same run the phase error held within 14.3 ps over the last 128 cycles
+In the same run the phase error held within 14.8 ps over the last 128 cycles
 of every lock case, the trim at tt kept code 56 against the table's null at
-55.0, and the loop relocked 514 cycles after a lost divider cycle.
+55.0, and the loop relocked 322 cycles after a lost divider cycle. At ss the
+steps measured with the nominal step 22 codes long and short were 140.0 and
+140.1 codes. The trim of 128-cycle windows stored code 47, which the DAC held
+through the pulse of ``rst_n``, and the loop locked after 26.92 µs. Every band
+pair held lock within 2 ns.
 
 Icarus 13 takes no array parameters, packed or unpacked, so the testbench
 replaces ``rtl/gain_lookup.sv`` by a case statement that

@@ -270,7 +270,8 @@ the pending list of the sign-off (``signoff/pending``).
        detector with no hold window.
      - Model tone sweep from 30 kHz to 1 MHz at eight points a decade and on
        to 10 MHz, pushing 0.2, every corner, no slip and phase under 8 ns.
-     - pending
+     - open: ``KI_UNIT`` 20 kept, ``model`` slips at 53 kHz at tt
+       (design notes, Control logic)
    * - 26
      - The lock budget has no time for pulling the phase in at the start of
        tracking. The ff model took 50.9 us at N = 13 with a swing of 1.7 ns
@@ -281,7 +282,7 @@ the pending list of the sign-off (``signoff/pending``).
        enters the budget.
      - Model lock at every corner and N, with the worst path forced over 20
        seeds, every run within 40 us.
-     - pending
+     - covered (``model`` ``lock_forced_us``, longest 39.69 us at ff)
    * - 27
      - At ss the gear integral steps, derived from the tracking integral,
        scale with the few units there. A neighbour visit with the nominal
@@ -293,7 +294,8 @@ the pending list of the sign-off (``signoff/pending``).
        quiet last window.
      - Logic cases ``band_pairs`` with the ss and ff tables and
        ``measured_steps`` at ss.
-     - pending
+     - covered (``logic`` cases ``band_pairs_ss``, ``band_pairs_ff``,
+       ``measured_steps_ss_*``)
    * - 28
      - A unit sized for four units at tt leaves ff needing 8 to 10 units
        where it has seven, so the effective step spreads 1.78 times.
@@ -312,7 +314,7 @@ the pending list of the sign-off (``signoff/pending``).
        an estimate.
      - Model ``jitter_ps`` at each corner with the measured window and the
        modulator on.
-     - pending
+     - covered (budget in the model reference)
    * - 30
      - After a tracking band move at small overlap the fine code lands two
        codes from the outer eighth, within reach of the settle's term, which
@@ -321,7 +323,7 @@ the pending list of the sign-off (``signoff/pending``).
      - The move is tested on the accumulator's top bits outside a settle,
        with a wider threshold where the band step is large.
      - Logic case ``band_pairs`` with a band step of 185 codes.
-     - pending
+     - covered (``logic`` case ``band_pairs_wide``)
    * - 31
      - The stored trim codes reset with ``rst_n``, from which lock is timed,
        and a trim write during the search is not seen.
@@ -330,4 +332,5 @@ the pending list of the sign-off (``signoff/pending``).
        N's trim restarts the search.
      - Logic cases that trim, pulse ``rst_n`` and lock with the stored code,
        and that write a trim during the search.
-     - pending
+     - covered (``logic`` cases ``trim_kept_through_reset``,
+       ``trim_write_restarts``)

@@ -167,8 +167,8 @@ and the largest error.
 
 The lock time of the longest path is taken apart from ``lock_us``. At each N
 the target is placed at the mid-code frequency of the band nearest it and one
-search count (1/128) above it, where the search may end in either of two
-bands and the loop then moves a band, visits both neighbours or both. Each
+search count (1/128) above it. There the search's count of ±1 decides between
+two bands, and the gears may move the band and visit both neighbours. Each
 target runs with 20 seeds for 2,400 cycles, and ``lock_forced_us`` is the
 longest lock of the 160 runs, or ``lock_forced_unlocked`` counts the runs
 that did not lock.
@@ -187,36 +187,104 @@ Results
      - ff
    * - ``jitter_ps``
      - ≤ 15
-     - 6.63
-     - 8.96
-     - 4.24
+     - 6.11
+     - 8.10
+     - 4.86
    * - ``lock_us``
      - ≤ 40
-     - 27.6
-     - 34.7
-     - 50.9 (missed)
+     - 30.48
+     - 30.92
+     - 30.90
+   * - ``lock_forced_us``
+     - ≤ 40 (no row)
+     - 37.02
+     - 35.06
+     - 39.69
    * - ``spur_dbc``
      - ≤ −35
-     - −95.4
-     - −84.4
-     - −57.4
+     - −86.9
+     - −82.1
+     - −78.3
    * - ``bw_mhz``
      - ≤ 4.8, 2.4 to 3.6 at tt
-     - 5.48 (missed)
-     - 7.41 (missed)
-     - 5.00 (missed)
+     - 5.98 (missed)
+     - 6.22 (missed)
+     - 4.78
+   * - ``supply_slips``
+     - 0 (no row)
+     - 2
+     - 0
+     - 0
+   * - ``supply_error_ps``
+     - 8,000 (no row)
+     - 6,934 where no slip
+     - 8,271
+     - 9,190
 
 The figures are from ``signoff sim signoff/cuave.toml model --corner C
---samples 0`` on revision b0bbec9, each on the schematics with estimated wire
-loads. Every figure is the model's, and the jitter is an estimate from device
-noise. At ff the lock took 50.9 µs at N = 13 and 42.5 µs at N = 12, against
-26.9 and 28.2 µs at N = 14 and 15 (design notes, Phase-domain model). In every
-supply run lock held with one divider edge a cycle, and the largest error,
-6.9 ns at tt for a 100 kHz tone, comes from the integral path slewing against
-the pushing bound. The warm-up held lock with at most 34 ps of error.
+--samples 0`` on revision 333855e, each on the schematics with estimated wire
+loads, with the uniform gain table of four units and ``KI_UNIT`` 20. Every
+figure is the model's, and the jitter is an estimate from device noise. Every
+one of the 160 forced runs at each corner locked, and the longest, 39.69 µs
+at ff and N = 12, took a band move, a visit to the upper neighbour and a
+visit to the lower one that slipped, so the gears ran again at home. The tt
+supply runs slipped once at 53.3 kHz with pushing of each sign, and the
+largest errors elsewhere came at 71.1 kHz. Every 10 mV step held lock (at
+most 1.94 ns), and every warm-up held lock within 28 ps. The testbench took
+7.3, 8.1 and 8.9 CPU minutes at tt, ss and ff, of which the model's runs took
+52 to 80 s and the block runs the rest.
 
 The bandwidth misses its rows because the core's single proportional
-capacitor gives a step of 2.5e-4 to 3.1e-4 at tt, where the model puts the
+capacitor gives a step of 2.4e-4 to 3.0e-4 at tt, where the model puts the
 target at 1.5e-4 (design notes, Phase-domain model). ``doc/phase_noise.png``
 shows the output's phase noise by source at tt, made by
 ``doc/phase_noise.py`` from a ``model`` run folder.
+
+Jitter budget
+-------------
+
+The jitter of the output is set by the loop's own deterministic motion, not by
+the device noise. The budget below repeats each model run of ``jitter_ps``
+with one source at a time, on the tables, noise and detector of the runs
+above. A source's share is the rise in quadrature over the run with no random
+source, and every figure is an estimate. The random sources also move the
+limit cycle, so a share can come out as zero, and the shares do not add up
+to the total exactly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Source (ps rms, N = 12 to 15)
+     - tt
+     - ss
+     - ff
+     - Taken from
+   * - limit cycle, modulator and the detector's metastable width
+     - 5.5 to 6.1
+     - 6.8 to 8.2
+     - 3.6 to 4.7
+     - runs with no random source
+   * - DCO device noise
+     - 0 to 2.8
+     - 0 to 2.6
+     - 0.8 to 1.9
+     - DCO noise alone, from ``.noise`` and the ISF
+   * - reference (assumed crystal)
+     - 0 to 0.5
+     - 0 to 0.9
+     - 0 to 0.3
+     - crystal jitter alone
+   * - total
+     - 5.6 to 6.1
+     - 7.4 to 8.1
+     - 3.9 to 4.9
+     - every source (``jitter_ps``)
+
+The plan budgeted 4 ps for the limit cycle, 1.5 ps for the modulator and 6 ps
+for the DCO. The deterministic part alone now takes 3.6 to 8.2 ps, because
+the fine LSB is 0.75 to 1.9 proportional steps at four units and the detector
+keeps its decision inside a width of 8 to 14 ps, while the DCO's walk is well
+below its share. The divider's, buffers' and DAC's own noise is not in the
+model. These runs were scratch runs of ``model/loop.py`` with 32,768 cycles
+after 4,400, one seed at each N.
