@@ -190,3 +190,49 @@ def test_lock_within_40_us(corner, n):
 
 def test_accumulator_starts_at_mid():
     assert Control(units=UNIFORM).dlf.accumulator == MID
+
+
+# gears, trim registers
+
+def test_gear_gains_fall_by_four_in_fine_codes():
+    settings = control.RESET_VALUES[control.GEAR_SETTINGS]
+    gains = [control.gear_gains(settings, gear) for gear in range(4)]
+    assert gains == [(64, 20480), (16, 5120), (4, 1280), (1, 320)]
+    # the integral step of gear 0 is five fine codes a cycle
+    assert gains[0][1] == 5 << control.FRACTION_BITS
+    assert control.gear_gains((63 << 10) | (1 << 8) | 200, 3) == (25, (63 << 9) >> 3)
+
+
+def test_gear_gains_do_not_follow_the_units():
+    steps = []
+    for units in (1, 7):
+        logic = Control(units=[units] * 32)
+        run(logic, 24 + 5 * 132 + 1)
+        assert logic.state.mode == ACQUIRE and logic.state.gear == 0
+        before = logic.dlf.accumulator
+        logic.cycle(0, 24 + 5 * 132 + 1)
+        steps.append(logic.dlf.accumulator - before)
+    assert steps == [20480, 20480]
+
+
+def test_trim_codes_survive_rst_n_but_not_power_on():
+    logic = Control(units=UNIFORM)
+    logic.write(control.TRIM_12 + 1, 33)
+    logic.cycle(0, 0)
+    assert logic.read(control.TRIM_12 + 1) == 33
+    logic.reset()
+    assert logic.read(control.TRIM_12 + 1) == 33 and logic.read(RATIO) == 12
+    assert Control(units=UNIFORM).read(control.TRIM_12 + 1) == 64
+
+
+def test_trim_write_restarts_only_for_the_programmed_ratio():
+    logic = Control(units=UNIFORM)
+    run(logic, 100)
+    logic.write(control.TRIM_12 + 1, 40)
+    logic.cycle(0, 100)
+    assert not logic.state.restart
+    logic.write(control.TRIM_12, 50)
+    logic.cycle(0, 101)
+    assert logic.state.restart
+    outputs = logic.cycle(0, 102)
+    assert logic.state.mode == SEARCH and logic.state.search_count == 0 and outputs.dac == 50
