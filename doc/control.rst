@@ -54,7 +54,8 @@ Ports
      - Buffered reference clock.
    * - ``por_n``
      - in
-     - Power-on reset of the trim registers alone, asynchronous.
+     - Power-on reset of the trim registers alone, asynchronous, released
+       synchronously to ``clk_ref`` like ``rst_n``.
    * - ``rst_n``
      - in
      - Asynchronous reset of everything else, released synchronously to

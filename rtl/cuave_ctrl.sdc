@@ -20,9 +20,9 @@ set_false_path -from [get_clocks clk_ref] -to [get_clocks div]
 set_input_delay -clock clk_ref -clock_fall -max 0.335 [get_ports bb]
 set_input_delay -clock clk_ref -clock_fall -min 0.0 [get_ports bb]
 
-# rst_n is released synchronously to clk_ref by the chip's reset controller
-set_input_delay -clock clk_ref -max 6.25 [get_ports rst_n]
-set_input_delay -clock clk_ref -min 0.0 [get_ports rst_n]
+# rst_n and por_n are released synchronously to clk_ref by the chip's reset controller
+set_input_delay -clock clk_ref -max 6.25 [get_ports {rst_n por_n}]
+set_input_delay -clock clk_ref -min 0.0 [get_ports {rst_n por_n}]
 
 # register port, 30 % of the period each way
 set_input_delay -clock clk_ref -max 6.25 [get_ports {addr[*] wdata[*] we}]
