@@ -178,7 +178,8 @@ slips or holds its accumulator at an end for 32 cycles is given up at once,
 and the loop returns to its band and runs the gears again. The lower
 neighbour follows the upper one the same way, and the loop returns to its
 band with its accumulator and settles in gears 1 to 3 (32, 32 and 64
-cycles), repeating the last gear until quiet as above. A neighbour is
+cycles), repeating the last gear until quiet as above. A slip during the
+return runs the gears again from gear 0. A neighbour is
 visited only where its expected code lies 16 codes or more inside the range.
 A step that could not be measured takes the other neighbour's, and if neither
 was measured the nominal step stands and status bit 4 is set.
