@@ -112,8 +112,7 @@ proportional units is read from the gain table at that band.
 
 Acquisition runs four gears from the fine code at mid. Each gear adds a
 digital proportional term to the fine code and an integral step to the
-accumulator, and both fall by the same power of two from gear to gear, so
-every gear pulls the accumulator in with the same time constant. Both are
+accumulator, and both fall by the same power of two from gear to gear. Both are
 counted in fine codes and do not depend on the units, because the errors
 that the gears absorb (the search's count, the band step) are counted in
 codes too.

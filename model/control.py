@@ -109,11 +109,8 @@ def sign(value):
 
 
 def gear_gains(settings, gear):
-    """Proportional term (fine LSBs) and integral step (accumulator LSBs) of a gear.
-
-    Both fall by the same power of two from gear to gear, so every gear pulls
-    the accumulator in with the same time constant.
-    """
+    """Proportional term (fine LSBs) and integral step (accumulator LSBs) of a gear,
+    both falling by the same power of two from gear to gear."""
     kp_start, shift, ki_start = settings & 0xFF, (settings >> 8) & 0x3, settings >> 10
     return kp_start >> (shift * gear), min((ki_start << 9) >> (shift * gear), KI_TOP)
 
