@@ -42,6 +42,9 @@ WIDE_STEP = 160
 VISIT_MARGIN = 16
 VALID_MARGIN = 8
 REPEAT_LIMIT = 2
+RUN_LIMIT = 32
+RUN_KP = 4
+RUN_REST = 64
 LOCK_WINDOW = 64
 LOCK_WINDOWS = 3
 BALANCE_LIMIT = 16
@@ -230,6 +233,10 @@ class State:
     gear_code: int = 0
     gear_steady: int = 0
     repeats: int = 0
+    last_bb: int = 0
+    run_length: int = 0
+    rest: int = 0
+    boosting: int = 0
     home_band: int = BAND_MID
     home_accumulator: int = MID
     up_step: int = 0
@@ -355,6 +362,15 @@ class Control:
         nominal_step = nominal << FRACTION_BITS
         step_up = s.up_step if s.up_valid else s.down_step if s.down_valid else nominal_step
         step_down = s.down_step if s.down_valid else s.up_step if s.up_valid else nominal_step
+
+        # In lock a run of equal decisions longer than the limit cycle's means
+        # the phase is slewing, and a digital term helps the units until the
+        # run ends. A rest follows, so that the term's own overshoot cannot
+        # start the next one.
+        run_length = min(s.run_length + 1, RUN_LIMIT) if bb == s.last_bb else 1
+        boost = run_length == RUN_LIMIT and s.rest == 0 and bool(s.lock)
+        x.last_bb, x.run_length, x.boosting = bb, run_length, int(boost)
+        x.rest = RUN_REST if s.boosting and not boost else max(s.rest - 1, 0)
 
         # commands take precedence over every mode
         restart = bool(s.restart or s.trim_request)
@@ -549,6 +565,7 @@ class Control:
                 ki, kp = gear_ki, gear_kp
             else:
                 ki = min(ki_track, KI_TOP)
+                kp = RUN_KP if boost else 0
             if track_move and not loss:
                 load, preset_value = True, track_preset
 

@@ -13,6 +13,7 @@ module acquire (
     input  logic        tracking,
     input  logic        enter_track,
     input  logic        loss,
+    input  logic        lock,
 
     input  logic        bb,
     input  logic [4:0]  delta,
@@ -49,6 +50,9 @@ module acquire (
     localparam int BALANCE_LIMIT = 16;
     localparam int FINE_SPAN = 4;
     localparam logic [2:0] REPEAT_LIMIT = 3'd2;
+    localparam logic [5:0] RUN_LIMIT = 6'd32;
+    localparam logic [7:0] RUN_KP = 8'd4;
+    localparam logic [6:0] RUN_REST = 7'd64;
 
     logic [1:0]        phase;
     logic [1:0]        gear;
@@ -263,6 +267,19 @@ module acquire (
             target_band = moved_band[4:0];
     end
 
+    // In lock a run of equal decisions longer than the limit cycle's means the
+    // phase is slewing, and a digital term helps the units until the run ends.
+    // A rest follows, so that the term's own overshoot cannot start the next one.
+    logic       last_bb;
+    logic [5:0] run_length;
+    logic [5:0] run_next;
+    logic [6:0] rest;
+    logic       boosting;
+    logic       boost;
+
+    assign run_next = bb != last_bb ? 6'd1 : run_length == RUN_LIMIT ? RUN_LIMIT : run_length + 6'd1;
+    assign boost    = run_next == RUN_LIMIT && rest == 7'd0 && lock;
+
     // loop filter controls while acquiring or tracking
     logic [15:0] ki_gear;
     logic [7:0]  kp_gear;
@@ -286,6 +303,7 @@ module acquire (
                 kp = kp_gear;
             end else begin
                 ki = ki_track > 19'hffff ? 16'hffff : ki_track[15:0];
+                kp = boost ? RUN_KP : 8'd0;
             end
             load = (track_up || track_down) && !loss;
             target = track_target;
@@ -305,6 +323,10 @@ module acquire (
             gear_code <= 8'd0;
             gear_steady <= 1'b0;
             repeats <= 3'd0;
+            last_bb <= 1'b0;
+            run_length <= 6'd0;
+            rest <= 7'd0;
+            boosting <= 1'b0;
             home_band <= 5'd16;
             home_accumulator <= MID;
             up_step <= 20'd0;
@@ -317,6 +339,10 @@ module acquire (
             moved_up <= 1'b0;
             band_fail <= 1'b0;
         end else begin
+            last_bb <= bb;
+            run_length <= run_next;
+            boosting <= boost;
+            rest <= boosting && !boost ? RUN_REST : rest == 7'd0 ? 7'd0 : rest - 7'd1;
             if (restart) begin
                 band_fail <= 1'b0;
             end else if (preset) begin

@@ -236,3 +236,53 @@ def test_trim_write_restarts_only_for_the_programmed_ratio():
     assert logic.state.restart
     outputs = logic.cycle(0, 102)
     assert logic.state.mode == SEARCH and logic.state.search_count == 0 and outputs.dac == 50
+
+
+def locked_at_mid():
+    logic = Control(units=UNIFORM)
+    preset(logic)
+    count = 1
+    for k in range(1, 300):
+        logic.cycle(k % 2, count)
+        count += 1
+    assert logic.outputs().lock
+    return logic, count
+
+
+def fine_offsets(logic, count, bits):
+    """Fine code less the accumulator's MSBs and carry-free code, cycle by cycle."""
+    offsets = []
+    for bit in bits:
+        base = logic.dlf.accumulator >> control.FRACTION_BITS
+        fine = logic.cycle(bit, count).fine
+        offsets.append(fine - base)
+        count += 1
+    return offsets, count
+
+
+def test_long_run_in_lock_adds_a_digital_term_until_it_ends():
+    logic, count = locked_at_mid()
+    offsets, count = fine_offsets(logic, count, [0] + [1] * 40 + [0])
+    # bb high asks for a faster DCO, a lower code; the modulator's carry adds at most one
+    limit = control.RUN_LIMIT
+    assert all(0 <= offset <= 1 for offset in offsets[:limit])
+    assert all(-control.RUN_KP <= offset <= 1 - control.RUN_KP for offset in offsets[limit:41])
+    assert 0 <= offsets[41] <= 1
+
+
+def test_digital_term_rests_after_a_run():
+    logic, count = locked_at_mid()
+    _, count = fine_offsets(logic, count, [0] + [1] * 40 + [0])
+    # a second long run inside the rest gets no term, one after it does
+    offsets, count = fine_offsets(logic, count, [0] * (control.RUN_REST - 2))
+    assert all(0 <= offset <= 1 for offset in offsets)
+    offsets, count = fine_offsets(logic, count, [0] * 40)
+    assert any(offset >= control.RUN_KP for offset in offsets)
+
+
+def test_no_digital_term_without_lock():
+    logic = Control(units=UNIFORM)
+    preset(logic)
+    offsets, _ = fine_offsets(logic, 1, [1] * 60)
+    assert not logic.outputs().lock
+    assert all(0 <= offset <= 1 for offset in offsets)

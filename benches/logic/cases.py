@@ -463,6 +463,34 @@ async def lock_windows(dut):
 
 
 @cocotb.test()
+async def slew_term(dut):
+    """In lock, a run of equal decisions as long as the limit adds the digital term until it
+    ends, and a second long run within the rest gets none."""
+    await start_clock(dut)
+    harness = Harness(dut, "slew_term")
+    await preset_start(harness)
+    locked = 3 + 4 * 64
+    run = 40
+    bits = [k % 2 for k in range(locked)] + [0] + [1] * run + [0] * (control.RUN_REST // 2) + [1] * 80
+    edges = directed_edges(len(bits) + 2, lambda k: 5000, 0, 5)
+    await directed(harness, edges, bits)
+    history = harness.history
+    boosted = [step.cycle for step in history if step.state.boosting]
+    lock_at = next((step.cycle for step in history if step.outputs.lock), None)
+    harness.check(lock_at is not None and lock_at < locked, f"lock at cycle {lock_at}")
+    # a directed bit reaches the logic two cycles after its index; the term holds from the
+    # run's 32nd decision to its last, then rests, then holds again
+    first = locked + 3
+    expected = list(range(first + control.RUN_LIMIT - 1, first + run))
+    harness.check(boosted[:len(expected)] == expected,
+                  f"term at cycles {boosted[:1]} to {boosted[len(expected) - 1:len(expected)]}, "
+                  f"expected {expected[0]} to {expected[-1]}")
+    later = boosted[len(expected):]
+    harness.check(bool(later) and later[0] > first + run + control.RUN_REST, f"term again at {later[:1]}")
+    record(harness, term_cycles=len(boosted))
+
+
+@cocotb.test()
 async def pinned_no_wrap(dut):
     """bb held at one level pins the accumulator; the fine code never wraps."""
     await start_clock(dut)
