@@ -131,9 +131,9 @@ codes too.
      - 64, 16, 4, 1 and 20480, 5120, 1280, 320
      - 64, 32, 32, 64
    * - tracking
-     - 0
+     - 0, or 4 in a long run in lock
      - Ki_track = ``prop`` · ``KI_UNIT``
-     - 0 and 20 a unit
+     - 20 a unit
      -
 
 The fine LSB is 4096 accumulator LSBs, so the gears integrate 5, 1.25, 0.31
@@ -183,7 +183,14 @@ visited only where its expected code lies 16 codes or more inside the range.
 A step that could not be measured takes the other neighbour's, and if neither
 was measured the nominal step stands and status bit 4 is set.
 
-Tracking uses only the analog proportional units and Ki_track. A fine code
+Tracking uses the analog proportional units and Ki_track. In lock, a run of
+32 equal decisions adds a digital term of 4 fine LSB in the sense of ``bb``
+from its 32nd decision until the run ends, and no term follows for the next
+64 cycles. The loop's own limit cycle gives runs of up to 30 decisions,
+while a phase that the integral cannot hold, as under a supply tone near
+50 kHz with pushing at its limit, holds ``bb`` for hundreds of cycles. The
+term is about as large as the frequency swing of such a tone, and the rest
+keeps its overshoot from starting another term at once. A fine code
 that enters the outer eighth moves the band by one, shifts the accumulator by
 the measured step (its fraction kept) and settles in gears 1 to 3 of 64
 cycles each, with lock kept asserted. The settle measures the step again at
@@ -485,6 +492,10 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
    * - ``lock_windows``
      - A window with a ``bb`` sum of 40 delays lock to the end of the third
        clean window after it.
+   * - ``slew_term``
+     - In lock, 40 equal decisions: the digital term from the 32nd to the
+       last, none in a second long run within the rest, and the term again
+       after it.
    * - ``pinned_no_wrap``
      - ``bb`` held low at band 31 and high at band 0: the accumulator pins,
        the fine code never wraps, ``band_fail`` is set.
