@@ -408,7 +408,7 @@ window, 64 cycles (1.33 µs) more. A second band move during acquisition adds
 
 The ``model`` testbench forces the longest paths at each corner with the
 target at a band's mid-code frequency and one search count above it, at
-N = 12 to 15 with 20 seeds each. On revision 333855e every run locked, the
+N = 12 to 15 with 20 seeds each. On revision 06af698 every run locked, the
 longest after 37.02 µs at tt, 35.06 µs at ss and 39.69 µs at ff. The ff run
 gave up a neighbour visit on a slip and ran the gears again at home, a path
 that the budget does not count, and then took eight tracking windows to pass
@@ -508,9 +508,9 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
        tt table whose band step at code 224 is 185 codes, each with the step
        set 4 codes longer than the table's, as a measured step may be.
 
-All 33 cases passed with no failed check and no unknown output in the reset
+All 34 cases passed with no failed check and no unknown output in the reset
 test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision
-69c76a9, 144.6 s of CPU time). The lock times below come from the RTL and the
+06af698, 107.3 s of CPU time, user and system). The lock times below come from the RTL and the
 twin around the model's synthetic DCO tables, so they are model figures. N is
 written in the first cycle where it is not 12.
 

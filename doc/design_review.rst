@@ -270,8 +270,7 @@ the pending list of the sign-off (``signoff/pending``).
        detector with no hold window.
      - Model tone sweep from 30 kHz to 1 MHz at eight points a decade and on
        to 10 MHz, pushing 0.2, every corner, no slip and phase under 8 ns.
-     - open: ``KI_UNIT`` 20 kept, ``model`` slips at 53 kHz at tt
-       (design notes, Control logic)
+     - covered (``model`` supply runs, a digital term on long runs in lock)
    * - 26
      - The lock budget has no time for pulling the phase in at the start of
        tracking. The ff model took 50.9 us at N = 13 with a swing of 1.7 ns

@@ -212,27 +212,27 @@ Results
      - 4.78
    * - ``supply_slips``
      - 0 (no row)
-     - 2
+     - 0
      - 0
      - 0
    * - ``supply_error_ps``
      - 8,000 (no row)
-     - 6,934 where no slip
-     - 8,271
-     - 9,190
+     - 1,508
+     - 1,401
+     - 1,780
 
 The figures are from ``signoff sim signoff/cuave.toml model --corner C
---samples 0`` on revision 333855e, each on the schematics with estimated wire
-loads, with the uniform gain table of four units and ``KI_UNIT`` 20. Every
-figure is the model's, and the jitter is an estimate from device noise. Every
-one of the 160 forced runs at each corner locked, and the longest, 39.69 µs
-at ff and N = 12, took a band move, a visit to the upper neighbour and a
-visit to the lower one that slipped, so the gears ran again at home. The tt
-supply runs slipped once at 53.3 kHz with pushing of each sign, and the
-largest errors elsewhere came at 71.1 kHz. Every 10 mV step held lock (at
-most 1.94 ns), and every warm-up held lock within 28 ps. The testbench took
-7.3, 8.1 and 8.9 CPU minutes at tt, ss and ff, of which the model's runs took
-52 to 80 s and the block runs the rest.
+--samples 0`` on revision 06af698 (tt on 27e794d, which differs only in
+documents), each on the schematics with estimated wire loads, with the
+uniform gain table of four units and ``KI_UNIT`` 20. Every figure is the
+model's, and the jitter is an estimate from device noise. Every one of the
+160 forced runs at each corner locked, and the longest, 39.69 µs at ff and
+N = 12, took a band move, a visit to the upper neighbour and a visit to the
+lower one that slipped, so the gears ran again at home. Every supply tone
+held lock with no slip, the largest errors at 168.7 and 225 kHz, every 10 mV
+step held lock within 0.62 ns, and every warm-up within 28 ps. The testbench
+took 7.7, 6.5 and 6.1 CPU minutes (user and system) at tt, ss and ff, of
+which the model's runs took 50 to 87 s and the block runs the rest.
 
 The bandwidth misses its rows because the core's single proportional
 capacitor gives a step of 2.4e-4 to 3.0e-4 at tt, where the model puts the
