@@ -144,11 +144,11 @@ The last gear runs again until one of its 64-cycle windows is quiet, at most
 twice in one acquisition (a band move or a given-up visit starts the count
 again). A window is quiet when the sum of ``bb`` (+1 high, −1 low) lies
 within ±16, the fine code (the accumulator's MSBs) stays within ±4 of its
-value in the window's first cycle, and no slip is counted. A quiet last window hands over to tracking and counts as
-the first clean lock window. The repeats take up the phase error left after
-the gears, which the proportional units alone would pull in at only one
-proportional step a cycle. Once both repeats are used the loop hands over
-anyway, with no clean window counted.
+value in the window's first cycle, and no slip is counted. A quiet last
+window hands over to tracking and counts as the first clean lock window. The
+repeats take up the phase error left after the gears, which the proportional
+units alone would pull in at only one proportional step a cycle. Once both
+repeats are used the loop hands over anyway, with no clean window counted.
 
 During the gears the band moves by one, with the fine code back at mid and
 the gears restarted, in these cases:
@@ -178,8 +178,8 @@ and the loop returns to its band and runs the gears again. The lower
 neighbour follows the upper one the same way, and the loop returns to its
 band with its accumulator and settles in gears 1 to 3 (32, 32 and 64
 cycles), repeating the last gear until quiet as above. A slip during the
-return runs the gears again from gear 0. A neighbour is
-visited only where its expected code lies 16 codes or more inside the range.
+return runs the gears again from gear 0. A neighbour is visited only where
+its expected code lies 16 codes or more inside the range.
 A step that could not be measured takes the other neighbour's, and if neither
 was measured the nominal step stands and status bit 4 is set.
 
@@ -190,9 +190,10 @@ from its 32nd decision until the run ends, and no term follows for the next
 while a phase that the integral cannot hold, as under a supply tone near
 50 kHz with pushing at its limit, holds ``bb`` for hundreds of cycles. The
 term is about as large as the frequency swing of such a tone, and the rest
-keeps its overshoot from starting another term at once. A fine code
-that enters the outer eighth moves the band by one, shifts the accumulator by
-the measured step (its fraction kept) and settles in gears 1 to 3 of 64
+keeps its overshoot from starting another term at once.
+
+A fine code that enters the outer eighth moves the band by one, shifts the
+accumulator by the measured step (its fraction kept) and settles in gears 1 to 3 of 64
 cycles each, with lock kept asserted. The settle measures the step again at
 the code where it was needed, and the new step replaces the old one only if
 the settle's last window was quiet. The rule reads the accumulator's MSBs,
@@ -206,7 +207,7 @@ Lock
 ----
 
 ``lock_det`` runs in tracking over windows of 64 cycles. A window is clean
-when it meets the quiet rule above. Lock is asserted at the end of the third
+when its ``bb`` sum and fine code meet the quiet rule above. Lock is asserted at the end of the third
 clean window in a row, counting the quiet last gear that ended acquisition,
 so lock comes 128 cycles after the handover at the earliest.
 
