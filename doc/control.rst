@@ -52,10 +52,14 @@ Ports
    * - ``clk_ref``
      - in
      - Buffered reference clock.
+   * - ``por_n``
+     - in
+     - Power-on reset of the trim registers alone, asynchronous, released
+       synchronously to ``clk_ref`` like ``rst_n``.
    * - ``rst_n``
      - in
-     - Asynchronous reset, released synchronously to ``clk_ref`` by the chip's
-       reset controller.
+     - Asynchronous reset of everything else, released synchronously to
+       ``clk_ref`` by the chip's reset controller.
    * - ``bb``
      - in
      - Retimed detector bit, high when the reference leads. It changes after
@@ -106,9 +110,12 @@ the DCO is fast, so the bit (more capacitance) is kept. The search ends in the
 band whose mid-code frequency lies just above the target, and the number of
 proportional units is read from the gain table at that band.
 
-Acquisition runs four gears of 64 cycles from the fine code at mid. Each gear
-adds a digital proportional term to the fine code and a larger integral step,
-and both fall gear by gear to the tracking gains.
+Acquisition runs four gears from the fine code at mid. Each gear adds a
+digital proportional term to the fine code and an integral step to the
+accumulator, and both fall by the same power of two from gear to gear. Both are
+counted in fine codes and do not depend on the units, because the errors
+that the gears absorb (the search's count, the band step) are counted in
+codes too.
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +123,32 @@ and both fall gear by gear to the tracking gains.
    * - Phase
      - Proportional term (fine LSB)
      - Integral step (accumulator LSB a cycle)
-     - Default at 4 units
+     - Default
+     - Cycles
    * - gear g (0 to 3)
-     - ``kp_start`` >> g
-     - Ki_track << (``ki_shift`` · (4 − g))
-     - 64, 32, 16, 8 and 20480, 5120, 1280, 320
+     - ``kp_start`` >> (``gear_shift`` · g)
+     - (``ki_start`` · 512) >> (``gear_shift`` · g)
+     - 64, 16, 4, 1 and 20480, 5120, 1280, 320
+     - 64, 32, 32, 64
    * - tracking
-     - 0
+     - 0, or 4 in a long run in lock
      - Ki_track = ``prop`` · ``KI_UNIT``
-     - 0 and 80
+     - 20 a unit
+     -
 
-The fine LSB is 4096 accumulator LSBs. The integral step and the analog
-proportional step both scale with the units, because the fine LSB and the unit
-step both scale with the ring's capacitance.
+The fine LSB is 4096 accumulator LSBs, so the gears integrate 5, 1.25, 0.31
+and 0.08 codes a cycle. Ki_track scales with the units, because the fine LSB
+and the unit step both scale with the ring's capacitance.
+
+The last gear runs again until one of its 64-cycle windows is quiet, at most
+twice in one acquisition (a band move or a given-up visit starts the count
+again). A window is quiet when the sum of ``bb`` (+1 high, −1 low) lies
+within ±16, the fine code (the accumulator's MSBs) stays within ±4 of its
+value in the window's first cycle, and no slip is counted. A quiet last
+window hands over to tracking and counts as the first clean lock window. The
+repeats take up the phase error left after the gears, which the proportional
+units alone would pull in at only one proportional step a cycle. Once both
+repeats are used the loop hands over anyway, with no clean window counted.
 
 During the gears the band moves by one, with the fine code back at mid and
 the gears restarted, in these cases:
@@ -148,38 +168,56 @@ After the last gear a fine code in the outer eighth (below 32 or from 224 up)
 moves the band towards the middle of the range, shifts the fine code by the
 nominal step ``BAND_STEP`` and runs the gears again. The step to each
 neighbouring band is then measured before lock. The loop moves to the
-neighbour with the fine code shifted by the nominal step, settles in gears 1
-to 3 of 32 cycles each, and the step is the difference of the two settled
-accumulators. The lower neighbour follows the same way, and the loop returns
-to its band with its accumulator and settles in gears 2 and 3. A neighbour is
-visited only where its expected code lies 16 codes or more inside the range,
-and its result counts only if the settled code lies 8 or more inside the
-range with no slip in the last gear. A step that could not be measured takes
-the other neighbour's, and if neither was measured the nominal step stands and
-status bit 4 is set. This happens when the code lies near mid-range and the
-step is more than half the fine range, as it is at ff.
+neighbour with the fine code shifted by the nominal step and settles in gears
+0 to 3 (32, 32, 32 and 64 cycles), whose first term of 64 LSB covers a
+nominal step well over 22 LSB off. The step is the difference of the two
+settled accumulators, and it counts only if the neighbour's last window was
+quiet and its settled code lies 8 or more inside the range. A visit that
+slips or holds its accumulator at an end for 32 cycles is given up at once,
+and the loop returns to its band and runs the gears again. The lower
+neighbour follows the upper one the same way, and the loop returns to its
+band with its accumulator and settles in gears 1 to 3 (32, 32 and 64
+cycles), repeating the last gear until quiet as above. A slip during the
+return runs the gears again from gear 0. A neighbour is visited only where
+its expected code lies 16 codes or more inside the range.
+A step that could not be measured takes the other neighbour's, and if neither
+was measured the nominal step stands and status bit 4 is set.
 
-Tracking uses only the analog proportional units and Ki_track. A fine code
-that enters the outer eighth moves the band by one, shifts the accumulator by
-the measured step (its fraction kept) and runs a short settle in gears 2 and
-3 of 32 cycles, with lock kept asserted. The settle absorbs the error of the
-step and measures the step again at the code where it was needed.
+Tracking uses the analog proportional units and Ki_track. In lock, a run of
+32 equal decisions adds a digital term of 4 fine LSB in the sense of ``bb``
+from its 32nd decision until the run ends, and no term follows for the next
+64 cycles. The loop's own limit cycle gives runs of up to 30 decisions,
+while a phase that the integral cannot hold, as under a supply tone near
+50 kHz with pushing at its limit, holds ``bb`` for hundreds of cycles. The
+term is about as large as the frequency swing of such a tone, and the rest
+keeps its overshoot from starting another term at once.
+
+A fine code that enters the outer eighth moves the band by one, shifts the
+accumulator by the measured step (its fraction kept) and settles in gears 1 to 3 of 64
+cycles each, with lock kept asserted. The settle measures the step again at
+the code where it was needed, and the new step replaces the old one only if
+the settle's last window was quiet. The rule reads the accumulator's MSBs,
+never the fine code with its proportional term, and is not tested during a
+settle. Where the step in use exceeds 160 codes, a move from 224 would land
+fewer than 32 codes above the lower threshold, so the band moves only in the
+outer sixteenth (below 16 or from 240 up). That leaves 224 − S codes between
+the landing code and the other threshold for a step of S codes (39 at 185).
 
 Lock
 ----
 
 ``lock_det`` runs in tracking over windows of 64 cycles. A window is clean
-when the sum of ``bb`` (+1 high, −1 low) lies within ±16 and the fine code
-(the accumulator's MSBs) stays within ±4 of its value in the window's first
-cycle. Lock is asserted at the end of the third clean window in a row.
+when its ``bb`` sum and fine code meet the quiet rule above. Lock is asserted at the end of the third
+clean window in a row, counting the quiet last gear that ended acquisition,
+so lock comes 128 cycles after the handover at the earliest.
 
 Only a cycle slip (a divider count other than one in a reference cycle) or an
 accumulator held at 0 or its top for 32 cycles drops lock. The loop then keeps
 its band and fine code and runs the gears again, and moves the band only by
 the rules of the gears. The measured steps are kept. Slips are ignored for
 the first 3 cycles of tracking, because the count pipeline still holds the
-cycles from before a preset start. A new N, a restart command or reset starts
-the band search again.
+cycles from before a preset start. A new N, a restart command, a write of the
+programmed N's trim code or reset starts the band search again.
 
 Gray counter capture
 --------------------
@@ -251,9 +289,9 @@ takes effect on the edge after its write.
      - Restart runs the band search, trim runs it and then the trim.
    * - 0x2
      - ``GEARS``
-     - [7:0] ``kp_start``, [9:8] ``ki_shift``
-     - 64, 2
-     - Gear gains.
+     - [7:0] ``kp_start``, [9:8] ``gear_shift``, [15:10] ``ki_start``
+     - 64, 2, 40
+     - Gear gains in fine codes, the same at every number of units.
    * - 0x3
      - ``KI_UNIT``
      - [15:0]
@@ -262,8 +300,10 @@ takes effect on the edge after its write.
    * - 0x4 to 0x7
      - ``TRIM_12`` to ``TRIM_15``
      - [6:0]
-     - 64
+     - 64 at ``por_n``
      - Trim DAC code for each N. The DAC takes the code of the programmed N.
+       These registers keep their codes through ``rst_n``. A write to the
+       programmed N's code restarts the band search.
    * - 0x8
      - ``TRIM_WINDOW``
      - [3:0]
@@ -282,7 +322,7 @@ takes effect on the edge after its write.
    * - 0xB
      - ``BAND_STEP``
      - [7:0]
-     - 145
+     - 100
      - Nominal band step in fine LSBs.
    * - 0xC
      - ``MONITOR_LOW``
@@ -310,14 +350,20 @@ takes effect on the edge after its write.
 
 The reset value of ``STATUS`` is band 16 in the start mode.
 
+Software that restores stored trim codes writes them before ``RATIO``. The
+write of ``RATIO`` restarts the search, and so does each later write of the
+running N's trim code, so a code written during a search or an acquisition
+never meets a window that was started with the old code. A write of another
+N's code takes no effect until that N is programmed.
+
 Lock time
 ---------
 
 The lock time is taken from reset release to the first assertion of lock after
 which lock holds to the end of the run. The specification allows 40 µs, with
 the trim loaded from its register. The budget counts every step at its longest
-in the sequence above, with one band move during acquisition and both
-neighbours visited.
+in the sequence above, with one band move during acquisition, both neighbours
+visited and two repeats of the last gear for the pull-in.
 
 .. list-table::
    :header-rows: 1
@@ -331,27 +377,43 @@ neighbours visited.
    * - band search, 5 × (4 + 128)
      - 660
      - 13.75
-   * - gears, 4 × 64
-     - 256
-     - 5.33
-   * - one band move and the gears again
-     - 256
-     - 5.33
-   * - upper and lower neighbours, 2 × 3 × 32, and the return, 2 × 32
-     - 256
-     - 5.33
-   * - lock detection, 3 × 64
+   * - gears, 64 + 32 + 32 + 64
      - 192
      - 4.00
+   * - one band move and the gears again
+     - 192
+     - 4.00
+   * - upper and lower neighbours, 2 × (3 × 32 + 64)
+     - 320
+     - 6.67
+   * - return, 32 + 32 + 64
+     - 128
+     - 2.67
+   * - pull-in, two repeats of the last gear
+     - 128
+     - 2.67
+   * - lock detection after the quiet handover, 2 × 64
+     - 128
+     - 2.67
    * - total
-     - 1,644
-     - 34.25
+     - 1,772
+     - 36.92
 
-The margin against 40 µs is 5.75 µs. The neighbour settles start from gear 1,
-whose proportional term of 32 LSB exceeds the error of the nominal step, so
-the loop captures the neighbour's frequency without a slip. The synthetic DCO tables of tt, ss and ff place the true
-step between 123 and 166 LSB, at most 22 LSB from the nominal 145. A second
-band move during acquisition adds 256 cycles and leaves 0.4 µs.
+The margin against 40 µs is 3.08 µs. The pull-in is the time that the phase
+left after the gears takes to come within the quiet window's balance. The last
+gear pulls it in with a digital term of 1 LSB (1.6 to 3 proportional steps)
+besides the units, where tracking has the units alone. If both repeats are
+used and the last window is still not quiet, lock detection needs a third
+window, 64 cycles (1.33 µs) more. A second band move during acquisition adds
+192 cycles.
+
+The ``model`` testbench forces the longest paths at each corner with the
+target at a band's mid-code frequency and one search count above it, at
+N = 12 to 15 with 20 seeds each. On revision 06af698 every run locked, the
+longest after 37.02 µs at tt, 35.06 µs at ss and 39.69 µs at ff. The ff run
+gave up a neighbour visit on a slip and ran the gears again at home, a path
+that the budget does not count, and then took eight tracking windows to pass
+three clean ones (design notes, Phase-domain model).
 
 Timing constraints
 ------------------
@@ -395,9 +457,20 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
        over the last 128 cycles, measured steps within 4 LSB of the table's.
    * - ``measured_steps``
      - Neighbour visits before lock, and the step against the table's.
+   * - ``measured_steps_ss_long``, ``measured_steps_ss_short``
+     - At ss and N = 12, ``BAND_STEP`` 22 codes above and below the table's
+       step at the home code: lock within 40 µs, a step measured within 2
+       codes of the table's.
    * - ``trim_success``
      - Trim at N = 14 (window 2,048) within 4 codes of the table's null, rail
        levels, the stored code, lock after the trim.
+   * - ``trim_kept_through_reset``
+     - A trim at N = 12, then a pulse of ``rst_n`` alone: the stored code on
+       the DAC from the first cycle, and lock.
+   * - ``trim_write_restarts``
+     - During the search a write of ``TRIM_13`` at N = 12 restarts nothing,
+       and a write of ``TRIM_12`` restarts the search, whose whole length
+       follows with the new code on the DAC, then lock.
    * - ``trim_fail_low_end``, ``trim_fail_high_end``
      - Pushing of one sign at both ends: ``trim_fail`` set, the end code with
        the smaller difference kept (0 and 127), rail back at the middle.
@@ -420,16 +493,25 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
    * - ``lock_windows``
      - A window with a ``bb`` sum of 40 delays lock to the end of the third
        clean window after it.
+   * - ``slew_term``
+     - In lock, 40 equal decisions: the digital term from the 32nd to the
+       last, none in a second long run within the rest, and the term again
+       after it.
    * - ``pinned_no_wrap``
      - ``bb`` held low at band 31 and high at band 0: the accumulator pins,
        the fine code never wraps, ``band_fail`` is set.
-   * - ``band_pairs``
+   * - ``band_pairs_tt``
      - A tracking band move in lock from every band to the next at tt, with
-       the DCO cooled slowly: lock held, phase error within 2 ns.
+       the DCO cooled slowly and the nominal step at its reset value: lock
+       held through the move and its settle, phase error within 2 ns.
+   * - ``band_pairs_ss``, ``band_pairs_ff``, ``band_pairs_wide``
+     - The same from every third band with the ss and ff tables and with a
+       tt table whose band step at code 224 is 185 codes, each with the step
+       set 4 codes longer than the table's, as a measured step may be.
 
-All 26 cases passed with no failed check and no unknown output in the reset
+All 34 cases passed with no failed check and no unknown output in the reset
 test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision
-0c9666d, 105 s of CPU time). The lock times below come from the RTL and the
+06af698, 107.3 s of CPU time, user and system). The lock times below come from the RTL and the
 twin around the model's synthetic DCO tables, so they are model figures. N is
 written in the first cycle where it is not 12.
 
@@ -442,24 +524,28 @@ written in the first cycle where it is not 12.
      - N = 14
      - N = 15
    * - tt table
-     - 28.25
-     - 27.15
-     - 27.15
-     - 27.81
+     - 26.92
+     - 30.62
+     - 31.25
+     - 26.48
    * - ss table
      - 26.92
      - 27.69
-     - 27.15
+     - 30.60
      - 27.69
    * - ff table
-     - 27.58
-     - 28.48
+     - 27.79
+     - 27.94
      - 26.48
-     - 27.15
+     - 27.94
 
-In the same run the phase error held within 14.3 ps over the last 128 cycles
+In the same run the phase error held within 14.8 ps over the last 128 cycles
 of every lock case, the trim at tt kept code 56 against the table's null at
-55.0, and the loop relocked 514 cycles after a lost divider cycle.
+55.0, and the loop relocked 322 cycles after a lost divider cycle. At ss the
+steps measured with the nominal step 22 codes long and short were 140.0 and
+140.1 codes. The trim of 128-cycle windows stored code 47, which the DAC held
+through the pulse of ``rst_n``, and the loop locked after 26.92 µs. Every band
+pair held lock within 2 ns.
 
 Icarus 13 takes no array parameters, packed or unpacked, so the testbench
 replaces ``rtl/gain_lookup.sv`` by a case statement that
