@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop dco pushing supply model logic signoff plots crossings clean
+.PHONY: all test loop loop-full dco pushing supply model logic signoff plots crossings clean
 
 all: test loop
 
@@ -19,10 +19,18 @@ $(VENV)/installed: requirements.txt
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# closed loop at typical, with its lock-transient plot
+# loop testbench at typical, with the settling run's plot
 loop: $(VENV)/installed
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt doc/lock_transient.png
+	signoff sim $(CONFIG) loop --corner tt --samples 0
+	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt/settling_phase.csv doc/lock_settling.png \
+		"settling run, behavioural DCO and divider, tt"
+
+# whole transistor loop for 120 reference cycles at typical, outside CI
+FULL := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
+loop-full: $(VENV)/installed
+	signoff sim benches/loop_full.toml loop_full --corner tt --samples 0
+	$(PYTHON) benches/plot_lock.py $(FULL)/loop_phase.csv doc/lock_transient.png \
+		"closed loop on transistors, tt"
 
 dco: $(VENV)/installed
 	signoff sim $(CONFIG) dco --corner tt --samples 0

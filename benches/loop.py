@@ -1,84 +1,107 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors: preset search, start phase, lock and hold."""
+"""The closed loop at the corner in two runs, and the phase-domain model against it."""
 
 import csv
+import importlib.util
+import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import cosim  # noqa: E402
 import decks  # noqa: E402
+import loop_compare  # noqa: E402
+import loop_decks  # noqa: E402
+import loop_measure  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
-from spice import control, corner, include_lines, read_wrdata, run  # noqa: E402
+from model import control  # noqa: E402
+from model.bbpd import Detector  # noqa: E402
+from model.dco import Dco  # noqa: E402
+from spice import control as control_block  # noqa: E402
+from spice import corner, read_wrdata, run  # noqa: E402
 
 REFERENCE_HZ = 48e6
+PERIOD = 1 / REFERENCE_HZ
 RATIO = 14
-CYCLES = 120
-HOLD_CYCLES = 64
-START_ERROR = -120e-12
-SETTLE_BAND = 25e-12
-KI = 82
-STEP = 25e-12
-HOLD_EDGES = 1
+# PRESET_FINE holds the accumulator's upper 16 bits
 FRACTION = 1 << 12
 
-LOCATE_CODES = (0, 64, 128, 192, 255)
-LOCATE_CYCLES = 6
-# fine codes either side of the located preset in its table, and each window
-# holds one whole divider cycle so the divider's load pattern averages out
+# time step of every transistor transient of the loop, 50.5 steps a ring cycle
+# at the target so that the beat of the grid repeats every two ring cycles
+STEPS_PER_CYCLE = 50.5
+# ring start to the first preset window, and each window one whole divider cycle
+PRESET_START = 20e-9
 PRESET_SPREAD = 1
+PRESET_ATTEMPTS = 3
+MARGIN = 1.1
+# fine codes either side of the table's estimate, in short windows of the chain
+# without its divider, which place the target to about a code
+LOCATE_SPREAD = 20
+LOCATE_CYCLES = 6
+
+# settling run, whose largest step only limits the steps between edges
+SETTLE_STEP = 100e-12
+START_ERROR = -160e-12
+SETTLE_CYCLES = 200
+HOLD_CYCLES = 64
+SETTLE_BAND = 25e-12
+
+# transistor run: cycles in lock, then a reference phase step and a frequency step
+LOCK_CYCLES = 10
+PHASE_STEP = 40e-12
+PHASE_CYCLES = 8
+FREQUENCY_STEP = 400e-6
+FREQUENCY_CYCLES = 8
+# the reference starts on this divider edge, the first ones being the ring's start
+FIRST_EDGE = 0
+# a lead this far from the lock point lies outside the detector's width at every corner
+SIGN_MARGIN = 10e-12
 
 
-def locate_spans(band, dac, neighbours=True):
-    """Fine codes across the band at pb low, which place the target to a few codes, and the
-    neighbouring bands at mid fine code, which show where the band search ends at this trim."""
-    spans = [trim.Span(decks.Codes(coarse=band.coarse, fine=fine, dac=dac, ratio=RATIO), band.hz,
-                       cycles=LOCATE_CYCLES, skip=1, tag=("locate", fine)) for fine in LOCATE_CODES]
-    if neighbours:
-        spans += [trim.Span(decks.Codes(coarse=coarse, fine=128, dac=dac, ratio=RATIO), band.hz * (1 - 0.05 * side),
-                            cycles=LOCATE_CYCLES, skip=1, tag=("mid", coarse))
-                  for side, coarse in ((-1, band.coarse - 1), (1, band.coarse + 1)) if 0 <= coarse <= 31]
-    return spans
+class OutsideTable(RuntimeError):
+    def __init__(self, message, side):
+        super().__init__(message)
+        self.side = side
 
 
-def searched_coarse(located, coarse, target):
-    """The band search's result at this trim, from mid-code frequencies of the band and its neighbours.
-
-    The search keeps the largest code still faster than the target, and the
-    band at mid-scale gate bias is at most one away from it.
-    """
-    mid = {span.tag[1]: window.hz for span, window in located if span.tag[0] == "mid"}
-    mid[coarse] = next(window.hz for span, window in located if span.tag == ("locate", 128))
-    if mid[coarse] <= target:
-        if mid.get(coarse - 1, 0.0) > target:
-            return coarse - 1
-        raise RuntimeError(f"no band near {coarse} is faster than {target / 1e6:.3f} MHz at mid fine code")
-    if mid.get(coarse + 1, 0.0) > target:
-        return coarse + 1
-    return coarse
+def load_model_bench():
+    """benches/model.py as a module; its name would shadow the model package."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def estimate_fine(located, target):
-    """Fractional fine code where the located frequencies meet TARGET, or None outside the band."""
-    points = sorted((span.tag[1], window.hz) for span, window in located if span.tag[0] == "locate")
-    codes = [code for code, _ in points]
-    hz = [value for _, value in points]
-    if len(points) < 2 or any(later >= earlier for earlier, later in zip(hz, hz[1:])):
-        raise RuntimeError(f"fine code does not lower the frequency: {points}")
-    if not hz[-1] <= target <= hz[0]:
-        return None
-    return float(np.interp(-target, [-value for value in hz], codes))
+def model_blocks(header, netlist, folder):
+    """The DCO table and detector of the model, from the model testbench's own block runs."""
+    bench = load_model_bench()
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    found, rail = bench.band_runs(header, netlist, folder, bench.corner_sizing())
+    band = bench.lock_band(found)
+    hz = Dco(bench.draft_table(found, rail, 1e-13)).frequency(band, 128)
+    unit, kicks, rail, unloaded, gains = bench.step_run(header, netlist, folder, band, hz, temperature)
+    rise, fall = bench.detector_run(header, netlist, folder)
+    content = bench.draft_table(found, rail, unit, temperature, bench.TEMPERATURES, gains, kicks)
+    vdd = decks.corner_vdd()
+    content["rail_levels"] = {"0": vdd - rail + 0.025, "1": vdd - rail, "3": vdd - rail - 0.025}
+    content["unit_period_s"] = [float(unloaded)]
+    return Dco(content), Detector.from_thresholds(rise, fall), bench.TABLE_DAC
 
 
-def preset_runs(band, dac, fine):
+def loop_step(target):
+    return 1 / (STEPS_PER_CYCLE * target)
+
+
+def preset_runs(coarse, dac, fine, units):
     """pb low and high at the fine codes around FINE, as the loop's own chain runs them."""
     low = int(min(max(round(fine) - PRESET_SPREAD, 0), 255 - 2 * PRESET_SPREAD))
-    return [(decks.Codes(coarse=band.coarse, fine=code, dac=dac, ratio=RATIO, pb=pb), None)
+    return [(decks.Codes(coarse=coarse, fine=code, dac=dac, ratio=RATIO, pb=pb), None)
             for code in range(low, low + 2 * PRESET_SPREAD + 1) for pb in (0, 1)]
 
 
@@ -112,189 +135,293 @@ def preset_from(runs, hz, target):
     raise RuntimeError(message)
 
 
-def presets(header, netlist, folder, target):
-    """Band, trim code, fractional fine preset, fine LSB and pb step for the target.
+def locate(header, netlist, folder, coarse, dac, estimate, pb_step, target):
+    """Fractional fine code where the ring at pb high meets the target's pb-high frequency.
 
-    The trim is the logic's in the band that the band search finds at
-    mid-scale gate bias, the band is the one the search then finds at the
-    trimmed bias (or its neighbour, where that band's fine range misses the
-    target), and the fine preset comes from one table at the loop's own time
-    step and settling, placed by a few fine codes measured after the trim.
+    The model's table places a band's fine range to a few percent only, so
+    three codes LOCATE_SPREAD apart are measured around its estimate and
+    interpolated, or extrapolated from the nearest two.
     """
-    table = trim.band_table(header, netlist, folder)
-    [band] = trim.bands_for(table, (RATIO,))
-    trims, _ = trim.search(header, netlist, folder, [band])
-    dac = trims[RATIO].code
+    centre = int(np.clip(round(estimate), LOCATE_SPREAD, 255 - LOCATE_SPREAD))
+    spans = [trim.Span(decks.Codes(coarse=coarse, fine=code, dac=dac, ratio=RATIO, pb=1), target,
+                       cycles=LOCATE_CYCLES, skip=1, tag=code)
+             for code in (centre - LOCATE_SPREAD, centre, centre + LOCATE_SPREAD)]
+    found = trim.run_spans(header, netlist, folder, "locate", spans, loop_step(target), dac_settle=0.0,
+                           rail_settle=0.0, probes=(), start=PRESET_START)
+    return located_code([(span.tag, window.hz) for span, window in found], target * (1 + pb_step / 2))
 
-    # the trim moves the band by a few percent, so the search is repeated at its code
-    table = trim.band_table(header, netlist, folder, name="bands_trimmed", dac=dac)
-    [band] = trim.bands_for(table, (RATIO,))
-    located = trim.run_spans(header, netlist, folder, "locate", locate_spans(band, dac), trim.step_for(band.hz))
-    coarse = searched_coarse(located, band.coarse, target)
-    fine = estimate_fine(located, target) if coarse == band.coarse else None
-    if fine is None:
-        # Where the bands overlap by less than half a span, the band search can end on a band
-        # whose fine range stops short of the target, and the logic moves the band by one once
-        # the accumulator sits at its end, so the testbench takes that neighbour.
-        if coarse == band.coarse:
-            lowest = min(window.hz for span, window in located if span.tag[0] == "locate")
-            coarse += 1 if target < lowest else -1
-        band.coarse = coarse
-        located = trim.run_spans(header, netlist, folder, "locate_moved", locate_spans(band, dac, False),
-                                 trim.step_for(band.hz))
-        fine = estimate_fine(located, target)
-        if fine is None:
-            raise RuntimeError(f"{target / 1e6:.3f} MHz lies outside the fine range of band {band.coarse} "
-                               f"and of the band the search ends on")
-    for attempt in range(3):
-        runs = preset_runs(band, dac, fine)
+
+def located_code(points, wanted):
+    """Fine code at which the frequency of POINTS ((code, Hz), falling with the code) meets WANTED."""
+    points = sorted(points)
+    codes = np.array([code for code, _ in points], dtype=float)
+    hz = np.array([value for _, value in points])
+    if len(points) < 2 or np.any(np.diff(hz) >= 0):
+        raise RuntimeError(f"the located codes do not slow the ring: {points}")
+    index = int(np.clip(np.searchsorted(-hz, -wanted), 1, len(points) - 1))
+    low, high = index - 1, index
+    code = codes[low] + (hz[low] - wanted) / (hz[low] - hz[high]) * (codes[high] - codes[low])
+    return float(np.clip(code, 0, 255))
+
+
+def presets(header, netlist, folder, dco, dac, target):
+    """Band, units and fine preset from the model's table, placed on the loop's own chain.
+
+    The table of the model gives the band and a first fine code, a located
+    code moves it to the ring at this gate bias, and a table of a few fine
+    codes at both pb levels places the preset. That table runs at the time
+    step of the transistor loop, one divider cycle a window, from a ring
+    started PRESET_START before it.
+    """
+    units = control.read_gain_table()
+    coarse, estimate = loop_compare.table_preset(dco, units, target)
+    step = dco.frequency(coarse, round(estimate), units[coarse], 1) / dco.frequency(coarse, round(estimate),
+                                                                                    units[coarse], 0) - 1
+    fine = locate(header, netlist, folder, coarse, dac, estimate, step, target)
+    located = fine
+    for attempt in range(PRESET_ATTEMPTS):
+        runs = preset_runs(coarse, dac, fine, units[coarse])
         hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
-                               slowest=target / trim.MARGIN, start=trim.START, step=STEP, dac_settle=0.0,
-                               rail_settle=0.0, node=("a_p", "a_n"), exact=True)
+                               slowest=target / MARGIN, start=PRESET_START, step=loop_step(target),
+                               node=("a_p", "a_n"), exact=True)
         try:
             preset, lsb, dfp = preset_from(runs, hz, target)
-            return band.coarse, dac, trims[RATIO].fail, preset, lsb, dfp
         except OutsideTable as error:
-            # the located estimate missed by more than the table's spread, so the table moves on
-            fine += (2 * PRESET_SPREAD + 1) * error.side
+            fine = float(np.clip(fine + (2 * PRESET_SPREAD + 1) * error.side, 0, 255))
+            continue
+        table = {(codes.fine, codes.pb): value for (codes, _), value in zip(runs, hz)}
+        return dict(coarse=coarse, units=units[coarse], dac=dac, ratio=RATIO, fine=preset,
+                    accumulator=16 * round(preset * FRACTION / 16), ki_unit=control.RESET_VALUES[control.KI_UNIT],
+                    estimate=estimate, located=located, lsb=lsb, dfp=dfp, table=table)
     raise RuntimeError(f"no preset table around fine code {fine:.1f} spans {target / 1e6:.3f} MHz")
 
 
-class OutsideTable(RuntimeError):
-    def __init__(self, message, side):
-        super().__init__(message)
-        self.side = side
+def behavioural_periods(dco, preset):
+    """Periods of every fine code at both pb levels for the settling run.
+
+    The model's table gives the shape of the band, which is moved and tilted
+    to meet the loop chain's own table at the codes it measured.
+    """
+    coarse, units, table = preset["coarse"], preset["units"], preset["table"]
+    codes = np.array(sorted({code for code, _ in table}), dtype=float)
+    result = []
+    for pb in (0, 1):
+        model = np.array([1 / dco.frequency(coarse, code, units, pb) for code in range(256)])
+        measured = np.array([1 / table[(int(code), pb)] for code in codes])
+        shape = model[codes.astype(int)]
+        tilt = np.polyfit(codes, measured, 1)[0] / np.polyfit(codes, shape, 1)[0]
+        if not tilt > 0:
+            raise ValueError("the measured fine codes and the model's table slope apart")
+        result.append(measured.mean() + (model - shape.mean()) * tilt)
+    return result
 
 
-def loop_deck(header, netlist, presets, logic, reference):
-    vdd = decks.corner_vdd()
-    codes = decks.Codes(coarse=presets["coarse"], dac=presets["dac"], ratio=RATIO)
-    lines = ["* cuave closed loop", include_lines(header, netlist, ["analog/mmd.sp"])]
-    lines += [f"vsup vdd 0 dc {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
-    lines += [line for line in decks.static_codes(codes) if not line.startswith(("vf", "vpb"))]
-    lines += decks.dco_chain(pb="bb")
-    lines += [reference, "rref ref_src ref_in 50", "xref vdd 0 ref_in ref_buf refbuf",
-              "xpd vdd 0 ref_buf div bb bbpd", logic]
-    # ngspice cuts trtol to 1 for any XSPICE device, which quadruples the run;
-    # the logic only moves once a reference cycle, so the analog default stands
-    lines.append(".option xtrtol=7")
-    return lines
+def kick_parameters(dco):
+    kicks = dco.kicks
+    return {"FINE_LSB_UP": kicks["fine_lsb_up"], "FINE_LSB_DOWN": kicks["fine_lsb_down"],
+            "FINE_ALL_UP": kicks["fine_all_up"], "FINE_ALL_DOWN": kicks["fine_all_down"],
+            "PB_RISE": kicks["pb_rise"], "PB_FALL": kicks["pb_fall"]}
 
 
-def reference_source(delay, node="ref_src"):
-    period = 1 / REFERENCE_HZ
-    return (f"v{node} {node} 0 pulse(0 {{vdd}} {delay:.6e} 200p 200p "
-            f"{period / 2 - 200e-12:.6e} {period:.6e})")
+def run_deck(lines, body, name, folder, parameters):
+    log = run("\n".join(lines) + "\n" + control_block("\n".join(body)) + "\n.end\n", name, folder)
+    loop_decks.check_log(log, parameters)
+    return log
 
 
-def first_edges(header, netlist, folder, presets, logic):
+def wrdata(name, nodes, stop, step):
+    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            "save " + " ".join(f"v({node})" for node in nodes),
+            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+            f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)]
+
+
+def first_edges(make_deck, name, folder, parameters, step, vdd):
     """Divider edges with the reference held low, and the reference buffer's delay."""
-    held = "vref_src ref_src 0 dc 0"
-    probe = [reference_source(20e-9, node="probe_src"), "rprobe probe_src probe_in 50",
-             "xprobe vdd 0 probe_in probe_out refbuf", "cprobe probe_out 0 5f"]
-    lines = loop_deck(header, netlist, presets, logic, held) + probe
-    stop = 4.2 / REFERENCE_HZ
-    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"tran 10p {stop:.4g} 0 {STEP:.3e}", "wrdata first_edges.txt v(div) v(probe_in) v(probe_out)"]
-    run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", "first_edges", folder)
-    wave = read_wrdata(Path(folder) / "first_edges.txt")
-    vdd = decks.corner_vdd()
+    probe_edge = 10e-9
+    lines = make_deck("vref_src ref_src 0 dc 0") + loop_decks.buffer_probe(probe_edge)
+    stop = (FIRST_EDGE + 1.6) * PERIOD
+    run_deck(lines, wrdata(name, ["div", "probe_src", "probe_out"], stop, step), name, folder, parameters)
+    wave = read_wrdata(Path(folder) / f"{name}.txt")
     div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
-    source = measure.crossings(wave["time"], wave["v(probe_in)"], vdd / 2, "rise")
+    source = measure.crossings(wave["time"], wave["v(probe_src)"], vdd / 2, "rise")
     buffered = measure.crossings(wave["time"], wave["v(probe_out)"], vdd / 2, "rise")
-    if len(div) < 3 or not len(source) or not len(buffered):
+    if len(div) < FIRST_EDGE + 1 or not len(source) or not len(buffered):
         raise RuntimeError(f"too few edges before the loop starts: div {len(div)}")
     return div, buffered[0] - source[0]
 
 
-def closed_loop(header, netlist, folder, presets, logic, delay):
-    stop = delay + (CYCLES + 0.5) / REFERENCE_HZ
-    lines = loop_deck(header, netlist, presets, logic, reference_source(delay))
-    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            "save v(ref_buf) v(div) v(bb) " + " ".join(f"v(f{i})" for i in range(8)),
-            f"tran 10p {stop:.4g} 0 {STEP:.3e}",
-            "wrdata loop.txt v(ref_buf) v(div) v(bb) " + " ".join(f"v(f{i})" for i in range(8))]
-    started = time.monotonic()
-    log = run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", "loop", folder)
-    cosim.check_log(log, presets["accumulator"], KI, 0, HOLD_EDGES)
-    return read_wrdata(Path(folder) / "loop.txt"), time.monotonic() - started
+def reference_edges(first, cycles, steps=()):
+    """Rising edges from FIRST, with (cycle, phase shift, frequency step) applied from each cycle on.
 
-
-def fine_codes(wave, instants, vdd):
-    codes = []
-    for instant in instants:
-        index = min(int(wave["time"].searchsorted(instant)), len(wave["time"]) - 1)
-        codes.append(sum(1 << bit for bit in range(8) if wave[f"v(f{bit})"][index] > vdd / 2))
-    return codes
-
-
-def settle_and_hold(errors, band=SETTLE_BAND, cycles=HOLD_CYCLES):
-    """First settled cycle and the last CYCLES errors.
-
-    Settling is judged about the lock point, which sits at the detector's own
-    offset; a loop that never settles gives the number of errors.
+    A positive shift delays the reference, and a positive frequency step
+    shortens its period.
     """
-    hold = errors[-cycles:]
-    try:
-        return measure.settled_index(errors - hold.mean(), band), hold
-    except measure.NotSettled:
-        return len(errors), hold
+    changes = {cycle: (phase, frequency) for cycle, phase, frequency in steps}
+    edges = [first]
+    period = PERIOD
+    for cycle in range(1, cycles):
+        phase, frequency = changes.get(cycle, (0.0, 0.0))
+        if frequency:
+            period = PERIOD / (1 + frequency)
+        edges.append(edges[-1] + period + phase)
+    return np.array(edges)
+
+
+def settling_run(header, netlist, folder, dco, preset, target, vdd):
+    """The loop with behavioural DCO and divider from the preset and START_ERROR."""
+    parameters = loop_decks.logic_parameters(preset)
+    (Path(folder) / loop_decks.PERIODS_FILE).write_text(loop_decks.period_table(*behavioural_periods(dco, preset)))
+    kicks = {name: f"{value * 1e12:.6f}" for name, value in kick_parameters(dco).items()}
+    target_file = loop_decks.compile_logic(folder, "loop_behavioural", {**parameters, **kicks},
+                                           extra=loop_decks.BEHAVIOURAL)
+    step = SETTLE_STEP
+
+    def make_deck(reference):
+        return loop_decks.settling_deck(header, netlist, target_file, reference)
+
+    div, buffer_delay = first_edges(make_deck, "settling_edges", folder, parameters, step, vdd)
+    first = div[FIRST_EDGE] - START_ERROR - buffer_delay
+    edges = reference_edges(first, SETTLE_CYCLES + 1)
+    stop = edges[-1] + 0.75 * PERIOD
+    lines = make_deck(loop_decks.reference_pwl(edges, stop))
+    nodes = ["ref_buf", "div", "bb"] + [f"f{bit}" for bit in range(8)]
+    run_deck(lines, wrdata("settling", nodes, stop, step), "settling", folder, parameters)
+    wave = read_wrdata(Path(folder) / "settling.txt")
+    found = loop_measure.cycles(wave, vdd, PERIOD)
+    write_cycles(Path(folder) / "settling_phase.csv", found)
+    settle, hold = loop_measure.settle_and_hold(found.error, SETTLE_BAND, HOLD_CYCLES)
+    return found, settle, hold
+
+
+def transistor_run(header, netlist, folder, preset, start_error, cycles, target, vdd, steps=(), name="transistor",
+                   nodes=("ref_buf", "div", "bb", "a_p", "a_n", "clk")):
+    """The whole transistor deck from the preset, the reference START_ERROR behind the divider.
+
+    STEPS are (cycle, phase shift, frequency step) of the reference.
+    """
+    parameters = loop_decks.logic_parameters(preset)
+    target_file = loop_decks.compile_logic(folder, "cuave_ctrl_start", parameters)
+    step = loop_step(target)
+
+    def make_deck(reference):
+        return loop_decks.transistor_deck(header, netlist, preset, target_file, reference)
+
+    div, buffer_delay = first_edges(make_deck, f"{name}_edges", folder, parameters, step, vdd)
+    edges = reference_edges(div[FIRST_EDGE] - start_error - buffer_delay, cycles + 1, steps)
+    stop = edges[-1] + 0.75 * PERIOD
+    lines = make_deck(loop_decks.reference_pwl(edges, stop))
+    nodes = list(nodes) + [f"f{bit}" for bit in range(8)]
+    run_deck(lines, wrdata(name, nodes, stop, step), name, folder, parameters)
+    return read_wrdata(Path(folder) / f"{name}.txt"), edges
+
+
+def write_cycles(path, found):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "error_s", "bb", "fine_code"])
+        writer.writerows(zip(found.reference, found.error, found.bb, found.fine))
+
+
+def compare(dco, detector, preset, found, edges, lock_point, target):
+    """Model errors after each step against the transistors', from the transistor state at the step."""
+    model_dco = loop_compare.calibrated(dco, preset["coarse"], preset["fine"], preset["units"], target)
+    results = {}
+    # each model run starts one cycle before its step, from the transistors' state there
+    windows = {"phase": (LOCK_CYCLES - 1, PHASE_CYCLES + 1),
+               "frequency": (LOCK_CYCLES + PHASE_CYCLES - 1, FREQUENCY_CYCLES + 1)}
+    for name, (start, count) in windows.items():
+        logic = loop_compare.twin(preset)
+        loop_compare.replay(logic, found.bb, start)
+        offsets = loop_compare.reference_offsets(edges, start, count)
+        # the model's detector decides about its own offset, the transistors' about their lock point
+        error = found.error[start] - lock_point + detector.offset
+        model = loop_compare.model_run(model_dco, detector, RATIO, logic, found.bb[start], error, offsets,
+                                       count, start + 1)
+        transistor = found.error[start + 1:start + count] - lock_point
+        results[name] = (transistor, model[1:] - detector.offset)
+    return results
+
+
+def transistor_figures(wave, edges, folder, dco, detector, preset, target, vdd):
+    """Count, sign, preset error and the model's step errors of the transistor run."""
+    found = loop_measure.cycles(wave, vdd, PERIOD)
+    write_cycles(Path(folder) / "transistor_phase.csv", found)
+    ring = measure.crossings(wave["time"], wave["v(a_p)"] - wave["v(a_n)"], 0.0, "rise")
+    clock = loop_measure.edges(wave, "clk", vdd / 2)
+    divider = loop_measure.edges(wave, "div", vdd / 2)
+    in_lock = slice(0, LOCK_CYCLES)
+    ring_count = loop_measure.ring_counts(clock, divider[(divider > found.reference[0] - PERIOD / 2)
+                                                         & (divider < found.reference[LOCK_CYCLES])])
+    count_ok = loop_measure.count_ok(found.div_count[in_lock], ring_count, RATIO)
+    lock_in_run = float(np.nanmean(found.error[in_lock]))
+    decided, detector_right = loop_measure.detector_sign(found.error[:-1], found.bb[1:], lock_in_run, SIGN_MARGIN)
+    per_code, per_pb = loop_measure.code_and_pb_steps(
+        loop_measure.halves(ring, found.reference, found.fine, found.bb, PERIOD))
+    logic = loop_compare.twin(preset)
+    twin_fine = np.array([codes.fine for codes in loop_compare.replay(logic, found.bb, len(found.bb))])
+    twin_right = bool(np.array_equal(twin_fine, found.fine))
+    sign_ok = detector_right and decided > 0 and per_code < 0 and per_pb > 0 and twin_right
+    print(f"transistor run (whole deck, logic in d_cosim, {len(found.error)} cycles): errors in lock "
+          + ", ".join(f"{value * 1e12:.1f}" for value in found.error[in_lock]) + " ps")
+    print(f"detector right in {decided} cycles beyond {SIGN_MARGIN * 1e12:.0f} ps: {detector_right}, "
+          f"fine code {per_code * 1e6:.0f} ppm a code, pb {per_pb * 1e6:.0f} ppm, fine codes as the twin's: "
+          f"{twin_right}")
+    print(f"tr_count_ok = {int(count_ok)}")
+    running = divider[divider > found.reference[0] - PERIOD / 2]
+    pb = loop_measure.interval_means(wave["time"], wave["v(bb)"] / vdd, running)
+    code = sum((1 << bit) * loop_measure.interval_means(wave["time"], wave[f"v(f{bit})"] / vdd, running)
+               for bit in range(8))
+    error_ppm = loop_measure.preset_error_ppm(running, pb, code, RATIO, target, preset["dfp"], preset["lsb"],
+                                              preset["fine"])
+    print(f"preset_err_ppm = {error_ppm:.1f}")
+    print(f"preset error in quarters of the pb step: {abs(error_ppm) / (preset['dfp'] * 1e6 / 4):.2f}")
+    print(f"tr_sign_ok = {int(sign_ok)}")
+
+    results = compare(dco, detector, preset, found, edges, lock_in_run, target)
+    transistor, model = results["phase"]
+    phase_error = loop_measure.step_error_pct(transistor, model, PHASE_STEP)
+    transistor, model = results["frequency"]
+    frequency_error = loop_measure.step_error_pct(transistor, model, float(np.max(np.abs(transistor))))
+    for name, (transistor, model) in results.items():
+        print(f"{name} step, transistors: " + ", ".join(f"{value * 1e12:.1f}" for value in transistor) + " ps")
+        print(f"{name} step, model:       " + ", ".join(f"{value * 1e12:.1f}" for value in model) + " ps")
+    print(f"phase_step_err_pct = {phase_error:.2f}")
+    print(f"freq_step_err_pct = {frequency_error:.2f}")
 
 
 def main():
     header, netlist, folder = corner()
     vdd = decks.corner_vdd()
     target = RATIO * REFERENCE_HZ
-    started = time.monotonic()
+    corner_name = os.environ.get("SIGNOFF_CORNER", "corner")
 
-    coarse, dac, failed, fine, lsb, dfp = presets(header, netlist, folder, target)
-    settings = {"coarse": coarse, "dac": dac, "accumulator": round(fine * FRACTION)}
-    logic = cosim.build(folder, settings["accumulator"], KI, 0, HOLD_EDGES)
-    search_seconds = time.monotonic() - started
+    dco, detector, dac = model_blocks(header, netlist, folder)
+    preset = presets(header, netlist, folder, dco, dac, target)
+    print(f"preset (transistor table at the loop's step, signoff sim loop --corner {corner_name}): band "
+          f"{preset['coarse']}, {preset['units']} units, dac {dac}, fine {preset['fine']:.3f} (the model's table "
+          f"{preset['estimate']:.2f}, located {preset['located']:.2f}), fine lsb {preset['lsb'] * 1e6:.0f} ppm, pb step {preset['dfp'] * 1e6:.0f} ppm")
+    print(f"dfp_ppm = {preset['dfp'] * 1e6:.1f}")
 
-    # reference placed START_ERROR behind the third divider edge
-    div, buffer_delay = first_edges(header, netlist, folder, settings, logic)
-    delay = div[2] - START_ERROR - buffer_delay - 100e-12
-
-    wave, loop_seconds = closed_loop(header, netlist, folder, settings, logic, delay)
-    ref = measure.crossings(wave["time"], wave["v(ref_buf)"], vdd / 2, "rise")
-    div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
-    instants, errors = measure.phase_pairs(ref, div)
-    codes = fine_codes(wave, instants + 0.5 / REFERENCE_HZ, vdd)
-
-    with open(Path(folder) / "loop_phase.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["time_s", "error_s", "fine_code"])
-        writer.writerows(zip(instants, errors, codes))
-
-    if len(errors) < HOLD_CYCLES + 10:
-        raise RuntimeError(f"only {len(errors)} reference edges paired with the divider")
-    settle, hold = settle_and_hold(errors)
-    locked = float(np.mean(codes[-HOLD_CYCLES:]))
-
-    print(f"trim code {dac}{' (trim failed)' if failed else ''}, band {coarse}, fine preset {fine:.2f}, "
-          f"fine code held {locked:.2f}, fine lsb {lsb * 1e6:.0f} ppm, pb step {dfp * 1e6:.0f} ppm")
-    print(f"start_err_ps = {abs(errors[0]) * 1e12:.2f}")
+    settled, settle, hold = settling_run(header, netlist, folder, dco, preset, target, vdd)
+    lock_point = float(hold.mean())
+    print(f"settling run (behavioural DCO and divider, transistor refbuf, bbpd and div_retime): settled after "
+          f"{settle} of {len(settled.error)} cycles, lock point {lock_point * 1e12:.2f} ps")
+    print(f"start_err_ps = {abs(settled.error[0] - lock_point) * 1e12:.2f}")
     print(f"hold_pp_ps = {measure.peak_to_peak(hold) * 1e12:.2f}")
-    print(f"hold_mean_ps = {hold.mean() * 1e12:.2f}")
     print(f"settle_cycles = {settle}")
-    print(f"cycles_after_settle = {len(errors) - settle}")
-    print(f"preset_err_ppm = {preset_error_ppm(fine, locked, lsb):.1f}")
-    print(f"dfp_ppm = {dfp * 1e6:.1f}")
-    print(f"search_minutes = {search_seconds / 60:.2f}")
-    print(f"loop_minutes = {loop_seconds / 60:.2f}")
-    # a loop that settles late is a measured miss of the hold row, not a failed run
-    if len(errors) - settle < HOLD_CYCLES:
-        print(f"settled after {settle} of {len(errors)} cycles, fewer than {HOLD_CYCLES} held")
+    if len(settled.error) - settle < HOLD_CYCLES:
+        print(f"settled after {settle} of {len(settled.error)} cycles, fewer than {HOLD_CYCLES} held")
+
+    frequency_start = LOCK_CYCLES + PHASE_CYCLES
+    wave, edges = transistor_run(header, netlist, folder, preset, lock_point, frequency_start + FREQUENCY_CYCLES,
+                                 target, vdd, [(LOCK_CYCLES, PHASE_STEP, 0.0), (frequency_start, 0.0, FREQUENCY_STEP)])
+    transistor_figures(wave, edges, folder, dco, detector, preset, target, vdd)
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.0f}")
     return 0
-
-
-def preset_error_ppm(preset, locked, lsb):
-    """Frequency of the preset against the locked one, in ppm; positive when the preset runs fast.
-
-    A higher fine code is slower, so a preset below the held code is fast.
-    """
-    return 1e6 * (locked - preset) * lsb
 
 
 if __name__ == "__main__":

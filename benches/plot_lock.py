@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of the transistor loop, from its loop_phase.csv."""
+"""Phase error and fine code of a loop run, from the cycle table that the run writes."""
 
 import csv
 import sys
@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(run_folder, output):
-    path = Path(run_folder) / "loop_phase.csv"
+def main(table, output, title):
+    path = Path(table)
     if not path.exists():
         raise SystemExit(f"no {path}: run the loop testbench first")
     with open(path) as handle:
@@ -27,7 +27,7 @@ def main(run_folder, output):
     upper.plot(cycles, errors, ".-", markersize=3, linewidth=0.8)
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("divider - reference (ps)")
-    upper.set_title(f"closed loop on transistors, {Path(run_folder).name}")
+    upper.set_title(title)
     lower.step(cycles, codes, where="post", linewidth=0.8)
     lower.set_ylabel("fine code")
     lower.set_xlabel("reference cycle")
@@ -36,6 +36,6 @@ def main(run_folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_lock.py CYCLES.csv OUTPUT.png TITLE")
     main(*sys.argv[1:])

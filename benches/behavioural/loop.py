@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import cosim  # noqa: E402
-import loop  # noqa: E402
+import loop_measure  # noqa: E402
 import measure  # noqa: E402
 from spice import control, read_wrdata, run  # noqa: E402
 
@@ -117,7 +117,7 @@ def main():
     ref = measure.crossings(wave["time"], wave["v(ref_buf)"], args.vdd / 2)
     div = measure.crossings(wave["time"], wave["v(div)"], args.vdd / 2)
     _, errors = measure.phase_pairs(ref, div)
-    settle, hold = loop.settle_and_hold(errors)
+    settle, hold = loop_measure.settle_and_hold(errors, 25e-12, 64)
     print(f"start error {errors[0] * 1e12:.1f} ps, settled after {settle} cycles, "
           f"hold {measure.peak_to_peak(hold) * 1e12:.1f} ps pp over the last 64 about {hold.mean() * 1e12:.1f} ps")
     for index in range(0, len(errors), 10):
