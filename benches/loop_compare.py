@@ -13,6 +13,11 @@ from model.bbpd import Detector  # noqa: E402
 from model.dco import Dco  # noqa: E402
 from model.plant import REFERENCE_HZ, Plant  # noqa: E402
 
+LOCK_RUN = 512
+LOCK_KEPT = 256
+# a held limit cycle stays well inside this peak-to-peak
+LOCK_SPAN = 200e-12
+
 def pb_mean_hz(dco, coarse, fine, units):
     """Mean of the two pb levels at a fractional fine code, as the modulator dithers it."""
     low = int(np.floor(fine))
@@ -122,6 +127,16 @@ def model_run(dco, detector, ratio, logic, bb, error, offsets, count, base):
         bit, _, found = plant.cycle(current, ref_jitter=offsets[index])
         errors.append(np.nan if found is None else found)
     return np.array(errors)
+
+
+def lock_point(dco, detector, ratio, preset, cycles=LOCK_RUN, kept=LOCK_KEPT):
+    """Mean error of the model in lock over the last KEPT of CYCLES cycles from the preset."""
+    errors = model_run(dco, detector, ratio, twin(preset), 0, 0.0, np.zeros(cycles), cycles, 1)
+    kept = errors[-kept:]
+    if not np.all(np.isfinite(kept)) or np.ptp(kept) > LOCK_SPAN:
+        raise ValueError(f"the model does not hold lock from the preset ({np.nanmin(kept):.3g} to "
+                         f"{np.nanmax(kept):.3g} s)")
+    return float(np.mean(kept))
 
 
 def reference_offsets(edges, start, count, period=1 / REFERENCE_HZ):
