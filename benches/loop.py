@@ -56,7 +56,7 @@ SETTLE_BAND = 25e-12
 LOCK_CYCLES = 10
 PHASE_STEP = 40e-12
 PHASE_CYCLES = 8
-FREQUENCY_STEP = 400e-6
+FREQUENCY_STEP = 1200e-6
 FREQUENCY_CYCLES = 8
 # the reference starts on this divider edge, the first ones being the ring's start
 FIRST_EDGE = 0
@@ -344,7 +344,9 @@ def compare(dco, detector, preset, found, edges, lock_point, target):
         model = loop_compare.model_run(model_dco, detector, RATIO, logic, found.bb[start], error, offsets,
                                        count, start + 1)
         transistor = found.error[start + 1:start + count] - lock_point
-        results[name] = (transistor, model[1:] - model_lock)
+        # the divider's own move against the grid, which the loop made after the step
+        response = found.error[start + 1:start + count] - found.error[start] + offsets[1:]
+        results[name] = (transistor, model[1:] - model_lock, response)
     return results
 
 
@@ -384,11 +386,11 @@ def transistor_figures(wave, edges, folder, dco, detector, preset, target, vdd):
     print(f"tr_sign_ok = {int(sign_ok)}")
 
     results = compare(dco, detector, preset, found, edges, lock_in_run, target)
-    transistor, model = results["phase"]
+    transistor, model, _ = results["phase"]
     phase_error = loop_measure.step_error_pct(transistor, model, PHASE_STEP)
-    transistor, model = results["frequency"]
-    frequency_error = loop_measure.step_error_pct(transistor, model, float(np.max(np.abs(transistor))))
-    for name, (transistor, model) in results.items():
+    transistor, model, response = results["frequency"]
+    frequency_error = loop_measure.step_error_pct(transistor, model, float(np.max(np.abs(response))))
+    for name, (transistor, model, _) in results.items():
         print(f"{name} step, transistors: " + ", ".join(f"{value * 1e12:.1f}" for value in transistor) + " ps")
         print(f"{name} step, model:       " + ", ".join(f"{value * 1e12:.1f}" for value in model) + " ps")
     print(f"phase_step_err_pct = {phase_error:.2f}")
