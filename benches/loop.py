@@ -375,7 +375,8 @@ def transistor_figures(wave, edges, folder, dco, detector, preset, target, vdd):
           f"fine code {per_code * 1e6:.0f} ppm a code, pb {per_pb * 1e6:.0f} ppm, fine codes as the twin's: "
           f"{twin_right}")
     print(f"tr_count_ok = {int(count_ok)}")
-    running = divider[divider > found.reference[0] - PERIOD / 2]
+    # the cycles in lock, where pb and the fine code dither about the preset
+    running = divider[(divider > found.reference[0] - PERIOD / 2) & (divider < found.reference[LOCK_CYCLES])]
     pb = loop_measure.interval_means(wave["time"], wave["v(bb)"] / vdd, running)
     code = sum((1 << bit) * loop_measure.interval_means(wave["time"], wave[f"v(f{bit})"] / vdd, running)
                for bit in range(8))
