@@ -98,7 +98,7 @@ def loop_step(target):
     return 1 / (STEPS_PER_CYCLE * target)
 
 
-def preset_runs(coarse, dac, fine, units):
+def preset_runs(coarse, dac, fine):
     """pb low and high at the fine codes around FINE, as the loop's own chain runs them."""
     low = int(min(max(round(fine) - PRESET_SPREAD, 0), 255 - 2 * PRESET_SPREAD))
     return [(decks.Codes(coarse=coarse, fine=code, dac=dac, ratio=RATIO, pb=pb), None)
@@ -180,7 +180,7 @@ def presets(header, netlist, folder, dco, dac, target):
     fine = locate(header, netlist, folder, coarse, dac, estimate, step, target)
     located = fine
     for attempt in range(PRESET_ATTEMPTS):
-        runs = preset_runs(coarse, dac, fine, units[coarse])
+        runs = preset_runs(coarse, dac, fine)
         hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
                                slowest=target / MARGIN, start=PRESET_START, step=loop_step(target),
                                node=("a_p", "a_n"), exact=True)
@@ -269,7 +269,8 @@ def reference_edges(first, cycles, steps=()):
 
 
 def settling_run(header, netlist, folder, dco, preset, target, vdd):
-    """The loop with behavioural DCO and divider from the preset and START_ERROR."""
+    """The loop with behavioural DCO and divider from the preset, its first divider edge START_ERROR
+    after the reference."""
     parameters = loop_decks.logic_parameters(preset)
     (Path(folder) / loop_decks.PERIODS_FILE).write_text(loop_decks.period_table(*behavioural_periods(dco, preset)))
     kicks = {name: f"{value * 1e12:.6f}" for name, value in kick_parameters(dco).items()}
@@ -296,7 +297,7 @@ def settling_run(header, netlist, folder, dco, preset, target, vdd):
 
 def transistor_run(header, netlist, folder, preset, start_error, cycles, target, vdd, steps=(), name="transistor",
                    nodes=("ref_buf", "div", "bb", "a_p", "a_n", "clk")):
-    """The whole transistor deck from the preset, the reference START_ERROR behind the divider.
+    """The whole transistor deck from the preset, its first divider edge START_ERROR after the reference.
 
     STEPS are (cycle, phase shift, frequency step) of the reference.
     """
@@ -413,12 +414,13 @@ def main():
     preset = presets(header, netlist, folder, dco, dac, target)
     print(f"preset (transistor table at the loop's step, signoff sim loop --corner {corner_name}): band "
           f"{preset['coarse']}, {preset['units']} units, dac {dac}, fine {preset['fine']:.3f} (the model's table "
-          f"{preset['estimate']:.2f}, located {preset['located']:.2f}), fine lsb {preset['lsb'] * 1e6:.0f} ppm, pb step {preset['dfp'] * 1e6:.0f} ppm")
+          f"{preset['estimate']:.2f}, located {preset['located']:.2f}), fine lsb {preset['lsb'] * 1e6:.0f} ppm, "
+          f"pb step {preset['dfp'] * 1e6:.0f} ppm")
     print(f"dfp_ppm = {preset['dfp'] * 1e6:.1f}")
 
     settled, settle, hold = settling_run(header, netlist, folder, dco, preset, target, vdd)
     lock_point = float(hold.mean())
-    print(f"settling run (behavioural DCO and divider, transistor refbuf, bbpd and div_retime): settled after "
+    print(f"settling run (behavioural DCO and divider, reference buffer and detector on transistors): settled after "
           f"{settle} of {len(settled.error)} cycles, lock point {lock_point * 1e12:.2f} ps")
     print(f"start_err_ps = {abs(settled.error[0] - lock_point) * 1e12:.2f}")
     print(f"hold_pp_ps = {measure.peak_to_peak(hold) * 1e12:.2f}")

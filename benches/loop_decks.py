@@ -102,7 +102,7 @@ def transistor_logic(target):
 def held_codes(preset):
     """Static sources for the codes that the logic holds in tracking, equal to its preset."""
     codes = decks.Codes(coarse=preset["coarse"], dac=preset["dac"], ratio=preset["ratio"])
-    return [line for line in decks.static_codes(codes) if not line.startswith(("vf", "vpb"))] \
+    return [line for line in decks.static_codes(codes) if not line.startswith(("vf", "vpb", "vpe"))] \
         + decks.bit_sources("pe", preset["units"], 3)
 
 
