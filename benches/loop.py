@@ -56,8 +56,10 @@ SETTLE_BAND = 25e-12
 LOCK_CYCLES = 10
 PHASE_STEP = 40e-12
 PHASE_CYCLES = 8
-FREQUENCY_STEP = 1200e-6
-FREQUENCY_CYCLES = 8
+# The reference slows, which keeps bb low as the phase step's recovery left it,
+# and 25 ps in the first cycle takes the error well past the detector's width.
+FREQUENCY_STEP = -1200e-6
+FREQUENCY_CYCLES = 12
 # the reference starts on this divider edge, the first ones being the ring's start
 FIRST_EDGE = 0
 # a lead this far from the lock point lies outside the detector's width at every corner
