@@ -366,8 +366,8 @@ def transistor_figures(wave, edges, folder, dco, detector, preset, target, vdd):
     count_ok = loop_measure.count_ok(found.div_count[in_lock], ring_count, RATIO)
     lock_in_run = float(np.nanmean(found.error[in_lock]))
     decided, detector_right = loop_measure.detector_sign(found.error[:-1], found.bb[1:], lock_in_run, SIGN_MARGIN)
-    per_code, per_pb = loop_measure.code_and_pb_steps(
-        loop_measure.halves(ring, found.reference, found.fine, found.bb, PERIOD))
+    halves = loop_measure.halves(ring, found.reference, found.fine, found.bb, PERIOD)
+    per_code, per_pb = loop_measure.code_and_pb_steps(halves)
     logic = loop_compare.twin(preset)
     twin_fine = np.array([codes.fine for codes in loop_compare.replay(logic, found.bb, len(found.bb))])
     twin_right = bool(np.array_equal(twin_fine, found.fine))
@@ -378,13 +378,7 @@ def transistor_figures(wave, edges, folder, dco, detector, preset, target, vdd):
           f"fine code {per_code * 1e6:.0f} ppm a code, pb {per_pb * 1e6:.0f} ppm, fine codes as the twin's: "
           f"{twin_right}")
     print(f"tr_count_ok = {int(count_ok)}")
-    # the cycles in lock, where pb and the fine code dither about the preset
-    running = divider[(divider > found.reference[0] - PERIOD / 2) & (divider < found.reference[LOCK_CYCLES])]
-    pb = loop_measure.interval_means(wave["time"], wave["v(bb)"] / vdd, running)
-    code = sum((1 << bit) * loop_measure.interval_means(wave["time"], wave[f"v(f{bit})"] / vdd, running)
-               for bit in range(8))
-    error_ppm = loop_measure.preset_error_ppm(running, pb, code, RATIO, target, preset["dfp"], preset["lsb"],
-                                              preset["fine"])
+    error_ppm = loop_measure.fitted_preset_ppm(halves, preset["fine"], target)
     print(f"preset_err_ppm = {error_ppm:.1f}")
     print(f"preset error in quarters of the pb step: {abs(error_ppm) / (preset['dfp'] * 1e6 / 4):.2f}")
     print(f"tr_sign_ok = {int(sign_ok)}")

@@ -137,17 +137,34 @@ def halves(ring, reference, fine, bb, period):
     return Halves(hz, codes, pb)
 
 
-def code_and_pb_steps(found):
-    """Least-squares frequency step of one fine code and of pb, as shares of the mean frequency.
+def ring_fit(found):
+    """Least-squares ring frequency at fine code 0 with pb low, and its step per code and for pb high, in Hz.
 
     A fit needs at least two fine codes and both pb levels among the halves.
     """
     if len(set(found.fine.tolist())) < 2 or len(set(found.pb.tolist())) < 2:
-        raise ValueError("the halves hold one fine code or one pb level only, so no sign can be taken")
+        raise ValueError("the halves hold one fine code or one pb level only, so no fit can be taken")
     design = np.column_stack([np.ones_like(found.hz), found.fine.astype(float), found.pb.astype(float)])
-    (_, per_code, per_pb), *_ = np.linalg.lstsq(design, found.hz, rcond=None)
+    (base, per_code, per_pb), *_ = np.linalg.lstsq(design, found.hz, rcond=None)
+    return float(base), float(per_code), float(per_pb)
+
+
+def code_and_pb_steps(found):
+    """Frequency step of one fine code and of pb, as shares of the mean frequency of the halves."""
+    _, per_code, per_pb = ring_fit(found)
     mean = float(np.mean(found.hz))
     return per_code / mean, per_pb / mean
+
+
+def fitted_preset_ppm(found, preset, target):
+    """Frequency of the fractional fine code PRESET with pb at half, from the fit, against TARGET in ppm.
+
+    The ring's own edges carry none of the divider's or the detector's
+    timing, so the fit over every half cycle of a run reads the preset
+    closer than the divider's cycles do.
+    """
+    base, per_code, per_pb = ring_fit(found)
+    return 1e6 * ((base + per_code * preset + per_pb / 2) / target - 1)
 
 
 def step_error_pct(transistor, model, scale):
@@ -178,33 +195,3 @@ def settle_and_hold(errors, band, hold):
     except measure.NotSettled:
         return len(errors), last
 
-
-def interval_means(time, values, bounds):
-    """Time average of VALUES between each pair of neighbouring BOUNDS."""
-    time = measure.increasing("time", time, 2)
-    values = measure.series("values", values, 2)
-    bounds = measure.increasing("bounds", bounds, 2)
-    if values.size != time.size:
-        raise ValueError(f"{values.size} values for {time.size} time points")
-    if bounds[0] < time[0] or bounds[-1] > time[-1]:
-        raise ValueError("the bounds lie outside the waveform")
-    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
-    return np.diff(np.interp(bounds, time, integral)) / np.diff(bounds)
-
-
-def preset_error_ppm(divider, pb, code, ratio, target, step, lsb, preset):
-    """Frequency of the preset codes against the target, in ppm, from the divider cycles of a run.
-
-    Each divider cycle gives the ring's mean frequency, and the mean pb level
-    (STEP apart) and fine code (LSB a code, slower upwards) over that cycle
-    take it back to the preset with pb at half. Positive is fast.
-    """
-    divider = measure.increasing("divider edges", divider, 2)
-    pb = measure.series("pb levels", pb, 1)
-    code = measure.series("fine codes", code, 1)
-    if not pb.size == code.size == divider.size - 1:
-        raise ValueError("one pb level and one fine code are needed for each divider cycle")
-    if not step > 0 or not lsb > 0:
-        raise ValueError("the pb step and the fine lsb must both speed the ring up")
-    shares = ratio / np.diff(divider) / target - 1
-    return float(1e6 * np.mean(shares - step * (pb - 0.5) + lsb * (code - preset)))

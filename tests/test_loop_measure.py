@@ -159,27 +159,14 @@ def test_settle_and_hold_about_the_lock_point():
         loop_measure.settle_and_hold(np.full(30, 1e-12), 25e-12, 64)
 
 
-def test_interval_means_of_a_ramp():
-    time = np.linspace(0, 10, 101)
-    means = loop_measure.interval_means(time, time, [0, 2, 6])
-    assert means == pytest.approx([1.0, 4.0])
-    with pytest.raises(ValueError):
-        loop_measure.interval_means(time, time, [0, 12])
-
-
-def test_preset_error_ppm_takes_back_pb_and_code():
-    target, ratio, step, lsb, preset = 672e6, 14, 300e-6, 390e-6, 119.3
-    error = 40e-6
-    pb = np.array([0.5, 0.2, 0.9, 0.5])
-    code = np.array([119.3, 119.0, 120.0, 119.6])
-    shares = error + step * (pb - 0.5) - lsb * (code - preset)
-    divider = np.concatenate([[0.0], np.cumsum(ratio / (target * (1 + shares)))])
-    assert loop_measure.preset_error_ppm(divider, pb, code, ratio, target, step, lsb, preset) \
-        == pytest.approx(40.0, abs=0.01)
-    slow = np.concatenate([[0.0], np.cumsum(ratio / (target * (1 + shares - 2 * error)))])
-    assert loop_measure.preset_error_ppm(slow, pb, code, ratio, target, step, lsb, preset) \
-        == pytest.approx(-40.0, abs=0.01)
-    with pytest.raises(ValueError):
-        loop_measure.preset_error_ppm(divider, pb[:-1], code, ratio, target, step, lsb, preset)
-    with pytest.raises(ValueError):
-        loop_measure.preset_error_ppm(divider, pb, code, ratio, target, -step, lsb, preset)
+def test_fitted_preset_reads_the_ring_about_the_preset():
+    reference = PERIOD * np.arange(13)
+    fine = [119, 120, 119, 118, 119, 120, 119, 119, 120, 118, 119, 119]
+    bb = [0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1]
+    found = loop_measure.halves(ring_edges(reference, fine, bb), reference, fine, bb, PERIOD)
+    assert loop_measure.fitted_preset_ppm(found, 119.0, 672e6) == pytest.approx(0.0, abs=5)
+    assert loop_measure.fitted_preset_ppm(found, 119.5, 672e6) == pytest.approx(-195.0, abs=5)
+    assert loop_measure.fitted_preset_ppm(found, 118.5, 672e6) == pytest.approx(195.0, abs=5)
+    fast = loop_measure.halves(ring_edges(reference, fine, bb, centre=672e6 * (1 + 40e-6)), reference, fine, bb,
+                               PERIOD)
+    assert loop_measure.fitted_preset_ppm(fast, 119.0, 672e6) == pytest.approx(40.0, abs=5)
