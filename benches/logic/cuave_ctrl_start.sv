@@ -87,6 +87,7 @@ module cuave_ctrl_start #(
 
     cuave_ctrl control (
         .clk_ref(clock),
+        .por_n(rst_n),
         .rst_n(rst_n),
         .bb(bb),
         .div(div),
