@@ -8,7 +8,12 @@ second reading of the plan and were checked by arithmetic only. Findings 17
 to 24 come from reading the first transistor loop, its netlists, testbenches
 and corner runs, as a PLL designer would. Findings 25 to 31 come from a
 reading of the changed plan by a reader with no part in the changes, who
-showed each case with a cycle-by-cycle loop model of its own.
+showed each case with a cycle-by-cycle loop model of its own. Findings 32 to
+39 come from a second such reading, after the proportional units, the quiet
+last gear, the slew term in lock, the power-on reset of the trim registers and
+the two-run loop testbench were added. Its reader had only the specification
+and the plan, ran its own cycle model with the plan's figures and no
+transistor tables, and marked where a figure is arithmetic only.
 
 The status column says what covers the finding in the current build. "Pending"
 means the part that carries the test is not built yet, and the case stands on
@@ -333,3 +338,102 @@ the pending list of the sign-off (``signoff/pending``).
        and that write a trim during the search.
      - covered (``logic`` cases ``trim_kept_through_reset``,
        ``trim_write_restarts``)
+   * - 32
+     - The step carried into the first tracking band move is measured from
+       the home code, where a bridged fine bank's step is shorter than from
+       code 224. With a table whose step from 224 is 185 codes, the home step
+       reads 113 to 150 codes, and the move lands 37 to 72 codes off: every
+       seed slipped at 72 codes off, and 55 codes off gave 4.4 to 5.3 ns of
+       phase (reader's model, 10 seeds). The ``band_pairs_wide`` case uses
+       the table's own step and misses this.
+     - high
+     - Correct the first move for the fine bank's curvature with a ratio per
+       band from the fine-bank testbench, or settle a tracking move from gear
+       0 (0.8 to 1.07 ns, no slip, in the reader's model).
+     - ``band_pairs_wide`` and ``band_pairs_ss`` with the step that the loop
+       measured at its home code.
+     - open
+   * - 33
+     - With a DCO random walk at the budget's 3 ps rms a cycle, the loop's
+       own runs of equal decisions reach 44 to 57, so the slew term fires 11
+       to 61 times a millisecond on noise and the integrated jitter rose from
+       14.3 to 19.0 to 19.8 ps in the worst case tried (reader's model, 0.4
+       to 1 M cycles).
+     - medium
+     - Fire the term at 64 equal decisions. In the reader's model it then
+       never fired on noise, the tone sweep stayed free of slips (1.54 to
+       1.89 ns) and the 10 mV step peak rose to 1.14 to 1.20 ns.
+     - A model run of 0.5 M cycles in lock at each corner with the walk at
+       its budget, counting the term's firings and giving the jitter with the
+       term on and off.
+     - open
+   * - 34
+     - The term acts only in lock, and the lock windows need a ``bb`` sum
+       within 16, which a 53 to 225 kHz supply tone prevents. A part powered
+       up with such a tone never asserts lock (0 of 6 to 10 runs in 1 ms),
+       and at 53 kHz it slipped 358 times while tracking (reader's model).
+     - medium
+     - Let the term act from the handover into tracking, and count a window
+       in which it fired as clean when it has no slip and its code stays
+       within 4. Every case then locked within 3,712 cycles with no slip.
+     - Logic and model cases from reset with a 20 mVpp tone at 53, 100 and
+       225 kHz and pushing 0.2.
+     - open
+   * - 35
+     - The lock budget of 1,772 cycles has 148 cycles of margin, and one
+       window with a ``bb`` sum beyond 16 costs 128 to 192. In 1,000 seeds
+       1.8 % of starts passed 40 us (reader's model), and the model
+       testbench's forced path reached 40.35 us at tt and 43.02 us at ff on
+       the merged units (revision of this stage, ``signoff sim`` of
+       ``model``).
+     - medium
+     - Widen the quiet and lock windows' ``bb`` limit to 24 (0.1 % past 40 us
+       in the reader's model), or shorten a step of the fixed path, and
+       budget one unclean window.
+     - The model's forced path with 1,000 seeds a corner, its longest lock
+       time and the count past 40 us.
+     - open
+   * - 36
+     - The plan's cost of the transistor step runs, from its 45-minute figure
+       for 120 cycles, came to 84 to 112 CPU-minutes a corner (arithmetic
+       only). The reader also read that the settling run makes the trim DAC,
+       rail switch and output buffer behavioural, where the specification
+       names only the oscillator and the dividers.
+     - medium
+     - Compare the model with the transistors over the first cycles of each
+       response from the locked state. The settling run keeps every block but
+       the DCO and the divider as transistors, or counts the banks, DAC and
+       rail as part of the oscillator's fitted tables.
+     - The loop testbench prints its CPU time per corner.
+     - open (the loop testbench's runs are 30 transistor cycles; its CPU time
+       is in the design notes)
+   * - 37
+     - A behavioural DCO that rounds its half period to 1 ps moves in grains
+       of 1,344 ppm and swings the settled phase by 40 ps (reader's model).
+     - low
+     - Keep the phase in real arithmetic and place each edge at 1 fs or
+       finer.
+     - The behavioural DCO toggled alone, its step within 5 % of the table's.
+     - read: the Verilog DCO runs at 1 ps / 1 fs with its phase in real
+       arithmetic; the toggle test is not built
+   * - 38
+     - With ``por_n`` unknown the reset test reads ``dac`` unknown, and if
+       trim writes are refused while ``rst_n`` is low, a restore after power-
+       on must finish within 148 cycles or lock misses 40 us (stand-in
+       register in Icarus, and arithmetic).
+     - low
+     - Drive ``por_n`` in the reset test with a second phase of ``rst_n``
+       alone, and accept trim writes while ``rst_n`` is low.
+     - A logic case that writes the trims under ``rst_n`` after a ``por_n``
+       pulse and locks within 40 us of release.
+     - open
+   * - 39
+     - The plan still carries the single proportional capacitor, an integral
+       step of 1 % of the proportional step (20 per unit gives 1.6 to 8.8 %),
+       2.6 to 3 MHz, a 32.9 us budget, one lock window and the loop testbench
+       on the whole transistor deck.
+     - low
+     - The plan's tables brought into line with the control logic reference
+       and the testbenches.
+     - A reading.
+     - open
