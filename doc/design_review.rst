@@ -193,8 +193,8 @@ the pending list of the sign-off (``signoff/pending``).
      - Model ``loop_bw`` at every corner, ``lock_transistors`` at tt, ss and
        ff, and the spread of the effective step over corners and N printed by
        the gain rule.
-     - pending (the units are being sized; the model splits today's single
-       capacitor over the uniform table)
+     - covered (``model`` ``loop_bw`` 3.40, 3.14 and 4.14 MHz at tt, ss and
+       ff with the units and their table); ``lock_transistors`` pending
    * - 18
      - The gate bias ``vg`` is a node of about 100 kohm under four triode
        gates. The ring pulls it by 6 mV at start, the DCO drifts by 1.5e-4 in
@@ -263,7 +263,7 @@ the pending list of the sign-off (``signoff/pending``).
      - Short neighbour settles sized for a 26-LSB error and the lock budget
        re-derived in the control logic reference.
      - Model ``lock_us`` with margin at every corner.
-     - pending (see 26)
+     - open (see 26)
    * - 25
      - A 20 mVpp supply tone near 40 to 75 kHz, with pushing at its 0.2
        limit, slews the frequency faster than the tracking integral can
@@ -286,7 +286,9 @@ the pending list of the sign-off (``signoff/pending``).
        enters the budget.
      - Model lock at every corner and N, with the worst path forced over 20
        seeds, every run within 40 us.
-     - covered (``model`` ``lock_forced_us``, longest 39.69 us at ff)
+     - open (``model`` ``lock_forced_us`` 40.35 us at tt, 38.35 at ss and
+       43.02 at ff with the proportional units, against 39.69 at ff before
+       them)
    * - 27
      - At ss the gear integral steps, derived from the tracking integral,
        scale with the few units there. A neighbour visit with the nominal
@@ -308,7 +310,8 @@ the pending list of the sign-off (``signoff/pending``).
        ppm).
      - The gain rule prints every band of tt, ss and ff at N = 12 to 15
        within 1.25e-4 to 1.85e-4.
-     - pending
+     - covered (gain rule: 134 to 181 ppm over tt, ss and ff at N = 12 to 15
+       for the 150 ppm target, spread 1.35)
    * - 29
      - The jitter budget is understated. The fine LSB is 1.6 to 3
        proportional steps, the detector's hold window 4 to 4.5, and the
