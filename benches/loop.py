@@ -101,10 +101,11 @@ def loop_step(target):
     return 1 / (STEPS_PER_CYCLE * target)
 
 
-def preset_runs(coarse, dac, fine):
-    """pb low and high at the fine codes around FINE, as the loop's own chain runs them."""
+def preset_runs(coarse, dac, fine, units):
+    """pb low and high at the fine codes around FINE, with the UNITS that tracking switches,
+    as the loop's own chain runs them."""
     low = int(min(max(round(fine) - PRESET_SPREAD, 0), 255 - 2 * PRESET_SPREAD))
-    return [(decks.Codes(coarse=coarse, fine=code, dac=dac, ratio=RATIO, pb=pb), None)
+    return [(decks.Codes(coarse=coarse, fine=code, dac=dac, ratio=RATIO, pb=pb, prop=units), None)
             for code in range(low, low + 2 * PRESET_SPREAD + 1) for pb in (0, 1)]
 
 
@@ -183,7 +184,7 @@ def presets(header, netlist, folder, dco, dac, target):
     fine = locate(header, netlist, folder, coarse, dac, estimate, step, target)
     located = fine
     for attempt in range(PRESET_ATTEMPTS):
-        runs = preset_runs(coarse, dac, fine)
+        runs = preset_runs(coarse, dac, fine, units[coarse])
         hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
                                slowest=target / MARGIN, start=PRESET_START, step=loop_step(target),
                                node=("a_p", "a_n"), exact=True)

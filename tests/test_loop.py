@@ -54,10 +54,11 @@ def test_preset_from_says_which_side_the_target_lies_on():
 
 
 def test_preset_runs_centre_on_the_estimate_and_stay_in_range():
-    runs = loop.preset_runs(11, 64, 150.6)
+    runs = loop.preset_runs(11, 64, 150.6, 3)
     assert sorted({codes.fine for codes, _ in runs}) == list(range(151 - loop.PRESET_SPREAD, 152 + loop.PRESET_SPREAD))
     assert {codes.pb for codes, _ in runs} == {0, 1}
-    fines = sorted({codes.fine for codes, _ in loop.preset_runs(11, 64, 254.2)})
+    assert {codes.prop for codes, _ in runs} == {3}
+    fines = sorted({codes.fine for codes, _ in loop.preset_runs(11, 64, 254.2, 3)})
     assert fines[-1] == 255 and len(fines) == 2 * loop.PRESET_SPREAD + 1
 
 
