@@ -191,7 +191,8 @@ def presets(header, netlist, folder, dco, dac, target):
         try:
             preset, lsb, dfp = preset_from(runs, hz, target)
         except OutsideTable as error:
-            fine = float(np.clip(fine + (2 * PRESET_SPREAD + 1) * error.side, 0, 255))
+            # tables of neighbouring attempts share a code, so no step between codes is skipped
+            fine = float(np.clip(fine + 2 * PRESET_SPREAD * error.side, 0, 255))
             continue
         table = {(codes.fine, codes.pb): value for (codes, _), value in zip(runs, hz)}
         return dict(coarse=coarse, units=units[coarse], dac=dac, ratio=RATIO, fine=preset,
