@@ -36,10 +36,11 @@ FRACTION = 1 << 12
 # at the target so that the beat of the grid repeats every two ring cycles
 STEPS_PER_CYCLE = 50.5
 # ring start to the first preset window, and each window one whole divider cycle
-PRESET_START = 20e-9
+PRESET_START = 10e-9
 PRESET_SPREAD = 1
 PRESET_ATTEMPTS = 3
-MARGIN = 1.1
+# the located ring lies within a few 1e-3 of the target
+MARGIN = 1.03
 # fine codes either side of the table's estimate, in short windows of the chain
 # without its divider, which place the target to about a code
 LOCATE_SPREAD = 20
@@ -48,14 +49,14 @@ LOCATE_CYCLES = 6
 # settling run, whose largest step only limits the steps between edges
 SETTLE_STEP = 100e-12
 START_ERROR = -160e-12
-SETTLE_CYCLES = 200
+SETTLE_CYCLES = 150
 HOLD_CYCLES = 64
 SETTLE_BAND = 25e-12
 
 # transistor run: cycles in lock, then a reference phase step and a frequency step
 LOCK_CYCLES = 10
 PHASE_STEP = 40e-12
-PHASE_CYCLES = 8
+PHASE_CYCLES = 6
 # The reference slows, which keeps bb low as the phase step's recovery left it,
 # and 25 ps in the first cycle takes the error well past the detector's width.
 FREQUENCY_STEP = -1200e-6
@@ -242,7 +243,7 @@ def first_edges(make_deck, name, folder, parameters, step, vdd):
     """Divider edges with the reference held low, and the reference buffer's delay."""
     probe_edge = 10e-9
     lines = make_deck("vref_src ref_src 0 dc 0") + loop_decks.buffer_probe(probe_edge)
-    stop = (FIRST_EDGE + 1.6) * PERIOD
+    stop = (FIRST_EDGE + 1.3) * PERIOD
     run_deck(lines, wrdata(name, ["div", "probe_src", "probe_out"], stop, step), name, folder, parameters)
     wave = read_wrdata(Path(folder) / f"{name}.txt")
     div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
