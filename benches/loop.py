@@ -49,7 +49,8 @@ LOCATE_CYCLES = 6
 # settling run, whose largest step only limits the steps between edges
 SETTLE_STEP = 100e-12
 START_ERROR = -160e-12
-SETTLE_CYCLES = 150
+# the units settle the 160 ps start in about 90 cycles at tt, slower where the step is small
+SETTLE_CYCLES = 256
 HOLD_CYCLES = 64
 SETTLE_BAND = 25e-12
 
