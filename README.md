@@ -11,7 +11,7 @@ on each part. A frequency monitor will let the chip test its own clock.
  vdd ─[rail_switch]─ vrail ──────┬──────────────┐
           ▲ step[1:0]            ▼              ▼
  ref_in ─[refbuf]─ ref ─┬─►[bbpd]── bb ──┬──────────────►┌──────────────────────┐
-                        │      ▲         │ pb            │ control logic        │
+                        │      ▲         │ pb, pe[2:0]   │ control logic        │
                         │     div        ▼               │ (clk_ref domain)     │
                         │      │    [dco_core]◄══[coarse_bank][fine_bank]◄─────│ coarse[4:0], fine[7:0]
                         │   [mmd]        ▲ vg ◄─[trim_dac]◄────────────────────│ dac[6:0], step[1:0]
@@ -21,12 +21,16 @@ on each part. A frequency monitor will let the chip test its own clock.
                                                                                └──┘
 ```
 
-The detector's retimed decision `bb` switches the proportional capacitor in the
-ring directly. The accumulator in the logic integrates `bb` at the reference
-rate and drives the fine bank through a first-order delta-sigma modulator. A
-band search sets the coarse bank. `bb` is high when the reference leads, which
-disconnects the proportional capacitor and counts the accumulator down,
-because a higher bank code always means more capacitance.
+The detector's retimed decision `bb` switches the proportional units in the
+ring directly. There are three binary-weighted units (weights 4, 2 and 1),
+and the logic sets their enables `prop[2:0]` to a count of 2 to 6 from a table
+indexed by the band that the search found, so that the proportional step stays near 1.5e-4 of the
+frequency at every corner and N. The accumulator in the logic integrates `bb`
+at the reference rate, with a gain that scales with the units, and drives the
+fine bank through a first-order delta-sigma modulator. A band search sets the
+coarse bank. `bb` is high when the reference leads, which opens the units'
+switches and counts the accumulator down, because a higher bank code always
+means more capacitance.
 
 ## Results
 
