@@ -34,35 +34,50 @@ means more capacitance.
 
 ## Results
 
-Every figure below is from transistor-level ngspice runs of the schematics
-with estimated wire loads (schematic), made by `signoff run
-signoff/cuave.toml` inside `.ci/run` on a fresh clone of revision ad81e1a,
-except where the text names another run. Nothing is extracted from a
-layout, and no figure comes from the model yet.
+The figures below come from `.ci/run` on a fresh clone of revision c22fac5
+(8 cores), which ran every testbench at every corner. That run was stopped
+before the planted faults, and in it the `pushing` testbench at ss stopped on
+an ngspice time-step failure in its N = 14 sweep, which the same deck run
+alone did not repeat. "Schematic" figures are transistor-level ngspice runs of
+the schematics with estimated wire loads. "Model" figures come from the
+phase-domain model, whose tables the same testbench measures on transistors
+at the corner, and its jitter is an estimate from the impulse sensitivity and
+device noise. Nothing is extracted from a layout yet.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| lowest frequency `dco_fmin` | ≤ 540 MHz | 374.8 | 295.4 | 508.9 | met |
-| highest frequency `dco_fmax` | ≥ 760 MHz | 1271.0 | 1027.6 | 1644.2 | met |
-| band overlap `band_overlap` | ≥ 25 % | 51.0 | 46.2 | 37.2 | met |
-| band overlap over 5 mismatch samples `band_overlap_mismatch` | ≥ 25 % | 49.3 (worst) | | | met |
-| proportional step `dfp_ppm` (design value about 300 at 648 MHz, tt) | | 305 at 673 MHz | 502 at 696 MHz | 181 at 703 MHz | |
-| pushing after trim `pushing` | ≤ 0.2 | 0.154 | 0.125 | 0.124 | met |
-| pushing, stretch | ≤ 0.1 | 0.154 | 0.125 | 0.124 | missed |
-| closed-loop hold `lock_transistors_typ` | ≤ 50 ps pp | 17.6 | | | met |
-| start error `lock_start_error` | ≥ 100 ps | 120.9 | 122.9 | 131.1 | met |
-| closed-loop hold at every corner `lock_transistors` | ≤ 50 ps pp | 17.6 | 85.7 | 368.0 | pending |
-| supply TIE, power, jitter, lock time, spur, bandwidth, model agreement, logic, monitor and flow rows | | | | | pending |
+| row | limit | tt | ss | ff | from | status |
+|---|---|---|---|---|---|---|
+| lowest frequency `dco_fmin` | ≤ 540 MHz | 367.3 | 288.1 | 498.3 | schematic | met |
+| highest frequency `dco_fmax` | ≥ 760 MHz | 1187.4 | 955.7 | 1536.2 | schematic | met |
+| band overlap `band_overlap` | ≥ 25 % | 44.86 | 40.81 | 29.17 | schematic | met |
+| band overlap, 5 mismatch samples | ≥ 25 % | 38.64 (worst) | | | schematic | met |
+| pushing after trim, worst of N = 12 to 15 | ≤ 0.2 | 0.160 | (stopped) | 0.131 | schematic | met at tt and ff |
+| supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 8.71 | 12.55 | 6.28 | schematic | met |
+| integrated jitter, 10 kHz to 20 MHz | ≤ 15 ps | 5.41 | 6.71 | 4.65 | model, estimate | met |
+| lock time from reset release | ≤ 40 µs | 29.56 | 30.90 | 33.04 | model | met |
+| reference spur | ≤ −35 dBc | −77.7 | −83.4 | −80.7 | model | met |
+| loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.40 | 3.14 | 4.14 | model | met |
+| loop bandwidth at tt `loop_bw_typ` | 2.4 to 3.6 MHz | 3.40 | | | model | met |
+| closed-loop hold, last 64 of 256 cycles | ≤ 50 ps pp | 15.07 | 22.98 | 13.98 | settling run | met |
+| start error of the closed loop | ≥ 100 ps | 146.96 | 147.44 | | settling run | met at tt and ss |
+| model against transistors, phase step | ≤ 20 % | 9.98 | 4.31 | | transistors and model | met at tt and ss |
+| model against transistors, frequency step | ≤ 20 % | 9.45 | 55.95 | | transistors and model | pending |
+| logic testbench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 34, 0 | | | RTL | met |
+| power, monitor and flow rows | | | | | | pending |
 
-At tt the loop started with the reference 120.9 ps behind the divider,
-settled within 25 ps of its lock point after 35 reference cycles and held
-17.6 ps peak-to-peak over the last 64 of 121 (`doc/lock_transient.png`). At
-ss it settled only after 90 cycles (85.7 ps over the last 64), and at ff it
-swung by about 200 ps each way, because the proportional step spreads from
-181 ppm at ff to 502 ppm at ss. CI took 52 minutes on 8 cores. The pending list, `signoff/pending`, gives the reason for every row
-not met yet. The fine bank's worst differential non-linearity is −0.56 LSB
-(band 12, tt, scratch run over all 256 codes), short of the −0.5 LSB the
-design aims for.
+The closed loop runs in the two runs that the specification allows where a
+whole transistor run would pass 30 minutes a corner. The settling run has the
+reference buffer and detector on transistors, the control logic in
+co-simulation and a behavioural DCO and divider fitted to the corner's block
+tables (`doc/lock_settling.png` at tt). Ten reference cycles on the whole
+transistor deck then start in lock and check the divider count and the sign of
+each correction, and a phase step and a frequency step follow on transistors
+and on the model from the same state. At ss the sign check of those cycles
+read 0 (cause not yet traced), and the ff transistor run did not finish before
+the run was stopped. The whole 120-cycle transistor loop runs outside CI
+(`make loop-full`); `doc/lock_transient.png` is that run on the core with one
+proportional capacitor. The pending list, `signoff/pending`, gives the reason
+for every row not met yet, and `doc/design_review.rst` the review findings
+and their status.
 
 ## Running it
 
@@ -73,7 +88,7 @@ limits; only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, `signoff/pending`.
 
 Run the tests, and the closed loop at typical (it writes
-`doc/lock_transient.png`). Each target sets up the Python virtual environment
+`doc/lock_settling.png`). Each target sets up the Python virtual environment
 `.venv` on its first run:
 
     make test
