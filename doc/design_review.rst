@@ -238,7 +238,10 @@ the pending list of the sign-off (``signoff/pending``).
        overlap, no parallel ngspice runs inside a testbench, the 1 MHz supply
        tone outside CI, and the loop in two runs.
      - ``.ci/run`` prints its wall and CPU time.
-     - open (see the design notes for the CPU time of each testbench)
+     - open (the CI run of revision c22fac5 on 8 cores, shared with other
+       runs, took 23 to 27 CPU-minutes for each corner of ``loop``, 11 to 17
+       for ``dco`` and 4.3 for each mismatch sample; the total stays over 200
+       CPU-minutes)
    * - 22
      - ``make test`` on a fresh clone fails until a virtual environment is
        made by hand.

@@ -73,7 +73,9 @@ transistor deck then start in lock and check the divider count and the sign of
 each correction, and a phase step and a frequency step follow on transistors
 and on the model from the same state. At ss the sign check of those cycles
 read 0 (cause not yet traced), and the ff transistor run did not finish before
-the run was stopped. The whole 120-cycle transistor loop runs outside CI
+the run was stopped, so the ff hold figure above was read from the settling
+run's own phase table (`settling_phase.csv`, last 64 of 256 cycles) rather
+than printed by the testbench. The whole 120-cycle transistor loop runs outside CI
 (`make loop-full`); `doc/lock_transient.png` is that run on the core with one
 proportional capacitor. The pending list, `signoff/pending`, gives the reason
 for every row not met yet, and `doc/design_review.rst` the review findings
