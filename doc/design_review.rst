@@ -229,7 +229,9 @@ the pending list of the sign-off (``signoff/pending``).
        with the logic in tracking. The gears are shown by the model and the
        logic testbench.
      - ``loop`` prints ``preset_err_ppm`` at every corner and its CPU time.
-     - pending (the loop testbench in the specification's two-run form)
+     - covered at tt and ss (``preset_err_ppm`` -22.8 and 16.7 ppm against
+       quarter steps of 40 and 32 ppm in the CI run of revision c22fac5, the
+       logic started in tracking); ff not yet printed
    * - 21
      - CI took 79 minutes and 477 CPU-minutes on 8 cores, and the next CI
        machine may have two cores and stops at 120 minutes.
@@ -420,8 +422,9 @@ the pending list of the sign-off (``signoff/pending``).
      - Keep the phase in real arithmetic and place each edge at 1 fs or
        finer.
      - The behavioural DCO toggled alone, its step within 5 % of the table's.
-     - read: the Verilog DCO runs at 1 ps / 1 fs with its phase in real
-       arithmetic; the toggle test is not built
+     - covered (the Verilog DCO keeps its phase in real arithmetic at 1 fs,
+       and ``tests/test_loop_decks.py`` checks its periods at both ``pb``
+       levels against its table within 1 fs)
    * - 38
      - With ``por_n`` unknown the reset test reads ``dac`` unknown, and if
        trim writes are refused while ``rst_n`` is low, a restore after power-
