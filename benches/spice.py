@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -62,17 +63,17 @@ def run(deck, name, folder, timeout_steps=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
-        status = subprocess.run(
-            ["ngspice", "-b", path.name],
-            cwd=folder,
-            stdout=log,
-            stderr=subprocess.STDOUT,
-            stdin=subprocess.DEVNULL,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        ).returncode
-    text = log_path.read_text(errors="replace")
+    status, text = batch(path)
+
+    # A time-step failure once stopped a deck that ran through when started
+    # again unchanged, so such a stop gets one more run, and both logs are kept.
+    if "timestep too small" in text.lower():
+        failed = folder / f"{name}.failed.log"
+        failed.write_text(text)
+        print(f"ngspice stopped on a time-step failure in {path}; the same deck runs again "
+              f"(first log in {failed})", file=sys.stderr)
+        status, text = batch(path)
+
     lowered = text.lower()
     bad = [marker for marker in FATAL if marker in lowered]
     if status != 0 or bad:
@@ -81,6 +82,21 @@ def run(deck, name, folder, timeout_steps=None):
     if "cuave_done" not in text:
         raise SpiceError(f"ngspice stopped before the end of {path}")
     return text
+
+
+def batch(path):
+    """Exit status and log of one batch run of the deck at PATH, in its folder."""
+    log_path = path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=path.parent,
+            stdout=log,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        ).returncode
+    return status, log_path.read_text(errors="replace")
 
 
 def control(body):

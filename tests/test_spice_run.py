@@ -1,0 +1,56 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import spice  # noqa: E402
+
+FAKE = """#!/usr/bin/env bash
+count=$(cat runs 2>/dev/null || echo 0)
+count=$((count + 1))
+echo $count > runs
+if [ $count -le {failures} ]; then
+    echo 'doAnalyses: TRAN:  Timestep too small; time = 1.8e-09'
+    echo 'tran simulation(s) aborted'
+fi
+echo cuave_done
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    def install(failures):
+        bin_dir = tmp_path / "bin"
+        bin_dir.mkdir(exist_ok=True)
+        script = bin_dir / "ngspice"
+        script.write_text(FAKE.format(failures=failures))
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+        return tmp_path / "run"
+    return install
+
+
+def test_a_time_step_failure_runs_the_deck_once_more_and_keeps_both_logs(fake_ngspice):
+    folder = fake_ngspice(failures=1)
+    text = spice.run("* deck\n.end\n", "deck", folder)
+    assert "timestep too small" not in text.lower()
+    assert (folder / "runs").read_text().strip() == "2"
+    assert "Timestep too small" in (folder / "deck.failed.log").read_text()
+
+
+def test_a_second_time_step_failure_fails(fake_ngspice):
+    folder = fake_ngspice(failures=2)
+    with pytest.raises(spice.SpiceError, match="timestep too small"):
+        spice.run("* deck\n.end\n", "deck", folder)
+    assert (folder / "runs").read_text().strip() == "2"
+
+
+def test_a_clean_run_runs_once(fake_ngspice):
+    folder = fake_ngspice(failures=0)
+    spice.run("* deck\n.end\n", "deck", folder)
+    assert (folder / "runs").read_text().strip() == "1"
+    assert not (folder / "deck.failed.log").exists()
