@@ -65,13 +65,16 @@ def run(deck, name, folder, timeout_steps=None):
     path.write_text(deck)
     status, text = batch(path)
 
-    # A time-step failure once stopped a deck that ran through when started
-    # again unchanged, so such a stop gets one more run, and both logs are kept.
+    # Under the sign-off tool's ngspice set-up one ring start stopped on a time
+    # step too small at a restore switch's body node, and ran through with gmin
+    # at 1e-11 S (100 Gohm across each junction, pA against the ring's uA), so
+    # such a stop gets one more run with it, and both logs are kept.
     if "timestep too small" in text.lower():
         failed = folder / f"{name}.failed.log"
         failed.write_text(text)
-        print(f"ngspice stopped on a time-step failure in {path}; the same deck runs again "
+        print(f"ngspice stopped on a time-step failure in {path}; it runs again with gmin=1e-11 "
               f"(first log in {failed})", file=sys.stderr)
+        path.write_text(with_gmin(deck))
         status, text = batch(path)
 
     lowered = text.lower()
@@ -82,6 +85,16 @@ def run(deck, name, folder, timeout_steps=None):
     if "cuave_done" not in text:
         raise SpiceError(f"ngspice stopped before the end of {path}")
     return text
+
+
+def with_gmin(deck):
+    """DECK with gmin=1e-11 ahead of its control block, or of its end."""
+    lines = deck.splitlines()
+    marks = [index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".end")]
+    if not marks:
+        raise SpiceError("the deck has neither .control nor .end")
+    lines.insert(marks[0], ".option gmin=1e-11")
+    return "\n".join(lines) + "\n"
 
 
 def batch(path):

@@ -40,6 +40,7 @@ def test_a_time_step_failure_runs_the_deck_once_more_and_keeps_both_logs(fake_ng
     assert "timestep too small" not in text.lower()
     assert (folder / "runs").read_text().strip() == "2"
     assert "Timestep too small" in (folder / "deck.failed.log").read_text()
+    assert ".option gmin=1e-11" in (folder / "deck.sp").read_text()
 
 
 def test_a_second_time_step_failure_fails(fake_ngspice):
@@ -54,3 +55,10 @@ def test_a_clean_run_runs_once(fake_ngspice):
     spice.run("* deck\n.end\n", "deck", folder)
     assert (folder / "runs").read_text().strip() == "1"
     assert not (folder / "deck.failed.log").exists()
+
+
+def test_with_gmin_puts_the_option_ahead_of_the_control_block_or_the_end():
+    assert spice.with_gmin("* t\nr1 a 0 1\n.control\ntran 1n 2n\n.endc\n.end\n").splitlines()[2] == ".option gmin=1e-11"
+    assert spice.with_gmin("* t\nr1 a 0 1\n.end\n").splitlines()[2] == ".option gmin=1e-11"
+    with pytest.raises(spice.SpiceError):
+        spice.with_gmin("* t\nr1 a 0 1\n")
