@@ -37,8 +37,10 @@ means more capacitance.
 The figures below come from `.ci/run` on a fresh clone of revision c22fac5
 (8 cores), which ran every testbench at every corner. That run was stopped
 before the planted faults, and in it the `pushing` testbench at ss stopped on
-an ngspice time-step failure in its N = 14 sweep, which the same deck run
-alone did not repeat. "Schematic" figures are transistor-level ngspice runs of
+an ngspice time-step failure in its N = 14 sweep, which recurs under the
+sign-off tool's ngspice set-up. Such a deck now runs once more with gmin at
+1e-11 S (see the design notes), which was checked on that deck alone and not
+yet in a whole CI run. "Schematic" figures are transistor-level ngspice runs of
 the schematics with estimated wire loads. "Model" figures come from the
 phase-domain model, whose tables the same testbench measures on transistors
 at the corner, and its jitter is an estimate from the impulse sensitivity and
