@@ -4,7 +4,6 @@
 import csv
 import importlib.util
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -21,10 +20,9 @@ import loop_measure  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 from model import control  # noqa: E402
-from model.bbpd import Detector  # noqa: E402
-from model.dco import Dco, table_text  # noqa: E402
+from model.dco import table_text  # noqa: E402
 from spice import control as control_block  # noqa: E402
-from spice import corner, read_wrdata, run  # noqa: E402
+from spice import corner, cpu_seconds, read_wrdata, run  # noqa: E402
 
 REFERENCE_HZ = 48e6
 PERIOD = 1 / REFERENCE_HZ
@@ -85,18 +83,9 @@ def load_model_bench():
 def model_blocks(header, netlist, folder):
     """The DCO table and detector of the model, from the model testbench's own block runs."""
     bench = load_model_bench()
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    found, rail = bench.band_runs(header, netlist, folder, bench.corner_sizing())
-    band = bench.lock_band(found)
-    hz = Dco(bench.draft_table(found, rail, 1e-13)).frequency(band, 128)
-    units = control.read_gain_table()[band]
-    unit, kicks, rail, unloaded, gains = bench.step_run(header, netlist, folder, band, hz, temperature, units)
-    rise, fall = bench.detector_run(header, netlist, folder)
-    content = bench.draft_table(found, rail, unit, temperature, bench.TEMPERATURES, gains, kicks)
-    vdd = decks.corner_vdd()
-    content["rail_levels"] = {"0": vdd - rail + 0.025, "1": vdd - rail, "3": vdd - rail - 0.025}
-    content["unit_period_s"] = [float(unloaded)]
-    return Dco(content), Detector.from_thresholds(rise, fall), bench.TABLE_DAC
+    # every run of the loop stays at the corner's temperature
+    found = bench.table_blocks(header, netlist, folder, heated=False)
+    return found["dco"], found["detector"], bench.TABLE_DAC
 
 
 def loop_step(target):
@@ -434,9 +423,7 @@ def main():
                                  target, vdd, [(LOCK_CYCLES, PHASE_STEP, 0.0), (frequency_start, 0.0, FREQUENCY_STEP)])
     transistor_figures(wave, edges, folder, dco, detector, preset, target, vdd)
 
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

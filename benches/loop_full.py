@@ -2,7 +2,6 @@
 """The whole transistor loop for 120 reference cycles from the preset and a start error."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import decks  # noqa: E402
 import loop  # noqa: E402
 import loop_measure  # noqa: E402
 import measure  # noqa: E402
-from spice import corner  # noqa: E402
+from spice import corner, cpu_seconds  # noqa: E402
 
 CYCLES = 120
 
@@ -43,9 +42,7 @@ def main():
     print(f"slips = {int(np.count_nonzero(found.div_count != 1))}")
     if len(found.error) - settle < loop.HOLD_CYCLES:
         print(f"settled after {settle} of {len(found.error)} cycles, fewer than {loop.HOLD_CYCLES} held")
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -213,15 +212,15 @@ def lock_step(hz):
     return 1 / (STEPS_PER_CYCLE * 1.2 * hz)
 
 
-def step_run(header, netlist, folder, band, hz, corner_temperature, units):
+def step_run(header, netlist, folder, band, hz, corner_temperature, units, heated=True):
     """Step of one proportional unit and the kicks of pb and the fine code in the lock band,
-    with pb switching UNITS units, then the band's frequency at the other two of -40, 27
-    and 125 C over the same start and first window."""
+    with pb switching UNITS units, then, if HEATED, the band's frequency at the other two of
+    -40, 27 and 125 C over the same start and first window (else gains of one)."""
     if corner_temperature not in TEMPERATURES:
         raise spice.SpiceError(f"corner temperature {corner_temperature} is not one of {TEMPERATURES}")
     if not 1 <= units <= 7:
         raise spice.SpiceError(f"{units} proportional units give no pb step to measure")
-    others = [value for value in TEMPERATURES if value != corner_temperature]
+    others = [value for value in TEMPERATURES if value != corner_temperature] if heated else []
     # the first window is long enough for a ring a fifth slower at another temperature
     windows = [Window(band, fine, pb, STEP_CYCLES, hz / (1.25 if index == 0 else 1.05), units)
                for index, (pb, fine) in enumerate(STEP_WINDOWS)]
@@ -244,7 +243,7 @@ def step_run(header, netlist, folder, band, hz, corner_temperature, units):
     for index, temperature in enumerate(others):
         heated = ring_edges(Path(folder) / f"temperature_{index}.txt")
         found[temperature] = window_hz(heated, bounds[:1], windows[:1])[0]
-    gains = [found[value] / own for value in TEMPERATURES]
+    gains = [found.get(value, own) / own for value in TEMPERATURES]
     return unit, kicks, rail, periods[0], gains
 
 
@@ -356,30 +355,37 @@ def load_block_bench(name):
     return module
 
 
-def blocks(header, netlist, folder):
-    """Every block run the model needs, and the DCO table and noise made from them."""
-    sizing = corner_sizing()
+def table_blocks(header, netlist, folder, heated=True):
+    """The block runs of the DCO table and the detector, and the table made from them.
+
+    Without HEATED the table keeps the corner's temperature alone.
+    """
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    found, rail = band_runs(header, netlist, folder, sizing)
+    found, rail = band_runs(header, netlist, folder, corner_sizing())
     band = lock_band(found)
-    draft = Dco(draft_table(found, rail, 1e-13))
-    hz = draft.frequency(band, 128)
+    hz = Dco(draft_table(found, rail, 1e-13)).frequency(band, 128)
 
     units = control.read_gain_table()[band]
-    unit, kicks, rail, unloaded, gains = step_run(header, netlist, folder, band, hz, temperature, units)
-    sensitivity, residual, phases, bias = isf_run(header, netlist, folder, band, 1 / hz)
-    frequencies, densities = noise_run(header, netlist, folder, band, bias)
+    unit, kicks, rail, unloaded, gains = step_run(header, netlist, folder, band, hz, temperature, units,
+                                                   heated)
     rise, fall = detector_run(header, netlist, folder)
 
     vdd = decks.corner_vdd()
     content = draft_table(found, rail, unit, temperature, TEMPERATURES, gains, kicks)
     content["rail_levels"] = {"0": vdd - rail + 0.025, "1": vdd - rail, "3": vdd - rail - 0.025}
     content["unit_period_s"] = [float(unloaded)]
-    dco = Dco(content)
+    return dict(dco=Dco(content), band=band, hz=hz, units=units, unit=unit, kicks=kicks,
+                detector=Detector.from_thresholds(rise, fall))
+
+
+def blocks(header, netlist, folder):
+    """Every block run the model needs, and the DCO table and noise made from them."""
+    found = table_blocks(header, netlist, folder)
+    sensitivity, residual, phases, bias = isf_run(header, netlist, folder, found["band"], 1 / found["hz"])
+    frequencies, densities = noise_run(header, netlist, folder, found["band"], bias)
     density = ring.frequency_noise(sensitivity, phases, frequencies, densities)
-    return dict(dco=dco, band=band, units=units, unit=unit, kicks=kicks, residual=residual, sensitivity=sensitivity,
-                detector=Detector.from_thresholds(rise, fall),
-                noise=DcoNoise(frequencies, density), noise_frequencies=frequencies, noise_density=density)
+    return dict(found, residual=residual, sensitivity=sensitivity, noise=DcoNoise(frequencies, density),
+                noise_frequencies=frequencies, noise_density=density)
 
 
 def locked_codes(record, start):
@@ -570,9 +576,7 @@ def main():
     print(f"warm-up {ramp_from:g} to {ramp_to:g} C in 1 ms: lock {'held' if ramp_held else 'lost'}, "
           f"largest error {ramp_worst * 1e12:.0f} ps")
 
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
+    cpu = spice.cpu_seconds()
     every = per_ratio.values()
     print(f"jitter_ps = {max(values['jitter'] for values in every) * 1e12:.3f}")
     print(f"lock_us = {max(values['lock'] for values in every) * 1e6:.2f}")

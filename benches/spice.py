@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -54,7 +55,7 @@ def include_lines(header, netlist, extra=()):
     return "\n".join(lines)
 
 
-def run(deck, name, folder, timeout_steps=None):
+def run(deck, name, folder):
     """Write DECK to FOLDER/NAME.sp, run ngspice in batch mode and return its log.
 
     Any error line, a non-zero exit or a missing 'done' marker raises SpiceError.
@@ -97,9 +98,25 @@ def with_gmin(deck):
     return "\n".join(lines) + "\n"
 
 
+def cpu_seconds():
+    """User and system time of this process and every child it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def batch(path):
-    """Exit status and log of one batch run of the deck at PATH, in its folder."""
+    """Exit status and log of one batch run of the deck at PATH, in its folder.
+
+    The run's CPU time is added as a row of spice_cpu.csv in the folder.
+    """
     log_path = path.with_suffix(".log")
+    before = children_seconds()
     with open(log_path, "w") as log:
         status = subprocess.run(
             ["ngspice", "-b", path.name],
@@ -109,6 +126,12 @@ def batch(path):
             stdin=subprocess.DEVNULL,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         ).returncode
+    seconds = children_seconds() - before
+    table = path.parent / "spice_cpu.csv"
+    with open(table, "a") as handle:
+        if handle.tell() == 0:
+            handle.write("deck,cpu_s\n")
+        handle.write(f"{path.stem},{seconds:.1f}\n")
     return status, log_path.read_text(errors="replace")
 
 

@@ -62,3 +62,13 @@ def test_with_gmin_puts_the_option_ahead_of_the_control_block_or_the_end():
     assert spice.with_gmin("* t\nr1 a 0 1\n.end\n").splitlines()[2] == ".option gmin=1e-11"
     with pytest.raises(spice.SpiceError):
         spice.with_gmin("* t\nr1 a 0 1\n")
+
+
+def test_each_batch_run_adds_its_cpu_time_to_the_folder_table(fake_ngspice):
+    folder = fake_ngspice(failures=1)
+    spice.run("* deck\n.end\n", "deck", folder)
+    spice.run("* other\n.end\n", "other", folder)
+    rows = (folder / "spice_cpu.csv").read_text().splitlines()
+    assert rows[0] == "deck,cpu_s"
+    assert [row.split(",")[0] for row in rows[1:]] == ["deck", "deck", "other"]
+    assert all(float(row.split(",")[1]) >= 0 for row in rows[1:])
