@@ -40,10 +40,8 @@ PRESET_ATTEMPTS = 3
 # the located ring lies within a few 1e-3 of the target
 MARGIN = 1.03
 # fine codes either side of the table's estimate, in short windows of the chain
-# without its divider, then either side of that first place, which puts the
-# target within a fraction of a code
+# without its divider, which place the target to about a code
 LOCATE_SPREAD = 20
-REFINE_SPREAD = 4
 LOCATE_CYCLES = 6
 
 # settling run, whose largest step only limits the steps between edges
@@ -132,19 +130,18 @@ def preset_from(runs, hz, target):
     raise RuntimeError(message)
 
 
-def locate(header, netlist, folder, coarse, dac, estimate, pb_step, target, spread=LOCATE_SPREAD, name="locate",
-           centre_first=False):
+def locate(header, netlist, folder, coarse, dac, estimate, pb_step, target):
     """Fractional fine code where the ring at pb high meets the target's pb-high frequency.
 
-    Three codes SPREAD apart around ESTIMATE are measured and interpolated,
-    or extrapolated from the nearest two. CENTRE_FIRST starts the ring on
-    the middle code.
+    The model's table places a band's fine range to a few percent only, so
+    three codes LOCATE_SPREAD apart are measured around its estimate and
+    interpolated, or extrapolated from the nearest two.
     """
-    centre = int(np.clip(round(estimate), spread, 255 - spread))
-    codes = (centre, centre - spread, centre + spread) if centre_first else (centre - spread, centre, centre + spread)
+    centre = int(np.clip(round(estimate), LOCATE_SPREAD, 255 - LOCATE_SPREAD))
     spans = [trim.Span(decks.Codes(coarse=coarse, fine=code, dac=dac, ratio=RATIO, pb=1), target,
-                       cycles=LOCATE_CYCLES, skip=1, tag=code) for code in codes]
-    found = trim.run_spans(header, netlist, folder, name, spans, loop_step(target), dac_settle=0.0,
+                       cycles=LOCATE_CYCLES, skip=1, tag=code)
+             for code in (centre - LOCATE_SPREAD, centre, centre + LOCATE_SPREAD)]
+    found = trim.run_spans(header, netlist, folder, "locate", spans, loop_step(target), dac_settle=0.0,
                            rail_settle=0.0, probes=(), start=PRESET_START)
     return located_code([(span.tag, window.hz) for span, window in found], target * (1 + pb_step / 2))
 
@@ -165,8 +162,8 @@ def located_code(points, wanted):
 def presets(header, netlist, folder, dco, dac, target):
     """Band, units and fine preset from the model's table, placed on the loop's own chain.
 
-    The table of the model gives the band and a first fine code, two located
-    codes move it to the ring at this gate bias, and a table of a few fine
+    The table of the model gives the band and a first fine code, a located
+    code moves it to the ring at this gate bias, and a table of a few fine
     codes at both pb levels places the preset. That table runs at the time
     step of the transistor loop, one divider cycle a window, from a ring
     started PRESET_START before it.
@@ -175,12 +172,7 @@ def presets(header, netlist, folder, dco, dac, target):
     coarse, estimate = loop_compare.table_preset(dco, units, target)
     step = dco.frequency(coarse, round(estimate), units[coarse], 1) / dco.frequency(coarse, round(estimate),
                                                                                     units[coarse], 0) - 1
-    # The table places a band's fine range to a few percent, and the bank's
-    # curvature leaves the wide first place a code or two off, which a preset
-    # table of three codes then misses.
-    first = locate(header, netlist, folder, coarse, dac, estimate, step, target)
-    fine = locate(header, netlist, folder, coarse, dac, first, step, target, spread=REFINE_SPREAD, name="refine",
-                  centre_first=True)
+    fine = locate(header, netlist, folder, coarse, dac, estimate, step, target)
     located = fine
     for attempt in range(PRESET_ATTEMPTS):
         runs = preset_runs(coarse, dac, fine, units[coarse])
@@ -196,7 +188,7 @@ def presets(header, netlist, folder, dco, dac, target):
         table = {(codes.fine, codes.pb): value for (codes, _), value in zip(runs, hz)}
         return dict(coarse=coarse, units=units[coarse], dac=dac, ratio=RATIO, fine=preset,
                     accumulator=16 * round(preset * FRACTION / 16), ki_unit=control.RESET_VALUES[control.KI_UNIT],
-                    estimate=estimate, first=first, located=located, lsb=lsb, dfp=dfp, table=table)
+                    estimate=estimate, located=located, lsb=lsb, dfp=dfp, table=table)
     raise RuntimeError(f"no preset table around fine code {fine:.1f} spans {target / 1e6:.3f} MHz")
 
 
@@ -412,7 +404,7 @@ def main():
     preset = presets(header, netlist, folder, dco, dac, target)
     print(f"preset (transistor table at the loop's step, signoff sim loop --corner {corner_name}): band "
           f"{preset['coarse']}, {preset['units']} units, dac {dac}, fine {preset['fine']:.3f} (the model's table "
-          f"{preset['estimate']:.2f}, first place {preset['first']:.2f}, located {preset['located']:.2f}), fine lsb {preset['lsb'] * 1e6:.0f} ppm, "
+          f"{preset['estimate']:.2f}, located {preset['located']:.2f}), fine lsb {preset['lsb'] * 1e6:.0f} ppm, "
           f"pb step {preset['dfp'] * 1e6:.0f} ppm")
     print(f"dfp_ppm = {preset['dfp'] * 1e6:.1f}")
 

@@ -108,21 +108,3 @@ def test_behavioural_periods_meet_the_measured_codes():
         assert high[code] == pytest.approx(1 / measured[(code, 1)], rel=1e-9)
     assert np.all(np.diff(low) > 0) and np.all(np.diff(high) > 0)
     assert len(low) == len(high) == 256
-
-
-def test_locate_measures_three_codes_around_the_estimate_in_either_order(monkeypatch):
-    seen = []
-
-    def fake_run_spans(header, netlist, folder, name, spans, step, **options):
-        seen.append((name, [span.tag for span in spans]))
-        return [(span, type("Window", (), {"hz": 680e6 - 1e5 * span.tag})()) for span in spans]
-
-    monkeypatch.setattr(loop.trim, "run_spans", fake_run_spans)
-    wanted = 672e6 * (1 + 150e-6 / 2)
-    code = loop.locate("h", "n", "f", 11, 64, 86.4, 150e-6, 672e6)
-    assert seen[-1] == ("locate", [66, 86, 106])
-    assert code == pytest.approx((680e6 - wanted) / 1e5)
-    loop.locate("h", "n", "f", 11, 64, 86.4, 150e-6, 672e6, spread=4, name="refine", centre_first=True)
-    assert seen[-1] == ("refine", [86, 82, 90])
-    loop.locate("h", "n", "f", 11, 64, 253.0, 150e-6, 672e6, spread=4, name="refine", centre_first=True)
-    assert seen[-1] == ("refine", [251, 247, 255])
