@@ -229,9 +229,9 @@ the pending list of the sign-off (``signoff/pending``).
        with the logic in tracking. The gears are shown by the model and the
        logic testbench.
      - ``loop`` prints ``preset_err_ppm`` at every corner and its CPU time.
-     - covered at tt and ss (``preset_err_ppm`` -22.8 and 16.7 ppm against
-       quarter steps of 40 and 32 ppm in the CI run of revision c22fac5, the
-       logic started in tracking); ff not yet printed
+     - covered (``preset_err_ppm`` -22.8, 16.7 and -32.8 ppm at tt, ss and
+       ff against quarter steps of 40, 32 and 37 ppm in the CI run of
+       revision a0707ce, the logic started in tracking)
    * - 21
      - CI took 79 minutes and 477 CPU-minutes on 8 cores, and the next CI
        machine may have two cores and stops at 120 minutes.
