@@ -41,13 +41,12 @@ OUTER_WIDE = 16
 WIDE_STEP = 160
 VISIT_MARGIN = 16
 VALID_MARGIN = 8
-REPEAT_LIMIT = 2
 RUN_LIMIT = 32
 RUN_KP = 4
 RUN_REST = 64
 LOCK_WINDOW = 64
 LOCK_WINDOWS = 3
-BALANCE_LIMIT = 16
+BALANCE_LIMIT = 24
 BLANK_CYCLES = 3
 FINE_SPAN = 4
 TRIM_SETTLE = 16
@@ -232,7 +231,6 @@ class State:
     gear_balance: int = 0
     gear_code: int = 0
     gear_steady: int = 0
-    repeats: int = 0
     last_bb: int = 0
     run_length: int = 0
     rest: int = 0
@@ -363,12 +361,13 @@ class Control:
         step_up = s.up_step if s.up_valid else s.down_step if s.down_valid else nominal_step
         step_down = s.down_step if s.down_valid else s.up_step if s.up_valid else nominal_step
 
-        # In lock a run of equal decisions longer than the limit cycle's means
-        # the phase is slewing, and a digital term helps the units until the
-        # run ends. A rest follows, so that the term's own overshoot cannot
-        # start the next one.
+        # In tracking a run of equal decisions longer than the limit cycle's
+        # means the phase is slewing, and a digital term helps the units until
+        # the run ends. A rest follows, so that the term's own overshoot cannot
+        # start the next one. The term acts before lock too, where it pulls in
+        # the phase left at the handover.
         run_length = min(s.run_length + 1, RUN_LIMIT) if bb == s.last_bb else 1
-        boost = run_length == RUN_LIMIT and s.rest == 0 and bool(s.lock)
+        boost = run_length == RUN_LIMIT and s.rest == 0 and s.mode == TRACK
         x.last_bb, x.run_length, x.boosting = bb, run_length, int(boost)
         x.rest = RUN_REST if s.boosting and not boost else max(s.rest - 1, 0)
 
@@ -481,8 +480,6 @@ class Control:
                 action, direction, target = "shift", -1, min(accumulator + nominal_step, TOP)
             elif code >= FINE_TOP + 1 - OUTER and s.band < BANDS - 1:
                 action, direction, target = "shift", 1, max(accumulator - nominal_step, 0)
-            elif not quiet and s.repeats < REPEAT_LIMIT:
-                action = "repeat"
             elif s.steps_measured:
                 action = "done"
             elif visit_up:
@@ -503,8 +500,6 @@ class Control:
             elif s.phase != RETURN:
                 action, target_phase = "return", RETURN
                 target_band, target = s.home_band, s.home_accumulator
-            elif not quiet and s.repeats < REPEAT_LIMIT:
-                action = "repeat"
             else:
                 action = "done"
         if action in ("move", "shift"):
@@ -645,8 +640,6 @@ class Control:
             elif action == "regear":
                 x.band, x.phase, x.gear, x.gear_count = target_band, GEARING, 0, 0
                 x.pin_count, x.slip_sum = 0, 0
-            elif action == "repeat":
-                x.gear_count, x.slip_sum, x.repeats = 0, 0, s.repeats + 1
             elif not gear_end:
                 x.gear_count = s.gear_count + 1
             elif not last_gear:
@@ -686,8 +679,6 @@ class Control:
             x.settling = 0
         if enter_acquire:
             x.phase, x.gear, x.gear_count, x.pin_count, x.slip_sum = GEARING, 0, 0, 0, 0
-        if enter_acquire or (s.mode == ACQUIRE and action in ("move", "shift", "regear")):
-            x.repeats = 0
 
         # lock_det: the quiet last gear that ends acquisition is the first clean window
         if busy or enter_track:

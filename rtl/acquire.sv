@@ -13,7 +13,6 @@ module acquire (
     input  logic        tracking,
     input  logic        enter_track,
     input  logic        loss,
-    input  logic        lock,
 
     input  logic        bb,
     input  logic [4:0]  delta,
@@ -47,9 +46,8 @@ module acquire (
     localparam int OUTER = 32;
     localparam int VISIT_MARGIN = 16;
     localparam int VALID_MARGIN = 8;
-    localparam int BALANCE_LIMIT = 16;
+    localparam int BALANCE_LIMIT = 24;
     localparam int FINE_SPAN = 4;
-    localparam logic [2:0] REPEAT_LIMIT = 3'd2;
     localparam logic [5:0] RUN_LIMIT = 6'd32;
     localparam logic [7:0] RUN_KP = 8'd4;
     localparam logic [6:0] RUN_REST = 7'd64;
@@ -62,7 +60,6 @@ module acquire (
     logic signed [7:0] gear_balance;
     logic [7:0]        gear_code;
     logic              gear_steady;
-    logic [2:0]        repeats;
     logic [4:0]        home_band;
     logic [19:0]       home_accumulator;
     logic [19:0]       up_step;
@@ -186,7 +183,7 @@ module acquire (
     assign abandon = (phase == UP || phase == DOWN) && (slip || pinned);
 
     // what this edge does
-    typedef enum logic [2:0] {NONE, MOVE, SHIFT, VISIT, BACK, REGEAR, REPEAT, DONE} action_t;
+    typedef enum logic [2:0] {NONE, MOVE, SHIFT, VISIT, BACK, REGEAR, DONE} action_t;
 
     action_t     action;
     logic        direction_up;
@@ -217,8 +214,6 @@ module acquire (
                 action = SHIFT;
                 direction_up = 1'b1;
                 action_target = up_target;
-            end else if (!quiet && repeats != REPEAT_LIMIT) begin
-                action = REPEAT;
             end else if (steps_measured) begin
                 action = DONE;
             end else if (visit_up_ok) begin
@@ -245,8 +240,6 @@ module acquire (
                 action = BACK;
                 target_phase = RETURN;
                 action_target = home_accumulator;
-            end else if (!quiet && repeats != REPEAT_LIMIT) begin
-                action = REPEAT;
             end else begin
                 action = DONE;
             end
@@ -267,9 +260,11 @@ module acquire (
             target_band = moved_band[4:0];
     end
 
-    // In lock a run of equal decisions longer than the limit cycle's means the
-    // phase is slewing, and a digital term helps the units until the run ends.
-    // A rest follows, so that the term's own overshoot cannot start the next one.
+    // In tracking a run of equal decisions longer than the limit cycle's means
+    // the phase is slewing, and a digital term helps the units until the run
+    // ends. A rest follows, so that the term's own overshoot cannot start the
+    // next one. The term acts before lock too, where it pulls in the phase left
+    // at the handover.
     logic       last_bb;
     logic [5:0] run_length;
     logic [5:0] run_next;
@@ -278,7 +273,7 @@ module acquire (
     logic       boost;
 
     assign run_next = bb != last_bb ? 6'd1 : run_length == RUN_LIMIT ? RUN_LIMIT : run_length + 6'd1;
-    assign boost    = run_next == RUN_LIMIT && rest == 7'd0 && lock;
+    assign boost    = run_next == RUN_LIMIT && rest == 7'd0 && tracking;
 
     // loop filter controls while acquiring or tracking
     logic [15:0] ki_gear;
@@ -295,7 +290,7 @@ module acquire (
         if (acquiring) begin
             ki = ki_gear;
             kp = kp_gear;
-            load = action != NONE && action != DONE && action != REPEAT && !fail;
+            load = action != NONE && action != DONE && !fail;
             target = action_target;
         end else if (tracking) begin
             if (settling) begin
@@ -322,7 +317,6 @@ module acquire (
             gear_balance <= 8'sd0;
             gear_code <= 8'd0;
             gear_steady <= 1'b0;
-            repeats <= 3'd0;
             last_bb <= 1'b0;
             run_length <= 6'd0;
             rest <= 7'd0;
@@ -388,11 +382,6 @@ module acquire (
                         pin_count <= 5'd0;
                         slip_sum <= 8'sd0;
                     end
-                    REPEAT: begin
-                        gear_count <= 6'd0;
-                        slip_sum <= 8'sd0;
-                        repeats <= repeats + 3'd1;
-                    end
                     default: begin
                         if (!gear_end)
                             gear_count <= gear_count + 6'd1;
@@ -456,9 +445,6 @@ module acquire (
             end
             if (enter || enter_track)
                 settling <= 1'b0;
-            // the repeats are shared by the whole acquisition, which bounds its length
-            if (enter || (acquiring && (action == MOVE || action == SHIFT || action == REGEAR)))
-                repeats <= 3'd0;
             if (enter) begin
                 phase <= GEARING;
                 gear <= 2'd0;

@@ -194,7 +194,6 @@ module cuave_ctrl (
         .tracking(mode == TRACK),
         .enter_track(enter_track),
         .loss(loss),
-        .lock(lock),
         .bb(bb),
         .delta(delta),
         .accumulator(accumulator),

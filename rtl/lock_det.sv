@@ -14,7 +14,7 @@ module lock_det (
 
     localparam int WINDOW = 64;
     localparam int WINDOWS = 3;
-    localparam int BALANCE_LIMIT = 16;
+    localparam int BALANCE_LIMIT = 24;
     localparam int FINE_SPAN = 4;
     localparam int PIN_CYCLES = 32;
     localparam int BLANK_CYCLES = 3;

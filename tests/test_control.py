@@ -280,9 +280,42 @@ def test_digital_term_rests_after_a_run():
     assert any(offset >= control.RUN_KP for offset in offsets)
 
 
-def test_no_digital_term_without_lock():
+def test_digital_term_in_tracking_before_lock():
     logic = Control(units=UNIFORM)
     preset(logic)
-    offsets, _ = fine_offsets(logic, 1, [1] * 60)
-    assert not logic.outputs().lock
-    assert all(0 <= offset <= 1 for offset in offsets)
+    offsets, _ = fine_offsets(logic, 1, [0] + [1] * 40 + [0])
+    assert not logic.outputs().lock and logic.state.mode == TRACK
+    limit = control.RUN_LIMIT
+    assert all(0 <= offset <= 1 for offset in offsets[:limit])
+    assert all(-control.RUN_KP <= offset <= 1 - control.RUN_KP for offset in offsets[limit:41])
+
+
+def test_no_digital_term_in_the_gears():
+    logic, count = locked_at_mid()
+    for bit in (0, 1, 0):
+        count += 1
+        logic.cycle(bit, count)
+    assert logic.state.mode == ACQUIRE
+    boosted = []
+    for bit in [1] * 60:
+        count += 1
+        logic.cycle(bit, count)
+        boosted.append(logic.state.boosting)
+    assert logic.state.mode == ACQUIRE and not any(boosted)
+
+
+@pytest.mark.parametrize("balance, clean", [(24, True), (-24, True), (26, False), (-26, False)])
+def test_lock_window_balance_limit(balance, clean):
+    """A second window with this bb sum, among windows that alternate."""
+    logic = Control(units=UNIFORM)
+    preset(logic)
+    first = 80 + (balance < 0)
+    changed = range(first, first + abs(balance), 2)
+    lock_at = None
+    for k in range(1, 400):
+        bit = k % 2
+        if k in changed:
+            bit = int(balance > 0)
+        if logic.cycle(bit, k).lock and lock_at is None:
+            lock_at = k
+    assert lock_at == 1 + (3 if clean else 5) * 64

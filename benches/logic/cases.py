@@ -68,11 +68,11 @@ def check_steps(harness, dco, tolerance=STEP_TOLERANCE):
 
 # lock from reset
 
-async def lock_from_reset(dut, corner, n, name, seed=1):
+async def lock_from_reset(dut, corner, n, name, seed=1, reference_hz=48e6):
     await start_clock(dut)
     harness = Harness(dut, name)
     dco = dco_table(corner)
-    await harness.reset(registers={RATIO: n} if n != 12 else {}, dco=dco, seed=seed)
+    await harness.reset(registers={RATIO: n} if n != 12 else {}, dco=dco, seed=seed, reference_hz=reference_hz)
     await harness.run(LOCK_RUN)
     history = harness.history
     locked = lock_cycle(history)
@@ -94,6 +94,30 @@ async def lock_from_reset(dut, corner, n, name, seed=1):
 @cocotb.parametrize(corner=["tt", "ss", "ff"], n=[12, 13, 14, 15])
 async def lock(dut, corner, n):
     await lock_from_reset(dut, corner, n, f"lock_{corner}_n{n}")
+
+
+def mid_code_reference(corner, n):
+    """Reference that puts N times it at the mid-code frequency of the nearest band."""
+    dco = dco_table(corner)
+    band = min(range(32), key=lambda code: abs(dco.frequency(code, 128) - n * 48e6))
+    return dco.frequency(band, 128) / n
+
+
+# The target at a band's mid-code frequency leaves the search's last count near zero and
+# the fine code dithering across its middle step. N is the slowest of 12 to 15 at each table.
+@cocotb.test()
+async def lock_forced_tt(dut):
+    await lock_from_reset(dut, "tt", 12, "lock_forced_tt", reference_hz=mid_code_reference("tt", 12))
+
+
+@cocotb.test()
+async def lock_forced_ss(dut):
+    await lock_from_reset(dut, "ss", 15, "lock_forced_ss", reference_hz=mid_code_reference("ss", 15))
+
+
+@cocotb.test()
+async def lock_forced_ff(dut):
+    await lock_from_reset(dut, "ff", 12, "lock_forced_ff", reference_hz=mid_code_reference("ff", 12))
 
 
 @cocotb.test()
@@ -460,6 +484,35 @@ async def lock_windows(dut):
     first = next((step.cycle for step in history if step.outputs.lock), None)
     harness.check(first == expected, f"lock at cycle {first}, expected {expected}")
     record(harness, lock_cycle=first, expected=expected)
+
+
+@cocotb.test()
+async def window_limit(dut):
+    """A second window with a bb sum of 24 either way is clean, and one of 26 delays lock to
+    the end of the third clean window after it."""
+    await start_clock(dut)
+    harness = Harness(dut, "window_limit")
+    found = {}
+    for balance in (24, -24, 26, -26):
+        await preset_start(harness)
+        cycles = 420
+        bits = [k % 2 for k in range(cycles)]
+        entered = 3
+        # high bits go in place of low ones, or low in place of high
+        first = entered + 64 + 10 + (balance > 0)
+        for k in range(first, first + abs(balance), 2):
+            bits[k] = int(balance > 0)
+        edges = directed_edges(cycles + 2, lambda k: 5000, 0, 2)
+        await directed(harness, edges, bits)
+        history = harness.history
+        entry = next(step.cycle for step in history if step.mode == TRACK)
+        expected = entry + (3 if abs(balance) <= control.BALANCE_LIMIT else 5) * 64
+        lock_at = next((step.cycle for step in history if step.outputs.lock), None)
+        harness.check(sum(2 * bit - 1 for bit in bits[entered + 64:entered + 128]) == balance,
+                      f"directed window sum for {balance}")
+        harness.check(lock_at == expected, f"sum {balance}: lock at cycle {lock_at}, expected {expected}")
+        found[balance] = None if lock_at is None else lock_at - entry
+    record(harness, lock_after_entry=found)
 
 
 @cocotb.test()
