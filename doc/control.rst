@@ -140,15 +140,13 @@ The fine LSB is 4096 accumulator LSBs, so the gears integrate 5, 1.25, 0.31
 and 0.08 codes a cycle. Ki_track scales with the units, because the fine LSB
 and the unit step both scale with the ring's capacitance.
 
-The last gear runs again until one of its 64-cycle windows is quiet, at most
-twice in one acquisition (a band move or a given-up visit starts the count
-again). A window is quiet when the sum of ``bb`` (+1 high, −1 low) lies
-within ±16, the fine code (the accumulator's MSBs) stays within ±4 of its
-value in the window's first cycle, and no slip is counted. A quiet last
-window hands over to tracking and counts as the first clean lock window. The
-repeats take up the phase error left after the gears, which the proportional
-units alone would pull in at only one proportional step a cycle. Once both
-repeats are used the loop hands over anyway, with no clean window counted.
+The window of the last gear is judged as a lock window. It is quiet when the
+sum of ``bb`` (+1 high, −1 low) lies within ±24, the fine code (the
+accumulator's MSBs) stays within ±4 of its value in the window's first cycle,
+and no slip is counted. The loop hands over to tracking at the end of the last
+gear, and a quiet last window counts as the first clean lock window. The phase
+error left after the gears is pulled in by the digital term of tracking
+(below), so the last gear does not run again.
 
 During the gears the band moves by one, with the fine code back at mid and
 the gears restarted, in these cases:
@@ -177,20 +175,25 @@ slips or holds its accumulator at an end for 32 cycles is given up at once,
 and the loop returns to its band and runs the gears again. The lower
 neighbour follows the upper one the same way, and the loop returns to its
 band with its accumulator and settles in gears 1 to 3 (32, 32 and 64
-cycles), repeating the last gear until quiet as above. A slip during the
-return runs the gears again from gear 0. A neighbour is visited only where
+cycles), whose last window is judged as above. A slip during the return runs
+the gears again from gear 0. A neighbour is visited only where
 its expected code lies 16 codes or more inside the range.
 A step that could not be measured takes the other neighbour's, and if neither
 was measured the nominal step stands and status bit 4 is set.
 
-Tracking uses the analog proportional units and Ki_track. In lock, a run of
-32 equal decisions adds a digital term of 4 fine LSB in the sense of ``bb``
-from its 32nd decision until the run ends, and no term follows for the next
-64 cycles. The loop's own limit cycle gives runs of up to 30 decisions,
-while a phase that the integral cannot hold, as under a supply tone near
-50 kHz with pushing at its limit, holds ``bb`` for hundreds of cycles. The
-term is about as large as the frequency swing of such a tone, and the rest
-keeps its overshoot from starting another term at once.
+Tracking uses the analog proportional units and Ki_track. Outside a settle,
+before lock and in lock, a run of 32 equal decisions adds a digital term of
+4 fine LSB in the sense of ``bb`` from its 32nd decision until the run ends,
+and no term follows for the next 64 cycles. The loop's own limit cycle gives
+runs of up to 30 decisions, while a phase that the integral cannot hold, as
+under a supply tone near 50 kHz with pushing at its limit, holds ``bb`` for
+hundreds of cycles. The term is about as large as the frequency swing of such
+a tone, and the rest keeps its overshoot from starting another term at once.
+After the handover the term pulls in the phase that the gears left, which the
+units alone pull in at one proportional step a cycle. Where the accumulator
+sits at fine code 128, each dither step toggles every bit and takes the fine
+bank's largest kick, and without the term the phase then rang for four to
+six windows after the handover.
 
 A fine code that enters the outer eighth moves the band by one, shifts the
 accumulator by the measured step (its fraction kept) and settles in gears 1 to 3 of 64
@@ -207,9 +210,29 @@ Lock
 ----
 
 ``lock_det`` runs in tracking over windows of 64 cycles. A window is clean
-when its ``bb`` sum and fine code meet the quiet rule above. Lock is asserted at the end of the third
-clean window in a row, counting the quiet last gear that ended acquisition,
-so lock comes 128 cycles after the handover at the earliest.
+when its ``bb`` sum and fine code meet the quiet rule above. Lock is asserted
+at the end of the third clean window in a row, counting the quiet last gear
+that ended acquisition, so lock comes 128 cycles after the handover at the
+earliest.
+
+A clean window has at least 20 decisions of each sign, so the phase stayed
+near the detector's threshold through it. A loop that is still pulling in
+holds ``bb`` at one level for most of a window and is not counted. With the
+target at a band's mid-code frequency, 4 % of the windows of a locked loop
+passed ±16 and 0.5 % passed ±24, against 0.6 % and none one search count
+above it (model at tt on the block tables of the ``model`` testbench of
+revision a0707ce, 20 seeds at each N, windows from the seventh after the
+handover on). Each such window costs up to three windows of lock time.
+
+A 20 mVpp supply tone of 53 to 225 kHz from reset, with pushing at +0.2 and
+−0.2 and N = 15, kept lock off for 500 µs in 29 of 30 runs at tt, ss and ff.
+The one lock, at ss with 94.9 kHz and +0.2, came after 29.6 µs with the error
+within 372 ps over its three windows, and the tone then swung the error to
+1.6 ns with no slip, as it does when it starts after lock (the ``model``
+testbench's supply runs reach 2 ns). Before the change none of the ten runs
+at tt locked, nor that run at ss, and at tt the tone of 53.3 kHz slipped 4 times and the error reached 8.4 ns, where
+the digital term before lock now holds it within 1.8 ns (model on the block
+tables of revision a0707ce).
 
 Only a cycle slip (a divider count other than one in a reference cycle) or an
 accumulator held at 0 or its top for 32 cycles drops lock. The loop then keeps
@@ -363,7 +386,7 @@ The lock time is taken from reset release to the first assertion of lock after
 which lock holds to the end of the run. The specification allows 40 µs, with
 the trim loaded from its register. The budget counts every step at its longest
 in the sequence above, with one band move during acquisition, both neighbours
-visited and two repeats of the last gear for the pull-in.
+visited, and one lock window that is not clean.
 
 .. list-table::
    :header-rows: 1
@@ -389,31 +412,66 @@ visited and two repeats of the last gear for the pull-in.
    * - return, 32 + 32 + 64
      - 128
      - 2.67
-   * - pull-in, two repeats of the last gear
-     - 128
-     - 2.67
    * - lock detection after the quiet handover, 2 × 64
      - 128
      - 2.67
+   * - one window that is not clean, 3 × 64
+     - 192
+     - 4.00
    * - total
-     - 1,772
-     - 36.92
+     - 1,836
+     - 38.25
 
-The margin against 40 µs is 3.08 µs. The pull-in is the time that the phase
-left after the gears takes to come within the quiet window's balance. The last
-gear pulls it in with a digital term of 1 LSB (1.6 to 3 proportional steps)
-besides the units, where tracking has the units alone. If both repeats are
-used and the last window is still not quiet, lock detection needs a third
-window, 64 cycles (1.33 µs) more. A second band move during acquisition adds
-192 cycles.
+The margin against 40 µs is 1.75 µs. A window that is not clean costs three
+windows when it follows two clean ones, two when it follows the handover, and
+one when it is the last gear's own window, which then hands over with no clean
+window counted. The pull-in of the phase left after the gears falls within
+these windows, because the digital term of tracking pulls it in at 4 fine LSB
+a cycle. A second band move during acquisition adds 192 cycles. A neighbour
+visit that is given up runs the gears again at home (192 cycles) in place of
+the rest of the visits and the return, which fits the budget when the lower
+visit is given up within its first 96 cycles. A lower neighbour beyond reach
+pins its accumulator within a few cycles and is given up 32 cycles later.
 
-The ``model`` testbench forces the longest paths at each corner with the
-target at a band's mid-code frequency and one search count above it, at
-N = 12 to 15 with 20 seeds each. On revision 06af698 every run locked, the
-longest after 37.02 µs at tt, 35.06 µs at ss and 39.69 µs at ff. The ff run
-gave up a neighbour visit on a slip and ran the gears again at home, a path
-that the budget does not count, and then took eight tracking windows to pass
-three clean ones (design notes, Phase-domain model).
+The forced paths put the target at a band's mid-code frequency and one search
+count above it, at N = 12 to 15. The mid-code target leaves the last search
+count near zero, so the search may end one band off and move, and the fine
+code then dithers across its middle step. The figures below come from the
+twin and plant on the block tables, noise and detector that the ``model``
+testbench measured on revision a0707ce, with 200 seeds (1 to 200) at each N
+and target, 1,600 runs a corner, and the lock time as the ``model``
+testbench takes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forced paths
+     - tt
+     - ss
+     - ff
+   * - longest lock, µs
+     - 35.73
+     - 34.94
+     - 37.02
+   * - runs past 40 µs
+     - 0
+     - 0
+     - 0
+   * - longest lock before the change, µs
+     - 45.65
+     - 43.56
+     - 45.06
+   * - runs past 40 µs before the change
+     - 17
+     - 8
+     - 11
+
+Before the change the last gear repeated until quiet, lock windows took a
+``bb`` sum within ±16, and the digital term acted in lock only. The mid-code
+target then rang for four to six windows after the handover, as described
+under tracking. In none of the runs after the change was lock asserted before
+the phase error had settled within 0.35 ns, and the largest error from the
+first assertion on was 153, 159 and 136 ps at tt, ss and ff.
 
 Timing constraints
 ------------------
@@ -455,6 +513,10 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
      - Lock from reset at N = 12 to 15 with the tt, ss and ff tables, within
        40 µs and held to the end of 2,200 cycles, phase error within 100 ps
        over the last 128 cycles, measured steps within 4 LSB of the table's.
+   * - ``lock_forced_tt``, ``lock_forced_ss``, ``lock_forced_ff``
+     - The checks of ``lock_C_nN`` with the target at the mid-code frequency
+       of the band nearest N times 48 MHz, at the N with the slowest lock of
+       each table (12 at tt and ff, 15 at ss).
    * - ``measured_steps``
      - Neighbour visits before lock, and the step against the table's.
    * - ``measured_steps_ss_long``, ``measured_steps_ss_short``
@@ -493,6 +555,10 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
    * - ``lock_windows``
      - A window with a ``bb`` sum of 40 delays lock to the end of the third
        clean window after it.
+   * - ``window_limit``
+     - A second window with a ``bb`` sum of +24 or −24 is clean and lock comes
+       at the end of the third window. One of +26 or −26 is not, and lock
+       comes at the end of the fifth.
    * - ``slew_term``
      - In lock, 40 equal decisions: the digital term from the 32nd to the
        last, none in a second long run within the rest, and the term again
@@ -509,11 +575,11 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
        tt table whose band step at code 224 is 185 codes, each with the step
        set 4 codes longer than the table's, as a measured step may be.
 
-All 34 cases passed with no failed check and no unknown output in the reset
+All 38 cases passed with no failed check and no unknown output in the reset
 test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision
-06af698, 107.3 s of CPU time, user and system). The lock times below come from the RTL and the
-twin around the model's synthetic DCO tables, so they are model figures. N is
-written in the first cycle where it is not 12.
+14166ed, 155.8 s of CPU time, user and system). The lock times below come from
+the RTL and the twin around the model's synthetic DCO tables, so they are model
+figures. N is written in the first cycle where it is not 12.
 
 .. list-table::
    :header-rows: 1
@@ -525,25 +591,26 @@ written in the first cycle where it is not 12.
      - N = 15
    * - tt table
      - 26.92
-     - 30.62
+     - 30.58
      - 31.25
      - 26.48
    * - ss table
      - 26.92
      - 27.69
-     - 30.60
+     - 30.56
      - 27.69
    * - ff table
-     - 27.79
-     - 27.94
+     - 27.75
+     - 27.90
      - 26.48
      - 27.94
 
-In the same run the phase error held within 14.8 ps over the last 128 cycles
-of every lock case, the trim at tt kept code 56 against the table's null at
-55.0, and the loop relocked 322 cycles after a lost divider cycle. At ss the
-steps measured with the nominal step 22 codes long and short were 140.0 and
-140.1 codes. The trim of 128-cycle windows stored code 47, which the DAC held
+The forced cases locked after 28.12, 28.52 and 29.83 µs with the tt, ss and ff
+tables. In the same run the phase error held within 12.0 ps over the last 128
+cycles of every lock case, the trim at tt kept code 56 against the table's
+null at 55.0, and the loop relocked 322 cycles after a lost divider cycle. At
+ss the steps measured with the nominal step 22 codes long and short were both
+140.2 codes. The trim of 128-cycle windows stored code 47, which the DAC held
 through the pulse of ``rst_n``, and the loop locked after 26.92 µs. Every band
 pair held lock within 2 ns.
 

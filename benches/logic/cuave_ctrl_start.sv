@@ -34,12 +34,15 @@ module cuave_ctrl_start #(
     // first reference edge, so that the loop is tracking from the first edge. The
     // clock stops on the edge that enters tracking, which leaves the slip blanking
     // of lock_det for the first reference cycles.
-    logic rst_n = 1'b0;
+    logic rst_n;
     logic start_clock = 1'b0;
     logic starting = 1'b1;
     logic [2:0] write_index = 3'd0;
 
+    // A declaration's initial value gives no edge, so the reset is driven from
+    // unknown to low here, and every flop sees it.
     initial begin
+        rst_n = 1'b0;
         #(START_HALF) rst_n = 1'b1;
         repeat (START_EDGES) begin
             #(START_HALF) start_clock = 1'b1;
