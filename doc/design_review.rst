@@ -13,7 +13,11 @@ showed each case with a cycle-by-cycle loop model of its own. Findings 32 to
 last gear, the slew term in lock, the power-on reset of the trim registers and
 the two-run loop testbench were added. Its reader had only the specification
 and the plan, ran its own cycle model with the plan's figures and no
-transistor tables, and marked where a figure is arithmetic only.
+transistor tables, and marked where a figure is arithmetic only. Findings 40
+to 42 come from a third such reading, after the lock windows were widened to
+±24, the slew term was let act from the handover and the repeats of the last
+gear were removed, by a reader with the same inputs and a cycle model of its
+own.
 
 The status column says what covers the finding in the current build. "Pending"
 means the part that carries the test is not built yet, and the case stands on
@@ -445,4 +449,46 @@ the pending list of the sign-off (``signoff/pending``).
      - The plan's tables brought into line with the control logic reference
        and the testbenches.
      - A reading.
+     - open
+   * - 40
+     - With the quiet and lock windows widened to ±24 and the slew term
+       acting before lock, a 20 mVpp supply tone of 250 to 550 kHz with
+       pushing at 0.2 gave three windows within ±24 while the term drove the
+       phase through swings of up to 1.6 ns, and lock was asserted in 51 of
+       108 runs at 300 to 450 kHz (15 with the old rules). At 300 kHz, seed
+       6, the windows summed −14, +10 and −22 with runs of 39, 37 and 43
+       (reader's model).
+     - medium
+     - A window in which a run of equal decisions reaches 32, the length at
+       which the term may act, is not clean. In the reader's model no run of
+       250 to 550 kHz then locked (0 of 180) and the forced paths kept their
+       lock time (at most 38.25 us over 4,200 runs).
+     - ``tests/test_control.py`` (a window with runs of 32 and a sum of zero
+       is not clean, runs of 31 leave it clean), the RTL against its twin in
+       the ``logic`` testbench.
+     - covered in the logic; the tones from reset are not yet a testbench
+       case (see 34)
+   * - 41
+     - The text did not say whether a run that reaches 32 within the rest
+       gets the term once the rest ends. The two readings gave 0.84 and 5.7
+       ns of phase error at 53.3 kHz with pushing at 0.2 (reader's model,
+       seed 1).
+     - low
+     - The control logic reference states that such a run gets the term from
+       the first cycle after the rest, as the RTL and its twin do.
+     - ``tests/test_control.py`` (a run inside the rest gets no term and the
+       same run after it does).
+     - covered (``pytest``)
+   * - 42
+     - A neighbour visit given up on a slip leaves the phase near half a
+       period, and gear 0 at home can hand over about 5 codes off, more
+       than the slew term holds. Ki_track then needed 4 to 7 windows, and
+       lock came 448 to 576 cycles after the handover (37.58 and 36.88 us);
+       past 40 us is arithmetic only, for a visit given up after more than
+       52 cycles. One case in 434 give-ups (reader's model).
+     - low
+     - Settle after a given-up visit like the return, in gears 1 to 3 from
+       the saved home accumulator.
+     - The model's forced paths with a true step of 185 codes and a visit
+       given up on a slip.
      - open
