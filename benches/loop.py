@@ -33,8 +33,10 @@ FRACTION = 1 << 12
 # time step of every transistor transient of the loop, 50.5 steps a ring cycle
 # at the target so that the beat of the grid repeats every two ring cycles
 STEPS_PER_CYCLE = 50.5
-# ring start to the first preset window, and each window one whole divider cycle
-PRESET_START = 10e-9
+# The ring comes within about 2e-5 of its frequency some 40 ns after its start
+# at ss, so the preset windows and the transistor run's reference start no earlier.
+RING_SETTLE = 40e-9
+# each preset window one whole divider cycle
 PRESET_SPREAD = 1
 PRESET_ATTEMPTS = 3
 # the located ring lies within a few 1e-3 of the target
@@ -60,8 +62,6 @@ PHASE_CYCLES = 6
 # and 25 ps in the first cycle takes the error well past the detector's width.
 FREQUENCY_STEP = -1200e-6
 FREQUENCY_CYCLES = 12
-# the reference starts on this divider edge, the first ones being the ring's start
-FIRST_EDGE = 0
 # a lead this far from the lock point lies outside the detector's width at every corner
 SIGN_MARGIN = 10e-12
 
@@ -142,7 +142,7 @@ def locate(header, netlist, folder, coarse, dac, estimate, pb_step, target):
                        cycles=LOCATE_CYCLES, skip=1, tag=code)
              for code in (centre - LOCATE_SPREAD, centre, centre + LOCATE_SPREAD)]
     found = trim.run_spans(header, netlist, folder, "locate", spans, loop_step(target), dac_settle=0.0,
-                           rail_settle=0.0, probes=(), start=PRESET_START)
+                           rail_settle=0.0, probes=(), start=RING_SETTLE)
     return located_code([(span.tag, window.hz) for span, window in found], target * (1 + pb_step / 2))
 
 
@@ -166,7 +166,7 @@ def presets(header, netlist, folder, dco, dac, target):
     code moves it to the ring at this gate bias, and a table of a few fine
     codes at both pb levels places the preset. That table runs at the time
     step of the transistor loop, one divider cycle a window, from a ring
-    started PRESET_START before it.
+    started RING_SETTLE before it.
     """
     units = control.read_gain_table()
     coarse, estimate = loop_compare.table_preset(dco, units, target)
@@ -177,7 +177,7 @@ def presets(header, netlist, folder, dco, dac, target):
     for attempt in range(PRESET_ATTEMPTS):
         runs = preset_runs(coarse, dac, fine, units[coarse])
         hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
-                               slowest=target / MARGIN, start=PRESET_START, step=loop_step(target),
+                               slowest=target / MARGIN, start=RING_SETTLE, step=loop_step(target),
                                node=("a_p", "a_n"), exact=True)
         try:
             preset, lsb, dfp = preset_from(runs, hz, target)
@@ -232,19 +232,35 @@ def wrdata(name, nodes, stop, step):
             f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)]
 
 
-def first_edges(make_deck, name, folder, parameters, step, vdd):
-    """Divider edges with the reference held low, and the reference buffer's delay."""
+def first_edge(make_deck, name, folder, parameters, step, vdd, settle):
+    """The first divider edge SETTLE or later with the reference held low, and the reference buffer's delay."""
     probe_edge = 10e-9
     lines = make_deck("vref_src ref_src 0 dc 0") + loop_decks.buffer_probe(probe_edge)
-    stop = (FIRST_EDGE + 1.3) * PERIOD
+    stop = settle + 1.3 * PERIOD
     run_deck(lines, wrdata(name, ["div", "probe_src", "probe_out"], stop, step), name, folder, parameters)
     wave = read_wrdata(Path(folder) / f"{name}.txt")
     div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
     source = measure.crossings(wave["time"], wave["v(probe_src)"], vdd / 2, "rise")
     buffered = measure.crossings(wave["time"], wave["v(probe_out)"], vdd / 2, "rise")
-    if len(div) < FIRST_EDGE + 1 or not len(source) or not len(buffered):
-        raise RuntimeError(f"too few edges before the loop starts: div {len(div)}")
-    return div, buffered[0] - source[0]
+    if not len(source) or not len(buffered):
+        raise RuntimeError("the reference buffer's probe has no edge")
+    return starting_edge(div, settle), buffered[0] - source[0]
+
+
+def starting_edge(div, settle):
+    """The first divider edge at or after SETTLE, whose predecessor lies a divider cycle or less before it.
+
+    The reference starts on it, so a divider that has not yet reached its
+    cycle, or skipped one, is refused.
+    """
+    div = measure.increasing("divider edges", div, 1)
+    later = np.flatnonzero(div >= settle)
+    if not later.size:
+        raise RuntimeError(f"no divider edge after {settle * 1e9:.1f} ns: {div.size} edges")
+    index = int(later[0])
+    if index and not 0.5 * PERIOD < div[index] - div[index - 1] < 1.5 * PERIOD:
+        raise RuntimeError(f"the divider edges before the loop starts are {np.diff(div) * 1e9} ns apart")
+    return float(div[index])
 
 
 def reference_edges(first, cycles, steps=()):
@@ -277,8 +293,9 @@ def settling_run(header, netlist, folder, dco, preset, target, vdd):
     def make_deck(reference):
         return loop_decks.settling_deck(header, netlist, target_file, reference)
 
-    div, buffer_delay = first_edges(make_deck, "settling_edges", folder, parameters, step, vdd)
-    first = div[FIRST_EDGE] - START_ERROR - buffer_delay
+    # the behavioural ring runs at its table's frequency from its start
+    edge, buffer_delay = first_edge(make_deck, "settling_edges", folder, parameters, step, vdd, 0.0)
+    first = edge - START_ERROR - buffer_delay
     edges = reference_edges(first, SETTLE_CYCLES + 1)
     stop = edges[-1] + 0.75 * PERIOD
     lines = make_deck(loop_decks.reference_pwl(edges, stop))
@@ -304,8 +321,8 @@ def transistor_run(header, netlist, folder, preset, start_error, cycles, target,
     def make_deck(reference):
         return loop_decks.transistor_deck(header, netlist, preset, target_file, reference)
 
-    div, buffer_delay = first_edges(make_deck, f"{name}_edges", folder, parameters, step, vdd)
-    edges = reference_edges(div[FIRST_EDGE] - start_error - buffer_delay, cycles + 1, steps)
+    edge, buffer_delay = first_edge(make_deck, f"{name}_edges", folder, parameters, step, vdd, RING_SETTLE)
+    edges = reference_edges(edge - start_error - buffer_delay, cycles + 1, steps)
     stop = edges[-1] + 0.75 * PERIOD
     lines = make_deck(loop_decks.reference_pwl(edges, stop))
     nodes = list(nodes) + [f"f{bit}" for bit in range(8)]

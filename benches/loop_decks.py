@@ -27,8 +27,6 @@ CODE_EDGE = 100e-12
 CODE_NODES = ["lock", "p2", "p1", "p0", "s1", "s0"] + [f"d{bit}" for bit in range(6, -1, -1)] \
     + ["pe2", "pe1", "pe0"] + [f"f{bit}" for bit in range(7, -1, -1)] + [f"c{bit}" for bit in range(4, -1, -1)] \
     + ["en"]
-# the logic drives the fine code and the ring enable, and holds the others at the preset
-DRIVEN = {"en"} | {f"f{bit}" for bit in range(8)}
 
 
 class LogicError(RuntimeError):
@@ -78,25 +76,49 @@ def check_log(log, parameters):
 
 
 def logic_models(target, outputs):
+    # ngspice lowercases the model line, path and all, so the logic's image is
+    # named within the run folder, where every deck runs
+    image = Path(target).name
+    if image != image.lower():
+        raise ValueError(f"ngspice would lowercase the logic's image {image}")
     # ngspice cuts trtol to 1 for any XSPICE device, which quadruples a run, and
     # the logic only moves once a reference cycle, so the decks keep the default
     return [
         ".model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        f'.model logic_sim d_cosim simulation="ivlng" sim_args=["{target}"] delay={LOGIC_DELAY:.3g}',
+        f'.model logic_sim d_cosim simulation="ivlng" sim_args=["{image}"] delay={LOGIC_DELAY:.3g}',
         f".model code_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={CODE_EDGE:.3g}"
         f" t_fall={CODE_EDGE:.3g} input_load=1f",
     ]
 
 
-def transistor_logic(target):
-    """The start wrapper around the logic, driving en and the fine code of the chain."""
+def transistor_logic(target, fine):
+    """The start wrapper around the logic, driving en and the fine code of the chain.
+
+    Until the wrapper releases the ring, the fine bank sees the preset code
+    FINE from sources, so that the operating point already holds it.
+    """
+    if not isinstance(fine, int) or not 0 <= fine <= 255:
+        raise ValueError(f"fine code {fine!r} is not a code of the bank")
     outputs = " ".join(f"logic_{node}" for node in CODE_NODES)
     lines = [
         "alogic_in [div bb ref_buf] [logic_in_div logic_in_bb logic_in_ref] logic_adc",
         f"alogic [logic_in_div logic_in_bb logic_in_ref] [{outputs}] logic_sim",
+        "alogic_en [logic_en] [en] code_dac",
     ]
-    lines += [f"alogic_{node} [logic_{node}] [{node}] code_dac" for node in CODE_NODES if node in DRIVEN]
+    # The bridges hold every bit low at the operating point and reach the
+    # preset some 0.4 ns later. That step left the fine bank's bridged nodes
+    # settling for about 150 ns at ss, which sped the ring up by 2e-4 in
+    # the cycles in lock, so each bit is handed over once en rises.
+    levels = dict(zip([f"f{bit}" for bit in range(7, -1, -1)], decks.bits(fine, 8)))
+    for node, level in levels.items():
+        lines += [f"alogic_{node} [logic_{node}] [logic_out_{node}] code_dac",
+                  f"bhand_{node} {node} 0 v = v(en) > {{vdd/2}} ? v(logic_out_{node}) : {'{vdd}' if level else '0'}"]
     return lines + logic_models(target, outputs)
+
+
+def held_fine(preset):
+    """The fine code that the start wrapper drives until tracking moves it."""
+    return preset["accumulator"] >> 12
 
 
 def held_codes(preset):
@@ -141,7 +163,7 @@ def transistor_deck(header, netlist, preset, target, reference):
     lines += held_codes(preset)
     lines += decks.dco_chain(pb="bb")
     lines += reference_lines(reference)
-    lines += transistor_logic(target)
+    lines += transistor_logic(target, held_fine(preset))
     lines.append(".option xtrtol=7")
     return lines
 

@@ -108,3 +108,23 @@ def test_behavioural_periods_meet_the_measured_codes():
         assert high[code] == pytest.approx(1 / measured[(code, 1)], rel=1e-9)
     assert np.all(np.diff(low) > 0) and np.all(np.diff(high) > 0)
     assert len(low) == len(high) == 256
+
+
+def test_starting_edge_is_the_first_divider_edge_after_the_settle():
+    div = 12.9e-9 + loop.PERIOD * np.arange(4)
+    assert loop.starting_edge(div, 40e-9) == pytest.approx(div[2], abs=1e-18)
+    assert loop.starting_edge(div, 0.0) == pytest.approx(div[0], abs=1e-18)
+    assert loop.starting_edge(div, div[1]) == pytest.approx(div[1], abs=1e-18)
+
+
+def test_starting_edge_refuses_a_short_or_garbled_run():
+    div = 12.9e-9 + loop.PERIOD * np.arange(3)
+    with pytest.raises(RuntimeError):
+        loop.starting_edge(div, div[-1] + 1e-12)
+    with pytest.raises(ValueError):
+        loop.starting_edge(div[::-1], 40e-9)
+    with pytest.raises(ValueError):
+        loop.starting_edge([], 0.0)
+    skipped = np.array([div[0], div[0] + 2 * loop.PERIOD, div[0] + 3 * loop.PERIOD])
+    with pytest.raises(RuntimeError):
+        loop.starting_edge(skipped, 40e-9)

@@ -66,14 +66,55 @@ def test_check_log_needs_the_banner_and_no_wrapper_error():
         loop_decks.check_log(f"{banner}\nUnable to open input file\n", PARAMETERS)
 
 
+def handed_levels(lines):
+    """Level of each fine bit before en rises, and the node that drives it after."""
+    found = {}
+    for line in lines:
+        match = re.match(r"bhand_(f\d) (f\d) 0 v = v\(en\) > \{vdd/2\} \? v\((\w+)\) : (\S+)$", line)
+        if match:
+            assert match[1] == match[2]
+            found[match[1]] = (match[4], match[3])
+    return found
+
+
 def test_transistor_logic_drives_only_en_and_the_fine_code():
-    lines = loop_decks.transistor_logic(Path("/tmp/x.vvp"))
-    driven = sorted(re.match(r"alogic_(\w+) ", line)[1] for line in lines if re.match(r"alogic_\w+ \[logic_", line))
-    assert driven == sorted(["en"] + [f"f{bit}" for bit in range(8)])
+    lines = loop_decks.transistor_logic(Path("/tmp/x.vvp"), 180)
+    bridges = {re.match(r"alogic_(\w+) ", line)[1]: re.findall(r"\[([^\]]*)\]", line)[1]
+               for line in lines if re.match(r"alogic_\w+ \[logic_", line)}
+    assert bridges == {"en": "en", **{f"f{bit}": f"logic_out_f{bit}" for bit in range(8)}}
     cosim = next(line for line in lines if line.startswith("alogic "))
     outputs = re.findall(r"\[([^\]]*)\]", cosim)[1].split()
     assert len(outputs) == 30 and outputs[0] == "logic_lock" and outputs[-1] == "logic_en"
     assert outputs[16:24] == [f"logic_f{bit}" for bit in range(7, -1, -1)]
+
+
+def test_fine_code_holds_the_preset_until_en_rises():
+    # 180 is 1011 0100, and 1 tells the bit order
+    handed = handed_levels(loop_decks.transistor_logic(Path("/tmp/x.vvp"), 180))
+    assert {node: level for node, (level, _) in handed.items()} == {
+        "f7": "{vdd}", "f6": "0", "f5": "{vdd}", "f4": "{vdd}", "f3": "0", "f2": "{vdd}", "f1": "0", "f0": "0"}
+    assert all(source == f"logic_out_{node}" for node, (_, source) in handed.items())
+    handed = handed_levels(loop_decks.transistor_logic(Path("/tmp/x.vvp"), 1))
+    assert [node for node, (level, _) in handed.items() if level != "0"] == ["f0"]
+
+
+def test_fine_code_outside_the_bank_is_refused():
+    for fine in (-1, 256, 180.5, None):
+        with pytest.raises(ValueError):
+            loop_decks.transistor_logic(Path("/tmp/x.vvp"), fine)
+
+
+def test_logic_image_is_named_within_the_run_folder():
+    lines = loop_decks.logic_models(Path("/tmp/Runs/ss/cuave_ctrl_start.vvp"), "logic_en")
+    cosim = next(line for line in lines if "d_cosim" in line)
+    assert 'sim_args=["cuave_ctrl_start.vvp"]' in cosim
+    with pytest.raises(ValueError):
+        loop_decks.logic_models(Path("/tmp/runs/Start.vvp"), "logic_en")
+
+
+def test_held_fine_is_the_accumulator_integer_part():
+    assert loop_decks.held_fine(dict(accumulator=0xB4380)) == 180
+    assert loop_decks.held_fine(dict(accumulator=0x77580)) == 119
 
 
 def test_held_codes_match_the_preset():
