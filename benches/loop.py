@@ -36,8 +36,11 @@ STEPS_PER_CYCLE = 50.5
 # The ring comes within about 2e-5 of its frequency some 40 ns after its start
 # at ss, so the preset windows and the transistor run's reference start no earlier.
 RING_SETTLE = 40e-9
-# each preset window one whole divider cycle
-PRESET_SPREAD = 1
+# Each preset window is one whole divider cycle. The table holds the step of
+# fine codes that contains the located code and one step either side, because
+# the located code lay 1.1 to 1.3 codes below the preset at tt and ss and a
+# table of three codes missed it there.
+PRESET_CODES = 4
 PRESET_ATTEMPTS = 3
 # the located ring lies within a few 1e-3 of the target
 MARGIN = 1.03
@@ -95,9 +98,19 @@ def loop_step(target):
 def preset_runs(coarse, dac, fine, units):
     """pb low and high at the fine codes around FINE, with the UNITS that tracking switches,
     as the loop's own chain runs them."""
-    low = int(min(max(round(fine) - PRESET_SPREAD, 0), 255 - 2 * PRESET_SPREAD))
+    low = int(np.clip(np.floor(fine) - (PRESET_CODES - 2) // 2, 0, 256 - PRESET_CODES))
     return [(decks.Codes(coarse=coarse, fine=code, dac=dac, ratio=RATIO, pb=pb, prop=units), None)
-            for code in range(low, low + 2 * PRESET_SPREAD + 1) for pb in (0, 1)]
+            for code in range(low, low + PRESET_CODES) for pb in (0, 1)]
+
+
+def next_table(fine, side):
+    """The code around which the next preset table runs, SIDE (1 up, -1 down) from FINE.
+
+    Neighbouring tables share a code, so no step between codes is skipped.
+    """
+    if side not in (1, -1):
+        raise ValueError(f"side {side!r} is neither 1 nor -1")
+    return float(np.clip(fine + (PRESET_CODES - 1) * side, 0, 255))
 
 
 def preset_from(runs, hz, target):
@@ -182,8 +195,7 @@ def presets(header, netlist, folder, dco, dac, target):
         try:
             preset, lsb, dfp = preset_from(runs, hz, target)
         except OutsideTable as error:
-            # tables of neighbouring attempts share a code, so no step between codes is skipped
-            fine = float(np.clip(fine + 2 * PRESET_SPREAD * error.side, 0, 255))
+            fine = next_table(fine, error.side)
             continue
         table = {(codes.fine, codes.pb): value for (codes, _), value in zip(runs, hz)}
         return dict(coarse=coarse, units=units[coarse], dac=dac, ratio=RATIO, fine=preset,

@@ -53,13 +53,33 @@ def test_preset_from_says_which_side_the_target_lies_on():
     assert above.value.side == -1
 
 
-def test_preset_runs_centre_on_the_estimate_and_stay_in_range():
+def table_codes(fine):
+    return sorted({codes.fine for codes, _ in loop.preset_runs(11, 64, fine, 3)})
+
+
+def test_preset_runs_hold_the_located_step_and_one_either_side():
     runs = loop.preset_runs(11, 64, 150.6, 3)
-    assert sorted({codes.fine for codes, _ in runs}) == list(range(151 - loop.PRESET_SPREAD, 152 + loop.PRESET_SPREAD))
-    assert {codes.pb for codes, _ in runs} == {0, 1}
+    assert sorted({codes.fine for codes, _ in runs}) == [149, 150, 151, 152]
+    assert len(runs) == 8 and {codes.pb for codes, _ in runs} == {0, 1}
     assert {codes.prop for codes, _ in runs} == {3}
-    fines = sorted({codes.fine for codes, _ in loop.preset_runs(11, 64, 254.2, 3)})
-    assert fines[-1] == 255 and len(fines) == 2 * loop.PRESET_SPREAD + 1
+    assert table_codes(150.0) == [149, 150, 151, 152]
+    assert table_codes(150.99) == [149, 150, 151, 152]
+    assert table_codes(254.2) == [252, 253, 254, 255]
+    assert table_codes(0.3) == [0, 1, 2, 3]
+
+
+def test_next_tables_share_one_code_each_way():
+    for fine in (150.6, 40.0, 200.99):
+        here = set(table_codes(fine))
+        for side in (1, -1):
+            there = set(table_codes(loop.next_table(fine, side)))
+            assert len(here & there) == 1
+            assert (max(there) > max(here)) == (side == 1)
+    # at the ends of the bank the tables overlap more
+    assert set(table_codes(3.2)) & set(table_codes(loop.next_table(3.2, -1))) == {2, 3}
+    assert loop.next_table(254.0, 1) == 255.0
+    with pytest.raises(ValueError):
+        loop.next_table(150.6, 0)
 
 
 def test_located_code_interpolates_and_extrapolates():
