@@ -33,12 +33,12 @@ FRACTION = 1 << 12
 # time step of every transistor transient of the loop, 50.5 steps a ring cycle
 # at the target so that the beat of the grid repeats every two ring cycles
 STEPS_PER_CYCLE = 50.5
-# The ring comes within about 2e-5 of its frequency some 40 ns after its start
+# The ring comes within about 3e-5 of its frequency some 40 ns after its start
 # at ss, so the preset windows and the transistor run's reference start no earlier.
 RING_SETTLE = 40e-9
 # Each preset window is one whole divider cycle. The table holds the step of
 # fine codes that contains the located code and one step either side, because
-# the located code lay 1.1 to 1.3 codes below the preset at tt and ss and a
+# the located code lay 1.0 to 1.3 codes below the preset at tt and ss and a
 # table of three codes missed it there.
 PRESET_CODES = 4
 PRESET_ATTEMPTS = 3
