@@ -1,5 +1,6 @@
 """Decks of the loop testbench: the whole transistor loop and the settling run."""
 
+import numbers
 import subprocess
 import sys
 from pathlib import Path
@@ -97,7 +98,7 @@ def transistor_logic(target, fine):
     Until the wrapper releases the ring, the fine bank sees the preset code
     FINE from sources, so that the operating point already holds it.
     """
-    if not isinstance(fine, int) or not 0 <= fine <= 255:
+    if not isinstance(fine, numbers.Integral) or not 0 <= fine <= 255:
         raise ValueError(f"fine code {fine!r} is not a code of the bank")
     outputs = " ".join(f"logic_{node}" for node in CODE_NODES)
     lines = [
@@ -106,9 +107,9 @@ def transistor_logic(target, fine):
         "alogic_en [logic_en] [en] code_dac",
     ]
     # The bridges hold every bit low at the operating point and reach the
-    # preset some 0.4 ns later. That step left the fine bank's bridged nodes
-    # settling for about 150 ns at ss, which sped the ring up by 2e-4 in
-    # the cycles in lock, so each bit is handed over once en rises.
+    # preset some 0.4 ns later. After that step the fine bank took about
+    # 150 ns to settle at ss, and the ring sped up by 2e-4 in the cycles in
+    # lock, so each bit is handed over once en rises.
     levels = dict(zip([f"f{bit}" for bit in range(7, -1, -1)], decks.bits(fine, 8)))
     for node, level in levels.items():
         lines += [f"alogic_{node} [logic_{node}] [logic_out_{node}] code_dac",

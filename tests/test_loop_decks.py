@@ -96,6 +96,7 @@ def test_fine_code_holds_the_preset_until_en_rises():
     assert all(source == f"logic_out_{node}" for node, (_, source) in handed.items())
     handed = handed_levels(loop_decks.transistor_logic(Path("/tmp/x.vvp"), 1))
     assert [node for node, (level, _) in handed.items() if level != "0"] == ["f0"]
+    assert handed_levels(loop_decks.transistor_logic(Path("/tmp/x.vvp"), np.int64(1))) == handed
 
 
 def test_fine_code_outside_the_bank_is_refused():
