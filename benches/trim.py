@@ -25,8 +25,10 @@ START = 20e-9
 MARGIN = 1.1
 
 # survey windows only place the null to a few codes, but a jump of 32 codes kicks
-# the coarse string through its switches' gates and takes some 30 ns to settle
-SURVEY_CODES = (24, 64, 104)
+# the coarse string through its switches' gates and takes some 30 ns to settle.
+# The nulls lie between codes 15 and 70 at every corner, and a third code above
+# 64 would only bend the line that the first band starts from.
+SURVEY_CODES = (24, 64)
 SURVEY_SKIP = 1
 SURVEY_CYCLES = 4
 SURVEY_DAC_SETTLE = 30e-9
@@ -221,15 +223,6 @@ def logic_code(differences, codes=CODES):
     return None
 
 
-def confirm_codes(null, measured, codes=CODES):
-    """The codes either side of NULL and the one nearest it, less those already measured.
-
-    Three codes take up a survey that places the null a code off.
-    """
-    centre = int(min(max(round(null), 1), codes - 2))
-    return [code for code in (centre - 1, centre, centre + 1) if code not in measured]
-
-
 def predicted_nulls(surveyed, bands):
     """Null of each band, linear in coarse code between the surveyed bands' nulls."""
     known = sorted((trim.band.coarse, interpolated_null(trim.differences)) for trim in surveyed)
@@ -269,48 +262,151 @@ def speed_at(surveyed, code):
     return float(np.mean(ratios))
 
 
-def search(header, netlist, folder, bands, extra=None, rounds=4, name="trim", chosen=None,
+def survey_slope(surveyed):
+    """Mean slope of the difference over the surveyed bands, in Hz a code, which must fall."""
+    slopes = []
+    for trim in surveyed:
+        codes = sorted(trim.differences)
+        if len(codes) < 2:
+            raise ValueError(f"band {trim.band.coarse} has {len(codes)} survey codes")
+        values = [trim.differences[code] for code in codes]
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"survey differences are not finite: {trim.differences}")
+        slopes.append(np.polyfit(codes, values, 1)[0])
+    if not slopes:
+        raise ValueError("no surveyed band")
+    slope = float(np.mean(slopes))
+    if slope >= 0:
+        raise ValueError(f"the difference does not fall with the code: {slope:.4g} Hz a code")
+    return slope
+
+
+def local_slope(trims, prior):
+    """Median step of the difference between neighbouring confirmed codes of every band.
+
+    Below three such pairs, or where the median does not fall, PRIOR is kept.
+    At ss the survey's line is about half as steep again as the curve near
+    the null, and a step from it alone overshoots by a code or two.
+    """
+    steps = []
+    for trim in trims:
+        for code, difference in trim.differences.items():
+            if code + 1 in trim.differences:
+                steps.append(trim.differences[code + 1] - difference)
+    if len(steps) < 3:
+        return prior
+    slope = float(np.median(steps))
+    return slope if math.isfinite(slope) and slope < 0 else prior
+
+
+def estimated_null(differences, slope, codes=CODES):
+    """Fractional code of the null from the confirmed differences of one band.
+
+    Between measured codes of opposite sign it is interpolated. Otherwise it
+    is extrapolated with SLOPE (Hz a code) from the code of the smallest
+    difference, and clipped to the code range.
+    """
+    if not differences:
+        raise ValueError("no differences to place the null")
+    if not math.isfinite(slope) or slope >= 0:
+        raise ValueError(f"slope {slope} Hz a code does not fall")
+    measured = sorted(differences)
+    values = [differences[code] for code in measured]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"differences are not finite: {differences}")
+    for (low, d_low), (high, d_high) in zip(zip(measured, values), zip(measured[1:], values[1:])):
+        if d_low == 0:
+            return float(low)
+        if np.sign(d_low) != np.sign(d_high):
+            return low + (high - low) * d_low / (d_low - d_high)
+    if values[-1] == 0:
+        return float(measured[-1])
+    nearest = min(measured, key=lambda code: abs(differences[code]))
+    return float(min(max(nearest - differences[nearest] / slope, 0), codes - 1))
+
+
+def next_codes(null, measured, slope, codes=CODES):
+    """Unmeasured codes of the pair around NULL, rising, so that the DAC steps one code at a time.
+
+    Where both are measured, the nearest unmeasured code on the null's side
+    of the smallest difference follows, or the far end once that side runs out.
+    """
+    if not math.isfinite(null):
+        raise ValueError(f"null {null} is not a code")
+    low = int(min(max(math.floor(null), 0), codes - 2))
+    pair = [code for code in (low, low + 1) if code not in measured]
+    if pair:
+        return pair
+    nearest = min(measured, key=lambda code: abs(measured[code]))
+    direction = 1 if measured[nearest] / slope < 0 else -1
+    code = nearest + direction
+    while 0 <= code < codes and code in measured:
+        code += direction
+    if 0 <= code < codes:
+        return [code]
+    far = 0 if direction > 0 else codes - 1
+    return [] if far in measured else [far]
+
+
+def band_order(bands, first):
+    """FIRST, then each remaining band nearest in coarse code to one already placed."""
+    placed = [band for band in bands if band in first]
+    rest = [band for band in bands if band not in first]
+    if not placed:
+        raise ValueError("no band to start from")
+    while rest:
+        following = min(rest, key=lambda band: (min(abs(band.coarse - done.coarse) for done in placed),
+                                                band.ratio))
+        placed.append(following)
+        rest.remove(following)
+    return placed
+
+
+def search(header, netlist, folder, bands, extra=None, rounds=6, name="trim", chosen=None,
            survey_codes=SURVEY_CODES):
-    """The logic's trim code in each band, found from a survey and confirmed at the codes around the null.
+    """The logic's trim code in each band, from a survey and then band by band.
 
     The survey places the null in the CHOSEN bands (by default the first and
-    last), and the bands between take a null linear in their coarse code.
-    Every undecided band then runs the pair of codes around its null, all in
-    one transient, until a pair changes sign. EXTRA(band, code) gives spans that
-    then run at each band's final code, in a transient of their own. Returns
-    the trims and, for each band, the extra spans' results.
+    last), which are confirmed first. Every band runs transients of its own,
+    at its own time step, through the pair of codes around the null of the
+    nearest band already placed, and then around its own null, until two
+    neighbouring codes change sign. EXTRA(band, code) gives spans that then
+    run at each band's final code, in a transient of their own. Returns the
+    trims and, for each band, the extra spans' results.
     """
     trims, surveyed = survey(header, netlist, folder, bands, name=f"{name}_survey", chosen=chosen,
                              codes=survey_codes)
     nulls = predicted_nulls(surveyed, bands)
     for band in bands:
         band.hz *= speed_at(surveyed, nulls[band.ratio])
+    prior = survey_slope(surveyed)
+    order = band_order(bands, [trim.band for trim in surveyed])
     surveyed = {trim.band.ratio: dict(trim.differences) for trim in surveyed}
 
     # survey windows are short, so only confirming windows decide the code
     for trim in trims.values():
         trim.differences = {}
-    pending = list(bands)
-    for attempt in range(rounds):
-        spans = []
-        for band in pending:
-            trim = trims[band.ratio]
-            if trim.differences:
-                nulls[band.ratio] = interpolated_null({**surveyed.get(band.ratio, {}), **trim.differences})
-            spans += difference_spans(band, next_codes(nulls[band.ratio], trim.differences))
-        results = run_spans(header, netlist, folder, f"{name}_confirm_{attempt}", spans,
-                            step_for(max(band.hz for band in pending)))
-        collect(results, trims)
-        pending = [band for band in pending if logic_code(trims[band.ratio].differences) is None]
-        if not pending:
-            break
-    if pending:
-        raise RuntimeError("trim not settled after "
-                           + "; ".join(f"{rounds} rounds in band {band.coarse} (null near code "
-                                       f"{nulls[band.ratio]:.1f}): {trims[band.ratio].differences}"
-                                       for band in pending))
-    for band in bands:
-        trims[band.ratio].code, trims[band.ratio].fail = logic_code(trims[band.ratio].differences)
+    placed = {}
+    for band in order:
+        trim = trims[band.ratio]
+        null = nulls[band.ratio]
+        if placed:
+            null = placed[min(placed, key=lambda coarse: (abs(coarse - band.coarse), coarse))]
+        for attempt in range(rounds):
+            codes = next_codes(null, trim.differences, local_slope(trims.values(), prior))
+            if not codes:
+                break
+            results = run_spans(header, netlist, folder, f"{name}_confirm_{band.ratio}_{attempt}",
+                                difference_spans(band, codes), step_for(band.hz))
+            collect(results, trims)
+            null = estimated_null(trim.differences, local_slope(trims.values(), prior))
+            if logic_code(trim.differences) is not None:
+                break
+        if logic_code(trim.differences) is None:
+            raise RuntimeError(f"trim not settled after {attempt + 1} transients in band {band.coarse} "
+                               f"(null near code {null:.1f}): {trim.differences}")
+        trim.code, trim.fail = logic_code(trim.differences)
+        placed[band.coarse] = null
     write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
 
     extras = {}
@@ -319,21 +415,6 @@ def search(header, netlist, folder, bands, extra=None, rounds=4, name="trim", ch
             extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
                                            extra(band, trims[band.ratio].code), step_for(band.hz))
     return trims, extras
-
-
-def next_codes(null, measured, codes=CODES):
-    """Codes to measure next: those around NULL, then the nearest unmeasured ones either side,
-    or the far end once the codes at one end agree."""
-    nearest = confirm_codes(null, measured, codes)
-    if nearest:
-        return nearest
-    guess = min(max(round(null), 0), codes - 1)
-    if guess in (0, 1, codes - 2, codes - 1):
-        far = codes - 1 if guess < codes / 2 else 0
-        return [far] if far not in measured else []
-    below = [code for code in range(guess, -1, -1) if code not in measured][:1]
-    above = [code for code in range(guess, codes) if code not in measured][:1]
-    return below + above
 
 
 def write_steps(path, trims, surveyed):

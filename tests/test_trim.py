@@ -165,14 +165,6 @@ def test_interpolated_null_between_and_beyond_the_codes():
         trim.interpolated_null({32: 2.0, 64: float("nan")})
 
 
-def test_confirm_codes_skips_what_is_measured():
-    assert trim.confirm_codes(54.6, {}) == [54, 55, 56]
-    assert trim.confirm_codes(54.4, {}) == [53, 54, 55]
-    assert trim.confirm_codes(54.6, {54: 1.0}) == [55, 56]
-    assert trim.confirm_codes(127.0, {}) == [125, 126, 127]
-    assert trim.confirm_codes(-3.0, {}) == [0, 1, 2]
-
-
 def test_searched_band_is_the_last_code_still_faster():
     period = trim.period_model({2: 1.2e9, 10: 900e6, 18: 700e6, 26: 560e6, 31: 500e6})
     target = 672e6
@@ -223,18 +215,121 @@ def test_search_reports_a_failed_trim_with_the_nearer_end(monkeypatch, tmp_path)
     assert (trims[14].code, trims[14].fail) == (127, True)
 
 
-def test_next_codes_move_to_the_far_end_when_one_end_agrees():
-    assert trim.next_codes(54.4, {}) == [53, 54, 55]
-    assert trim.next_codes(0.0, {0: 2.0, 1: 1.9, 2: 1.8}) == [127]
-    assert trim.next_codes(127.0, {125: -1.9, 126: -2.0, 127: -2.1}) == [0]
-    assert trim.next_codes(40.0, {39: 1.5, 40: 1.0, 41: 0.5}) == [38, 42]
+def surveyed(*tables):
+    return [trim.Trim(trim.Band(13, 12 + index), -1, False, differences=dict(table))
+            for index, table in enumerate(tables)]
 
 
-def test_search_runs_every_pending_band_in_one_confirming_transient(monkeypatch, tmp_path):
-    calls = fake_dco(monkeypatch, lambda coarse: 50.6 if coarse > 14 else 52.4)
-    bands = [trim.Band(12, 16, hz=576e6), trim.Band(15, 10, hz=720e6)]
-    trims, _ = trim.search("h", "n", tmp_path, bands)
+def test_survey_slope_known_answer_and_refusals():
+    assert trim.survey_slope(surveyed({24: 4.0e6, 64: -2.0e6})) == pytest.approx(-150e3)
+    assert trim.survey_slope(surveyed({64: -2.0e6, 24: 4.0e6})) == pytest.approx(-150e3)
+    assert trim.survey_slope(surveyed({24: 4.0e6, 64: -2.0e6}, {24: 3.0e6, 64: -1.0e6})) == pytest.approx(-125e3)
+    with pytest.raises(ValueError):
+        trim.survey_slope(surveyed({24: -4.0e6, 64: 2.0e6}))
+    with pytest.raises(ValueError):
+        trim.survey_slope(surveyed({24: 4.0e6}))
+    with pytest.raises(ValueError):
+        trim.survey_slope(surveyed({24: 4.0e6, 64: float("nan")}))
+    with pytest.raises(ValueError):
+        trim.survey_slope([])
+
+
+def confirmed(*tables):
+    return [trim.Trim(trim.Band(12 + index, 14 - index), -1, False, differences=dict(table))
+            for index, table in enumerate(tables)]
+
+
+def test_local_slope_is_the_median_step_of_neighbouring_codes():
+    trims = confirmed({50: 300e3, 51: 200e3, 53: 0.0}, {60: 100e3, 61: -20e3, 62: -400e3})
+    assert trim.local_slope(trims, -150e3) == pytest.approx(-120e3)
+    assert trim.local_slope(trims[::-1], -150e3) == pytest.approx(-120e3)
+
+
+def test_local_slope_keeps_the_prior_below_three_pairs_or_when_rising():
+    assert trim.local_slope(confirmed({50: 300e3, 51: 200e3}, {60: 100e3, 62: 0.0}), -150e3) == -150e3
+    assert trim.local_slope(confirmed({50: 0.0, 51: 100e3, 52: 200e3, 53: 100e3}), -150e3) == -150e3
+
+
+def test_estimated_null_between_measured_codes_either_order():
+    assert trim.estimated_null({50: 300e3, 53: -100e3}, -150e3) == pytest.approx(52.25)
+    assert trim.estimated_null({53: -100e3, 50: 300e3}, -150e3) == pytest.approx(52.25)
+    assert trim.estimated_null({50: 300e3, 51: 0.0}, -150e3) == 51.0
+
+
+def test_estimated_null_steps_from_the_smallest_difference():
+    assert trim.estimated_null({50: 300e3, 51: 150e3}, -100e3) == pytest.approx(52.5)
+    assert trim.estimated_null({52: -300e3, 51: -150e3}, -100e3) == pytest.approx(49.5)
+    assert trim.estimated_null({2: -3e6, 3: -2.9e6}, -100e3) == 0.0
+    assert trim.estimated_null({125: 3e6, 126: 2.9e6}, -100e3) == 127.0
+
+
+def test_estimated_null_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        trim.estimated_null({}, -100e3)
+    with pytest.raises(ValueError):
+        trim.estimated_null({50: 1e5, 51: float("inf")}, -100e3)
+    with pytest.raises(ValueError):
+        trim.estimated_null({50: 1e5, 51: 5e4}, 100e3)
+    with pytest.raises(ValueError):
+        trim.estimated_null({50: 1e5, 51: 5e4}, float("nan"))
+
+
+def test_next_codes_give_the_unmeasured_part_of_the_pair_rising():
+    assert trim.next_codes(54.6, {}, -1.0) == [54, 55]
+    assert trim.next_codes(54.6, {55: -1.0}, -1.0) == [54]
+    assert trim.next_codes(54.6, {54: 1.0}, -1.0) == [55]
+    assert trim.next_codes(127.0, {}, -1.0) == [126, 127]
+    assert trim.next_codes(-3.0, {}, -1.0) == [0, 1]
+
+
+def test_next_codes_walk_to_the_null_side_once_the_pair_is_measured():
+    assert trim.next_codes(40.2, {40: 0.3, 41: 0.5}, -1.0) == [42]
+    assert trim.next_codes(40.2, {40: -0.3, 41: -0.5, 39: -0.1}, -1.0) == [38]
+    assert trim.next_codes(0.0, {0: 2.0, 1: 1.9, 2: 1.8}, -1.0) == [3]
+    assert trim.next_codes(126.5, {126: 2.0, 127: 1.9}, -1.0) == [0]
+    assert trim.next_codes(0.5, {0: -2.0, 1: -2.1}, -1.0) == [127]
+    assert trim.next_codes(0.5, {0: -2.0, 1: -2.1, 127: -3.0}, -1.0) == []
+    with pytest.raises(ValueError):
+        trim.next_codes(float("nan"), {}, -1.0)
+
+
+def test_band_order_starts_from_the_surveyed_band_and_grows_by_coarse_distance():
+    bands = [trim.Band(12, 14), trim.Band(13, 12), trim.Band(14, 10), trim.Band(15, 8)]
+    assert [band.ratio for band in trim.band_order(bands, [bands[1]])] == [13, 12, 14, 15]
+    assert [band.ratio for band in trim.band_order(bands[::-1], [bands[1]])] == [13, 12, 14, 15]
+    assert [band.ratio for band in trim.band_order(bands, [bands[3]])] == [15, 14, 13, 12]
+    with pytest.raises(ValueError):
+        trim.band_order(bands, [])
+
+
+def test_search_runs_each_band_alone_stepping_one_code(monkeypatch, tmp_path):
+    nulls = {14: 64.6, 12: 60.4, 10: 63.3, 8: 66.2}
+    calls = fake_dco(monkeypatch, lambda coarse: nulls[coarse], slope=0.1e6)
+    bands = [trim.Band(12, 14, hz=600e6), trim.Band(13, 12, hz=650e6), trim.Band(14, 10, hz=700e6),
+             trim.Band(15, 8, hz=750e6)]
+    trims, _ = trim.search("h", "n", tmp_path, bands, chosen=[bands[1]])
+    for band in bands:
+        assert trims[band.ratio].code == round(nulls[band.coarse])
     confirming = [call for call in calls if call[0].startswith("trim_confirm")]
-    assert len(confirming[0][1]) == 2 * 3 * len(bands)
-    assert trims[12].code == 51 and trims[15].code == 52
-    assert (tmp_path / "trim_steps.csv").read_text().count("confirm") >= 4
+    assert confirming[0][0] == "trim_confirm_13_0"
+    for name, runs, options in confirming:
+        [band] = [band for band in bands if name.startswith(f"trim_confirm_{band.ratio}_")]
+        assert {codes.coarse for codes, _ in runs} == {band.coarse}
+        assert options["step"] == pytest.approx(trim.step_for(band.hz))
+        dacs = [codes.dac for codes, _ in runs][::2]
+        assert dacs == list(range(dacs[0], dacs[0] + len(dacs)))
+        assert len(dacs) <= 2
+    assert len(confirming) <= 3 * len(bands)
+    assert (tmp_path / "trim_steps.csv").read_text().count("confirm") >= 2 * len(bands)
+
+
+def test_search_stops_a_band_that_does_not_settle(monkeypatch, tmp_path):
+    differences = {24: 2e6, 64: -2e6}
+
+    def windows(header, netlist, folder, runs, **options):
+        return [Window(650e6 + (0.5 if codes.step == 0b11 else -0.5) * differences.get(codes.dac, 1e5),
+                       {"vrail": 1.757}) for codes, _ in runs]
+
+    monkeypatch.setattr(decks, "windows", windows)
+    with pytest.raises(RuntimeError, match="not settled"):
+        trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)], rounds=3)
