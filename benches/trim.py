@@ -281,24 +281,6 @@ def survey_slope(surveyed):
     return slope
 
 
-def local_slope(trims, prior):
-    """Median step of the difference between neighbouring confirmed codes of every band.
-
-    Below three such pairs, or where the median does not fall, PRIOR is kept.
-    At ss the survey's line is about half as steep again as the curve near
-    the null, and a step from it alone overshoots by a code or two.
-    """
-    steps = []
-    for trim in trims:
-        for code, difference in trim.differences.items():
-            if code + 1 in trim.differences:
-                steps.append(trim.differences[code + 1] - difference)
-    if len(steps) < 3:
-        return prior
-    slope = float(np.median(steps))
-    return slope if math.isfinite(slope) and slope < 0 else prior
-
-
 def estimated_null(differences, slope, codes=CODES):
     """Fractional code of the null from the confirmed differences of one band.
 
@@ -325,27 +307,34 @@ def estimated_null(differences, slope, codes=CODES):
     return float(min(max(nearest - differences[nearest] / slope, 0), codes - 1))
 
 
-def next_codes(null, measured, slope, codes=CODES):
-    """Unmeasured codes of the pair around NULL, rising, so that the DAC steps one code at a time.
+def next_code(null, measured, slope, codes=CODES):
+    """The code to measure next in one band, or None once neither side has one left.
 
-    Where both are measured, the nearest unmeasured code on the null's side
-    of the smallest difference follows, or the far end once that side runs out.
+    The first is the code nearest NULL. Inside a bracket of opposite signs it
+    is the inner code nearest NULL, and otherwise the code nearest NULL that
+    lies at least one code past the smallest difference, on the side that
+    SLOPE (Hz a code) points to. Where that side runs out, the far end code
+    follows, which lets the logic's failure rule decide.
     """
     if not math.isfinite(null):
         raise ValueError(f"null {null} is not a code")
-    low = int(min(max(math.floor(null), 0), codes - 2))
-    pair = [code for code in (low, low + 1) if code not in measured]
-    if pair:
-        return pair
-    nearest = min(measured, key=lambda code: abs(measured[code]))
+    if not measured:
+        return int(min(max(round(null), 0), codes - 1))
+    ordered = sorted(measured)
+    for low, high in zip(ordered, ordered[1:]):
+        if high - low > 1 and np.sign(measured[low]) != np.sign(measured[high]):
+            return min(range(low + 1, high), key=lambda code: (abs(code - null), code))
+    nearest = min(ordered, key=lambda code: abs(measured[code]))
     direction = 1 if measured[nearest] / slope < 0 else -1
-    code = nearest + direction
+    code = int(round(null))
+    if (code - nearest) * direction < 1:
+        code = nearest + direction
     while 0 <= code < codes and code in measured:
         code += direction
     if 0 <= code < codes:
-        return [code]
+        return code
     far = 0 if direction > 0 else codes - 1
-    return [] if far in measured else [far]
+    return None if far in measured else far
 
 
 def band_order(bands, first):
@@ -362,14 +351,14 @@ def band_order(bands, first):
     return placed
 
 
-def search(header, netlist, folder, bands, extra=None, rounds=6, name="trim", chosen=None,
+def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", chosen=None,
            survey_codes=SURVEY_CODES):
-    """The logic's trim code in each band, from a survey and then band by band.
+    """The logic's trim code in each band, from a survey and then one code a transient.
 
     The survey places the null in the CHOSEN bands (by default the first and
-    last), which are confirmed first. Every band runs transients of its own,
-    at its own time step, through the pair of codes around the null of the
-    nearest band already placed, and then around its own null, until two
+    last), which are confirmed first. Each band then runs one code a
+    transient, at its own time step, from the code nearest the null of the
+    nearest band already placed and on by the survey's slope, until two
     neighbouring codes change sign. EXTRA(band, code) gives spans that then
     run at each band's final code, in a transient of their own. Returns the
     trims and, for each band, the extra spans' results.
@@ -379,13 +368,15 @@ def search(header, netlist, folder, bands, extra=None, rounds=6, name="trim", ch
     nulls = predicted_nulls(surveyed, bands)
     for band in bands:
         band.hz *= speed_at(surveyed, nulls[band.ratio])
-    prior = survey_slope(surveyed)
+    slope = survey_slope(surveyed)
     order = band_order(bands, [trim.band for trim in surveyed])
     surveyed = {trim.band.ratio: dict(trim.differences) for trim in surveyed}
 
     # survey windows are short, so only confirming windows decide the code
     for trim in trims.values():
         trim.differences = {}
+    # a ring start takes the 20 ns that a DAC step would settle for, so a transient
+    # for each code costs no more time steps and lets every code follow from the last
     placed = {}
     for band in order:
         trim = trims[band.ratio]
@@ -393,13 +384,13 @@ def search(header, netlist, folder, bands, extra=None, rounds=6, name="trim", ch
         if placed:
             null = placed[min(placed, key=lambda coarse: (abs(coarse - band.coarse), coarse))]
         for attempt in range(rounds):
-            codes = next_codes(null, trim.differences, local_slope(trims.values(), prior))
-            if not codes:
+            code = next_code(null, trim.differences, slope)
+            if code is None:
                 break
             results = run_spans(header, netlist, folder, f"{name}_confirm_{band.ratio}_{attempt}",
-                                difference_spans(band, codes), step_for(band.hz))
+                                difference_spans(band, [code]), step_for(band.hz))
             collect(results, trims)
-            null = estimated_null(trim.differences, local_slope(trims.values(), prior))
+            null = estimated_null(trim.differences, slope)
             if logic_code(trim.differences) is not None:
                 break
         if logic_code(trim.differences) is None:

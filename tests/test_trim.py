@@ -234,22 +234,6 @@ def test_survey_slope_known_answer_and_refusals():
         trim.survey_slope([])
 
 
-def confirmed(*tables):
-    return [trim.Trim(trim.Band(12 + index, 14 - index), -1, False, differences=dict(table))
-            for index, table in enumerate(tables)]
-
-
-def test_local_slope_is_the_median_step_of_neighbouring_codes():
-    trims = confirmed({50: 300e3, 51: 200e3, 53: 0.0}, {60: 100e3, 61: -20e3, 62: -400e3})
-    assert trim.local_slope(trims, -150e3) == pytest.approx(-120e3)
-    assert trim.local_slope(trims[::-1], -150e3) == pytest.approx(-120e3)
-
-
-def test_local_slope_keeps_the_prior_below_three_pairs_or_when_rising():
-    assert trim.local_slope(confirmed({50: 300e3, 51: 200e3}, {60: 100e3, 62: 0.0}), -150e3) == -150e3
-    assert trim.local_slope(confirmed({50: 0.0, 51: 100e3, 52: 200e3, 53: 100e3}), -150e3) == -150e3
-
-
 def test_estimated_null_between_measured_codes_either_order():
     assert trim.estimated_null({50: 300e3, 53: -100e3}, -150e3) == pytest.approx(52.25)
     assert trim.estimated_null({53: -100e3, 50: 300e3}, -150e3) == pytest.approx(52.25)
@@ -274,23 +258,32 @@ def test_estimated_null_refuses_garbled_input():
         trim.estimated_null({50: 1e5, 51: 5e4}, float("nan"))
 
 
-def test_next_codes_give_the_unmeasured_part_of_the_pair_rising():
-    assert trim.next_codes(54.6, {}, -1.0) == [54, 55]
-    assert trim.next_codes(54.6, {55: -1.0}, -1.0) == [54]
-    assert trim.next_codes(54.6, {54: 1.0}, -1.0) == [55]
-    assert trim.next_codes(127.0, {}, -1.0) == [126, 127]
-    assert trim.next_codes(-3.0, {}, -1.0) == [0, 1]
+def test_next_code_starts_nearest_the_null_and_steps_past_the_smallest_difference():
+    assert trim.next_code(54.6, {}, -1.0) == 55
+    assert trim.next_code(-3.0, {}, -1.0) == 0
+    assert trim.next_code(130.0, {}, -1.0) == 127
+    assert trim.next_code(55.3, {55: 0.3}, -1.0) == 56
+    assert trim.next_code(54.7, {55: -0.3}, -1.0) == 54
+    assert trim.next_code(58.2, {55: 3.2}, -1.0) == 58
+    assert trim.next_code(51.8, {55: -3.2}, -1.0) == 52
+    assert trim.next_code(55.3, {55: -0.3}, 1.0) == 56
 
 
-def test_next_codes_walk_to_the_null_side_once_the_pair_is_measured():
-    assert trim.next_codes(40.2, {40: 0.3, 41: 0.5}, -1.0) == [42]
-    assert trim.next_codes(40.2, {40: -0.3, 41: -0.5, 39: -0.1}, -1.0) == [38]
-    assert trim.next_codes(0.0, {0: 2.0, 1: 1.9, 2: 1.8}, -1.0) == [3]
-    assert trim.next_codes(126.5, {126: 2.0, 127: 1.9}, -1.0) == [0]
-    assert trim.next_codes(0.5, {0: -2.0, 1: -2.1}, -1.0) == [127]
-    assert trim.next_codes(0.5, {0: -2.0, 1: -2.1, 127: -3.0}, -1.0) == []
+def test_next_code_goes_inside_a_bracket():
+    assert trim.next_code(57.4, {55: 2.4, 60: -2.6}, -1.0) == 57
+    assert trim.next_code(57.4, {60: -2.6, 55: 2.4}, -1.0) == 57
+    assert trim.next_code(62.0, {55: 2.4, 60: -2.6}, -1.0) == 59
+    assert trim.next_code(40.0, {40: 0.3, 41: 0.5, 43: -0.5}, -1.0) == 42
+
+
+def test_next_code_walks_past_measured_codes_and_then_to_the_far_end():
+    assert trim.next_code(40.2, {40: 0.3, 41: 0.5}, -1.0) == 42
+    assert trim.next_code(40.2, {40: -0.3, 41: -0.5, 39: -0.1}, -1.0) == 38
+    assert trim.next_code(126.5, {126: 2.0, 127: 1.9}, -1.0) == 0
+    assert trim.next_code(0.5, {0: -2.0, 1: -2.1}, -1.0) == 127
+    assert trim.next_code(0.5, {0: -2.0, 1: -2.1, 127: -3.0}, -1.0) is None
     with pytest.raises(ValueError):
-        trim.next_codes(float("nan"), {}, -1.0)
+        trim.next_code(float("nan"), {}, -1.0)
 
 
 def test_band_order_starts_from_the_surveyed_band_and_grows_by_coarse_distance():
@@ -302,7 +295,7 @@ def test_band_order_starts_from_the_surveyed_band_and_grows_by_coarse_distance()
         trim.band_order(bands, [])
 
 
-def test_search_runs_each_band_alone_stepping_one_code(monkeypatch, tmp_path):
+def test_search_runs_each_band_alone_one_code_a_transient(monkeypatch, tmp_path):
     nulls = {14: 64.6, 12: 60.4, 10: 63.3, 8: 66.2}
     calls = fake_dco(monkeypatch, lambda coarse: nulls[coarse], slope=0.1e6)
     bands = [trim.Band(12, 14, hz=600e6), trim.Band(13, 12, hz=650e6), trim.Band(14, 10, hz=700e6),
@@ -316,9 +309,8 @@ def test_search_runs_each_band_alone_stepping_one_code(monkeypatch, tmp_path):
         [band] = [band for band in bands if name.startswith(f"trim_confirm_{band.ratio}_")]
         assert {codes.coarse for codes, _ in runs} == {band.coarse}
         assert options["step"] == pytest.approx(trim.step_for(band.hz))
-        dacs = [codes.dac for codes, _ in runs][::2]
-        assert dacs == list(range(dacs[0], dacs[0] + len(dacs)))
-        assert len(dacs) <= 2
+        assert len({codes.dac for codes, _ in runs}) == 1
+        assert [codes.step for codes, _ in runs] == [decks.RAIL_STEP["high"], decks.RAIL_STEP["low"]]
     assert len(confirming) <= 3 * len(bands)
     assert (tmp_path / "trim_steps.csv").read_text().count("confirm") >= 2 * len(bands)
 
