@@ -41,6 +41,11 @@ CYCLES = 6
 DAC_SETTLE = 20e-9
 RAIL_SETTLE = 10e-9
 
+# a code that opens its own transient waits longer than one that follows a DAC
+# step, because 20 ns after the ring starts the difference still reads some
+# 60 kHz low, where 20 ns after a one-code step it reads 25 kHz low
+CONFIRM_START = 40e-9
+
 # band search windows, at mid-scale gate bias; the window lengths take the slowest
 # corner's period (about 1.05 ns + 78 ps a coarse code) and the step the fastest
 BAND_CODES = (4, 16, 28)
@@ -375,8 +380,8 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     # survey windows are short, so only confirming windows decide the code
     for trim in trims.values():
         trim.differences = {}
-    # a ring start takes the 20 ns that a DAC step would settle for, so a transient
-    # for each code costs no more time steps and lets every code follow from the last
+    # a transient for each code costs only its ring start over a code added to a
+    # longer one, and lets every code follow from the last
     placed = {}
     for band in order:
         trim = trims[band.ratio]
@@ -388,7 +393,7 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
             if code is None:
                 break
             results = run_spans(header, netlist, folder, f"{name}_confirm_{band.ratio}_{attempt}",
-                                difference_spans(band, [code]), step_for(band.hz))
+                                difference_spans(band, [code]), step_for(band.hz), start=CONFIRM_START)
             collect(results, trims)
             null = estimated_null(trim.differences, slope)
             if logic_code(trim.differences) is not None:

@@ -309,6 +309,7 @@ def test_search_runs_each_band_alone_one_code_a_transient(monkeypatch, tmp_path)
         [band] = [band for band in bands if name.startswith(f"trim_confirm_{band.ratio}_")]
         assert {codes.coarse for codes, _ in runs} == {band.coarse}
         assert options["step"] == pytest.approx(trim.step_for(band.hz))
+        assert options["start"] == trim.CONFIRM_START
         assert len({codes.dac for codes, _ in runs}) == 1
         assert [codes.step for codes, _ in runs] == [decks.RAIL_STEP["high"], decks.RAIL_STEP["low"]]
     assert len(confirming) <= 3 * len(bands)
