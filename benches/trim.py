@@ -42,8 +42,8 @@ DAC_SETTLE = 20e-9
 RAIL_SETTLE = 10e-9
 
 # a code that opens its own transient waits longer than one that follows a DAC
-# step, because 20 ns after the ring starts the difference still reads some
-# 60 kHz low, where 20 ns after a one-code step it reads 25 kHz low
+# step, because 20 ns after the ring starts the difference can still read up
+# to 60 kHz off, where 20 ns after a one-code step it reads about 25 kHz off
 CONFIRM_START = 40e-9
 
 # band search windows, at mid-scale gate bias; the window lengths take the slowest
