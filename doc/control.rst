@@ -212,20 +212,17 @@ Lock
 ----
 
 ``lock_det`` runs in tracking over windows of 64 cycles. A window is clean
-when its ``bb`` sum and fine code meet the quiet rule above and no run of
-equal decisions in it reaches 32, the length at which the slew term may act.
-Lock is asserted
+when its ``bb`` sum and fine code meet the quiet rule above. Lock is asserted
 at the end of the third clean window in a row, counting the quiet last gear
 that ended acquisition, so lock comes 128 cycles after the handover at the
 earliest.
 
-A clean window has at least 20 decisions of each sign and no run of 32, so
-the phase stayed near the detector's threshold through it. A loop that is
-still pulling in holds ``bb`` at one level for most of a window and is not
-counted. Without the run rule, a supply tone of 250 to 550 kHz could give
-three windows within ±24 while the slew term drove the phase through swings
-of up to 1.6 ns, and lock was asserted in 51 of 108 such runs (design review,
-finding 40). With the
+A clean window has at least 20 decisions of each sign, so the phase stayed
+near the detector's threshold through it. A loop that is still pulling in
+holds ``bb`` at one level for most of a window and is not counted. A supply
+tone of 250 to 550 kHz can still give three windows within ±24 while the slew
+term drives the phase through swings of up to 1.6 ns (design review, finding
+40, open). With the
 target at a band's mid-code frequency, 4 % of the windows of a locked loop
 passed ±16 and 0.5 % passed ±24, against 0.6 % and none one search count
 above it (model at tt on the block tables of the ``model`` testbench of
@@ -240,8 +237,7 @@ within 372 ps over its three windows, and the tone then swung the error to
 testbench's supply runs reach 2 ns). Before the change none of the ten runs
 at tt locked, nor that run at ss, and at tt the tone of 53.3 kHz slipped 4 times and the error reached 8.4 ns, where
 the digital term before lock now holds it within 1.8 ns (model on the block
-tables of revision a0707ce). These runs were made before a window with a run
-of 32 stopped counting as clean.
+tables of revision a0707ce).
 
 Only a cycle slip (a divider count other than one in a reference cycle) or an
 accumulator held at 0 or its top for 32 cycles drops lock. The loop then keeps

@@ -459,15 +459,15 @@ the pending list of the sign-off (``signoff/pending``).
        6, the windows summed −14, +10 and −22 with runs of 39, 37 and 43
        (reader's model).
      - medium
-     - A window in which a run of equal decisions reaches 32, the length at
-       which the term may act, is not clean. In the reader's model no run of
-       250 to 550 kHz then locked (0 of 180) and the forced paths kept their
-       lock time (at most 38.25 us over 4,200 runs).
-     - ``tests/test_control.py`` (a window with runs of 32 and a sum of zero
-       is not clean, runs of 31 leave it clean), the RTL against its twin in
-       the ``logic`` testbench.
-     - covered in the logic; the tones from reset are not yet a testbench
-       case (see 34)
+     - The reader proposed that a window in which a run of equal decisions
+       reaches 32 is not clean, which in its model kept every run of 250 to
+       550 kHz unlocked (0 of 180) and the forced paths within 38.25 us. On
+       the transistor tables that rule left 5 of 80 forced paths at tt
+       unlocked after 50 us (design notes, Lock through a supply tone), so
+       it was not kept.
+     - Model runs from reset with tones of 250 to 550 kHz, counting false
+       locks.
+     - open
    * - 41
      - The text did not say whether a run that reaches 32 within the rest
        gets the term once the rest ends. The two readings gave 0.84 and 5.7

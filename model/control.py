@@ -418,10 +418,7 @@ class Control:
         window_first = s.window_count == 0
         window_last = s.window_count == LOCK_WINDOW - 1
         balance = (0 if window_first else s.balance) + (1 if bb else -1)
-        # a window in which the slew term could act is never clean
-        long_run = run_length == RUN_LIMIT and s.mode == TRACK
-        window_clean = bool((window_first or (s.window_clean and abs(code - s.window_code) <= FINE_SPAN))
-                            and not long_run)
+        window_clean = bool(window_first or (s.window_clean and abs(code - s.window_code) <= FINE_SPAN))
         clean = window_last and window_clean and abs(balance) <= BALANCE_LIMIT
         lock_set = clean and s.clean_windows == LOCK_WINDOWS - 1
 

@@ -31,8 +31,7 @@ module acquire (
     output logic        done,
     output logic        done_quiet,
     output logic        band_fail,
-    output logic        nominal_only,
-    output logic        long_run
+    output logic        nominal_only
 );
 
     localparam logic [19:0] TOP = 20'hfffff;
@@ -275,7 +274,6 @@ module acquire (
 
     assign run_next = bb != last_bb ? 6'd1 : run_length == RUN_LIMIT ? RUN_LIMIT : run_length + 6'd1;
     assign boost    = run_next == RUN_LIMIT && rest == 7'd0 && tracking;
-    assign long_run = run_next == RUN_LIMIT && tracking;
 
     // loop filter controls while acquiring or tracking
     logic [15:0] ki_gear;

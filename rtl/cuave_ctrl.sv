@@ -176,7 +176,6 @@ module cuave_ctrl (
     logic        acquire_quiet;
     logic        band_fail;
     logic        nominal_only;
-    logic        long_run;
 
     assign enter_acquire = !busy && ((search_last && !trimming) || trim_finished || loss);
     assign enter_track   = preset || (!busy && mode == ACQUIRE && acquire_done);
@@ -211,8 +210,7 @@ module cuave_ctrl (
         .done(acquire_done),
         .done_quiet(acquire_quiet),
         .band_fail(band_fail),
-        .nominal_only(nominal_only),
-        .long_run(long_run)
+        .nominal_only(nominal_only)
     );
 
     lock_det lock_detector (
@@ -222,7 +220,6 @@ module cuave_ctrl (
         .first_clean(enter_track && !preset && acquire_quiet),
         .run(mode == TRACK),
         .bb(bb),
-        .long_run(long_run),
         .slip(slip),
         .saturated(saturated),
         .code(accumulator[19:12]),

@@ -5,7 +5,6 @@ module lock_det (
     input  logic       first_clean,
     input  logic       run,
     input  logic       bb,
-    input  logic       long_run,
     input  logic       slip,
     input  logic       saturated,
     input  logic [7:0] code,
@@ -40,10 +39,7 @@ module lock_det (
 
     assign balance_next = (first ? 8'sd0 : balance) + (bb ? 8'sd1 : -8'sd1);
     assign code_error   = $signed({1'b0, code}) - $signed({1'b0, window_code});
-    // a window in which the slew term could act is never clean, because the
-    // phase was slewing and not dithering about the threshold
-    assign clean_next   = (first || (window_clean && code_error <= FINE_SPAN && code_error >= -FINE_SPAN))
-                        && !long_run;
+    assign clean_next   = first || (window_clean && code_error <= FINE_SPAN && code_error >= -FINE_SPAN);
     assign clean        = last && clean_next
                         && balance_next <= BALANCE_LIMIT && balance_next >= -BALANCE_LIMIT;
 

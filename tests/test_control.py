@@ -319,28 +319,3 @@ def test_lock_window_balance_limit(balance, clean):
         if logic.cycle(bit, k).lock and lock_at is None:
             lock_at = k
     assert lock_at == 1 + (3 if clean else 5) * 64
-
-
-def lock_cycle_after_preset(bits):
-    logic = Control(units=UNIFORM)
-    preset(logic)
-    for k, bit in enumerate(bits, start=1):
-        if logic.cycle(bit, k).lock:
-            return k
-    return None
-
-
-def test_a_window_with_a_long_run_is_not_clean_whatever_its_sum():
-    plain = [k % 2 for k in range(700)]
-    first = lock_cycle_after_preset(plain)
-    assert first is not None
-    # window two holds a run of 32 each way, a sum of zero
-    slewing = list(plain)
-    slewing[64:96] = [1] * 32
-    slewing[96:128] = [0] * 32
-    assert lock_cycle_after_preset(slewing) == first + 2 * control.LOCK_WINDOW
-    # runs of 31 leave it clean
-    short = list(plain)
-    short[65:96] = [1] * 31
-    short[96:127] = [0] * 31
-    assert lock_cycle_after_preset(short) == first
