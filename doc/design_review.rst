@@ -272,7 +272,7 @@ the pending list of the sign-off (``signoff/pending``).
      - Short neighbour settles sized for a 26-LSB error and the lock budget
        re-derived in the control logic reference.
      - Model ``lock_us`` with margin at every corner.
-     - open (see 26)
+     - covered (see 26)
    * - 25
      - A 20 mVpp supply tone near 40 to 75 kHz, with pushing at its 0.2
        limit, slews the frequency faster than the tracking integral can
@@ -290,14 +290,17 @@ the pending list of the sign-off (``signoff/pending``).
        tracking. The ff model took 50.9 us at N = 13 with a swing of 1.7 ns
        at tracking entry, and no logic case ran the longest path.
      - high
-     - The last gear stays on until a 64-cycle window has a ``bb`` sum within
-       16, and that window counts as the first lock window. The pull-in
-       enters the budget.
+     - The last gear's window counts as the first lock window when quiet,
+       and the slew term pulls in the phase from the handover. The repeats
+       of the last gear that first took up the pull-in were removed, and the
+       budget counts one window that is not clean.
      - Model lock at every corner and N, with the worst path forced over 20
        seeds, every run within 40 us.
-     - open (``model`` ``lock_forced_us`` 40.35 us at tt, 38.35 at ss and
-       43.02 at ff with the proportional units, against 39.69 at ff before
-       them)
+     - covered (the slew term from the handover, windows within ±24 and
+       one unclean window in a budget of 1,836 cycles; ``lock_forced_us``
+       35.02 us at ff from ``signoff sim`` of ``model`` on revision abcbf4f,
+       and 35.73, 34.94 and 37.02 us at tt, ss and ff over 200 seeds in
+       scratch runs of the model on the tables of revision a0707ce)
    * - 27
      - At ss the gear integral steps, derived from the tracking integral,
        scale with the few units there. A neighbour visit with the nominal
@@ -404,7 +407,8 @@ the pending list of the sign-off (``signoff/pending``).
        budget one unclean window.
      - The model's forced path with 1,000 seeds a corner, its longest lock
        time and the count past 40 us.
-     - open
+     - covered (windows within ±24 and one unclean window budgeted; none
+       of 1,600 forced paths a corner past 40 us in the scratch runs of 26)
    * - 36
      - The plan's cost of the transistor step runs, from its 45-minute figure
        for 120 cycles, came to 84 to 112 CPU-minutes a corner (arithmetic
