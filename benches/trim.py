@@ -267,6 +267,10 @@ def speed_at(surveyed, code):
     return float(np.mean(ratios))
 
 
+class NotFalling(ValueError):
+    """The surveyed difference does not fall with the code."""
+
+
 def survey_slope(surveyed):
     """Mean slope of the difference over the surveyed bands, in Hz a code, which must fall."""
     slopes = []
@@ -282,7 +286,7 @@ def survey_slope(surveyed):
         raise ValueError("no surveyed band")
     slope = float(np.mean(slopes))
     if slope >= 0:
-        raise ValueError(f"the difference does not fall with the code: {slope:.4g} Hz a code")
+        raise NotFalling(f"the difference does not fall with the code: {slope:.4g} Hz a code")
     return slope
 
 
@@ -373,7 +377,12 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     nulls = predicted_nulls(surveyed, bands)
     for band in bands:
         band.hz *= speed_at(surveyed, nulls[band.ratio])
-    slope = survey_slope(surveyed)
+    try:
+        slope = survey_slope(surveyed)
+    except NotFalling:
+        # a DAC whose difference rises or stays flat gives no null to step
+        # towards, and the logic then decides on the end codes it measures first
+        return end_codes(header, netlist, folder, bands, trims, surveyed, extra, name)
     order = band_order(bands, [trim.band for trim in surveyed])
     surveyed = {trim.band.ratio: dict(trim.differences) for trim in surveyed}
 
@@ -405,6 +414,29 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
         placed[band.coarse] = null
     write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
 
+    extras = {}
+    if extra is not None:
+        for band in bands:
+            extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
+                                           extra(band, trims[band.ratio].code), step_for(band.hz))
+    return trims, extras
+
+
+def end_codes(header, netlist, folder, bands, trims, surveyed, extra, name):
+    """The logic's result from codes 0 and 127 of every band, where the survey found no falling difference."""
+    surveyed = {trim.band.ratio: dict(trim.differences) for trim in surveyed}
+    for trim in trims.values():
+        trim.differences = {}
+    for band in bands:
+        results = run_spans(header, netlist, folder, f"{name}_ends_{band.ratio}",
+                            difference_spans(band, [0, CODES - 1]), step_for(band.hz), start=CONFIRM_START)
+        collect(results, trims)
+        found = logic_code(trims[band.ratio].differences)
+        if found is None:
+            raise RuntimeError(f"band {band.coarse}: the surveyed difference does not fall with the code, yet the "
+                               f"end codes change sign: {trims[band.ratio].differences}")
+        trims[band.ratio].code, trims[band.ratio].fail = found
+    write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
     extras = {}
     if extra is not None:
         for band in bands:

@@ -326,3 +326,27 @@ def test_search_stops_a_band_that_does_not_settle(monkeypatch, tmp_path):
     monkeypatch.setattr(decks, "windows", windows)
     with pytest.raises(RuntimeError, match="not settled"):
         trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)], rounds=3)
+
+
+def test_search_on_a_rising_difference_decides_on_the_end_codes(monkeypatch, tmp_path):
+    # a DAC wired upside down: the difference rises with the code and never crosses zero
+    calls = fake_dco(monkeypatch, lambda coarse: 200.0, slope=-0.15e6)
+    swept = []
+    trims, _ = trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)],
+                           extra=lambda band, code: swept.append(code) or [trim.Span(band.codes(code), band.hz)])
+    assert (trims[14].code, trims[14].fail) == (127, True)
+    assert swept == [127]
+    assert [name for name, _, _ in calls] == ["trim_survey", "trim_ends_14", "trim_14"]
+    assert sorted({runs.dac for runs, _ in calls[1][1]}) == [0, 127]
+    # one falling toward code 0 keeps the end of the smaller difference
+    fake_dco(monkeypatch, lambda coarse: -80.0, slope=-0.15e6)
+    trims, _ = trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert (trims[14].code, trims[14].fail) == (0, True)
+
+
+def test_search_on_a_rising_difference_with_a_null_fails(monkeypatch, tmp_path):
+    fake_dco(monkeypatch, lambda coarse: 60.0, slope=-0.15e6)
+    with pytest.raises(RuntimeError, match="change sign"):
+        trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    with pytest.raises(trim.NotFalling):
+        trim.survey_slope(surveyed({24: -4.0e6, 64: 2.0e6}))
