@@ -38,11 +38,6 @@ START = 10e-9
 # save no time at ff, where Newton needs more iterations a step.
 SAMPLE_STEPS_PER_CYCLE = 25
 
-# Mid-code frequencies of bands 4, 16 and 28 at tt (the dco testbench's band
-# table in the CI run of revision a0707ce). They only size a mismatch sample's
-# windows, whose bands lay within 2 % of them in that run.
-SAMPLE_TABLE = {4: 889.18e6, 16: 549.89e6, 28: 393.06e6}
-
 # coarse codes of each transient, so every transient's step suits its fastest band
 GROUPS = ((0, 7), (8, 17), (18, 31))
 
@@ -142,7 +137,8 @@ def main():
 
     # a mismatch sample measures the band overlap alone, at mid-scale gate bias
     if sample:
-        fine_min, fine_max = band_ends(header, netlist, folder, trim.period_model(SAMPLE_TABLE), SAMPLE_DAC,
+        table = trim.band_table(header, netlist, folder, steps=SAMPLE_STEPS_PER_CYCLE)
+        fine_min, fine_max = band_ends(header, netlist, folder, trim.period_model(table), SAMPLE_DAC,
                                        SAMPLE_CYCLES, skip=SAMPLE_SKIP, steps=SAMPLE_STEPS_PER_CYCLE)
         overlaps = measure.band_overlaps(fine_min, fine_max)
         print(f"overlap_min_pct = {overlaps.min():.2f}")
