@@ -244,10 +244,10 @@ the pending list of the sign-off (``signoff/pending``).
        overlap, no parallel ngspice runs inside a testbench, the 1 MHz supply
        tone outside CI, and the loop in two runs.
      - ``.ci/run`` prints its wall and CPU time.
-     - open (the CI run of revision c22fac5 on 8 cores, shared with other
-       runs, took 23 to 27 CPU-minutes for each corner of ``loop``, 11 to 17
-       for ``dco`` and 4.3 for each mismatch sample; the total stays over 200
-       CPU-minutes)
+     - open (the CI run of revision 50d14ff on 8 cores, with the KLU solver
+       and the trim one code a transient, printed 55 minutes of wall time and 208.6
+       CPU-minutes, of which about 150 are the testbenches' ngspice runs and
+       about 55 the planted faults' second runs of ``pushing`` and ``model``)
    * - 22
      - ``make test`` on a fresh clone fails until a virtual environment is
        made by hand.

@@ -34,17 +34,14 @@ means more capacitance.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of revision c22fac5
-(8 cores), which ran every testbench at every corner. That run was stopped
-before the planted faults, and in it the `pushing` testbench at ss stopped on
-an ngspice time-step failure in its N = 14 sweep, which recurs under the
-sign-off tool's ngspice set-up. Such a deck now runs once more with gmin at
-1e-11 S (see the design notes), which was checked on that deck alone and not
-yet in a whole CI run. "Schematic" figures are transistor-level ngspice runs of
-the schematics with estimated wire loads. "Model" figures come from the
-phase-domain model, whose tables the same testbench measures on transistors
-at the corner, and its jitter is an estimate from the impulse sensitivity and
-device noise. Nothing is extracted from a layout yet.
+The figures below come from `.ci/run` on a fresh clone of revision 50d14ff
+(8 cores), which ran every testbench at every corner and the planted faults,
+and printed a wall time of 55 min 13 s and a CPU time of 208.6 minutes. "Schematic"
+figures are transistor-level ngspice runs of the schematics with estimated
+wire loads. "Model" figures come from the phase-domain model, whose tables
+the same testbench measures on transistors at the corner, and its jitter is
+an estimate from the impulse sensitivity and device noise. Nothing is
+extracted from a layout yet.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
@@ -52,36 +49,37 @@ device noise. Nothing is extracted from a layout yet.
 | highest frequency `dco_fmax` | ≥ 760 MHz | 1187.4 | 955.7 | 1536.2 | schematic | met |
 | band overlap `band_overlap` | ≥ 25 % | 44.86 | 40.81 | 29.17 | schematic | met |
 | band overlap, 5 mismatch samples | ≥ 25 % | 38.64 (worst) | | | schematic | met |
-| pushing after trim, worst of N = 12 to 15 | ≤ 0.2 | 0.160 | (stopped) | 0.131 | schematic | met at tt and ff |
-| supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 8.71 | 12.55 | 6.28 | schematic | met |
-| integrated jitter, 10 kHz to 20 MHz | ≤ 15 ps | 5.41 | 6.71 | 4.65 | model, estimate | met |
-| lock time from reset release | ≤ 40 µs | 29.56 | 30.90 | 33.04 | model | met |
+| pushing after trim, worst of N = 12 to 15 | ≤ 0.2 | 0.160 | 0.135 | 0.133 | schematic | met |
+| supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 8.70 | 7.65 | 6.15 | schematic | met |
+| integrated jitter, 10 kHz to 20 MHz | ≤ 15 ps | 5.40 | 6.75 | 4.70 | model, estimate | met |
+| lock time from reset release | ≤ 40 µs | 28.10 | 30.90 | 33.04 | model | met |
 | reference spur | ≤ −35 dBc | −77.7 | −83.4 | −80.7 | model | met |
-| loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.40 | 3.14 | 4.14 | model | met |
-| loop bandwidth at tt `loop_bw_typ` | 2.4 to 3.6 MHz | 3.40 | | | model | met |
-| closed-loop hold, last 64 of 256 cycles | ≤ 50 ps pp | 15.07 | 22.98 | 13.98 | settling run | met |
-| start error of the closed loop | ≥ 100 ps | 146.96 | 147.44 | | settling run | met at tt and ss |
-| model against transistors, phase step | ≤ 20 % | 9.98 | 4.31 | | transistors and model | met at tt and ss |
-| model against transistors, frequency step | ≤ 20 % | 9.45 | 55.95 | | transistors and model | pending |
-| logic testbench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 34, 0 | | | RTL | met |
+| loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.50 | 3.11 | 4.08 | model | met |
+| loop bandwidth at tt `loop_bw_typ` | 2.4 to 3.6 MHz | 3.50 | | | model | met |
+| closed-loop hold, last 64 of 256 cycles | ≤ 50 ps pp | 13.12 | 25.90 | 13.80 | settling run | met |
+| start error of the closed loop | ≥ 100 ps | 146.83 | 141.74 | 158.75 | settling run | met |
+| model against transistors, phase step | ≤ 20 % | 5.81 | 5.22 | 9.19 | transistors and model | met |
+| model against transistors, frequency step | ≤ 20 % | 8.30 | 6.93 | 23.60 | transistors and model | pending |
+| logic testbench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 38, 0 | | | RTL | met |
 | power, monitor and flow rows | | | | | | pending |
 
-The closed loop runs in the two runs that the specification allows where a
-whole transistor run would pass 30 minutes a corner. The settling run has the
+The model testbench also forces the longest lock path (the target at a
+band's mid-code frequency and one search count above it, 20 seeds at each N),
+which locked within 35.06, 33.69 and 35.02 µs at tt, ss and ff. The closed
+loop runs in the two runs that the specification allows where a whole
+transistor run would pass 30 minutes a corner. The settling run has the
 reference buffer and detector on transistors, the control logic in
 co-simulation and a behavioural DCO and divider fitted to the corner's block
 tables (`doc/lock_settling.png` at tt). Ten reference cycles on the whole
-transistor deck then start in lock and check the divider count and the sign of
-each correction, and a phase step and a frequency step follow on transistors
-and on the model from the same state. At ss the sign check of those cycles
-read 0 (cause not yet traced), and the ff transistor run did not finish before
-the run was stopped, so the ff hold figure above was read from the settling
-run's own phase table (`settling_phase.csv`, last 64 of 256 cycles) rather
-than printed by the testbench. The whole 120-cycle transistor loop runs outside CI
-(`make loop-full`); `doc/lock_transient.png` is that run on the core with one
-proportional capacitor. The pending list, `signoff/pending`, gives the reason
-for every row not met yet, and `doc/design_review.rst` the review findings
-and their status.
+transistor deck then start in lock and check the divider count and the sign
+of each correction (both right at every corner), and a phase step and a
+frequency step follow on transistors and on the model from the same state.
+The frequency step misses 20 % at ff, where the transistors' divider edge ran
+ahead of the model's by 18 ps over the twelve cycles. The whole 120-cycle
+transistor loop runs outside CI (`make loop-full`); `doc/lock_transient.png`
+is that run on the core with one proportional capacitor. The pending list,
+`signoff/pending`, gives the reason for every row not met yet, and
+`doc/design_review.rst` the review findings and their status.
 
 ## Running it
 
