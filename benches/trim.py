@@ -178,6 +178,16 @@ def collect(results, trims):
         trims[ratio].rails[code] = (other.means.get("vrail"), window.means.get("vrail"))
 
 
+def bracketed_null(codes, values):
+    """The first zero of VALUES over ascending CODES, linear between a pair of opposite sign, or None."""
+    for (low, d_low), (high, d_high) in zip(zip(codes, values), zip(codes[1:], values[1:])):
+        if d_low == 0:
+            return float(low)
+        if np.sign(d_low) != np.sign(d_high):
+            return low + (high - low) * d_low / (d_low - d_high)
+    return None
+
+
 def interpolated_null(differences):
     """Fractional code where f_upper - f_lower crosses zero, linear between the nearest codes around it.
 
@@ -190,11 +200,9 @@ def interpolated_null(differences):
     values = [differences[code] for code in codes]
     if not all(math.isfinite(value) for value in values):
         raise ValueError(f"differences are not finite: {differences}")
-    for (low, d_low), (high, d_high) in zip(zip(codes, values), zip(codes[1:], values[1:])):
-        if d_low == 0:
-            return float(low)
-        if np.sign(d_low) != np.sign(d_high):
-            return low + (high - low) * d_low / (d_low - d_high)
+    bracketed = bracketed_null(codes, values)
+    if bracketed is not None:
+        return bracketed
     nearest = int(np.argmin(np.abs(values)))
     pair = (nearest - 1, nearest) if nearest == len(codes) - 1 else (nearest, nearest + 1)
     (low, high), (d_low, d_high) = [codes[i] for i in pair], [values[i] for i in pair]
@@ -305,11 +313,9 @@ def estimated_null(differences, slope, codes=CODES):
     values = [differences[code] for code in measured]
     if not all(math.isfinite(value) for value in values):
         raise ValueError(f"differences are not finite: {differences}")
-    for (low, d_low), (high, d_high) in zip(zip(measured, values), zip(measured[1:], values[1:])):
-        if d_low == 0:
-            return float(low)
-        if np.sign(d_low) != np.sign(d_high):
-            return low + (high - low) * d_low / (d_low - d_high)
+    bracketed = bracketed_null(measured, values)
+    if bracketed is not None:
+        return bracketed
     if values[-1] == 0:
         return float(measured[-1])
     nearest = min(measured, key=lambda code: abs(differences[code]))
@@ -382,13 +388,29 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     except NotFalling:
         # a DAC whose difference rises or stays flat gives no null to step
         # towards, and the logic then decides on the end codes it measures first
-        return end_codes(header, netlist, folder, bands, trims, surveyed, extra, name)
+        slope = None
     order = band_order(bands, [trim.band for trim in surveyed])
     surveyed = {trim.band.ratio: dict(trim.differences) for trim in surveyed}
 
     # survey windows are short, so only confirming windows decide the code
     for trim in trims.values():
         trim.differences = {}
+    if slope is None:
+        end_codes(header, netlist, folder, bands, trims, name)
+    else:
+        stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name)
+    write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
+
+    extras = {}
+    if extra is not None:
+        for band in bands:
+            extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
+                                           extra(band, trims[band.ratio].code), step_for(band.hz))
+    return trims, extras
+
+
+def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name):
+    """Each band's code, one code a transient in ORDER, each from the last by SLOPE (Hz a code)."""
     # a transient for each code costs only its ring start over a code added to a
     # longer one, and lets every code follow from the last
     placed = {}
@@ -412,21 +434,10 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
                                f"(null near code {null:.1f}): {trim.differences}")
         trim.code, trim.fail = logic_code(trim.differences)
         placed[band.coarse] = null
-    write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
-
-    extras = {}
-    if extra is not None:
-        for band in bands:
-            extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
-                                           extra(band, trims[band.ratio].code), step_for(band.hz))
-    return trims, extras
 
 
-def end_codes(header, netlist, folder, bands, trims, surveyed, extra, name):
+def end_codes(header, netlist, folder, bands, trims, name):
     """The logic's result from codes 0 and 127 of every band, where the survey found no falling difference."""
-    surveyed = {trim.band.ratio: dict(trim.differences) for trim in surveyed}
-    for trim in trims.values():
-        trim.differences = {}
     for band in bands:
         results = run_spans(header, netlist, folder, f"{name}_ends_{band.ratio}",
                             difference_spans(band, [0, CODES - 1]), step_for(band.hz), start=CONFIRM_START)
@@ -436,13 +447,6 @@ def end_codes(header, netlist, folder, bands, trims, surveyed, extra, name):
             raise RuntimeError(f"band {band.coarse}: the surveyed difference does not fall with the code, yet the "
                                f"end codes change sign: {trims[band.ratio].differences}")
         trims[band.ratio].code, trims[band.ratio].fail = found
-    write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
-    extras = {}
-    if extra is not None:
-        for band in bands:
-            extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
-                                           extra(band, trims[band.ratio].code), step_for(band.hz))
-    return trims, extras
 
 
 def write_steps(path, trims, surveyed):
