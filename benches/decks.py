@@ -266,7 +266,7 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
     from pathlib import Path
 
     import measure
-    from spice import control, include_lines, read_wrdata, run
+    from spice import control, include_lines, read_wrdata, run, transient
 
     if not runs:
         raise ValueError("no runs")
@@ -287,9 +287,8 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
     lines += ["ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += stepped_sources(runs, times.changes, nominal, windows=spans)
     lines += dco_chain(buffer=buffer)
-    vectors = " ".join(f"v({item})" for item in dict.fromkeys(timed + list(probes)))
-    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"tran {step:.4e} {times.stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt {vectors}"]
+    vectors = [f"v({item})" for item in dict.fromkeys(timed + list(probes))]
+    body = transient(name, vectors, step, times.stop)
     run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", name, folder)
 
     wave = read_wrdata(Path(folder) / f"{name}.txt")

@@ -22,7 +22,7 @@ import trim  # noqa: E402
 from model import control  # noqa: E402
 from model.dco import table_text  # noqa: E402
 from spice import control as control_block  # noqa: E402
-from spice import corner, cpu_seconds, read_wrdata, run  # noqa: E402
+from spice import corner, cpu_seconds, read_wrdata, run, transient  # noqa: E402
 
 REFERENCE_HZ = 48e6
 PERIOD = 1 / REFERENCE_HZ
@@ -238,10 +238,7 @@ def run_deck(lines, body, name, folder, parameters):
 
 
 def wrdata(name, nodes, stop, step):
-    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            "save " + " ".join(f"v({node})" for node in nodes),
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-            f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)]
+    return transient(name, [f"v({node})" for node in nodes], step, stop)
 
 
 def first_edge(make_deck, name, folder, parameters, step, vdd, settle):

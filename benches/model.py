@@ -153,8 +153,7 @@ def window_run(header, netlist, folder, name, windows, step, dac=TABLE_DAC, afte
     bounds, changes, stop = schedule(windows)
     sources = decks.stepped_sources([(window.codes(dac), None) for window in windows], changes, vdd)
     lines = chain_lines(f"model block run ({name})", header, netlist, sources)
-    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt v(a_p) v(a_n) v(vrail)", *after]
+    body = [*spice.transient(name, ["v(a_p)", "v(a_n)", "v(vrail)"], step, stop), *after]
     spice.run("\n".join(lines) + "\n" + spice.control("\n".join(body)) + "\n.end\n", name, folder)
     wave = spice.read_wrdata(Path(folder) / f"{name}.txt")
     edges = measure.crossings(wave["time"], wave["v(a_p)"] - wave["v(a_n)"], 0.0, "rise")
@@ -263,9 +262,7 @@ def isf_run(header, netlist, folder, band, period):
     sources = decks.stepped_sources([(Window(band, 128, 1, 0, 0).codes(), None)], [], vdd)
     sources.append("ikick 0 a_p pwl(" + " ".join(points) + ")")
     lines = chain_lines("model block run (impulse sensitivity)", header, netlist, sources)
-    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-            "wrdata isf.txt " + " ".join(f"v({node})" for node in NOISE_NODES)]
+    body = spice.transient("isf", [f"v({node})" for node in NOISE_NODES], step, stop)
     spice.run("\n".join(lines) + "\n" + spice.control("\n".join(body)) + "\n.end\n", "isf", folder)
     wave = spice.read_wrdata(Path(folder) / "isf.txt")
     edges = measure.crossings(wave["time"], wave["v(a_p)"] - wave["v(a_n)"], 0.0, "rise")

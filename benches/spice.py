@@ -135,6 +135,15 @@ def batch(path):
     return status, log_path.read_text(errors="replace")
 
 
+def transient(name, vectors, step, stop):
+    """Control lines of a transient at a largest step STEP that keeps and writes only VECTORS to NAME.txt."""
+    if not vectors:
+        raise ValueError("a transient with nothing to write")
+    listed = " ".join(vectors)
+    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {listed}",
+            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt {listed}"]
+
+
 def control(body):
     """A control block that runs single-threaded and marks its own end."""
     return "\n".join([".control", "set num_threads=1", body.strip(), "echo cuave_done", ".endc"])

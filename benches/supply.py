@@ -16,7 +16,7 @@ import decks  # noqa: E402
 import gain_rule  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
-from spice import control, corner, include_lines, read_wrdata, run  # noqa: E402
+from spice import control, corner, include_lines, read_wrdata, run, transient  # noqa: E402
 
 RATIO = 12
 AMPLITUDE = 0.010
@@ -77,8 +77,7 @@ def main():
     lines += [f"vtone tone 0 {decks.pwl(points)}", f"rsource tone vdd {SOURCE_OHMS}",
               "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += decks.static_codes(codes) + decks.dco_chain()
-    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "wrdata supply.txt v(clk) v(a_p) v(a_n) v(vrail) v(vdd)"]
+    body = transient("supply", ["v(clk)", "v(a_p)", "v(a_n)", "v(vrail)", "v(vdd)"], step, stop)
     run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", "supply", folder)
 
     wave = read_wrdata(Path(folder) / "supply.txt")

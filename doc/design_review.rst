@@ -443,7 +443,10 @@ the pending list of the sign-off (``signoff/pending``).
        alone, and accept trim writes while ``rst_n`` is low.
      - A logic case that writes the trims under ``rst_n`` after a ``por_n``
        pulse and locks within 40 us of release.
-     - open
+     - covered (``logic`` case ``trim_restored_in_reset``, 26.92 us on the
+       code written under ``rst_n``, and a second phase of ``rst_n`` alone in
+       the reset test with no unknown output; ``signoff sim`` of ``logic``
+       on the working tree after revision e5cc9d9)
    * - 39
      - The plan still carries the single proportional capacitor, an integral
        step of 1 % of the proportional step (20 per unit gives 1.6 to 8.8 %),

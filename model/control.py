@@ -293,6 +293,13 @@ class Control:
         self.dlf.reset()
         self.pending_write = None
 
+    def write_in_reset(self, address, value):
+        """A port write while rst_n is low, which only the trim codes take."""
+        if not 0 <= address <= 15 or not 0 <= value <= 0xFFFF:
+            raise ValueError(f"write of {value} to {address}")
+        if address in TRIMS:
+            self.state.registers[address] = value & WRITE_MASKS[address]
+
     # register port
 
     def write(self, address, value):

@@ -319,3 +319,15 @@ def test_lock_window_balance_limit(balance, clean):
         if logic.cycle(bit, k).lock and lock_at is None:
             lock_at = k
     assert lock_at == 1 + (3 if clean else 5) * 64
+
+
+def test_writes_in_reset_take_only_the_trims():
+    logic = Control()
+    logic.write_in_reset(control.TRIM_12 + 2, 0x1F5)
+    logic.write_in_reset(control.GEAR_SETTINGS, 0x1234)
+    assert logic.read(control.TRIM_12 + 2) == 0x75
+    assert logic.read(control.GEAR_SETTINGS) == Control().read(control.GEAR_SETTINGS)
+    logic.reset()
+    assert logic.read(control.TRIM_12 + 2) == 0x75
+    with pytest.raises(ValueError):
+        logic.write_in_reset(16, 1)

@@ -72,3 +72,17 @@ def test_each_batch_run_adds_its_cpu_time_to_the_folder_table(fake_ngspice):
     assert rows[0] == "deck,cpu_s"
     assert [row.split(",")[0] for row in rows[1:]] == ["deck", "deck", "other"]
     assert all(float(row.split(",")[1]) >= 0 for row in rows[1:])
+
+
+def test_transient_keeps_only_the_vectors_it_writes():
+    lines = spice.transient("ring", ["v(a_p)", "v(a_n)"], 2.5e-11, 1e-7)
+    saved = [line for line in lines if line.startswith("save ")]
+    written = [line for line in lines if line.startswith("wrdata ")]
+    assert saved == ["save v(a_p) v(a_n)"]
+    assert written == ["wrdata ring.txt v(a_p) v(a_n)"]
+    assert lines.index(saved[0]) < lines.index("tran 2.5000e-11 1.000000e-07 0 2.5000e-11")
+
+
+def test_transient_with_nothing_to_write_is_refused():
+    with pytest.raises(ValueError):
+        spice.transient("ring", [], 2.5e-11, 1e-7)

@@ -196,8 +196,7 @@ def transient(header, netlist, folder, name, runs, begins, stop, vdd):
              "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += decks.stepped_sources([(codes, None) for codes in runs], list(begins[1:]), vdd)
     lines += decks.dco_chain(buffer=False)
-    body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", "save v(a_p) v(a_n)",
-            f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata {name}.txt v(a_p) v(a_n)"]
+    body = spice.transient(name, ["v(a_p)", "v(a_n)"], STEP, stop)
     spice.run("\n".join(lines) + "\n" + spice.control("\n".join(body)) + "\n.end\n", name, folder)
     wave = spice.read_wrdata(Path(folder) / f"{name}.txt")
     return wave["time"], wave["v(a_p)"] - wave["v(a_n)"]

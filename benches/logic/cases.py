@@ -256,6 +256,25 @@ async def trim_kept_through_reset(dut):
 
 
 @cocotb.test()
+async def trim_restored_in_reset(dut):
+    """Trim codes written after a por_n pulse, with rst_n still low, are on the DAC from release."""
+    await start_clock(dut)
+    harness = Harness(dut, "trim_restored_in_reset")
+    dco = dco_table("tt")
+    codes = {TRIM_12: 57, TRIM_12 + 1: 23, TRIM_12 + 2: 91, TRIM_12 + 3: 70}
+    await harness.reset(dco=dco, in_reset=codes)
+    await harness.run(LOCK_RUN)
+    history = harness.history
+    harness.check(all(step.outputs.dac == codes[TRIM_12] for step in history), "the DAC left the restored code")
+    locked = lock_cycle(history)
+    harness.check(locked is not None and locked <= LOCK_LIMIT, f"lock from cycle {locked}, limit {LOCK_LIMIT}")
+    for address, code in codes.items():
+        value, _ = await harness.read(address)
+        harness.check(value == code, f"trim register {address:#x} reads {value} against {code}")
+    record(harness, trim_code=codes[TRIM_12], lock_us=None if locked is None else round(locked / 48, 2))
+
+
+@cocotb.test()
 async def trim_write_restarts(dut):
     """A write to the trim of the programmed N restarts the search, one to another N's does not."""
     await start_clock(dut)

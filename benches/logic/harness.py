@@ -84,10 +84,12 @@ class Harness:
     # set-up
 
     async def reset(self, registers=None, dco=None, ratio=None, seed=1, noise=1e-12,
-                    detector_width=2e-12, first_edge=0.5, reference_hz=48e6, power_on=True):
+                    detector_width=2e-12, first_edge=0.5, reference_hz=48e6, power_on=True,
+                    in_reset=None):
         """Reset the RTL, write REGISTERS over the port, and start a twin that holds them.
 
-        Without POWER_ON only rst_n is pulsed, and the trim codes stay.
+        Without POWER_ON only rst_n is pulsed, and the trim codes stay. IN_RESET
+        holds writes made after por_n rises and while rst_n is still low.
         """
         dut = self.dut
         self.random = random.Random(seed)
@@ -103,12 +105,23 @@ class Harness:
         await Timer(3 * PERIOD_PS, "ps")
         await FallingEdge(dut.clk_ref)
         dut.por_n.value = 1
-        dut.rst_n.value = 1
 
         if power_on or self.twin is None:
             self.twin = control.Control()
         else:
             self.twin.reset()
+
+        # one write a cycle, taken at the rising edge
+        for address, value in (in_reset or {}).items():
+            dut.we.value = 1
+            dut.addr.value = address
+            dut.wdata.value = value
+            self.twin.write_in_reset(address, value)
+            await FallingEdge(dut.clk_ref)
+        dut.we.value = 0
+        dut.addr.value = control.STATUS
+        dut.wdata.value = 0
+        dut.rst_n.value = 1
         self.bb = 0
         self.count = 0
         self.cycle_index = 0

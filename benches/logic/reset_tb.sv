@@ -91,6 +91,42 @@ module reset_tb;
             sample();
         end
 
+        // rst_n alone, with the bus and bb unknown, then a trim written under it
+        @(negedge clk_ref);
+        rst_n = 1'b0;
+        bb = 1'bx;
+        we = 1'bx;
+        addr = 4'bx;
+        wdata = 16'bx;
+        #1;
+        repeat (8) begin
+            @(negedge clk_ref);
+            sample();
+            @(posedge clk_ref);
+            #1;
+            sample();
+        end
+        @(negedge clk_ref);
+        we = 1'b1;
+        addr = 4'h4;
+        wdata = 16'd57;
+        @(negedge clk_ref);
+        sample();
+        we = 1'b0;
+        addr = 4'h0;
+        wdata = 16'h0;
+        bb = 1'b0;
+        rst_n = 1'b1;
+        for (int cycle = 0; cycle < CYCLES; cycle++) begin
+            @(negedge clk_ref);
+            sample();
+            bb = $unsigned($random(seed)) % 2;
+            addr = cycle % 16;
+            @(posedge clk_ref);
+            #1;
+            sample();
+        end
+
         ports = 0;
         foreach (unknown[index]) begin
             if (unknown[index] > 0) begin
