@@ -446,7 +446,7 @@ the pending list of the sign-off (``signoff/pending``).
      - covered (``logic`` case ``trim_restored_in_reset``, 26.92 us on the
        code written under ``rst_n``, and a second phase of ``rst_n`` alone in
        the reset test with no unknown output; ``signoff sim`` of ``logic``
-       on the working tree after revision e5cc9d9)
+       on revision dc394ac)
    * - 39
      - The plan still carries the single proportional capacitor, an integral
        step of 1 % of the proportional step (20 per unit gives 1.6 to 8.8 %),
