@@ -623,3 +623,62 @@ Icarus 13 takes no array parameters, packed or unpacked, so the testbench
 replaces ``rtl/gain_lookup.sv`` by a case statement that
 ``benches/logic/icarus.py`` writes from the same table. The twin reads the
 table too, so a wrong lookup shows as a mismatch of ``prop``.
+
+Departures from the plan
+------------------------
+
+The plan (Cuave architecture, sections Loop, Analog blocks, Control logic,
+Model and Verification) was written before the first loop was measured. Where
+the design now differs, this reference and the testbenches hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Plan
+     - Design
+     - Where it is shown
+   * - Proportional path
+     - one proportional capacitor behind a capacitive divider
+     - three binary-weighted units, one to seven switched by ``bb``
+       together, their number read from the gain table at the band found
+     - ``dco`` (unit steps), ``model`` (step a band in ppm)
+   * - Integral step in tracking
+     - about 1 % of Δf_p
+     - Ki_track = 20 accumulator LSB a cycle for each unit, 1.6 to 8.8 %
+       of Δf_p over the bands and corners
+     - design review, finding 39; ``model``
+   * - Bandwidth at tt
+     - 2.6 to 3 MHz
+     - 2.4 to 3.6 MHz, the specification's row; the model gave 3.50 MHz
+       at tt, 3.11 at ss and 4.08 at ff, worst over N (CI run of
+       revision 50d14ff)
+     - ``model``
+   * - Lock detection
+     - one window of 64 cycles with the ``bb`` sum within ±16 and the fine
+       code within ±4
+     - three clean windows of 64 cycles in a row, each with the ``bb`` sum
+       within ±24, the fine code within ±4 and no slip, counting the quiet
+       last gear
+     - ``logic`` cases ``lock_windows`` and ``window_limit``
+   * - Lock time budget
+     - 32.9 of 40 µs, with one band move and the neighbour steps
+     - 1,836 cycles (38.25 µs), which adds the return's settle and one
+       window that is not clean; the worst forced path of the model took
+       35.06 µs at tt, 33.69 at ss and 35.02 at ff (CI run of revision
+       50d14ff)
+     - Lock time (above); ``model``
+   * - Slew term
+     - none
+     - a digital term of 4 fine LSB while a run of 32 equal decisions goes
+       on, then a rest of 64 cycles
+     - ``logic`` case ``slew_term``
+   * - Loop testbench
+     - the corner's whole transistor deck, with presets from its own short
+       search
+     - the specification's two runs: a settling run of 256 cycles with a
+       behavioural ring, dividers, DAC, rail switch and buffer, fitted to
+       their testbenches at the corner, and 28 cycles of the whole
+       transistor deck started in lock, with a phase and a frequency step
+     - ``loop``; the settling run's behavioural DAC, rail switch and
+       buffer are design review finding 36, open

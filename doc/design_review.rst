@@ -456,7 +456,9 @@ the pending list of the sign-off (``signoff/pending``).
      - The plan's tables brought into line with the control logic reference
        and the testbenches.
      - A reading.
-     - open
+     - covered (the control logic reference lists each departure from the
+       plan with the testbench that shows it, section Departures from the
+       plan, written from a reading of the plan and of the reference)
    * - 40
      - With the quiet and lock windows widened to ±24 and the slew term
        acting before lock, a 20 mVpp supply tone of 250 to 550 kHz with
