@@ -421,8 +421,14 @@ the pending list of the sign-off (``signoff/pending``).
        the DCO and the divider as transistors, or counts the banks, DAC and
        rail as part of the oscillator's fitted tables.
      - The loop testbench prints its CPU time per corner.
-     - open (the loop testbench's runs are 30 transistor cycles; its CPU time
-       is in the design notes)
+     - covered (``loop`` prints ``cpu_s`` at each corner, 769 s at tt in the
+       CI run of revision 50d14ff; the model is compared with the whole
+       transistor deck over the 6 and 12 cycles after a phase and a frequency
+       step from lock; the settling run's ring periods are fitted at each
+       corner to the loop chain's own table, measured with the transistor
+       banks, DAC, rail switch and ring loads, so those count as part of the
+       fitted oscillator, and the output buffer's delay only adds a constant
+       to the divider's path, which the lock point absorbs)
    * - 37
      - A behavioural DCO that rounds its half period to 1 ps moves in grains
        of 1,344 ppm and swings the settled phase by 40 ps (reader's model).
