@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop loop-full dco pushing supply supply-tones model logic signoff plots crossings clean
+.PHONY: all test loop loop-full dco pushing supply supply-tones model model-stress logic signoff plots crossings clean
 
 all: test loop
 
@@ -43,6 +43,25 @@ pushing: $(VENV)/installed
 model: $(VENV)/installed
 	signoff sim $(CONFIG) model --corner tt --samples 0
 	$(PYTHON) doc/phase_noise.py $(RUNS).model/spec/model/tt doc/phase_noise.png
+
+# long model runs of the slew term and the lock windows at every corner, outside CI
+# STRESS_TABLES=FOLDER takes the tables from FOLDER/tt, ss and ff instead of measuring the blocks
+STRESS := build/stress
+model-stress: $(VENV)/installed
+	mkdir -p $(STRESS)
+	status=0; \
+	for corner in tt ss ff; do \
+		tables=$(STRESS_TABLES)/$$corner; \
+		if [ -z "$(STRESS_TABLES)" ]; then \
+			signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(STRESS)/model.$$corner \
+				> $(STRESS)/model.$$corner.txt 2>&1 || status=1; \
+			tables=$(STRESS)/model.$$corner/spec/model/$$corner; \
+		fi; \
+		OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/stress.py --tables $$tables \
+			> $(STRESS)/$$corner.txt 2>&1 || { status=1; tail -5 $(STRESS)/$$corner.txt; }; \
+		grep -H " = " $(STRESS)/$$corner.txt; \
+	done; \
+	exit $$status
 
 # control logic around the model, with its reset test
 logic: $(VENV)/installed

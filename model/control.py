@@ -269,7 +269,9 @@ class Control:
     captured.
     """
 
-    def __init__(self, registers=None, units=None):
+    def __init__(self, registers=None, units=None, slew_term=True):
+        # without SLEW_TERM the twin differs from the RTL, for comparison runs only
+        self.slew_term = slew_term
         self.units_table = list(units) if units is not None else read_gain_table()
         if len(self.units_table) != BANDS or not all(0 <= unit <= 7 for unit in self.units_table):
             raise ValueError("the gain table needs 32 entries of 0 to 7")
@@ -367,7 +369,7 @@ class Control:
         # start the next one. The term acts before lock too, where it pulls in
         # the phase left at the handover.
         run_length = min(s.run_length + 1, RUN_LIMIT) if bb == s.last_bb else 1
-        boost = run_length == RUN_LIMIT and s.rest == 0 and s.mode == TRACK
+        boost = run_length == RUN_LIMIT and s.rest == 0 and s.mode == TRACK and self.slew_term
         x.last_bb, x.run_length, x.boosting = bb, run_length, int(boost)
         x.rest = RUN_REST if s.boosting and not boost else max(s.rest - 1, 0)
 

@@ -39,6 +39,7 @@ class Record:
     mode: np.ndarray
     count: np.ndarray
     trace: list | None
+    boost: np.ndarray | None = None
 
 
 class Loop:
@@ -46,7 +47,7 @@ class Loop:
 
     def __init__(self, dco, ratio, registers=None, units=None, detector=None, dco_noise=None,
                  crystal=True, seed=1, supply=None, temperature=None, reference=None, trace=False,
-                 reference_hz=REFERENCE_HZ):
+                 reference_hz=REFERENCE_HZ, slew_term=True):
         if not 12 <= ratio <= 15:
             raise ValueError(f"N = {ratio} outside 12 to 15")
         self.dco = dco
@@ -62,10 +63,11 @@ class Loop:
         self.reference = reference
         self.trace = trace
         self.reference_hz = reference_hz
+        self.slew_term = slew_term
 
     def run(self, cycles):
         rng = np.random.default_rng(self.seed)
-        logic = control.Control(self.registers, self.units)
+        logic = control.Control(self.registers, self.units, slew_term=self.slew_term)
         plant = Plant(self.dco, self.detector, ratio=self.ratio, reference_hz=self.reference_hz,
                       first_edge=rng.uniform(0, self.ratio))
         if self.trace:
@@ -83,7 +85,7 @@ class Loop:
         supply = _per_cycle("supply", self.supply, cycles, plant.supply)
         temperature = _per_cycle("temperature", self.temperature, cycles, plant.temperature)
 
-        names = ("error", "bb", "lock", "coarse", "fine", "prop", "mode", "count")
+        names = ("error", "bb", "lock", "coarse", "fine", "prop", "mode", "count", "boost")
         columns = {name: np.zeros(cycles) for name in names}
         bb, count = 0, 0
         for k in range(cycles):
@@ -99,6 +101,7 @@ class Loop:
             row["prop"][k] = codes.prop
             row["mode"][k] = logic.state.mode
             row["count"][k] = count
+            row["boost"][k] = logic.state.boosting
         return Record(tie=columns["error"] + jitter, trace=plant.trace, **columns)
 
 

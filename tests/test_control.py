@@ -270,6 +270,19 @@ def test_long_run_in_lock_adds_a_digital_term_until_it_ends():
     assert 0 <= offsets[41] <= 1
 
 
+def test_comparison_twin_without_the_term_adds_none():
+    logic = Control(units=UNIFORM, slew_term=False)
+    preset(logic)
+    count = 1
+    for k in range(1, 300):
+        logic.cycle(k % 2, count)
+        count += 1
+    assert logic.outputs().lock
+    offsets, _ = fine_offsets(logic, count, [0] + [1] * 40 + [0])
+    assert all(0 <= offset <= 1 for offset in offsets)
+    assert not logic.state.boosting
+
+
 def test_digital_term_rests_after_a_run():
     logic, count = locked_at_mid()
     _, count = fine_offsets(logic, count, [0] + [1] * 40 + [0])
