@@ -42,8 +42,10 @@ WIDE_STEP = 160
 VISIT_MARGIN = 16
 VALID_MARGIN = 8
 RUN_LIMIT = 32
+RUN_LIMIT_LOCKED = 64
 RUN_KP = 4
 RUN_REST = 64
+WINDOW_TERM_CYCLES = 4
 LOCK_WINDOW = 64
 LOCK_WINDOWS = 3
 BALANCE_LIMIT = 24
@@ -253,6 +255,8 @@ class State:
     balance: int = 0
     window_code: int = 0
     window_clean: int = 0
+    window_term: int = 0
+    window_long: int = 0
     clean_windows: int = 0
     lock: int = 0
     saturated_count: int = 0
@@ -366,10 +370,12 @@ class Control:
         # In tracking a run of equal decisions longer than the limit cycle's
         # means the phase is slewing, and a digital term helps the units until
         # the run ends. A rest follows, so that the term's own overshoot cannot
-        # start the next one. The term acts before lock too, where it pulls in
-        # the phase left at the handover.
-        run_length = min(s.run_length + 1, RUN_LIMIT) if bb == s.last_bb else 1
-        boost = run_length == RUN_LIMIT and s.rest == 0 and s.mode == TRACK and self.slew_term
+        # start the next one. Before lock the term pulls in the phase left at
+        # the handover from the 32nd decision. In lock it waits for the 64th,
+        # because a DCO walk at its budget gives runs of up to about 60.
+        limit = RUN_LIMIT_LOCKED if s.lock else RUN_LIMIT
+        run_length = min(s.run_length + 1, RUN_LIMIT_LOCKED) if bb == s.last_bb else 1
+        boost = run_length >= limit and s.rest == 0 and s.mode == TRACK and self.slew_term
         x.last_bb, x.run_length, x.boosting = bb, run_length, int(boost)
         x.rest = RUN_REST if s.boosting and not boost else max(s.rest - 1, 0)
 
@@ -421,7 +427,14 @@ class Control:
         window_last = s.window_count == LOCK_WINDOW - 1
         balance = (0 if window_first else s.balance) + (1 if bb else -1)
         window_clean = bool(window_first or (s.window_clean and abs(code - s.window_code) <= FINE_SPAN))
-        clean = window_last and window_clean and abs(balance) <= BALANCE_LIMIT
+        # A supply tone that the term holds gives windows as balanced as those
+        # of a loop in lock. The term then stays on for many cycles, where at
+        # the handover it stops within a few, and a run reaches 64 when the
+        # rest keeps it off.
+        window_term = min((0 if window_first else s.window_term) + int(boost), 7)
+        window_long = (not window_first and bool(s.window_long)) or run_length == RUN_LIMIT_LOCKED
+        clean = (window_last and window_clean and abs(balance) <= BALANCE_LIMIT
+                 and window_term <= WINDOW_TERM_CYCLES and not window_long)
         lock_set = clean and s.clean_windows == LOCK_WINDOWS - 1
 
         # track
@@ -693,6 +706,7 @@ class Control:
             x.saturated_count = 0 if loss or not saturated else (s.saturated_count + 1) & 31
             x.window_count = 0 if window_last else s.window_count + 1
             x.balance, x.window_clean = balance, int(window_clean)
+            x.window_term, x.window_long = window_term, int(window_long)
             if window_first:
                 x.window_code = code
             if window_last:

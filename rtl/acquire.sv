@@ -13,6 +13,7 @@ module acquire (
     input  logic        tracking,
     input  logic        enter_track,
     input  logic        loss,
+    input  logic        locked,
 
     input  logic        bb,
     input  logic [4:0]  delta,
@@ -31,7 +32,9 @@ module acquire (
     output logic        done,
     output logic        done_quiet,
     output logic        band_fail,
-    output logic        nominal_only
+    output logic        nominal_only,
+    output logic        term,
+    output logic        long_run
 );
 
     localparam logic [19:0] TOP = 20'hfffff;
@@ -48,7 +51,8 @@ module acquire (
     localparam int VALID_MARGIN = 8;
     localparam int BALANCE_LIMIT = 24;
     localparam int FINE_SPAN = 4;
-    localparam logic [5:0] RUN_LIMIT = 6'd32;
+    localparam logic [6:0] RUN_LIMIT = 7'd32;
+    localparam logic [6:0] RUN_LIMIT_LOCKED = 7'd64;
     localparam logic [7:0] RUN_KP = 8'd4;
     localparam logic [6:0] RUN_REST = 7'd64;
 
@@ -263,17 +267,22 @@ module acquire (
     // In tracking a run of equal decisions longer than the limit cycle's means
     // the phase is slewing, and a digital term helps the units until the run
     // ends. A rest follows, so that the term's own overshoot cannot start the
-    // next one. The term acts before lock too, where it pulls in the phase left
-    // at the handover.
+    // next one. Before lock the term pulls in the phase left at the handover
+    // from the 32nd decision. In lock it waits for the 64th, because a DCO
+    // walk at its budget gives runs of up to about 60.
     logic       last_bb;
-    logic [5:0] run_length;
-    logic [5:0] run_next;
+    logic [6:0] run_length;
+    logic [6:0] run_next;
     logic [6:0] rest;
     logic       boosting;
     logic       boost;
 
-    assign run_next = bb != last_bb ? 6'd1 : run_length == RUN_LIMIT ? RUN_LIMIT : run_length + 6'd1;
-    assign boost    = run_next == RUN_LIMIT && rest == 7'd0 && tracking;
+    assign run_next = bb != last_bb ? 7'd1
+                    : run_length == RUN_LIMIT_LOCKED ? RUN_LIMIT_LOCKED : run_length + 7'd1;
+    assign boost    = (locked ? run_next == RUN_LIMIT_LOCKED : run_next >= RUN_LIMIT)
+                    && rest == 7'd0 && tracking;
+    assign term     = boost;
+    assign long_run = run_next == RUN_LIMIT_LOCKED;
 
     // loop filter controls while acquiring or tracking
     logic [15:0] ki_gear;
@@ -318,7 +327,7 @@ module acquire (
             gear_code <= 8'd0;
             gear_steady <= 1'b0;
             last_bb <= 1'b0;
-            run_length <= 6'd0;
+            run_length <= 7'd0;
             rest <= 7'd0;
             boosting <= 1'b0;
             home_band <= 5'd16;

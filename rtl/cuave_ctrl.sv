@@ -176,6 +176,8 @@ module cuave_ctrl (
     logic        acquire_quiet;
     logic        band_fail;
     logic        nominal_only;
+    logic        slew_term;
+    logic        long_run;
 
     assign enter_acquire = !busy && ((search_last && !trimming) || trim_finished || loss);
     assign enter_track   = preset || (!busy && mode == ACQUIRE && acquire_done);
@@ -194,6 +196,7 @@ module cuave_ctrl (
         .tracking(mode == TRACK),
         .enter_track(enter_track),
         .loss(loss),
+        .locked(lock),
         .bb(bb),
         .delta(delta),
         .accumulator(accumulator),
@@ -210,7 +213,9 @@ module cuave_ctrl (
         .done(acquire_done),
         .done_quiet(acquire_quiet),
         .band_fail(band_fail),
-        .nominal_only(nominal_only)
+        .nominal_only(nominal_only),
+        .term(slew_term),
+        .long_run(long_run)
     );
 
     lock_det lock_detector (
@@ -220,6 +225,8 @@ module cuave_ctrl (
         .first_clean(enter_track && !preset && acquire_quiet),
         .run(mode == TRACK),
         .bb(bb),
+        .term(slew_term),
+        .long_run(long_run),
         .slip(slip),
         .saturated(saturated),
         .code(accumulator[19:12]),

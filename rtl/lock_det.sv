@@ -5,6 +5,8 @@ module lock_det (
     input  logic       first_clean,
     input  logic       run,
     input  logic       bb,
+    input  logic       term,
+    input  logic       long_run,
     input  logic       slip,
     input  logic       saturated,
     input  logic [7:0] code,
@@ -16,6 +18,7 @@ module lock_det (
     localparam int WINDOWS = 3;
     localparam int BALANCE_LIMIT = 24;
     localparam int FINE_SPAN = 4;
+    localparam int TERM_CYCLES = 4;
     localparam int PIN_CYCLES = 32;
     localparam int BLANK_CYCLES = 3;
 
@@ -23,6 +26,8 @@ module lock_det (
     logic signed [7:0] balance;
     logic [7:0]        window_code;
     logic              window_clean;
+    logic [2:0]        window_term;
+    logic              window_long;
     logic [1:0]        clean_windows;
     logic [4:0]        saturated_count;
     logic [1:0]        blank_count;
@@ -32,6 +37,8 @@ module lock_det (
     logic signed [7:0] balance_next;
     logic signed [8:0] code_error;
     logic              clean_next;
+    logic [2:0]        term_next;
+    logic              long_next;
     logic              clean;
 
     assign first = window_count == 6'd0;
@@ -40,8 +47,13 @@ module lock_det (
     assign balance_next = (first ? 8'sd0 : balance) + (bb ? 8'sd1 : -8'sd1);
     assign code_error   = $signed({1'b0, code}) - $signed({1'b0, window_code});
     assign clean_next   = first || (window_clean && code_error <= FINE_SPAN && code_error >= -FINE_SPAN);
+    // a supply tone that the slew term holds balances a window as a loop in
+    // lock does, but keeps the term on for many cycles or a run going to 64
+    assign term_next    = first ? {2'd0, term} : window_term == 3'd7 ? 3'd7 : window_term + {2'd0, term};
+    assign long_next    = (!first && window_long) || long_run;
     assign clean        = last && clean_next
-                        && balance_next <= BALANCE_LIMIT && balance_next >= -BALANCE_LIMIT;
+                        && balance_next <= BALANCE_LIMIT && balance_next >= -BALANCE_LIMIT
+                        && term_next <= 3'(TERM_CYCLES) && !long_next;
 
     // a slip or a pinned accumulator, never a bb pattern, drops lock
     // slips are ignored for the first cycles in tracking, because the count
@@ -55,6 +67,8 @@ module lock_det (
             balance <= 8'sd0;
             window_code <= 8'd0;
             window_clean <= 1'b0;
+            window_term <= 3'd0;
+            window_long <= 1'b0;
             clean_windows <= 2'd0;
             saturated_count <= 5'd0;
             blank_count <= 2'd0;
@@ -73,6 +87,8 @@ module lock_det (
             window_count <= last ? 6'd0 : window_count + 6'd1;
             balance <= balance_next;
             window_clean <= clean_next;
+            window_term <= term_next;
+            window_long <= long_next;
             if (first)
                 window_code <= code;
             if (last)

@@ -262,12 +262,20 @@ def fine_offsets(logic, count, bits):
 
 def test_long_run_in_lock_adds_a_digital_term_until_it_ends():
     logic, count = locked_at_mid()
-    offsets, count = fine_offsets(logic, count, [0] + [1] * 40 + [0])
+    run = control.RUN_LIMIT_LOCKED + 6
+    offsets, count = fine_offsets(logic, count, [0] + [1] * run + [0])
     # bb high asks for a faster DCO, a lower code; the modulator's carry adds at most one
-    limit = control.RUN_LIMIT
+    limit = control.RUN_LIMIT_LOCKED
     assert all(0 <= offset <= 1 for offset in offsets[:limit])
-    assert all(-control.RUN_KP <= offset <= 1 - control.RUN_KP for offset in offsets[limit:41])
-    assert 0 <= offsets[41] <= 1
+    assert all(-control.RUN_KP <= offset <= 1 - control.RUN_KP for offset in offsets[limit:run + 1])
+    assert 0 <= offsets[run + 1] <= 1
+
+
+def test_in_lock_a_run_as_long_as_a_walk_gives_gets_no_term():
+    logic, count = locked_at_mid()
+    offsets, count = fine_offsets(logic, count, [0] + [1] * (control.RUN_LIMIT_LOCKED - 1) + [0])
+    assert all(0 <= offset <= 1 for offset in offsets)
+    assert logic.outputs().lock
 
 
 def test_comparison_twin_without_the_term_adds_none():
@@ -284,13 +292,16 @@ def test_comparison_twin_without_the_term_adds_none():
 
 
 def test_digital_term_rests_after_a_run():
-    logic, count = locked_at_mid()
-    _, count = fine_offsets(logic, count, [0] + [1] * 40 + [0])
+    logic = Control(units=UNIFORM)
+    preset(logic)
+    _, count = fine_offsets(logic, 1, [0] + [1] * 40 + [0])
+    assert not logic.outputs().lock
     # a second long run inside the rest gets no term, one after it does
     offsets, count = fine_offsets(logic, count, [0] * (control.RUN_REST - 2))
     assert all(0 <= offset <= 1 for offset in offsets)
     offsets, count = fine_offsets(logic, count, [0] * 40)
     assert any(offset >= control.RUN_KP for offset in offsets)
+    assert not logic.outputs().lock
 
 
 def test_digital_term_in_tracking_before_lock():
@@ -332,3 +343,31 @@ def test_lock_window_balance_limit(balance, clean):
         if logic.cycle(bit, k).lock and lock_at is None:
             lock_at = k
     assert lock_at == 1 + (3 if clean else 5) * 64
+
+
+def lock_cycle_with(bits, slew_term=True):
+    """First cycle with lock, after a preset start, for bb that alternates but where BITS says."""
+    logic = Control(units=UNIFORM, slew_term=slew_term)
+    preset(logic)
+    for k in range(1, 500):
+        if logic.cycle(bits.get(k, k % 2), k).lock:
+            return k
+    return None
+
+
+@pytest.mark.parametrize("length, clean", [(35, True), (36, False)])
+def test_lock_window_with_the_term_on_for_more_than_four_cycles(length, clean):
+    # the second window runs from cycle 66 to 129; its run of zeros from cycle 68 fires the
+    # term at its 32nd decision, and ones then bring the window's sum back within the limit
+    bits = {k: 0 for k in range(68, 68 + length)} | {k: 1 for k in range(68 + length, 128)}
+    assert sum(2 * bits.get(k, k % 2) - 1 for k in range(66, 130)) == 60 - 2 * length
+    assert lock_cycle_with(bits) == 1 + (3 if clean else 5) * 64
+
+
+@pytest.mark.parametrize("length, clean", [(62, True), (66, False)])
+def test_lock_window_that_a_run_of_64_reaches(length, clean):
+    # without the term the rule stands alone: the run from cycle 68 ends early in the third
+    # window, whose sum stays small, yet a run that reached 64 there leaves it unclean
+    bits = {k: 0 for k in range(68, 68 + length)} | {68 + length: 1}
+    assert abs(sum(2 * bits.get(k, k % 2) - 1 for k in range(130, 194))) <= 4
+    assert lock_cycle_with(bits, slew_term=False) == 1 + (5 if clean else 6) * 64

@@ -517,29 +517,32 @@ async def window_limit(dut):
 
 @cocotb.test()
 async def slew_term(dut):
-    """In lock, a run of equal decisions as long as the limit adds the digital term until it
-    ends, and a second long run within the rest gets none."""
+    """In lock, a run as long as a DCO walk gives gets no digital term, a run of 64 gets it
+    until it ends, and so does a later one after the rest."""
     await start_clock(dut)
     harness = Harness(dut, "slew_term")
     await preset_start(harness)
     locked = 3 + 4 * 64
-    run = 40
-    bits = [k % 2 for k in range(locked)] + [0] + [1] * run + [0] * (control.RUN_REST // 2) + [1] * 80
+    limit = control.RUN_LIMIT_LOCKED
+    short, long, gap = limit - 24, limit + 6, control.RUN_REST // 2
+    bits = ([k % 2 for k in range(locked)] + [0] + [1] * short + [0] + [1] * long + [0] * gap
+            + [1] * (limit + 16))
     edges = directed_edges(len(bits) + 2, lambda k: 5000, 0, 5)
     await directed(harness, edges, bits)
     history = harness.history
     boosted = [step.cycle for step in history if step.state.boosting]
     lock_at = next((step.cycle for step in history if step.outputs.lock), None)
     harness.check(lock_at is not None and lock_at < locked, f"lock at cycle {lock_at}")
-    # a directed bit reaches the logic two cycles after its index; the term holds from the
-    # run's 32nd decision to its last, then rests, then holds again
-    first = locked + 3
-    expected = list(range(first + control.RUN_LIMIT - 1, first + run))
+    harness.check(all(step.outputs.lock for step in history if step.cycle >= locked), "lock dropped")
+    # a directed bit reaches the logic two cycles after its index
+    first = locked + 3 + short + 1
+    expected = list(range(first + limit - 1, first + long))
     harness.check(boosted[:len(expected)] == expected,
                   f"term at cycles {boosted[:1]} to {boosted[len(expected) - 1:len(expected)]}, "
                   f"expected {expected[0]} to {expected[-1]}")
     later = boosted[len(expected):]
-    harness.check(bool(later) and later[0] > first + run + control.RUN_REST, f"term again at {later[:1]}")
+    again = first + long + gap + limit - 1
+    harness.check(later[:1] == [again], f"term again at {later[:1]}, expected {again}")
     record(harness, term_cycles=len(boosted))
 
 
