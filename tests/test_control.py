@@ -345,9 +345,9 @@ def test_lock_window_balance_limit(balance, clean):
     assert lock_at == 1 + (3 if clean else 5) * 64
 
 
-def lock_cycle_with(bits, slew_term=True):
+def lock_cycle_with(bits):
     """First cycle with lock, after a preset start, for bb that alternates but where BITS says."""
-    logic = Control(units=UNIFORM, slew_term=slew_term)
+    logic = Control(units=UNIFORM)
     preset(logic)
     for k in range(1, 500):
         if logic.cycle(bits.get(k, k % 2), k).lock:
@@ -364,10 +364,10 @@ def test_lock_window_with_the_term_on_for_more_than_four_cycles(length, clean):
     assert lock_cycle_with(bits) == 1 + (3 if clean else 5) * 64
 
 
-@pytest.mark.parametrize("length, clean", [(62, True), (66, False)])
-def test_lock_window_that_a_run_of_64_reaches(length, clean):
-    # without the term the rule stands alone: the run from cycle 68 ends early in the third
-    # window, whose sum stays small, yet a run that reached 64 there leaves it unclean
-    bits = {k: 0 for k in range(68, 68 + length)} | {68 + length: 1}
-    assert abs(sum(2 * bits.get(k, k % 2) - 1 for k in range(130, 194))) <= 4
-    assert lock_cycle_with(bits, slew_term=False) == 1 + (5 if clean else 6) * 64
+@pytest.mark.parametrize("start, clean", [(70, True), (68, False)])
+def test_lock_window_that_a_run_of_64_reaches(start, clean):
+    # a run of zeros to cycle 131 ends two cycles into the third window, whose sum stays
+    # small and which has the term on in only those two cycles; a run of 64 leaves it unclean
+    bits = {k: 0 for k in range(start, 132)} | {132: 1}
+    assert sum(2 * bits.get(k, k % 2) - 1 for k in range(130, 194)) == 0
+    assert lock_cycle_with(bits) == 1 + (5 if clean else 6) * 64

@@ -516,6 +516,41 @@ async def window_limit(dut):
 
 
 @cocotb.test()
+async def window_term(dut):
+    """A window whose sum is within the limit is still not clean if the slew term was on in
+    more than 4 of its cycles or a run reached 64 in it."""
+    await start_clock(dut)
+    harness = Harness(dut, "window_term")
+    found = {}
+    entered = 3
+    cases = {}
+    # zeros then ones in the second window: the term is on from the zeros' 32nd decision
+    for length in (35, 36):
+        bits = {k: 0 for k in range(70, 70 + length)} | {k: 1 for k in range(70 + length, 130)}
+        cases[f"term_{length - 31}"] = (bits, 3 if length == 35 else 5)
+    # a run of zeros that ends three cycles into the third window, with 62 or 64 decisions
+    for start in (72, 70):
+        bits = {k: 0 for k in range(start, 134)} | {134: 1}
+        cases[f"run_{134 - start}"] = (bits, 5 if start == 72 else 6)
+    for name, (changes, windows) in cases.items():
+        await preset_start(harness)
+        cycles = 520
+        bits = [changes.get(k, k % 2) for k in range(cycles)]
+        edges = directed_edges(cycles + 2, lambda k: 5000, 0, 2)
+        await directed(harness, edges, bits)
+        history = harness.history
+        entry = next(step.cycle for step in history if step.mode == TRACK)
+        expected = entry + windows * 64
+        lock_at = next((step.cycle for step in history if step.outputs.lock), None)
+        harness.check(lock_at == expected, f"{name}: lock at cycle {lock_at}, expected {expected}")
+        found[name] = None if lock_at is None else lock_at - entry
+    harness.check(sum(2 * bit - 1 for bit in [cases["term_5"][0].get(k, k % 2)
+                                               for k in range(entered + 64, entered + 128)]) == -12,
+                  "directed window sum")
+    record(harness, lock_after_entry=found)
+
+
+@cocotb.test()
 async def slew_term(dut):
     """In lock, a run as long as a DCO walk gives gets no digital term, a run of 64 gets it
     until it ends, and so does a later one after the rest."""
