@@ -182,11 +182,11 @@ A step that could not be measured takes the other neighbour's, and if neither
 was measured the nominal step stands and status bit 4 is set.
 
 Tracking uses the analog proportional units and Ki_track. Outside a settle,
-before lock and in lock, a run of 32 equal decisions adds a digital term of
-4 fine LSB in the sense of ``bb`` from its 32nd decision until the run ends,
-and no term follows for the next 64 cycles. A run that reaches 32 within the
-rest gets the term from the first cycle after the rest if it still goes on.
-The loop's own limit cycle gives
+a run of equal decisions adds a digital term of 4 fine LSB in the sense of
+``bb`` until the run ends, and no term follows for the next 64 cycles. Before
+lock the term starts at the run's 32nd decision, and in lock at its 64th. A
+run that reaches the threshold within the rest gets the term from the first
+cycle after the rest if it still goes on. The loop's own limit cycle gives
 runs of up to 30 decisions, while a phase that the integral cannot hold, as
 under a supply tone near 50 kHz with pushing at its limit, holds ``bb`` for
 hundreds of cycles. The term is about as large as the frequency swing of such
@@ -195,7 +195,9 @@ After the handover the term pulls in the phase that the gears left, which the
 units alone pull in at one proportional step a cycle. Where the accumulator
 sits at fine code 128, each dither step toggles every bit and takes the fine
 bank's largest kick, and without the term the phase then rang for four to
-six windows after the handover.
+six windows after the handover. In lock the threshold is higher because a
+DCO walk at its budget of 3 ps rms a cycle gives runs of up to 65, on which
+a term at 32 fired 45 to 170 times a millisecond and raised the jitter.
 
 A fine code that enters the outer eighth moves the band by one, shifts the
 accumulator by the measured step (its fraction kept) and settles in gears 1 to 3 of 64
@@ -212,17 +214,22 @@ Lock
 ----
 
 ``lock_det`` runs in tracking over windows of 64 cycles. A window is clean
-when its ``bb`` sum and fine code meet the quiet rule above. Lock is asserted
-at the end of the third clean window in a row, counting the quiet last gear
-that ended acquisition, so lock comes 128 cycles after the handover at the
-earliest.
+when its ``bb`` sum and fine code meet the quiet rule above, the slew term
+was on in at most 4 of its cycles, and no run of equal decisions reached 64
+in it. Lock is asserted at the end of the third clean window in a row,
+counting the quiet last gear that ended acquisition, so lock comes 128 cycles
+after the handover at the earliest.
 
 A clean window has at least 20 decisions of each sign, so the phase stayed
 near the detector's threshold through it. A loop that is still pulling in
 holds ``bb`` at one level for most of a window and is not counted. A supply
-tone of 250 to 550 kHz can still give three windows within ±24 while the slew
-term drives the phase through swings of up to 1.6 ns (design review, finding
-40, open). With the
+tone of 250 to 550 kHz with pushing at its limit can give three windows
+within ±24 while the slew term holds the phase through swings of up to
+1.9 ns. The term then stays on for tens of cycles of a window, or, while it
+rests, a run goes past 64, where after the handover at the mid-code target
+the term stops within 2 to 5 cycles. The two further conditions keep such a
+tone from asserting lock (design notes, False lock under tones of 250 to
+550 kHz). With the
 target at a band's mid-code frequency, 4 % of the windows of a locked loop
 passed ±16 and 0.5 % passed ±24, against 0.6 % and none one search count
 above it (model at tt on the block tables of the ``model`` testbench of
@@ -230,14 +237,14 @@ revision a0707ce, 20 seeds at each N, windows from the seventh after the
 handover on). Each such window costs up to three windows of lock time.
 
 A 20 mVpp supply tone of 53 to 225 kHz from reset, with pushing at +0.2 and
-−0.2 and N = 15, kept lock off for 500 µs in 29 of 30 runs at tt, ss and ff.
-The one lock, at ss with 94.9 kHz and +0.2, came after 29.6 µs with the error
-within 372 ps over its three windows, and the tone then swung the error to
-1.6 ns with no slip, as it does when it starts after lock (the ``model``
-testbench's supply runs reach 2 ns). Before the change none of the ten runs
-at tt locked, nor that run at ss, and at tt the tone of 53.3 kHz slipped 4 times and the error reached 8.4 ns, where
-the digital term before lock now holds it within 1.8 ns (model on the block
-tables of revision a0707ce).
+−0.2 and N = 15, kept lock off in 88 of 90 runs of 500 µs at tt, ss and ff,
+with no slip (``make model-stress``, design notes). The two locks, at ss and
+100 kHz, came where the error stayed within 260 ps over the three windows.
+The tone swings the error by up to 1.9 ns, as it does when it starts after
+lock (the ``model`` testbench's supply runs), so a lock under it would not
+meet the 0.35 ns of a settled loop. The term before lock keeps the phase from
+slipping. Without it, at tt the tone of 53.3 kHz slipped 4 times and the
+error reached 8.4 ns (model on the block tables of revision a0707ce).
 
 Only a cycle slip (a divider count other than one in a reference cycle) or an
 accumulator held at 0 or its top for 32 cycles drops lock. The loop then keeps
@@ -564,10 +571,15 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
      - A second window with a ``bb`` sum of +24 or −24 is clean and lock comes
        at the end of the third window. One of +26 or −26 is not, and lock
        comes at the end of the fifth.
+   * - ``window_term``
+     - A second window within the sum's limit whose run of zeros keeps the
+       slew term on for 4 cycles is clean, and one with 5 is not. A run that
+       goes on 3 cycles into the third window leaves it clean with 62
+       decisions and not clean with 64.
    * - ``slew_term``
-     - In lock, 40 equal decisions: the digital term from the 32nd to the
-       last, none in a second long run within the rest, and the term again
-       after it.
+     - In lock, 40 equal decisions get no digital term, 70 get it from the
+       64th to the last, and a run of 80 that starts within the rest gets it
+       again from its 64th.
    * - ``pinned_no_wrap``
      - ``bb`` held low at band 31 and high at band 0: the accumulator pins,
        the fine code never wraps, ``band_fail`` is set.
@@ -580,9 +592,9 @@ checks), ``cases`` (cases that ran to their end) and ``reset_unknowns``.
        tt table whose band step at code 224 is 185 codes, each with the step
        set 4 codes longer than the table's, as a measured step may be.
 
-All 38 cases passed with no failed check and no unknown output in the reset
+All 39 cases passed with no failed check and no unknown output in the reset
 test (``signoff sim signoff/cuave.toml logic --corner tt`` on revision
-14166ed, 155.8 s of CPU time, user and system). The lock times below come from
+d968f02, 117.2 s of CPU time as the testbench counts it). The lock times below come from
 the RTL and the twin around the model's synthetic DCO tables, so they are model
 figures. N is written in the first cycle where it is not 12.
 

@@ -288,3 +288,40 @@ keeps its decision inside a width of 8 to 14 ps, while the DCO's walk is well
 below its share. The divider's, buffers' and DAC's own noise is not in the
 model. These runs were scratch runs of ``model/loop.py`` with 32,768 cycles
 after 4,400, one seed at each N.
+
+Long runs
+---------
+
+``make model-stress`` runs ``benches/stress.py`` at tt, ss and ff, outside CI
+because it takes about 3.5 CPU minutes a corner. It takes the block tables of
+a ``model`` run from ``STRESS_TABLES``/CORNER, or measures them first with the
+``model`` testbench at that corner. Every run starts from reset with the trim
+code from its register and the crystal's jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Taken as
+   * - ``walk_firings_per_ms``
+     - Starts of the slew term while lock is asserted, per ms, over 524,288
+       cycles at N = 14 from cycle 4,400, with the DCO's noise replaced by a
+       walk of 3 ps rms a reference cycle.
+   * - ``walk_jitter_on_ps``, ``walk_jitter_off_ps``
+     - Integrated jitter of that run, 10 kHz to 20 MHz, and of the same run
+       with a twin that never applies the term.
+   * - ``power_up_locked``, ``power_up_slips``
+     - Runs that asserted lock, and cycles in tracking whose divider count
+       was not one, of 30 runs of 24,000 cycles at N = 15 with a 20 mVpp
+       supply tone from the first cycle at 53.3, 100 and 225 kHz, pushing of
+       +0.2 and −0.2 and seeds 1 to 5.
+   * - ``windows_false``
+     - Runs in which lock rose while the error in the 192 cycles before it
+       passed 0.35 ns or lost a divider edge, of 84 runs of 12,000 cycles at
+       N = 15 with tones of 250 to 550 kHz in steps of 50 kHz, both signs of
+       pushing and seeds 1 to 6. ``power_up_false`` counts the same for the
+       tones above.
+   * - ``lock_forced_us``
+     - The forced lock paths of the ``model`` testbench on the same tables,
+       with ``forced_locked`` the count of the 160 that locked.
