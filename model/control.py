@@ -372,7 +372,7 @@ class Control:
         # the run ends. A rest follows, so that the term's own overshoot cannot
         # start the next one. Before lock the term pulls in the phase left at
         # the handover from the 32nd decision. In lock it waits for the 64th,
-        # because a DCO walk at its budget gives runs of up to about 60.
+        # which the runs of a DCO walk at its budget seldom reach.
         limit = RUN_LIMIT_LOCKED if s.lock else RUN_LIMIT
         run_length = min(s.run_length + 1, RUN_LIMIT_LOCKED) if bb == s.last_bb else 1
         boost = run_length >= limit and s.rest == 0 and s.mode == TRACK and self.slew_term

@@ -268,8 +268,8 @@ module acquire (
     // the phase is slewing, and a digital term helps the units until the run
     // ends. A rest follows, so that the term's own overshoot cannot start the
     // next one. Before lock the term pulls in the phase left at the handover
-    // from the 32nd decision. In lock it waits for the 64th, because a DCO
-    // walk at its budget gives runs of up to about 60.
+    // from the 32nd decision. In lock it waits for the 64th, which the runs of
+    // a DCO walk at its budget seldom reach.
     logic       last_bb;
     logic [6:0] run_length;
     logic [6:0] run_next;
