@@ -535,30 +535,68 @@ async def window_limit(dut):
 
 
 @cocotb.test()
+async def window_term(dut):
+    """A window whose sum is within the limit is still not clean if the slew term was on in
+    more than 4 of its cycles or a run reached 64 in it."""
+    await start_clock(dut)
+    harness = Harness(dut, "window_term")
+    found = {}
+    entered = 3
+    cases = {}
+    # zeros then ones in the second window: the term is on from the zeros' 32nd decision
+    for length in (35, 36):
+        bits = {k: 0 for k in range(70, 70 + length)} | {k: 1 for k in range(70 + length, 130)}
+        cases[f"term_{length - 31}"] = (bits, 3 if length == 35 else 5)
+    # a run of zeros that ends three cycles into the third window, with 62 or 64 decisions
+    for start in (72, 70):
+        bits = {k: 0 for k in range(start, 134)} | {134: 1}
+        cases[f"run_{134 - start}"] = (bits, 5 if start == 72 else 6)
+    for name, (changes, windows) in cases.items():
+        await preset_start(harness)
+        cycles = 520
+        bits = [changes.get(k, k % 2) for k in range(cycles)]
+        edges = directed_edges(cycles + 2, lambda k: 5000, 0, 2)
+        await directed(harness, edges, bits)
+        history = harness.history
+        entry = next(step.cycle for step in history if step.mode == TRACK)
+        expected = entry + windows * 64
+        lock_at = next((step.cycle for step in history if step.outputs.lock), None)
+        harness.check(lock_at == expected, f"{name}: lock at cycle {lock_at}, expected {expected}")
+        found[name] = None if lock_at is None else lock_at - entry
+    harness.check(sum(2 * bit - 1 for bit in [cases["term_5"][0].get(k, k % 2)
+                                               for k in range(entered + 64, entered + 128)]) == -12,
+                  "directed window sum")
+    record(harness, lock_after_entry=found)
+
+
+@cocotb.test()
 async def slew_term(dut):
-    """In lock, a run of equal decisions as long as the limit adds the digital term until it
-    ends, and a second long run within the rest gets none."""
+    """In lock, a run as long as a DCO walk gives gets no digital term, a run of 64 gets it
+    until it ends, and so does a later one after the rest."""
     await start_clock(dut)
     harness = Harness(dut, "slew_term")
     await preset_start(harness)
     locked = 3 + 4 * 64
-    run = 40
-    bits = [k % 2 for k in range(locked)] + [0] + [1] * run + [0] * (control.RUN_REST // 2) + [1] * 80
+    limit = control.RUN_LIMIT_LOCKED
+    short, long, gap = limit - 24, limit + 6, control.RUN_REST // 2
+    bits = ([k % 2 for k in range(locked)] + [0] + [1] * short + [0] + [1] * long + [0] * gap
+            + [1] * (limit + 16))
     edges = directed_edges(len(bits) + 2, lambda k: 5000, 0, 5)
     await directed(harness, edges, bits)
     history = harness.history
     boosted = [step.cycle for step in history if step.state.boosting]
     lock_at = next((step.cycle for step in history if step.outputs.lock), None)
     harness.check(lock_at is not None and lock_at < locked, f"lock at cycle {lock_at}")
-    # a directed bit reaches the logic two cycles after its index; the term holds from the
-    # run's 32nd decision to its last, then rests, then holds again
-    first = locked + 3
-    expected = list(range(first + control.RUN_LIMIT - 1, first + run))
+    harness.check(all(step.outputs.lock for step in history if step.cycle >= locked), "lock dropped")
+    # a directed bit reaches the logic two cycles after its index
+    first = locked + 3 + short + 1
+    expected = list(range(first + limit - 1, first + long))
     harness.check(boosted[:len(expected)] == expected,
                   f"term at cycles {boosted[:1]} to {boosted[len(expected) - 1:len(expected)]}, "
                   f"expected {expected[0]} to {expected[-1]}")
     later = boosted[len(expected):]
-    harness.check(bool(later) and later[0] > first + run + control.RUN_REST, f"term again at {later[:1]}")
+    again = first + long + gap + limit - 1
+    harness.check(later[:1] == [again], f"term again at {later[:1]}, expected {again}")
     record(harness, term_cycles=len(boosted))
 
 
