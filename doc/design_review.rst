@@ -381,7 +381,13 @@ the pending list of the sign-off (``signoff/pending``).
      - A model run of 0.5 M cycles in lock at each corner with the walk at
        its budget, counting the term's firings and giving the jitter with the
        term on and off.
-     - open
+     - covered (the term starts at the 64th equal decision in lock; with
+       the walk at 3 ps rms a cycle over 0.5 M cycles in lock at N = 14 it
+       fired 0, 0.18 and 0 times a millisecond at tt, ss and ff, against
+       68.2, 169.3 and 45.2 at 32, and the jitter read 8.66, 10.01 and 7.92 ps
+       with the term against 8.66, 9.98 and 7.92 without it; ``make
+       model-stress`` on revision f693afe, on the block tables of the CI run
+       of revision 50d14ff)
    * - 34
      - The term acts only in lock, and the lock windows need a ``bb`` sum
        within 16, which a 53 to 225 kHz supply tone prevents. A part powered
@@ -393,7 +399,13 @@ the pending list of the sign-off (``signoff/pending``).
        within 4. Every case then locked within 3,712 cycles with no slip.
      - Logic and model cases from reset with a 20 mVpp tone at 53, 100 and
        225 kHz and pushing 0.2.
-     - open
+     - covered (tones of 53.3, 100 and 225 kHz from reset, pushing ±0.2,
+       N = 15, five seeds, 500 us: no slip in 90 runs, and lock held off in
+       88, because the tone swings the error by up to 1.9 ns, past the
+       0.35 ns of a settled loop; the two locks, at ss and 100 kHz, came
+       at 29.56 us with the error within 260 ps over their windows. Lock
+       is withheld under such a tone by design, and the loop tracks it
+       without slips; ``make model-stress`` on revision f693afe)
    * - 35
      - The lock budget of 1,772 cycles has 148 cycles of margin, and one
        window with a ``bb`` sum beyond 16 costs 128 to 192. In 1,000 seeds
@@ -482,7 +494,14 @@ the pending list of the sign-off (``signoff/pending``).
        it was not kept.
      - Model runs from reset with tones of 250 to 550 kHz, counting false
        locks.
-     - open
+     - covered (a lock window is not clean when the slew term was on in
+       more than 4 of its cycles or a run reached 64 in it; tones of 250 to
+       550 kHz in 50 kHz steps, pushing ±0.2, six seeds, gave 0 false locks
+       in 84 runs at each corner, against 53, 59 and 56 before, with no
+       slip, and the forced lock paths locked 160 of 160 with the longest at
+       35.06, 34.69 and 35.02 us; ``make model-stress`` on revision f693afe,
+       on the block tables of the CI run of revision 50d14ff; ``logic`` case
+       ``window_term``)
    * - 41
      - The text did not say whether a run that reaches 32 within the rest
        gets the term once the rest ends. The two readings gave 0.84 and 5.7

@@ -102,7 +102,9 @@ crossings of the specification's ranges, and `make signoff` runs every
 testbench at every corner as CI does (`.ci/run`, which also prints its wall and
 CPU time).
 `make supply-tones` runs the supply testbench with its 1 MHz tone as well, at
-every corner and outside CI.
+every corner and outside CI. `make model-stress` runs the long model runs of
+the slew term and the lock windows (a DCO walk in lock and supply tones from
+reset) at every corner, also outside CI.
 
 ## Repository
 
