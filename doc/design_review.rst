@@ -17,7 +17,13 @@ transistor tables, and marked where a figure is arithmetic only. Findings 40
 to 42 come from a third such reading, after the lock windows were widened to
 ±24, the slew term was let act from the handover and the repeats of the last
 gear were removed, by a reader with the same inputs and a cycle model of its
-own.
+own. Findings 43 to 47 come from a fourth such reading, after the slew term
+was set to start at the 64th equal decision in lock and the lock windows were
+made unclean by a long term or a run of 64. Its reader had the specification
+and the changed control logic reference only, and built its own cycle model
+from them, without band search or neighbour visits, with a detector noise of
+0.5 ps and, for the walk cases, a proportional step of 0.75e-4 to 1.0e-4 of
+f, which gave the reference's own run lengths.
 
 The status column says what covers the finding in the current build. "Pending"
 means the part that carries the test is not built yet, and the case stands on
@@ -525,4 +531,65 @@ the pending list of the sign-off (``signoff/pending``).
        the saved home accumulator.
      - The model's forced paths with a true step of 185 codes and a visit
        given up on a slip.
+     - open
+   * - 43
+     - Supply tones of 650 to 900 kHz (20 mVpp, pushing 0.2, from reset,
+       walk 3 ps rms) force runs of only 24 to 34 decisions, so the term
+       never starts and no run reaches 64, and three windows pass: at
+       700 kHz and a step of 1.5e-4, 20 of 20 seeds locked, 12 of them with
+       the error above 0.35 ns (worst 452 ps); over 650 to 900 kHz and steps
+       of 0.75e-4 to 2.6e-4 the worst was 405 to 485 ps (reader's model,
+       seeds 1 to 20, 6,000 cycles). Tones of 250 to 600 kHz no longer lock.
+     - medium
+     - Extend the long model runs of tones up to 1.5 MHz and state the band
+       in the control logic reference, or judge the error's amplitude in a
+       lock window.
+     - ``make model-stress`` with tones to 1.5 MHz, counting false locks.
+     - open
+   * - 44
+     - The DCO walk alone can hold lock off past the budget, with the old
+       rules as with the new: at a step of 1.0e-4, 3 of 400 seeds asserted
+       lock more than 404 cycles after the handover (seed 274 after 512, with
+       70 ps of peak error and window sums of −30 and +34); at 0.85e-4, 11
+       of 400, the longest 896 cycles, about 42.9 us on a typical path
+       (reader's model, walk 3 ps rms).
+     - medium
+     - Scale the window's sum limit with the walk, or accept three clean
+       windows out of four.
+     - Model lock paths with the walk at its budget and the smallest
+       proportional step of the gain table.
+     - open
+   * - 45
+     - With the term at 64 in lock, a 31.5 mV supply step (3.5e-3 of f)
+       after lock slipped and dropped lock in 7 of 10 runs (seeds 1 to 5,
+       both signs, step 1.5e-4), where a term at 32 held every run with a
+       peak of 9.3 to 10.0 ns; below the slip every step peaked 0.4 to
+       0.8 ns higher, 2.70 against 1.90 ns at 18 mV (reader's model). The
+       specification has no supply-step row.
+     - low to medium
+     - State the step tolerance in the reference, or start the in-lock term
+       early when the accumulator has moved during the run.
+     - Model supply steps after lock from 10 to 40 mV, counting slips.
+     - open
+   * - 46
+     - A 20 mVpp tone of 20 to 50 kHz after lock peaked at 1.19 ns against
+       0.67 ns with the term at 32, with no slip (reader's model, step
+       1.5e-4), within the reference's own figure of up to 1.9 ns.
+     - low
+     - Record the figure; the early start of finding 45 would recover most
+       of it.
+     - The ``model`` testbench's supply runs after lock.
+     - open
+   * - 47
+     - The in-lock threshold of 64 leaves little margin over the walk it was
+       raised for: at a step of 0.75e-4 the longest runs were 65 to 68; the
+       term fired 4, 10 and 21 times a millisecond at walks of 3.0, 3.3 and
+       3.6 ps rms, with 10.3, 12.7 and 15.4 ps rms against 9.9, 11.7 and
+       13.7 ps with no term (reader's model).
+     - low
+     - Set the in-lock threshold from the run lengths at the smallest
+       proportional step with a margin (about 80), or use the early start of
+       finding 45.
+     - ``make model-stress`` with walks of 3.0 to 3.6 ps rms at every
+       corner, counting firings.
      - open
