@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import decks  # noqa: E402
 import loop  # noqa: E402
+from model.bbpd import Detector  # noqa: E402
 from model.dco import Dco  # noqa: E402
 
 TARGET = 672e6
@@ -148,3 +149,54 @@ def test_starting_edge_refuses_a_short_or_garbled_run():
     skipped = np.array([div[0], div[0] + 2 * loop.PERIOD, div[0] + 3 * loop.PERIOD])
     with pytest.raises(RuntimeError):
         loop.starting_edge(skipped, 40e-9)
+
+
+STATE = dict(coarse=17, units=5, dac=64, ratio=14, fine=77.95, accumulator=319296, ki_unit=20, lsb=2.5e-4,
+             dfp=1.75e-4)
+
+
+def test_run_state_reads_back_as_written(tmp_path):
+    edges = 49.7e-9 + loop.PERIOD * np.arange(29)
+    loop.write_state(tmp_path, dict(STATE, table={(77, 0): 1.0}), edges, 1.89, "ff")
+    preset, found, vdd = loop.read_state(tmp_path)
+    assert preset == pytest.approx(STATE, rel=1e-12)
+    assert isinstance(preset["accumulator"], int) and isinstance(preset["fine"], float)
+    assert found == pytest.approx(edges, rel=1e-15, abs=0)
+    assert vdd == 1.89
+
+
+def test_run_state_refuses_a_missing_or_garbled_file(tmp_path):
+    edges = 49.7e-9 + loop.PERIOD * np.arange(3)
+    with pytest.raises(ValueError):
+        loop.read_state(tmp_path)
+    loop.write_state(tmp_path, STATE, edges, 1.89, "ff")
+    path = tmp_path / loop.STATE_FILE
+    text = path.read_text()
+    path.write_text(text.replace("accumulator = 319296", "accumulator = 319296.5"))
+    with pytest.raises(ValueError):
+        loop.read_state(tmp_path)
+    path.write_text(text.replace("coarse = 17\n", ""))
+    with pytest.raises(ValueError):
+        loop.read_state(tmp_path)
+    path.write_text(text.replace("reference_edges_s = [", "reference_edges_s = [1.0, "))
+    with pytest.raises(ValueError):
+        loop.read_state(tmp_path)
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(ValueError):
+        loop.read_state(tmp_path)
+
+
+def test_detector_reads_back_and_refuses_a_garbled_file(tmp_path):
+    loop.write_detector(tmp_path, Detector(-2.7e-12 + 5.45e-12, 10.9e-12), "ff")
+    detector = loop.read_detector(tmp_path)
+    assert detector.offset == pytest.approx(2.75e-12, rel=1e-6)
+    assert detector.width == pytest.approx(10.9e-12, rel=1e-6)
+    path = tmp_path / loop.DETECTOR_FILE
+    for text in ("offset_s,width_s\n", "offset_s,width_s\n1e-12\n", "width_s,offset_s\n1e-12,2e-12\n",
+                 "offset_s,width_s\n1e-12,-2e-12\n", "offset_s,width_s\n1e-12,abc\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            loop.read_detector(tmp_path)
+    path.unlink()
+    with pytest.raises(ValueError):
+        loop.read_detector(tmp_path)
