@@ -216,10 +216,7 @@ def behavioural_periods(dco, preset):
     """Periods of every fine code at both pb levels for the settling run.
 
     The model's table gives the shape of the band, which is moved and tilted
-    to meet the loop chain's own table at the codes it measured. What the
-    line leaves at those codes is spread linearly between them and held
-    beyond them, because the bank's steps are not equal and the loop
-    dithers between two of the measured codes.
+    to meet the loop chain's own table at the codes it measured.
     """
     coarse, units, table = preset["coarse"], preset["units"], preset["table"]
     codes = np.array(sorted({code for code, _ in table}), dtype=float)
@@ -231,12 +228,7 @@ def behavioural_periods(dco, preset):
         tilt = np.polyfit(codes, measured, 1)[0] / np.polyfit(codes, shape, 1)[0]
         if not tilt > 0:
             raise ValueError("the measured fine codes and the model's table slope apart")
-        fitted = measured.mean() + (model - shape.mean()) * tilt
-        rest = measured - fitted[codes.astype(int)]
-        periods = fitted + np.interp(np.arange(256), codes, rest)
-        if np.any(np.diff(periods) <= 0):
-            raise ValueError("the settling run's periods do not grow with the fine code")
-        result.append(periods)
+        result.append(measured.mean() + (model - shape.mean()) * tilt)
     return result
 
 

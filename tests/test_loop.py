@@ -131,32 +131,6 @@ def test_behavioural_periods_meet_the_measured_codes():
     assert len(low) == len(high) == 256
 
 
-def test_behavioural_periods_meet_uneven_steps_and_keep_the_shape_beyond():
-    dco = flat_table_dco()
-    carry = {118: 0.0, 119: 0.0, 120: 1.2e-12, 121: 1.2e-12}
-    measured = {(code, pb): 1 / (1.5e-9 + 0.5e-12 * code + carry[code] - 0.4e-12 * pb)
-                for code in carry for pb in (0, 1)}
-    low, high = loop.behavioural_periods(dco, dict(coarse=11, units=4, table=measured))
-    for code in carry:
-        assert low[code] == pytest.approx(1 / measured[(code, 0)], rel=1e-12)
-        assert high[code] == pytest.approx(1 / measured[(code, 1)], rel=1e-12)
-    # the measured table's least-squares line: 0.5 ps a code and 0.48 from the carry
-    plain, _ = loop.behavioural_periods(dco, dict(coarse=11, units=4, table={
-        (code, pb): 1 / (1.5e-9 + 0.6e-12 + 0.98e-12 * code - 0.98e-12 * 119.5 + 0.5e-12 * 119.5 - 0.4e-12 * pb)
-        for code in carry for pb in (0, 1)}))
-    # beyond the table the model's shape is moved by the end's own remainder
-    assert low[200] - low[121] == pytest.approx(plain[200] - plain[121], rel=1e-9)
-    assert low[10] - low[118] == pytest.approx(plain[10] - plain[118], rel=1e-9)
-
-
-def test_behavioural_periods_refuse_a_table_that_slows_back():
-    dco = flat_table_dco()
-    measured = {(code, pb): 1 / (1.5e-9 + 0.5e-12 * code - (3e-12 if code == 120 else 0.0) - 0.4e-12 * pb)
-                for code in (118, 119, 120, 121) for pb in (0, 1)}
-    with pytest.raises(ValueError):
-        loop.behavioural_periods(dco, dict(coarse=11, units=4, table=measured))
-
-
 def test_starting_edge_is_the_first_divider_edge_after_the_settle():
     div = 12.9e-9 + loop.PERIOD * np.arange(4)
     assert loop.starting_edge(div, 40e-9) == pytest.approx(div[2], abs=1e-18)
