@@ -36,14 +36,8 @@ SKIP = 2
 SIZING = {"tt": (1271e6, 374.8e6), "ss": (1027.6e6, 295.4e6), "ff": (1644.2e6, 508.9e6)}
 
 FAST_CODES = [(0, 0), (1, 0), (2, 0), (4, 0), (0, 255)]
-SLOW_CODES = [(8, 0), (16, 0), (16, 255), (31, 0), (31, 255)]
+SLOW_CODES = [(8, 0), (16, 0), (16, 128), (16, 255), (31, 0), (31, 255)]
 BAND_CYCLES = 2
-# The fine bank's carries into bit 4 and above step by up to ten times the
-# step within their 16 codes at ff, and by less than it at ss, so the shape is
-# taken every 16 codes. Three codes put the step at the loop's code up to a
-# third off.
-SHAPE_BAND = 16
-SHAPE_CODES = list(range(0, 256, 16)) + [255]
 
 # pb and fine-code windows in the lock band, the first also the frequency at the
 # corner's own temperature
@@ -150,7 +144,7 @@ def ring_edges(path):
     return measure.crossings(wave["time"], wave["v(a_p)"] - wave["v(a_n)"], 0.0, "rise")
 
 
-def window_run(header, netlist, folder, name, windows, step, dac=TABLE_DAC, after=(), divider=True):
+def window_run(header, netlist, folder, name, windows, step, dac=TABLE_DAC, after=()):
     """One transient through the windows; returns the ring's rising edges, bounds and mean vrail.
 
     AFTER holds control lines run once the transient is written.
@@ -158,7 +152,7 @@ def window_run(header, netlist, folder, name, windows, step, dac=TABLE_DAC, afte
     vdd = decks.corner_vdd()
     bounds, changes, stop = schedule(windows)
     sources = decks.stepped_sources([(window.codes(dac), None) for window in windows], changes, vdd)
-    lines = chain_lines(f"model block run ({name})", header, netlist, sources, divider)
+    lines = chain_lines(f"model block run ({name})", header, netlist, sources)
     body = ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt v(a_p) v(a_n) v(vrail)", *after]
     spice.run("\n".join(lines) + "\n" + spice.control("\n".join(body)) + "\n.end\n", name, folder)
@@ -181,30 +175,31 @@ def window_hz(edges, bounds, windows):
 
 
 def band_runs(header, netlist, folder, sizing):
-    """Fine-0 and fine-255 frequencies of the coarse bits, band SHAPE_BAND's fine shape by fine code, and vrail."""
-    def run(name, codes, divider=True):
+    """Fine-0 and fine-255 frequencies of the coarse bits, and band 16's fine shape."""
+    def run(item):
+        name, codes = item
         windows = [Window(coarse, fine, 1, BAND_CYCLES, expected_hz(coarse, fine, sizing)) for coarse, fine in codes]
         step = 1 / (STEPS_PER_CYCLE * 1.1 * max(window.hz for window in windows))
-        edges, bounds, _, rail = window_run(header, netlist, folder, name, windows, step, divider=divider)
+        edges, bounds, _, rail = window_run(header, netlist, folder, name, windows, step)
         return dict(zip(codes, window_hz(edges, bounds, windows))), rail
 
-    fast, _ = run("bands_fast", FAST_CODES)
-    slow, rail = run("bands_slow", SLOW_CODES)
-    # a shape is a ratio of periods, which the divider's load on outbuf does not move
-    shape, _ = run("fine_shape", [(SHAPE_BAND, code) for code in SHAPE_CODES], divider=False)
-    return {**fast, **slow}, {fine: hz for (_, fine), hz in shape.items()}, rail
+    fast, _ = run(("bands_fast", FAST_CODES))
+    slow, rail = run(("bands_slow", SLOW_CODES))
+    found = {**fast, **slow}
+    return found, rail
 
 
-def lock_band(found, shape, target=RATIO * REFERENCE_HZ):
+def lock_band(found, target=RATIO * REFERENCE_HZ):
     """Band whose fine-128 frequency, by the table's interpolation, lies nearest the target."""
-    draft = Dco(draft_table(found, shape, rail=1.0, unit=1e-13))
+    draft = Dco(draft_table(found, rail=1.0, unit=1e-13))
     return min(range(32), key=lambda code: abs(draft.frequency(code, 128) - target))
 
 
-def draft_table(found, shape, rail, unit, temperature=27.0, temperatures=TEMPERATURES, gains=(1.0, 1.0, 1.0),
+def draft_table(found, rail, unit, temperature=27.0, temperatures=TEMPERATURES, gains=(1.0, 1.0, 1.0),
                 kicks=None):
     fast = {coarse: hz for (coarse, fine), hz in found.items() if fine == 0}
     slow = {coarse: hz for (coarse, fine), hz in found.items() if fine == 255}
+    shape = {fine: hz for (coarse, fine), hz in found.items() if coarse == 16}
     zero_kicks = dict.fromkeys(["pb_rise", "pb_fall", "fine_lsb_up", "fine_lsb_down", "fine_all_up",
                                 "fine_all_down"], 0.0)
     return tables.table(
@@ -366,9 +361,9 @@ def table_blocks(header, netlist, folder, heated=True):
     Without HEATED the table keeps the corner's temperature alone.
     """
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    found, shape, rail = band_runs(header, netlist, folder, corner_sizing())
-    band = lock_band(found, shape)
-    hz = Dco(draft_table(found, shape, rail, 1e-13)).frequency(band, 128)
+    found, rail = band_runs(header, netlist, folder, corner_sizing())
+    band = lock_band(found)
+    hz = Dco(draft_table(found, rail, 1e-13)).frequency(band, 128)
 
     units = control.read_gain_table()[band]
     unit, kicks, rail, unloaded, gains = step_run(header, netlist, folder, band, hz, temperature, units,
@@ -376,7 +371,7 @@ def table_blocks(header, netlist, folder, heated=True):
     rise, fall = detector_run(header, netlist, folder)
 
     vdd = decks.corner_vdd()
-    content = draft_table(found, shape, rail, unit, temperature, TEMPERATURES, gains, kicks)
+    content = draft_table(found, rail, unit, temperature, TEMPERATURES, gains, kicks)
     content["rail_levels"] = {"0": vdd - rail + 0.025, "1": vdd - rail, "3": vdd - rail - 0.025}
     content["unit_period_s"] = [float(unloaded)]
     return dict(dco=Dco(content), band=band, hz=hz, units=units, unit=unit, kicks=kicks,

@@ -67,37 +67,3 @@ def test_forced_target_lies_counts_above_the_nearest_band():
     assert bench.forced_target(dco, 14, 0) == (band, pytest.approx(dco.frequency(band, 128)))
     # a higher N needs a faster band, which has less capacitance and a lower code
     assert bench.forced_target(dco, 15, 1)[0] < band < bench.forced_target(dco, 12, 1)[0]
-
-
-def staircase_period(fine, within=0.35e-12, carry=2.5e-12):
-    """A fine bank whose carries into bit 4 step by far more than the codes between them."""
-    return 1.45e-9 + within * (fine % 16) + (within * 15 + carry) * (fine // 16)
-
-
-def shape_tables(codes, **bank):
-    found = {(coarse, fine): 1 / (1.45e-9 * (1 + 0.1 * coarse) + (staircase_period(fine, **bank) - 1.45e-9))
-             for coarse in (0, 1, 2, 4, 8, 16, 31) for fine in (0, 255)}
-    shape = {fine: 1 / staircase_period(fine, **bank) for fine in codes}
-    return found, shape
-
-
-@pytest.mark.parametrize("carry", [2.5e-12, 0.1e-12])
-def test_shape_every_16_codes_gives_the_step_of_its_segment(carry):
-    found, shape = shape_tables(bench.SHAPE_CODES, carry=carry)
-    dco = bench.Dco(bench.draft_table(found, shape, rail=1.7, unit=5e-14))
-    for low in (64, 78, 86, 180):
-        segment = 16 * (low // 16)
-        mean = (staircase_period(segment + 16, carry=carry) - staircase_period(segment, carry=carry)) / 16
-        step = dco.period(bench.SHAPE_BAND, low + 1) - dco.period(bench.SHAPE_BAND, low)
-        assert step == pytest.approx(mean, rel=1e-6)
-    # three codes would have taken the mean of half the range
-    found, shape = shape_tables((0, 128, 255), carry=carry)
-    coarse = bench.Dco(bench.draft_table(found, shape, rail=1.7, unit=5e-14))
-    half = (staircase_period(128, carry=carry) - staircase_period(0, carry=carry)) / 128
-    assert coarse.period(16, 79) - coarse.period(16, 78) == pytest.approx(half, rel=1e-6)
-
-
-def test_shape_needs_both_ends():
-    found, shape = shape_tables([code for code in bench.SHAPE_CODES if code != 255])
-    with pytest.raises(ValueError):
-        bench.draft_table(found, shape, rail=1.7, unit=5e-14)
