@@ -23,7 +23,8 @@ made unclean by a long term or a run of 64. Its reader had the specification
 and the changed control logic reference only, and built its own cycle model
 from them, without band search or neighbour visits, with a detector noise of
 0.5 ps and, for the walk cases, a proportional step of 0.75e-4 to 1.0e-4 of
-f, which gave the reference's own run lengths.
+f, which gave the reference's own run lengths. Finding 48 comes from the
+comparison of the model with the transistor loop at ff.
 
 The status column says what covers the finding in the current build. "Pending"
 means the part that carries the test is not built yet, and the case stands on
@@ -592,4 +593,22 @@ the pending list of the sign-off (``signoff/pending``).
        finding 45.
      - ``make model-stress`` with walks of 3.0 to 3.6 ps rms at every
        corner, counting firings.
+     - open
+   * - 48
+     - The fine bank steps unevenly: at ff the carries into bit 4 and above
+       step 785 to 2,803 ppm against 120 to 400 ppm between them (scratch
+       run of band 16 at every 16th code and the code before it), and the
+       model's table, which takes the fine shape from codes 0, 128 and 255,
+       put the step at the loop's code a third high (341 against 251 ppm),
+       which sets ``model_freq_step`` at 23.60 % at ff. At ss two-cycle
+       windows read possible down steps at 159 to 160 and 191 to 192, not
+       confirmed in longer windows. The ss settling run turned from a hold
+       of 25.9 ps to a miss with a different preset table.
+     - high
+     - Measure the fine bank at every code in a few bands (the sweep of all
+       256 fine codes) and size the bridge and its parasitics for a DNL
+       within the plan's bound, then take the model's fine shape from
+       enough codes to hold the carries.
+     - The sweep of all fine codes as a make target, its DNL recorded; the
+       ``loop`` testbench's frequency step at ff.
      - open
