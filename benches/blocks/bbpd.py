@@ -12,6 +12,8 @@ DIV_EDGE = 60e-12
 START = 5e-9
 BB_LOAD = "10f"
 REF_LOAD = "10f"
+OFFSET_STEPS = 4
+OFFSET_RUNS = 7
 
 
 def deck(includes, leads, folder_name, shift=0.0):
@@ -119,9 +121,12 @@ def main():
     margin = np.nanmin([row[4] for row in rows])
 
     # offset by bisection, each run brackets the flip with eight skews
+    # near its offset the sampler keeps the decision of the reset before a
+    # lead, so a narrowed bracket can hold no flip; it then widens threefold
     low, high = -100e-12, 100e-12
     points = []
-    for step in range(4):
+    narrowed = 0
+    for step in range(OFFSET_RUNS):
         grid = np.linspace(low, high, 8)
         centre = (low + high) / 2
         sequence = []
@@ -133,12 +138,21 @@ def main():
         ones = [row[0] for row in rows if row[1]]
         zeros = [row[0] for row in rows if not row[1]]
         if not ones or not zeros:
-            raise spice.SpiceError(f"no decision flip between {low:.3g} and {high:.3g} s")
+            if narrowed == 0:
+                raise spice.SpiceError(f"no decision flip between {low:.3g} and {high:.3g} s")
+            span = high - low
+            low, high = centre - 1.5 * span, centre + 1.5 * span
+            continue
         low, high = max(zeros), min(ones)
         if low > high:
             low, high = high, low
         margin_step = (high - low) / 7
         low, high = low - margin_step, high + margin_step
+        narrowed += 1
+        if narrowed == OFFSET_STEPS:
+            break
+    if narrowed < OFFSET_STEPS:
+        raise spice.SpiceError(f"the flip was bracketed in {narrowed} of {OFFSET_RUNS} runs")
     offset = (low + high) / 2
 
     # metastable width from the sampler delay against skew
