@@ -24,7 +24,8 @@ and the changed control logic reference only, and built its own cycle model
 from them, without band search or neighbour visits, with a detector noise of
 0.5 ps and, for the walk cases, a proportional step of 0.75e-4 to 1.0e-4 of
 f, which gave the reference's own run lengths. Finding 48 comes from the
-comparison of the model with the transistor loop at ff.
+comparison of the model with the transistor loop at ff, and finding 49 from
+the comparison of the trim's windows with settled runs.
 
 The status column says what covers the finding in the current build. "Pending"
 means the part that carries the test is not built yet, and the case stands on
@@ -611,4 +612,20 @@ the pending list of the sign-off (``signoff/pending``).
        enough codes to hold the carries.
      - The sweep of all fine codes as a make target, its DNL recorded; the
        ``loop`` testbench's frequency step at ff.
+     - open
+   * - 49
+     - The trim testbenches read each code's difference from short windows
+       after a rail step inside one transient, where the logic counts
+       4,096-cycle windows. Against runs held 260 ns a level, the old windows
+       missed by 32 to 317 kHz (ss, N = 14, code 64: −27.4 against
+       289.6 kHz), where a code's difference moves by 150 to 450 kHz, so the
+       testbench's trim code can differ from the logic's by a code or more.
+       The settled runs lacked the sign-off tool's ngspice set-up; the one
+       code settled under it missed by 32 kHz (design notes, Held start and
+       measured time step).
+     - medium
+     - Run each rail level of a code apart from a held start on a step from
+       the measured frequency, at a CPU time no higher than today's.
+     - Settled references under the sign-off set-up for the codes of every
+       corner, against the testbench's windows.
      - open
