@@ -34,9 +34,12 @@ means more capacitance.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of revision 50d14ff
-(8 cores), which ran every testbench at every corner and the planted faults,
-and printed a wall time of 55 min 13 s and a CPU time of 208.6 minutes. "Schematic"
+The figures below come from `.ci/run` on a fresh clone of revision 4bb62eb
+(8 cores), which ran every testbench at every corner and the planted faults
+(all three caught), and printed a wall time of 75 min 1 s and a CPU time of
+279.8 minutes, over the budget of 40 minutes and 200 minutes (see the design
+notes, Testbench CPU time: the same decks ran about 1.4 times slower than in
+the run of revision 50d14ff, which printed 55 min 13 s and 208.6 minutes). "Schematic"
 figures are transistor-level ngspice runs of the schematics with estimated
 wire loads. "Model" figures come from the phase-domain model, whose tables
 the same testbench measures on transistors at the corner, and its jitter is
@@ -51,7 +54,7 @@ extracted from a layout yet.
 | band overlap, 5 mismatch samples | ≥ 25 % | 38.64 (worst) | | | schematic | met |
 | pushing after trim, worst of N = 12 to 15 | ≤ 0.2 | 0.160 | 0.135 | 0.133 | schematic | met |
 | supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 8.70 | 7.65 | 6.15 | schematic | met |
-| integrated jitter, 10 kHz to 20 MHz | ≤ 15 ps | 5.40 | 6.75 | 4.70 | model, estimate | met |
+| integrated jitter, 10 kHz to 20 MHz | ≤ 15 ps | 5.40 | 6.67 | 4.70 | model, estimate | met |
 | lock time from reset release | ≤ 40 µs | 28.10 | 30.90 | 33.04 | model | met |
 | reference spur | ≤ −35 dBc | −77.7 | −83.4 | −80.7 | model | met |
 | loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.50 | 3.11 | 4.08 | model | met |
@@ -60,12 +63,12 @@ extracted from a layout yet.
 | start error of the closed loop | ≥ 100 ps | 146.83 | 141.74 | 158.75 | settling run | met |
 | model against transistors, phase step | ≤ 20 % | 5.81 | 5.22 | 9.19 | transistors and model | met |
 | model against transistors, frequency step | ≤ 20 % | 8.30 | 6.93 | 23.60 | transistors and model | pending |
-| logic testbench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 38, 0 | | | RTL | met |
+| logic testbench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 40, 0 | | | RTL | met |
 | power, monitor and flow rows | | | | | | pending |
 
 The model testbench also forces the longest lock path (the target at a
 band's mid-code frequency and one search count above it, 20 seeds at each N),
-which locked within 35.06, 33.69 and 35.02 µs at tt, ss and ff. The closed
+which locked within 35.06, 34.69 and 35.02 µs at tt, ss and ff. The closed
 loop runs in the two runs that the specification allows where a whole
 transistor run would pass 30 minutes a corner. The settling run has the
 reference buffer and detector on transistors, the control logic in
@@ -75,11 +78,22 @@ transistor deck then start in lock and check the divider count and the sign
 of each correction (both right at every corner), and a phase step and a
 frequency step follow on transistors and on the model from the same state.
 The frequency step misses 20 % at ff, where the transistors' divider edge ran
-ahead of the model's by 18 ps over the twelve cycles. The whole 120-cycle
+ahead of the model's by 18 ps over the twelve cycles, because the model's fine
+shape, taken from three codes, puts its step at the loop's code a third high
+where the fine bank's carries step far more than the codes between them
+(design review, finding 48). The whole 120-cycle
 transistor loop runs outside CI (`make loop-full`); `doc/lock_transient.png`
 is that run on the core with one proportional capacitor. The pending list,
 `signoff/pending`, gives the reason for every row not met yet, and
 `doc/design_review.rst` the review findings and their status.
+
+The block testbenches also ran once at the four crossings that the
+specification's ranges allow beyond the sign-off corners (`make crossings`,
+recorded in the design notes). There the trim's null lies beyond the DAC's
+range at slow and cold and with device and passive corners crossed, so
+pushing after trim reads 0.96 and 0.54 where it was measured, and with slow
+devices and fast passives the overlap of coarse bands 15 and 16 falls to
+12 %. These misses stand on the pending list until the ring is re-derived.
 
 ## Running it
 
