@@ -238,8 +238,8 @@ def test_trim_write_restarts_only_for_the_programmed_ratio():
     assert logic.state.mode == SEARCH and logic.state.search_count == 0 and outputs.dac == 50
 
 
-def locked_at_mid():
-    logic = Control(units=UNIFORM)
+def locked_at_mid(slew_term=True):
+    logic = Control(units=UNIFORM, slew_term=slew_term)
     preset(logic)
     count = 1
     for k in range(1, 300):
@@ -279,13 +279,7 @@ def test_in_lock_a_run_as_long_as_a_walk_gives_gets_no_term():
 
 
 def test_comparison_twin_without_the_term_adds_none():
-    logic = Control(units=UNIFORM, slew_term=False)
-    preset(logic)
-    count = 1
-    for k in range(1, 300):
-        logic.cycle(k % 2, count)
-        count += 1
-    assert logic.outputs().lock
+    logic, count = locked_at_mid(slew_term=False)
     offsets, _ = fine_offsets(logic, count, [0] + [1] * 40 + [0])
     assert all(0 <= offset <= 1 for offset in offsets)
     assert not logic.state.boosting

@@ -46,6 +46,30 @@ module reset_tb;
     int seed = 11;
     int ports;
 
+    // both clock edges sampled, eight cycles
+    task automatic held_in_reset();
+        repeat (8) begin
+            @(negedge clk_ref);
+            sample();
+            @(posedge clk_ref);
+            #1;
+            sample();
+        end
+    endtask
+
+    // random bb, every register read in turn
+    task automatic running();
+        for (int cycle = 0; cycle < CYCLES; cycle++) begin
+            @(negedge clk_ref);
+            sample();
+            bb = $unsigned($random(seed)) % 2;
+            addr = cycle % 16;
+            @(posedge clk_ref);
+            #1;
+            sample();
+        end
+    endtask
+
     // divider edges at random times while the ring runs
     initial begin
         @(posedge rst_n);
@@ -65,13 +89,7 @@ module reset_tb;
         #1;
 
         // in reset, with every input unknown or moving
-        repeat (8) begin
-            @(negedge clk_ref);
-            sample();
-            @(posedge clk_ref);
-            #1;
-            sample();
-        end
+        held_in_reset();
 
         // released, with known inputs and every register read in turn
         @(negedge clk_ref);
@@ -81,15 +99,7 @@ module reset_tb;
         addr = 4'h0;
         por_n = 1'b1;
         rst_n = 1'b1;
-        for (int cycle = 0; cycle < CYCLES; cycle++) begin
-            @(negedge clk_ref);
-            sample();
-            bb = $unsigned($random(seed)) % 2;
-            addr = cycle % 16;
-            @(posedge clk_ref);
-            #1;
-            sample();
-        end
+        running();
 
         // rst_n alone, with the bus and bb unknown, then a trim written under it
         @(negedge clk_ref);
@@ -99,13 +109,7 @@ module reset_tb;
         addr = 4'bx;
         wdata = 16'bx;
         #1;
-        repeat (8) begin
-            @(negedge clk_ref);
-            sample();
-            @(posedge clk_ref);
-            #1;
-            sample();
-        end
+        held_in_reset();
         @(negedge clk_ref);
         we = 1'b1;
         addr = 4'h4;
@@ -117,15 +121,7 @@ module reset_tb;
         wdata = 16'h0;
         bb = 1'b0;
         rst_n = 1'b1;
-        for (int cycle = 0; cycle < CYCLES; cycle++) begin
-            @(negedge clk_ref);
-            sample();
-            bb = $unsigned($random(seed)) % 2;
-            addr = cycle % 16;
-            @(posedge clk_ref);
-            #1;
-            sample();
-        end
+        running();
 
         ports = 0;
         foreach (unknown[index]) begin
