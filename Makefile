@@ -90,7 +90,7 @@ signoff: $(VENV)/installed
 # testbenches at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSED := build/signoff/crossings.sim.dco/spec/dco
-crossings:
+crossings: $(VENV)/installed
 	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \

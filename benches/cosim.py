@@ -6,13 +6,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "dlf_top.sv", ROOT / "rtl" / "dlf.sv"]
-IVLNG = Path("/usr/local/lib/ngspice/ivlng.so")
 
 FINE_BITS = 8
 
 
 class CosimError(RuntimeError):
     pass
+
+
+def icarus_library():
+    """ngspice's ivlng.so, in the lib/ngspice folder of the prefix that ngspice runs from."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CosimError("ngspice is not on PATH")
+    library = Path(ngspice).resolve().parent.parent / "lib" / "ngspice" / "ivlng.so"
+    if not library.exists():
+        raise CosimError(f"ngspice's Icarus library {library} is missing")
+    return library
 
 
 def nodes(prefix):
@@ -24,8 +34,7 @@ def compile_logic(folder, preset, ki, kp, hold):
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         raise CosimError("iverilog is not on PATH")
-    if not IVLNG.exists():
-        raise CosimError(f"ngspice's Icarus library {IVLNG} is missing")
+    icarus_library()
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

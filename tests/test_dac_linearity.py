@@ -45,21 +45,45 @@ def test_a_falling_output_or_garbled_input_fails():
         linearity(np.ones((4, 4)))
 
 
-def test_parse_finds_results_between_warnings():
-    from dac import CODES, parse
+def results(skip=(), extra=()):
+    from dac import CODES
     lines = []
     for code in range(CODES):
+        if code in skip:
+            continue
         lines.append(f"code {code} {0.1 + 0.006 * code:.6f} -7.09014E-05")
-        lines.append(f"Warning: Eta0 = -0.0286 is negative.loaded {code} {0.1 + 0.006 * code + 0.001:.6f}")
-    table = parse("\n".join(lines))
+        lines.append(f"loaded {code} {0.1 + 0.006 * code + 0.001:.6f}")
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def test_parse_reads_every_code():
+    from dac import parse
+    table = parse(results())
     assert table[5]["volts"] == pytest.approx(0.13)
     assert table[5]["current"] == pytest.approx(7.09014e-05)
     assert table[5]["loaded"] == pytest.approx(0.131)
+    assert table[127]["volts"] > table[0]["volts"]
 
 
 def test_parse_refuses_a_missing_code():
-    from dac import CODES, parse
+    from dac import parse
     import spice
-    lines = [f"code {code} 0.2 -1e-5\nloaded {code} 0.21" for code in range(CODES) if code != 40]
     with pytest.raises(spice.SpiceError):
-        parse("\n".join(lines))
+        parse(results(skip=(40,)))
+
+
+def test_parse_refuses_a_garbled_or_repeated_line():
+    from dac import parse
+    import spice
+    with pytest.raises(spice.SpiceError):
+        parse(results(extra=("loaNote: Starting dynamic gmin stepping",)))
+    with pytest.raises(spice.SpiceError):
+        parse(results(extra=("code 7 0.2 -1e-5",)))
+
+
+def test_the_deck_sends_every_result_to_the_results_file():
+    from dac import CODES, RESULTS, deck
+    text = deck(".include cells.spice", 1.75, "dac")
+    echoes = [line for line in text.splitlines() if line.startswith("echo code") or line.startswith("echo loaded")]
+    assert len(echoes) == 2 * CODES
+    assert all(line.endswith(f">> {RESULTS}") for line in echoes)

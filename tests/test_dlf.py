@@ -228,3 +228,23 @@ def test_check_log_rejects_unloaded_logic():
 def test_build_rejects_out_of_range(tmp_path, arguments):
     with pytest.raises(ValueError):
         cosim.build(tmp_path, **arguments)
+
+
+def test_icarus_library_follows_the_ngspice_on_path(tmp_path, monkeypatch):
+    prefix = tmp_path / "prefix"
+    (prefix / "bin").mkdir(parents=True)
+    (prefix / "lib" / "ngspice").mkdir(parents=True)
+    program = prefix / "bin" / "ngspice"
+    program.write_text("#!/bin/sh\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", str(prefix / "bin"))
+    with pytest.raises(cosim.CosimError, match="ivlng.so"):
+        cosim.icarus_library()
+    (prefix / "lib" / "ngspice" / "ivlng.so").write_bytes(b"")
+    assert cosim.icarus_library() == (prefix / "lib" / "ngspice" / "ivlng.so").resolve()
+
+
+def test_icarus_library_needs_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(cosim.CosimError, match="ngspice is not on PATH"):
+        cosim.icarus_library()

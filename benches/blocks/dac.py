@@ -12,7 +12,8 @@ CODES = 128
 RAIL_DROP = 0.05
 TEST_CURRENT = 1e-7
 NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"\b(code|loaded) (\d+) ((?:{NUMBER}) {NUMBER}|{NUMBER})(?!\S)")
+RESULT = re.compile(rf"^(code|loaded) (\d+) ((?:{NUMBER}) {NUMBER}|{NUMBER})$")
+RESULTS = "dac_results.txt"
 
 
 def linearity(volts):
@@ -28,6 +29,11 @@ def linearity(volts):
 
 
 def deck(includes, rail, name):
+    """Every code at the operating point, unloaded and with TEST_CURRENT drawn from vg.
+
+    The results go to their own file, because ngspice writes its gmin-stepping
+    notes into the log in the middle of an echo line.
+    """
     lines = [
         "trim dac testbench",
         includes,
@@ -39,20 +45,21 @@ def deck(includes, rail, name):
     body = []
     for code in range(CODES):
         body += [f"alter vd{bit} = {rail if code >> bit & 1 else 0}" for bit in range(7)]
-        body += ["alter itest dc = 0", "op", f"echo code {code} $&v(vg) $&i(vrail)",
-                 f"alter itest dc = {TEST_CURRENT}", "op", f"echo loaded {code} $&v(vg)"]
+        body += ["alter itest dc = 0", "op", f"echo code {code} $&v(vg) $&i(vrail) >> {RESULTS}",
+                 f"alter itest dc = {TEST_CURRENT}", "op", f"echo loaded {code} $&v(vg) >> {RESULTS}"]
     return "\n".join(lines + [spice.control("\n".join(body)), ".end", ""])
 
 
-def parse(log):
-    """Output, rail current and loaded output of every code from the echo lines.
-
-    ngspice writes its warnings to the same log, sometimes inside an echo
-    line, so the fields are searched for rather than read by position.
-    """
+def parse(text):
+    """Output, rail current and loaded output of every code, one result a line."""
     table = {}
-    for match in RESULT.finditer(log):
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            raise spice.SpiceError(f"unreadable result line {line!r}")
         kind, code, values = match.group(1), int(match.group(2)), match.group(3).split()
+        if ("volts" if kind == "code" else "loaded") in table.get(code, {}):
+            raise spice.SpiceError(f"code {code} has two {kind} results")
         if kind == "code":
             table.setdefault(code, {}).update(volts=float(values[0]), current=-float(values[1]))
         else:
@@ -73,22 +80,29 @@ def main():
         raise spice.SpiceError(f"{args.header} sets no vdd")
     rail = supply - RAIL_DROP
 
-    rows = parse(spice.run(deck(args.includes, rail, "dac"), "dac", args.out))
+    results = args.out / RESULTS
+    results.unlink(missing_ok=True)
+    spice.run(deck(args.includes, rail, "dac"), "dac", args.out)
+    rows = parse(results.read_text())
     volts = np.array([row["volts"] for row in rows])
     impedance = np.array([(row["loaded"] - row["volts"]) / TEST_CURRENT for row in rows])
-    lsb, dnl, rising = linearity(volts)
-    report({
-        "dac.low_share": volts[0] / rail,
-        "dac.high_share": volts[-1] / rail,
-        "dac.lsb_mv": lsb * 1e3,
-        "dac.dnl_min": dnl.min(),
-        "dac.dnl_max": dnl.max(),
-        "dac.monotonic": float(rising),
-        "dac.source_kohm_max": impedance.max() / 1e3,
-        "dac.source_worst_code": float(impedance.argmax()),
-        "dac.power_uw": max(row["current"] for row in rows) * rail * 1e6,
-    })
+    figures = {
+        "low_share": volts[0] / rail,
+        "high_share": volts[-1] / rail,
+        "monotonic": float(np.all(np.diff(volts) > 0)),
+        "source_kohm_max": impedance.max() / 1e3,
+        "source_worst_code": float(impedance.argmax()),
+        "power_uw": max(row["current"] for row in rows) * rail * 1e6,
+    }
 
+    # a ladder that falls from code 0 to code 127 has no lsb to measure its steps by
+    if volts[-1] > volts[0]:
+        lsb, dnl, _ = linearity(volts)
+        figures.update({"lsb_mv": lsb * 1e3, "dnl_min": dnl.min(), "dnl_max": dnl.max()})
+    else:
+        print(f"note: the output falls from {volts[0]:.4f} V at code 0 to {volts[-1]:.4f} V at code "
+              f"{CODES - 1}, so no lsb or dnl is printed")
+    report(figures)
 
 if __name__ == "__main__":
     try:
