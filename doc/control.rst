@@ -288,13 +288,54 @@ Preset start
 The preset-start command loads the band, the units and the DAC code from
 ``PRESET_CODES`` and the accumulator from ``PRESET_FINE``, and enters tracking
 with lock detection running and the nominal step. The DAC keeps the preset
-code until the next restart. The transistor loop testbench starts this way,
-through ``benches/logic/cuave_ctrl_cosim.sv``, a d_cosim wrapper whose ports
-and parameters are described in the module. The wrapper writes the registers
-in the first five cycles after reset and drives the preset codes itself until
-the preset has taken effect, so the analog blocks never see the start-up
-codes. ``benches/logic/icarus.py`` compiles it with the parameters and gives
-the line that it prints when ngspice loads it.
+code until the next restart. ``benches/logic/cuave_ctrl_cosim.sv`` is a
+d_cosim wrapper that starts the logic this way, with its ports and parameters
+described in the module. It writes the registers in the first five cycles
+after reset and drives the preset codes itself until the preset has taken
+effect, so the analog blocks never see the start-up codes.
+``benches/logic/icarus.py`` compiles it with the parameters and gives the line
+that it prints when ngspice loads it.
+
+The loop decks start through ``benches/logic/cuave_ctrl_start.sv`` instead.
+It writes the same registers and the command on a local clock before the
+first reference edge, so the loop tracks from that edge, and holds the ring
+until the preset stands. It drives ``por_n`` with its ``rst_n``. The decks
+hold the band, units, DAC code, rail level and N with sources, and the
+wrapper reports any move of the logic away from them, which fails the run.
+
+Gain table
+----------
+
+``rtl/gain_table.sv`` gives the number of proportional units for each coarse
+band. ``model/gain_rule.py`` writes it from the unit-step records in
+``model/data/prop_steps_tt.csv``, ``prop_steps_ss.csv`` and
+``prop_steps_ff.csv``, which ``benches/blocks/prop.py`` measured at N = 12 to
+15 on revision edf6449 (the ff records on a tree with edits outside the
+circuit). The rule interpolates the inverse step of one leg linearly in the
+band code for each corner, because the coarse code is linear in the ring's
+capacitance, and gives every band the count whose worst step over the corners
+that use it lies nearest the target of 150 ppm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bands
+     - Units
+   * - 0 to 7
+     - 2
+   * - 8 to 13
+     - 3
+   * - 14 to 16
+     - 4
+   * - 17 to 23
+     - 5
+   * - 24 to 31
+     - 6
+
+At the measured points this table gives steps of 134.3 to 180.6 ppm, a spread
+of 1.35. Tables for 125 and 185 ppm spread 1.52 and 1.60, because tt at N = 15
+and ss at N = 12 share bands 9 and 10 with legs of 49 and 58 ppm, and no single
+count serves both.
 
 Registers
 ---------
@@ -682,8 +723,9 @@ the design now differs, this reference and the testbenches hold.
      - Lock time (above); ``model``
    * - Slew term
      - none
-     - a digital term of 4 fine LSB while a run of 32 equal decisions goes
-       on, then a rest of 64 cycles
+     - a digital term of 4 fine LSB while a run of equal decisions goes on,
+       from its 32nd decision before lock and its 64th in lock, then a rest
+       of 64 cycles
      - ``logic`` case ``slew_term``
    * - Loop testbench
      - the corner's whole transistor deck, with presets from its own short

@@ -99,6 +99,10 @@ lock band, and the model divides the measured step and the ``pb`` kicks by
 that count. The kicks of a fine code step are interpolated by the binary
 weight of the bits it toggles.
 
+The ``loop`` testbench builds the same table from the same runs, less the
+steps run's other two temperatures, because the loop runs at the corner's
+temperature alone. Its table has a temperature gain of one.
+
 Noise
 -----
 
@@ -144,7 +148,7 @@ Figures
        N = 12 to 15.
    * - ``lock_us``
      - Time from reset release to the lock after which lock holds and
-       |e| stays within 0.35 ns to the end of the run, with the trim code
+       the error stays within ±0.35 ns to the end of the run, with the trim code
        loaded from its register, worst of N = 12 to 15. A run that has not
        locked by 4,400 cycles, where the analysis of the other figures
        starts, gives its own length.
@@ -288,6 +292,47 @@ keeps its decision inside a width of 8 to 14 ps, while the DCO's walk is well
 below its share. The divider's, buffers' and DAC's own noise is not in the
 model. These runs were scratch runs of ``model/loop.py`` with 32,768 cycles
 after 4,400, one seed at each N.
+
+Comparison with the transistor loop
+-----------------------------------
+
+The ``loop`` testbench checks the model against the whole transistor deck,
+started in lock for ten cycles, then given a reference phase step of 40 ps
+and, six cycles later, a frequency step that lowers the reference by
+1,200 ppm for twelve cycles. Each model run starts one cycle before its step. The twin
+replays the transistor run's ``bb`` up to that cycle, which gives its
+accumulator and modulator bit for bit, and the plant's phase is set to the
+transistors' error there. The model's table is scaled so that the preset meets
+672 MHz in it, because a loop in lock has absorbed its table's error.
+
+Errors are taken about each loop's own lock point. The model's lock point is
+its mean error over the last 256 of 512 cycles in lock from the preset, and
+the transistors' is the mean of their ten cycles before the steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Taken as
+   * - ``phase_step_err_pct``
+     - RMS difference of the two error trajectories over the six cycles after
+       the phase step, in percent of the step.
+   * - ``freq_step_err_pct``
+     - RMS difference over the twelve cycles after the frequency step, in
+       percent of the largest move of the transistors' divider edge against
+       the reference grid of before the step.
+
+The frequency step is scaled by the divider's own move because that move is
+the loop's response, which the model has to predict, while the imposed ramp of
+25 ps a cycle is the same in both loops and would flatter any model. The step
+exceeds half the proportional step at every corner, so ``bb`` stays at one
+level and the move shows the proportional step and the integral path's ramp.
+
+The testbench writes the preset and the transistor run's reference edges to
+``loop_state.toml`` beside the waveform, the DCO table and the detector.
+``benches/loop_rerun.py`` prints the comparison again from such a run folder
+without ngspice, optionally with another DCO table.
 
 Long runs
 ---------
