@@ -1,7 +1,11 @@
 """Netlist pieces that the testbenches share: the DCO chain and its code sources."""
 
+import functools
 import numbers
+import os
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 # rail_switch levels, as its step[1:0] code: thermometer, each bit adds a header segment
 RAIL_STEP = {"low": 0b00, "middle": 0b01, "high": 0b11}
@@ -33,6 +37,65 @@ class Codes:
             raise ValueError(f"proportional units {self.prop} outside 0 to 7")
 
 
+# The codes leave flops of the logic, whose Q stage is this inverter's pair
+# (nfet 0.65 um, hvt pfet 1 um); it lies between buf_1 and buf_2, the port
+# buffers a flow would put in the flops' place.
+DRIVER = "sky130_fd_sc_hd__inv_1"
+KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+# A code that never switches in a run sees DRIVER's output resistance instead
+# of the cell, from the slope of its output voltage between -1 and +1 uA of
+# load in a dc sweep at tt, 1.8 V and 27 C (4.17 and 1.41 kohm).
+HIGH_OHMS = "4.2k"
+LOW_OHMS = "1.4k"
+
+
+@functools.lru_cache(maxsize=None)
+def kit_cell(name=DRIVER):
+    """The subcircuit NAME, cut from the kit's standard-cell SPICE file."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    path = Path(root) / KIT_CELLS
+    if not path.exists():
+        raise RuntimeError(f"no standard-cell SPICE file at {path}")
+    found = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\b", path.read_text(), re.M | re.S)
+    if not found:
+        raise RuntimeError(f"{path} holds no subcircuit {name}")
+    return found.group(0)
+
+
+def driver(node, supply="vdd"):
+    """DRIVER on SUPPLY with its output on NODE and its input on NODE_b."""
+    return f"xdrive_{node} {node}_b 0 0 {supply} {supply} {node} {DRIVER}"
+
+
+def driven(node, source, supply="vdd"):
+    """NODE driven by DRIVER, whose input SOURCE (a source value) gives the inverted level."""
+    return [f"v{node} {node}_b 0 {source}", driver(node, supply)]
+
+
+def tied(node, level, supply="vdd"):
+    """NODE held at a static logic LEVEL through DRIVER's output resistance."""
+    if level:
+        return f"r{node} {node} {supply} {HIGH_OHMS}"
+    return f"r{node} {node} 0 {LOW_OHMS}"
+
+
+# The operating point starts from the state that a low en holds. Without it,
+# Newton once settled where the body of a res_xhigh_po in fine_bank held some
+# 300 V, beyond which the kit's voltage coefficient makes it negative, with
+# a_p at -0.23 V, and the ring never started.
+HELD_RING = ".nodeset v(a_p)=0 v(a_n)={vdd} v(b_p)={vdd} v(b_n)=0"
+
+
+def enable(release=True):
+    """en from its driver, released at 0.5 ns or, without RELEASE, high throughout."""
+    if release:
+        return driven("en", "pwl(0 {vdd} 0.5n {vdd} 0.6n 0)") + [HELD_RING]
+    return driven("en", "dc 0")
+
+
 def bits(value, width):
     """MSB first, as the subcircuit ports list them."""
     return [(value >> index) & 1 for index in reversed(range(width))]
@@ -40,11 +103,7 @@ def bits(value, width):
 
 def bit_sources(prefix, value, width):
     """Static logic levels on nodes PREFIX<width-1> .. PREFIX0."""
-    lines = []
-    for index, level in zip(reversed(range(width)), bits(value, width)):
-        high = "{vdd}" if level else "0"
-        lines.append(f"v{prefix}{index} {prefix}{index} 0 dc {high}")
-    return lines
+    return [tied(f"{prefix}{index}", level) for index, level in zip(reversed(range(width)), bits(value, width))]
 
 
 def bus(prefix, width):
@@ -84,7 +143,7 @@ def static_codes(codes):
     lines += bit_sources("s", codes.step, 2)
     lines += bit_sources("p", codes.ratio - 8, 3)
     lines += bit_sources("pe", codes.prop, 3)
-    lines.append(f"vpb pb 0 dc {'{vdd}' if codes.pb else '0'}")
+    lines.append(tied("pb", codes.pb))
     return lines
 
 
@@ -128,20 +187,24 @@ def supply_ends(supply, nominal):
 
 
 def stepped_sources(runs, changes, nominal, edge=100e-12, windows=None):
-    """Sources that hold each run's codes and supply from its change time on.
+    """Drivers that hold each run's codes, and the supply, from its change time on.
 
-    WINDOWS, one (begin, end) time pair a run, is needed only where a run ramps
-    its supply, and places the ramp.
+    A code that changes is driven by DRIVER from an inverted PWL with EDGE
+    long edges, and one that holds is tied. WINDOWS, one (begin, end) time pair
+    a run, is needed only where a run ramps its supply, and places the ramp.
     """
     levels = [code_levels(codes) for codes, _ in runs]
     ends = [supply_ends(supply, nominal) for _, supply in runs]
     lines = []
     for node in levels[0]:
-        points = [(0, levels[0][node] * nominal)]
+        if all(level[node] == levels[0][node] for level in levels):
+            lines.append(tied(node, levels[0][node]))
+            continue
+        points = [(0, (1 - levels[0][node]) * nominal)]
         for when, before, after in zip(changes, levels, levels[1:]):
             if before[node] != after[node]:
-                points += [(when, before[node] * nominal), (when + edge, after[node] * nominal)]
-        lines.append(f"v{node} {node} 0 {pwl(points)}")
+                points += [(when, (1 - before[node]) * nominal), (when + edge, (1 - after[node]) * nominal)]
+        lines += driven(node, pwl(points))
 
     points = [(0.0, ends[0][0])]
     for index, (begin, end) in enumerate(ends):
@@ -283,8 +346,9 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
         raise ValueError(f"node {node!r} is neither one node nor a pair")
     if "clk" in timed and not buffer:
         raise ValueError("clk is timed but the chain has no buffer")
-    lines = [f"* dco frequency runs ({name})", include_lines(header, netlist, ["analog/mmd.sp"] if buffer else [])]
-    lines += ["ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    lines = [f"* dco frequency runs ({name})", include_lines(header, netlist, ["analog/mmd.sp"] if buffer else []),
+             kit_cell()]
+    lines += enable()
     lines += stepped_sources(runs, times.changes, nominal, windows=spans)
     lines += dco_chain(buffer=buffer)
     vectors = [f"v({item})" for item in dict.fromkeys(timed + list(probes))]

@@ -89,14 +89,18 @@ def logic_models(target, outputs):
         f'.model logic_sim d_cosim simulation="ivlng" sim_args=["{image}"] delay={LOGIC_DELAY:.3g}',
         f".model code_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={CODE_EDGE:.3g}"
         f" t_fall={CODE_EDGE:.3g} input_load=1f",
+        f".model code_dac_b dac_bridge out_low={{vdd}} out_high=0 out_undef={{vdd/2}} t_rise={CODE_EDGE:.3g}"
+        f" t_fall={CODE_EDGE:.3g} input_load=1f",
     ]
 
 
 def transistor_logic(target, fine):
     """The start wrapper around the logic, driving en and the fine code of the chain.
 
-    Until the wrapper releases the ring, the fine bank sees the preset code
-    FINE from sources, so that the operating point already holds it.
+    Each of these outputs reaches its node through the logic's own driver
+    cell, whose input the bridge drives inverted. Until the wrapper releases
+    the ring, the fine bank sees the preset code FINE, so that the operating
+    point already holds it.
     """
     if not isinstance(fine, numbers.Integral) or not 0 <= fine <= 255:
         raise ValueError(f"fine code {fine!r} is not a code of the bank")
@@ -104,7 +108,9 @@ def transistor_logic(target, fine):
     lines = [
         "alogic_in [div bb ref_buf] [logic_in_div logic_in_bb logic_in_ref] logic_adc",
         f"alogic [logic_in_div logic_in_bb logic_in_ref] [{outputs}] logic_sim",
-        "alogic_en [logic_en] [en] code_dac",
+        "alogic_en [logic_en] [en_b] code_dac_b",
+        decks.driver("en"),
+        decks.HELD_RING,
     ]
     # The bridges hold every bit low at the operating point and reach the
     # preset some 0.4 ns later. After that step the fine bank took about
@@ -112,8 +118,9 @@ def transistor_logic(target, fine):
     # lock, so each bit is handed over once en rises.
     levels = dict(zip([f"f{bit}" for bit in range(7, -1, -1)], decks.bits(fine, 8)))
     for node, level in levels.items():
-        lines += [f"alogic_{node} [logic_{node}] [logic_out_{node}] code_dac",
-                  f"bhand_{node} {node} 0 v = v(en) > {{vdd/2}} ? v(logic_out_{node}) : {'{vdd}' if level else '0'}"]
+        lines += [f"alogic_{node} [logic_{node}] [logic_out_{node}] code_dac_b",
+                  f"bhand_{node} {node}_b 0 v = v(en) > {{vdd/2}} ? v(logic_out_{node}) : {'0' if level else '{vdd}'}",
+                  decks.driver(node)]
     return lines + logic_models(target, outputs)
 
 
@@ -123,10 +130,9 @@ def held_fine(preset):
 
 
 def held_codes(preset):
-    """Static sources for the codes that the logic holds in tracking, equal to its preset."""
-    codes = decks.Codes(coarse=preset["coarse"], dac=preset["dac"], ratio=preset["ratio"])
-    return [line for line in decks.static_codes(codes) if not line.startswith(("vf", "vpb", "vpe"))] \
-        + decks.bit_sources("pe", preset["units"], 3)
+    """Ties for the codes that the logic holds in tracking, equal to its preset."""
+    codes = decks.Codes(coarse=preset["coarse"], dac=preset["dac"], ratio=preset["ratio"], prop=preset["units"])
+    return [line for line in decks.static_codes(codes) if not line.startswith(("rf", "rpb"))]
 
 
 def reference_pwl(edges, stop, node="ref_src"):
@@ -160,7 +166,7 @@ def transistor_deck(header, netlist, preset, target, reference):
     """The whole loop on transistors, the logic in d_cosim."""
     vdd = decks.corner_vdd()
     lines = ["* cuave closed loop on transistors", include_lines(header, netlist, ["analog/mmd.sp"]),
-             f"vsup vdd 0 dc {vdd}"]
+             decks.kit_cell(), f"vsup vdd 0 dc {vdd}"]
     lines += held_codes(preset)
     lines += decks.dco_chain(pb="bb")
     lines += reference_lines(reference)

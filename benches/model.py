@@ -127,9 +127,10 @@ def schedule(windows, start=START):
     return bounds, changes, clock
 
 
-def chain_lines(title, header, netlist, sources, divider=True):
-    lines = [f"* {title}", spice.include_lines(header, netlist, ["analog/mmd.sp"] if divider else [])]
-    lines += ["ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+def chain_lines(title, header, netlist, sources, divider=True, release=True):
+    lines = [f"* {title}", spice.include_lines(header, netlist, ["analog/mmd.sp"] if divider else []),
+             decks.kit_cell()]
+    lines += decks.enable(release)
     lines += sources
     chain = decks.dco_chain()
     if not divider:
@@ -288,8 +289,8 @@ def noise_run(header, netlist, folder, band, bias):
     holds = []
     for node, level in zip(NOISE_NODES, bias[0]):
         holds += [f"vhold_{node} {node} 0 dc {level:.5f} ac 1", f"hsense_{node} sense_{node} 0 vhold_{node} 1"]
-    lines = chain_lines("model block run (device noise)", header, netlist, sources + holds, divider=False)
-    lines = [line if not line.startswith("ven ") else "ven en 0 dc {vdd}" for line in lines]
+    lines = chain_lines("model block run (device noise)", header, netlist, sources + holds, divider=False,
+                        release=False)
     # KLU breaks .noise, so the sparse solver is chosen
     body = ["option sparse", "set wr_singlescale", "set numdgt=10"]
     for index, levels in enumerate(bias):

@@ -73,9 +73,8 @@ def main():
 
     points, windows, stop = schedule(vdd, tones)
     step = trim.step_for(band.hz)
-    lines = ["* cuave supply tone", include_lines(header, netlist, ["analog/mmd.sp"])]
-    lines += [f"vtone tone 0 {decks.pwl(points)}", f"rsource tone vdd {SOURCE_OHMS}",
-              "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    lines = ["* cuave supply tone", include_lines(header, netlist, ["analog/mmd.sp"]), decks.kit_cell()]
+    lines += [f"vtone tone 0 {decks.pwl(points)}", f"rsource tone vdd {SOURCE_OHMS}", *decks.enable()]
     lines += decks.static_codes(codes) + decks.dco_chain()
     body = transient("supply", ["v(clk)", "v(a_p)", "v(a_n)", "v(vrail)", "v(vdd)"], step, stop)
     run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", "supply", folder)

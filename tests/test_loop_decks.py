@@ -67,13 +67,24 @@ def test_check_log_needs_the_banner_and_no_wrapper_error():
 
 
 def handed_levels(lines):
-    """Level of each fine bit before en rises, and the node that drives it after."""
+    """Level of each fine bit before en rises, behind its inverting driver, and the node that drives it after."""
     found = {}
     for line in lines:
-        match = re.match(r"bhand_(f\d) (f\d) 0 v = v\(en\) > \{vdd/2\} \? v\((\w+)\) : (\S+)$", line)
+        match = re.match(r"bhand_(f\d) (f\d)_b 0 v = v\(en\) > \{vdd/2\} \? v\((\w+)\) : (\S+)$", line)
         if match:
             assert match[1] == match[2]
-            found[match[1]] = (match[4], match[3])
+            found[match[1]] = ({"0": "{vdd}", "{vdd}": "0"}[match[4]], match[3])
+    return found
+
+
+def drivers(lines):
+    """Input and output node of every driver cell."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("xdrive_"):
+            assert fields[-1] == "sky130_fd_sc_hd__inv_1" and fields[2:6] == ["0", "0", "vdd", "vdd"]
+            found[fields[6]] = fields[1]
     return found
 
 
@@ -81,7 +92,11 @@ def test_transistor_logic_drives_only_en_and_the_fine_code():
     lines = loop_decks.transistor_logic(Path("/tmp/x.vvp"), 180)
     bridges = {re.match(r"alogic_(\w+) ", line)[1]: re.findall(r"\[([^\]]*)\]", line)[1]
                for line in lines if re.match(r"alogic_\w+ \[logic_", line)}
-    assert bridges == {"en": "en", **{f"f{bit}": f"logic_out_f{bit}" for bit in range(8)}}
+    assert bridges == {"en": "en_b", **{f"f{bit}": f"logic_out_f{bit}" for bit in range(8)}}
+    assert drivers(lines) == {node: f"{node}_b" for node in ["en"] + [f"f{bit}" for bit in range(7, -1, -1)]}
+    models = {line.split()[1]: line for line in lines if line.startswith(".model code_dac")}
+    assert "out_low={vdd} out_high=0" in models["code_dac_b"]
+    assert all(line.endswith(" code_dac_b") for line in lines if re.match(r"alogic_\w+ \[logic_", line))
     cosim = next(line for line in lines if line.startswith("alogic "))
     outputs = re.findall(r"\[([^\]]*)\]", cosim)[1].split()
     assert len(outputs) == 30 and outputs[0] == "logic_lock" and outputs[-1] == "logic_en"
@@ -120,13 +135,32 @@ def test_held_fine_is_the_accumulator_integer_part():
 
 def test_held_codes_match_the_preset():
     lines = loop_decks.held_codes(dict(coarse=11, dac=64, ratio=14, units=4))
-    levels = {line.split()[0][1:]: line.split()[-1] != "0" for line in lines}
+    assert all(re.match(r"r(\w+) \1 (vdd 4\.2k|0 1\.4k)$", line) for line in lines)
+    levels = {line.split()[1]: line.split()[2] == "vdd" for line in lines}
     coarse = sum(levels[f"c{bit}"] << bit for bit in range(5))
     dac = sum(levels[f"d{bit}"] << bit for bit in range(7))
     units = sum(levels[f"pe{bit}"] << bit for bit in range(3))
     ratio = sum(levels[f"p{bit}"] << bit for bit in range(3))
     assert (coarse, dac, units, ratio + 8) == (11, 64, 4, 14)
     assert not any(name.startswith("f") or name == "pb" for name in levels)
+
+
+def test_transistor_deck_reaches_the_chain_through_drivers_and_ties_alone(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    preset = dict(coarse=11, dac=64, ratio=14, units=4, accumulator=0x77580)
+    reference = loop_decks.reference_pwl([30e-9], 60e-9)
+    lines = "\n".join(loop_decks.transistor_deck("h.spice", "n.spice", preset, Path("/tmp/x.vvp"), reference)).splitlines()
+    inputs = {f"c{bit}" for bit in range(5)} | {f"f{bit}" for bit in range(8)} | {f"d{bit}" for bit in range(7)} \
+        | {"s1", "s0", "p2", "p1", "p0", "pe2", "pe1", "pe0", "en"}
+    for line in lines:
+        if line[:1] in "vba":
+            fields = line.replace("[", " ").replace("]", " ").split()
+            assert not set(fields[1:-1] if line[0] == "a" else fields[1:3]) & inputs, line
+    driven = drivers(lines)
+    tied = {line.split()[1] for line in lines if re.match(r"r\w+ \w+ (vdd|0) ", line)}
+    assert set(driven) == {"en"} | {f"f{bit}" for bit in range(8)}
+    assert tied | set(driven) == inputs
+    assert lines.count(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y") == 1
 
 
 def icarus(tmp_path, top, sources, parameters):

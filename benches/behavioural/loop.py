@@ -13,6 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import cosim  # noqa: E402
+import decks  # noqa: E402
 import loop_measure  # noqa: E402
 import measure  # noqa: E402
 from spice import control, read_wrdata, run  # noqa: E402
@@ -47,9 +48,7 @@ def detector(args, delay):
 
 def divider(args):
     if args.transistor_divider:
-        high = lambda bit: "{vdd}" if (args.ratio - 8) >> bit & 1 else "0"  # noqa: E731
-        return ["xout vdd 0 ring clk outbuf", "cclk clk 0 100f",
-                f"vp2 p2 0 dc {high(2)}", f"vp1 p1 0 dc {high(1)}", f"vp0 p0 0 dc {high(0)}",
+        return ["xout vdd 0 ring clk outbuf", "cclk clk 0 100f", *decks.bit_sources("p", args.ratio - 8, 3),
                 "xmmd vdd 0 clk p2 p1 p0 div mmd"]
     return [f"bdiv div 0 v = {{vdd}}/2*(1 + tanh(8*sin(6.283185307*v(theta)/{args.ratio})))"]
 

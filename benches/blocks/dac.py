@@ -6,6 +6,7 @@ import re
 import numpy as np
 
 from common import arguments, report, spice
+import decks  # noqa: E402
 
 CODES = 128
 # the rail sits about this far under vdd in the middle level of rail_switch
@@ -27,18 +28,21 @@ def linearity(volts):
     return lsb, steps / lsb - 1, bool(np.all(steps > 0))
 
 
-def deck(includes, rail, name):
+def deck(includes, supply, rail, name):
     lines = [
         "trim dac testbench",
         includes,
+        decks.kit_cell(),
+        f"vsup vdd 0 dc {supply}",
         f"vrail vrail 0 dc {rail}",
         "xdac vrail 0 d6 d5 d4 d3 d2 d1 d0 vg trim_dac",
         "itest 0 vg dc 0",
     ]
-    lines += [f"vd{bit} d{bit} 0 dc 0" for bit in range(7)]
+    for bit in range(7):
+        lines += decks.driven(f"d{bit}", f"dc {supply}")
     body = []
     for code in range(CODES):
-        body += [f"alter vd{bit} = {rail if code >> bit & 1 else 0}" for bit in range(7)]
+        body += [f"alter vd{bit} = {0 if code >> bit & 1 else supply}" for bit in range(7)]
         body += ["alter itest dc = 0", "op", f"echo code {code} $&v(vg) $&i(vrail)",
                  f"alter itest dc = {TEST_CURRENT}", "op", f"echo loaded {code} $&v(vg)"]
     return "\n".join(lines + [spice.control("\n".join(body)), ".end", ""])
@@ -73,7 +77,7 @@ def main():
         raise spice.SpiceError(f"{args.header} sets no vdd")
     rail = supply - RAIL_DROP
 
-    rows = parse(spice.run(deck(args.includes, rail, "dac"), "dac", args.out))
+    rows = parse(spice.run(deck(args.includes, supply, rail, "dac"), "dac", args.out))
     volts = np.array([row["volts"] for row in rows])
     impedance = np.array([(row["loaded"] - row["volts"]) / TEST_CURRENT for row in rows])
     lsb, dnl, rising = linearity(volts)

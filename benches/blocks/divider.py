@@ -4,6 +4,7 @@
 import numpy as np
 
 from common import arguments, report, spice
+import decks  # noqa: E402
 import measure  # noqa: E402
 
 RATIOS = (12, 13, 14, 15)
@@ -65,7 +66,7 @@ def dividers(clock):
     lines = []
     for index, ratio in enumerate(RATIOS):
         code = ratio - 8
-        lines += [f"vp{index}_{bit} p{index}_{bit} 0 dc {'{vdd}' if code >> bit & 1 else '0'}" for bit in (2, 1, 0)]
+        lines += [decks.tied(f"p{index}_{bit}", code >> bit & 1, "vdivider") for bit in (2, 1, 0)]
         lines.append(f"xdivider{index} vdivider 0 {clock} p{index}_2 p{index}_1 p{index}_0 div{index} mmd")
         lines.append(f"cdiv{index} div{index} 0 {DIV_LOAD}")
     return lines

@@ -192,8 +192,8 @@ def windows(header, netlist, folder, name, runs, cycles, slowest, vdd):
 def transient(header, netlist, folder, name, runs, begins, stop, vdd):
     """The ring's differential output over one transient in which each of RUNS holds
     its codes from its time in BEGINS on."""
-    lines = [f"* proportional unit steps ({name})", spice.include_lines(header, netlist),
-             "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    lines = [f"* proportional unit steps ({name})", spice.include_lines(header, netlist), decks.kit_cell(),
+             *decks.enable()]
     lines += decks.stepped_sources([(codes, None) for codes in runs], list(begins[1:]), vdd)
     lines += decks.dco_chain(buffer=False)
     body = spice.transient(name, ["v(a_p)", "v(a_n)"], STEP, stop)

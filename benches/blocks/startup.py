@@ -48,7 +48,7 @@ def main():
         raise spice.SpiceError(f"{args.header} sets no vdd")
     codes = decks.Codes(coarse=COARSE, fine=128, dac=DAC, ratio=13)
     step = 1 / (STEPS_PER_CYCLE * 760e6)
-    lines = ["dco start testbench", args.includes, f"vsup vdd 0 dc {supply}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    lines = ["dco start testbench", args.includes, decks.kit_cell(), f"vsup vdd 0 dc {supply}", *decks.enable()]
     lines += decks.static_codes(codes) + decks.dco_chain(buffer=False)
     body = f"""
 tran {step:.4e} {STOP:.4e} 0 {step:.4e}
