@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
-from dac import linearity  # noqa: E402
+from dac import deck, linearity  # noqa: E402
 
 
 def test_an_ideal_ramp_has_no_dnl():
@@ -63,3 +63,15 @@ def test_parse_refuses_a_missing_code():
     lines = [f"code {code} 0.2 -1e-5\nloaded {code} 0.21" for code in range(CODES) if code != 40]
     with pytest.raises(spice.SpiceError):
         parse("\n".join(lines))
+
+
+def test_deck_drives_every_code_bit_from_a_cell_on_vdd():
+    lines = deck(".include h.spice", 1.8, 1.75, "dac").splitlines()
+    for bit in range(7):
+        assert f"vd{bit} d{bit}_b 0 dc 1.8" in lines
+        assert f"xdrive_d{bit} d{bit}_b 0 0 vdd vdd d{bit} sky130_fd_sc_hd__inv_1" in lines
+    assert not [line for line in lines if line.startswith("v") and line.split()[1] in {f"d{bit}" for bit in range(7)}]
+    # code 5 (0000101): inputs inverted
+    start = lines.index("echo loaded 4 $&v(vg)")
+    assert lines[start + 1:start + 8] == ["alter vd0 = 0", "alter vd1 = 1.8", "alter vd2 = 0", "alter vd3 = 1.8",
+                                          "alter vd4 = 1.8", "alter vd5 = 1.8", "alter vd6 = 1.8"]

@@ -149,7 +149,8 @@ def test_transistor_deck_reaches_the_chain_through_drivers_and_ties_alone(monkey
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     preset = dict(coarse=11, dac=64, ratio=14, units=4, accumulator=0x77580)
     reference = loop_decks.reference_pwl([30e-9], 60e-9)
-    lines = "\n".join(loop_decks.transistor_deck("h.spice", "n.spice", preset, Path("/tmp/x.vvp"), reference)).splitlines()
+    deck = loop_decks.transistor_deck("h.spice", "n.spice", preset, Path("/tmp/x.vvp"), reference)
+    lines = "\n".join(deck).splitlines()
     inputs = {f"c{bit}" for bit in range(5)} | {f"f{bit}" for bit in range(8)} | {f"d{bit}" for bit in range(7)} \
         | {"s1", "s0", "p2", "p1", "p0", "pe2", "pe1", "pe0", "en"}
     for line in lines:

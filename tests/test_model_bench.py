@@ -67,3 +67,16 @@ def test_forced_target_lies_counts_above_the_nearest_band():
     assert bench.forced_target(dco, 14, 0) == (band, pytest.approx(dco.frequency(band, 128)))
     # a higher N needs a faster band, which has less capacitance and a lower code
     assert bench.forced_target(dco, 15, 1)[0] < band < bench.forced_target(dco, 12, 1)[0]
+
+
+def test_chain_lines_drive_en_and_hold_the_ring_only_where_it_is_released():
+    codes = bench.decks.Codes(coarse=12, fine=200, pb=1, prop=3)
+    sources = bench.decks.stepped_sources([(codes, None)], [], 1.8)
+    released = bench.chain_lines("run", "h.spice", "n.spice", sources)
+    held = bench.chain_lines("noise", "h.spice", "n.spice", sources, divider=False, release=False)
+    assert "xdrive_en en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_1" in released
+    assert "ven en_b 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)" in released and bench.decks.HELD_RING in released
+    assert "ven en_b 0 dc 0" in held and bench.decks.HELD_RING not in held
+    assert not any(line.startswith("xmmd") for line in held)
+    for lines in (released, held):
+        assert not [line for line in lines if line.startswith(("v", "b")) and line.split()[1] in ("en", "pb", "f0")]
