@@ -310,8 +310,9 @@ Gain table
 band. ``model/gain_rule.py`` writes it from the unit-step records in
 ``model/data/prop_steps_tt.csv``, ``prop_steps_ss.csv`` and
 ``prop_steps_ff.csv``, which ``benches/blocks/prop.py`` measured at N = 12 to
-15 on revision edf6449 (the ff records on a tree with edits outside the
-circuit). The rule interpolates the inverse step of one leg linearly in the
+15 (tt and ss on revision edf6449 at trim codes 55 and 71, ff on revision
+407fe44 at trim code 20, the code that the ``dco`` testbench found at ff).
+The rule interpolates the inverse step of one leg linearly in the
 band code for each corner, because the coarse code is linear in the ring's
 capacitance, and gives every band the count whose worst step over the corners
 that use it lies nearest the target of 150 ppm.
@@ -325,15 +326,17 @@ that use it lies nearest the target of 150 ppm.
      - 2
    * - 8 to 13
      - 3
-   * - 14 to 16
+   * - 14 to 17
      - 4
-   * - 17 to 23
+   * - 18 to 23
      - 5
-   * - 24 to 31
+   * - 24 to 30
      - 6
+   * - 31
+     - 7
 
-At the measured points this table gives steps of 134.3 to 180.6 ppm, a spread
-of 1.35. Tables for 125 and 185 ppm spread 1.52 and 1.60, because tt at N = 15
+At the measured points this table gives steps of 132.8 to 180.6 ppm, a spread
+of 1.36. Tables for 125 and 185 ppm spread 1.52 and 1.60, because tt at N = 15
 and ss at N = 12 share bands 9 and 10 with legs of 49 and 58 ppm, and no single
 count serves both.
 
