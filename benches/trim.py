@@ -46,6 +46,14 @@ RAIL_SETTLE = 10e-9
 # to 60 kHz off, where 20 ns after a one-code step it reads about 25 kHz off
 CONFIRM_START = 40e-9
 
+# A confirming window reads the difference to some 60 kHz, about half a code,
+# so a neighbour measured only to see the sign change adds nothing the window
+# can resolve. One code places the null where the survey's slope puts it
+# within REACH codes, and a bracket of opposite signs places it where it is at
+# most BRACKET codes wide.
+REACH = 1.0
+BRACKET = 2
+
 # band search windows, at mid-scale gate bias; the window lengths take the slowest
 # corner's period (about 1.05 ns + 78 ps a coarse code) and the step the fastest
 BAND_CODES = (4, 16, 28)
@@ -236,6 +244,46 @@ def logic_code(differences, codes=CODES):
     return None
 
 
+def nearest_code(null):
+    """The code nearest NULL, the lower one on a tie as the logic keeps it."""
+    return int(math.ceil(null - 0.5))
+
+
+def placed_code(differences, slope, codes=CODES):
+    """The code reported for one band from its confirming differences, or None while they can't place it.
+
+    A neighbouring pair of opposite signs, or both end codes, decide as the
+    logic does. Otherwise the null is interpolated inside the first bracket of
+    opposite signs, if it is at most BRACKET codes wide, or extrapolated by
+    SLOPE (Hz a code) from the smallest difference by at most REACH codes, and
+    the nearest code is kept. A null past an end code is left to the end codes,
+    where the logic's failure rule decides.
+    """
+    found = logic_code(differences, codes)
+    if found is not None:
+        return found
+    if not differences:
+        return None
+    if not math.isfinite(slope) or slope >= 0:
+        raise ValueError(f"slope {slope} Hz a code does not fall")
+    measured = sorted(differences)
+    values = [differences[code] for code in measured]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"differences are not finite: {differences}")
+
+    for (low, d_low), (high, d_high) in zip(zip(measured, values), zip(measured[1:], values[1:])):
+        if np.sign(d_low) != np.sign(d_high):
+            if high - low > BRACKET:
+                return None
+            return nearest_code(low + (high - low) * d_low / (d_low - d_high)), False
+
+    nearest = min(measured, key=lambda code: abs(differences[code]))
+    null = nearest - differences[nearest] / slope
+    if abs(null - nearest) > REACH or not 0 <= null <= codes - 1:
+        return None
+    return nearest_code(null), False
+
+
 def predicted_nulls(surveyed, bands):
     """Null of each band, linear in coarse code between the surveyed bands' nulls."""
     known = sorted((trim.band.coarse, interpolated_null(trim.differences)) for trim in surveyed)
@@ -373,10 +421,10 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     The survey places the null in the CHOSEN bands (by default the first and
     last), which are confirmed first. Each band then runs one code a
     transient, at its own time step, from the code nearest the null of the
-    nearest band already placed and on by the survey's slope, until two
-    neighbouring codes change sign. EXTRA(band, code) gives spans that then
-    run at each band's final code, in a transient of their own. Returns the
-    trims and, for each band, the extra spans' results.
+    nearest band already placed and on by the survey's slope, until its
+    differences place the code (placed_code). EXTRA(band, code) gives spans
+    that then run at each band's final code, in a transient of their own.
+    Returns the trims and, for each band, the extra spans' results.
     """
     trims, surveyed = survey(header, netlist, folder, bands, name=f"{name}_survey", chosen=chosen,
                              codes=survey_codes)
@@ -427,12 +475,13 @@ def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, n
                                 difference_spans(band, [code]), step_for(band.hz), start=CONFIRM_START)
             collect(results, trims)
             null = estimated_null(trim.differences, slope)
-            if logic_code(trim.differences) is not None:
+            if placed_code(trim.differences, slope) is not None:
                 break
-        if logic_code(trim.differences) is None:
+        found = placed_code(trim.differences, slope)
+        if found is None:
             raise RuntimeError(f"trim not settled after {attempt + 1} transients in band {band.coarse} "
                                f"(null near code {null:.1f}): {trim.differences}")
-        trim.code, trim.fail = logic_code(trim.differences)
+        trim.code, trim.fail = found
         placed[band.coarse] = null
 
 

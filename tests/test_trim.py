@@ -141,6 +141,53 @@ def test_logic_code_keeps_the_nearer_code_of_a_changing_pair():
     assert trim.logic_code({12: 0.0, 13: -2.0}) == (12, False)
 
 
+def test_placed_code_decides_a_changing_pair_as_the_logic_does():
+    assert trim.placed_code({40: 3e5, 41: -1e5}, -4e5) == (41, False)
+    assert trim.placed_code({41: -1e5, 40: 0.5e5}, -4e5) == (40, False)
+    assert trim.placed_code({0: 2e5, 127: 5e5}, -1e5) == (0, True)
+
+
+def test_placed_code_from_one_code_within_reach():
+    assert trim.placed_code({50: 90e3}, -150e3) == (51, False)
+    assert trim.placed_code({50: -90e3}, -150e3) == (49, False)
+    assert trim.placed_code({50: 60e3}, -150e3) == (50, False)
+    # a tie keeps the lower code, as the logic does
+    assert trim.placed_code({50: 75e3}, -150e3) == (50, False)
+    # half the slope places the null twice as far
+    assert trim.placed_code({50: 120e3}, -300e3) == (50, False)
+    assert trim.placed_code({50: 120e3}, -150e3) == (51, False)
+    assert trim.placed_code({50: 200e3}, -150e3) is None
+    assert trim.placed_code({50: -200e3}, -150e3) is None
+    assert trim.placed_code({50: 200e3, 49: 340e3}, -150e3) is None
+
+
+def test_placed_code_inside_a_narrow_bracket_either_order():
+    assert trim.placed_code({50: 300e3, 52: -100e3}, -150e3) == (51, False)
+    assert trim.placed_code({52: -100e3, 50: 300e3}, -150e3) == (51, False)
+    assert trim.placed_code({50: 100e3, 52: -300e3}, -150e3) == (50, False)
+    assert trim.placed_code({50: 300e3, 52: -500e3}, -150e3) == (51, False)
+    assert trim.placed_code({50: 100e3, 53: -350e3}, -150e3) is None
+
+
+def test_placed_code_leaves_a_null_past_the_ends_to_the_end_codes():
+    assert trim.placed_code({127: 100e3}, -150e3) is None
+    assert trim.placed_code({126: 200e3}, -150e3) is None
+    assert trim.placed_code({0: -100e3}, -150e3) is None
+    assert trim.placed_code({127: -100e3}, -150e3) == (126, False)
+    assert trim.placed_code({0: 60e3}, -150e3) == (0, False)
+    assert trim.placed_code({126: 2e6, 127: 1.9e6, 0: 9e6}, -150e3) == (127, True)
+
+
+def test_placed_code_refuses_garbled_input():
+    assert trim.placed_code({}, -150e3) is None
+    with pytest.raises(ValueError):
+        trim.placed_code({50: float("nan")}, -150e3)
+    with pytest.raises(ValueError):
+        trim.placed_code({50: 90e3}, 150e3)
+    with pytest.raises(ValueError):
+        trim.placed_code({50: 90e3}, float("nan"))
+
+
 def test_logic_code_fails_when_both_ends_agree():
     assert trim.logic_code({0: 2.0, 1: 1.8, 127: 5.0}) == (0, True)
     assert trim.logic_code({0: -9.0, 127: -2.0, 126: -2.1}) == (127, True)
@@ -316,11 +363,22 @@ def test_search_runs_each_band_alone_one_code_a_transient(monkeypatch, tmp_path)
     assert (tmp_path / "trim_steps.csv").read_text().count("confirm") >= 2 * len(bands)
 
 
+def test_search_confirms_once_where_the_first_code_lies_within_reach(monkeypatch, tmp_path):
+    nulls = {14: 60.2, 12: 60.4, 10: 60.9, 8: 61.3}
+    calls = fake_dco(monkeypatch, lambda coarse: nulls[coarse], slope=0.15e6)
+    bands = [trim.Band(12, 14, hz=600e6), trim.Band(13, 12, hz=650e6), trim.Band(14, 10, hz=700e6),
+             trim.Band(15, 8, hz=750e6)]
+    trims, _ = trim.search("h", "n", tmp_path, bands, chosen=[bands[1]])
+    assert {ratio: found.code for ratio, found in trims.items()} == {12: 60, 13: 60, 14: 61, 15: 61}
+    confirming = [name for name, _, _ in calls if name.startswith("trim_confirm")]
+    assert sorted(confirming) == [f"trim_confirm_{ratio}_0" for ratio in (12, 13, 14, 15)]
+
+
 def test_search_stops_a_band_that_does_not_settle(monkeypatch, tmp_path):
     differences = {24: 2e6, 64: -2e6}
 
     def windows(header, netlist, folder, runs, **options):
-        return [Window(650e6 + (0.5 if codes.step == 0b11 else -0.5) * differences.get(codes.dac, 1e5),
+        return [Window(650e6 + (0.5 if codes.step == 0b11 else -0.5) * differences.get(codes.dac, 5e5),
                        {"vrail": 1.757}) for codes, _ in runs]
 
     monkeypatch.setattr(decks, "windows", windows)
