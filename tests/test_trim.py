@@ -260,6 +260,15 @@ def test_search_reports_a_failed_trim_with_the_nearer_end(monkeypatch, tmp_path)
     fake_dco(monkeypatch, lambda coarse: 140.0)
     trims, _ = trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
     assert (trims[14].code, trims[14].fail) == (127, True)
+    assert sorted(trims[14].differences)[::len(trims[14].differences) - 1] == [0, 127]
+    fake_dco(monkeypatch, lambda coarse: -10.0)
+    trims, _ = trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert (trims[14].code, trims[14].fail) == (0, True)
+    assert {0, 127} <= set(trims[14].differences)
+    # a null just inside the range is reached without a failure
+    fake_dco(monkeypatch, lambda coarse: 126.8)
+    trims, _ = trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert (trims[14].code, trims[14].fail) == (127, False)
 
 
 def surveyed(*tables):
