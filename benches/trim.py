@@ -1,4 +1,4 @@
-"""Triode-bias trim on the transistor DCO chain, with the result the trim logic would reach."""
+"""Triode-bias trim on the transistor DCO chain, with the code the trim logic would reach or one next to it."""
 
 import csv
 import math
@@ -46,11 +46,11 @@ RAIL_SETTLE = 10e-9
 # to 60 kHz off, where 20 ns after a one-code step it reads about 25 kHz off
 CONFIRM_START = 40e-9
 
-# A confirming window reads the difference to some 60 kHz, about half a code,
-# so a neighbour measured only to see the sign change adds nothing the window
-# can resolve. One code places the null where the survey's slope puts it
-# within REACH codes, and a bracket of opposite signs places it where it is at
-# most BRACKET codes wide.
+# A confirming window reads the difference to about 60 kHz, some half a code,
+# and a neighbour measured only for its sign costs a transient of its own. One
+# code therefore places the null where the survey's slope puts it within REACH
+# codes, and a bracket of opposite signs where it is at most BRACKET codes
+# wide. Either can then differ from the logic's result by one code.
 REACH = 1.0
 BRACKET = 2
 
