@@ -24,7 +24,7 @@ from model import control  # noqa: E402
 from model.bbpd import Detector  # noqa: E402
 from model.dco import table_text  # noqa: E402
 from spice import control as control_block  # noqa: E402
-from spice import corner, cpu_seconds, read_wrdata, run, transient  # noqa: E402
+from spice import corner, cpu_seconds, include_lines, printed, read_wrdata, run, transient  # noqa: E402
 
 REFERENCE_HZ = 48e6
 PERIOD = 1 / REFERENCE_HZ
@@ -69,6 +69,15 @@ FREQUENCY_STEP = -1200e-6
 FREQUENCY_CYCLES = 12
 # a lead this far from the lock point lies outside the detector's width at every corner
 SIGN_MARGIN = 10e-12
+
+# both loop runs end just after the last reference's falling edge, past the last code read
+RUN_TAIL = 0.55
+# The transistor run holds its reference source this late until the run has
+# placed it, and writes its edges from this origin.
+PARKED = 1.0
+REFERENCE_ORIGIN = 1e-9
+# it stops this long before RING_SETTLE to place the reference, well ahead of the source's first ramp
+PLACE_MARGIN = 2e-9
 
 # what the comparison needs besides the waveform, the DCO table and the detector
 STATE_FILE = "loop_state.toml"
@@ -264,6 +273,74 @@ def first_edge(make_deck, name, folder, parameters, step, vdd, settle):
     return starting_edge(div, settle), buffered[0] - source[0]
 
 
+def buffer_delay(header, netlist, folder, step, vdd):
+    """Delay of the reference buffer at the corner, from its own source and load."""
+    probe_edge = 10e-9
+    lines = ["* cuave reference buffer delay", include_lines(header, netlist), f"vsup vdd 0 dc {vdd}"]
+    lines += loop_decks.buffer_probe(probe_edge)
+    body = wrdata("buffer_delay", ["probe_src", "probe_out"], probe_edge + 2e-9, step)
+    run("\n".join(lines) + "\n" + control_block("\n".join(body)) + "\n.end\n", "buffer_delay", folder)
+    wave = read_wrdata(Path(folder) / "buffer_delay.txt")
+    source = measure.crossings(wave["time"], wave["v(probe_src)"], vdd / 2, "rise")
+    buffered = measure.crossings(wave["time"], wave["v(probe_out)"], vdd / 2, "rise")
+    if not len(source) or not len(buffered):
+        raise RuntimeError("the reference buffer's probe has no edge")
+    return float(buffered[0] - source[0])
+
+
+def placing_transient(name, nodes, step, vdd, lead, length):
+    """Control lines of a transient that starts its reference on the first divider edge after RING_SETTLE.
+
+    The run stops PLACE_MARGIN before RING_SETTLE and predicts the divider's
+    later edges from its last edge and the period before it. It then delays
+    the reference source so that its first edge comes LEAD before the first
+    predicted edge at or after RING_SETTLE, and runs on for LENGTH from there.
+    """
+    listed = " ".join(f"v({node})" for node in nodes)
+    level = f"{vdd / 2:.6g}"
+    upper = RING_SETTLE + 2 * PERIOD + length
+    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"save {listed}",
+            f"stop when time > {RING_SETTLE - PLACE_MARGIN:.6e}",
+            f"tran {step:.4e} {upper:.6e} 0 {step:.4e}",
+            f"meas tran div_last when v(div)={level} rise=last",
+            f"let div_window = div_last - {PERIOD / 2:.6e}",
+            f"meas tran div_before when v(div)={level} rise=last to=$&div_window",
+            "let div_next = 2 * div_last - div_before",
+            f"if div_next < {RING_SETTLE:.6e}",
+            "let div_next = div_next + div_last - div_before",
+            "end",
+            f"let reference_first = div_next - {lead:.9e}",
+            f"alter @vref_src[td] = reference_first - {REFERENCE_ORIGIN:.9e}",
+            f"let run_end = reference_first + {length:.9e}",
+            "delete all",
+            "stop when time > $&run_end",
+            "resume",
+            "print div_last div_before div_next reference_first run_end",
+            f"wrdata {name}.txt {listed}"]
+
+
+def placed_edges(values, relative, ended):
+    """Reference edges of a placing transient from the times it printed, RELATIVE moved onto its first edge.
+
+    ENDED is the last time of its waveform, which must reach the run's end
+    but for the rounding of the stop time that ngspice was given.
+    """
+    names = ("div_last", "div_before", "reference_first", "run_end")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RuntimeError(f"the transistor run did not print {', '.join(missing)}")
+    period = values["div_last"] - values["div_before"]
+    if not 0.5 * PERIOD < period < 1.5 * PERIOD:
+        raise RuntimeError(f"the divider edges before the reference starts are {period * 1e9:.3f} ns apart")
+    if values["reference_first"] - loop_decks.REFERENCE_EDGE < RING_SETTLE - PLACE_MARGIN:
+        raise RuntimeError(f"the reference was placed at {values['reference_first'] * 1e9:.3f} ns, before the run "
+                           "stopped to place it")
+    if ended < values["run_end"] - 1e-10:
+        raise RuntimeError(f"the transistor run ended at {ended * 1e9:.3f} ns, before {values['run_end'] * 1e9:.3f} ns")
+    relative = np.asarray(relative, dtype=float)
+    return relative - relative[0] + values["reference_first"]
+
+
 def starting_edge(div, settle):
     """The first divider edge at or after SETTLE, whose predecessor lies a divider cycle or less before it.
 
@@ -313,8 +390,8 @@ def settling_run(header, netlist, folder, dco, preset, target, vdd):
     # the behavioural ring runs at its table's frequency from its start
     edge, buffer_delay = first_edge(make_deck, "settling_edges", folder, parameters, step, vdd, 0.0)
     first = edge - START_ERROR - buffer_delay
-    edges = reference_edges(first, SETTLE_CYCLES + 1)
-    stop = edges[-1] + 0.75 * PERIOD
+    edges = reference_edges(first, SETTLE_CYCLES)
+    stop = edges[-1] + RUN_TAIL * PERIOD
     lines = make_deck(loop_decks.reference_pwl(edges, stop))
     nodes = ["ref_buf", "div", "bb"] + [f"f{bit}" for bit in range(8)]
     run_deck(lines, wrdata("settling", nodes, stop, step), "settling", folder, parameters)
@@ -329,22 +406,33 @@ def transistor_run(header, netlist, folder, preset, start_error, cycles, target,
                    nodes=("ref_buf", "div", "bb", "a_p", "a_n", "clk")):
     """The whole transistor deck from the preset, its first divider edge START_ERROR after the reference.
 
-    STEPS are (cycle, phase shift, frequency step) of the reference.
+    STEPS are (cycle, phase shift, frequency step) of the reference. The
+    run places its own reference on the first divider edge after
+    RING_SETTLE, so the ring's start is simulated once.
     """
     parameters = loop_decks.logic_parameters(preset)
     target_file = loop_decks.compile_logic(folder, "cuave_ctrl_start", parameters)
     step = loop_step(target)
+    delay = buffer_delay(header, netlist, folder, step, vdd)
 
-    def make_deck(reference):
-        return loop_decks.transistor_deck(header, netlist, preset, target_file, reference)
-
-    edge, buffer_delay = first_edge(make_deck, f"{name}_edges", folder, parameters, step, vdd, RING_SETTLE)
-    edges = reference_edges(edge - start_error - buffer_delay, cycles + 1, steps)
-    stop = edges[-1] + 0.75 * PERIOD
-    lines = make_deck(loop_decks.reference_pwl(edges, stop))
+    relative = reference_edges(REFERENCE_ORIGIN, cycles, steps)
+    tail = RUN_TAIL * PERIOD
+    source = loop_decks.reference_pwl(relative, relative[-1] + tail) + f" td={PARKED:g}"
+    lines = loop_decks.transistor_deck(header, netlist, preset, target_file, source)
     nodes = list(nodes) + [f"f{bit}" for bit in range(8)]
-    run_deck(lines, wrdata(name, nodes, stop, step), name, folder, parameters)
-    return read_wrdata(Path(folder) / f"{name}.txt"), edges
+    length = relative[-1] - relative[0] + tail
+    body = placing_transient(name, nodes, step, vdd, start_error + delay, length)
+    log = run_deck(lines, body, name, folder, parameters)
+    wave = read_wrdata(Path(folder) / f"{name}.txt")
+    values = printed(log)
+    edges = placed_edges(values, relative, float(wave["time"][-1]))
+
+    divider = loop_measure.edges(wave, "div", vdd / 2)
+    predicted = edges[0] + start_error + delay
+    came = divider[np.argmin(np.abs(divider - predicted))]
+    print(f"{name} run: reference buffer delay {delay * 1e12:.2f} ps, divider edge predicted at "
+          f"{predicted * 1e9:.4f} ns, came at {came * 1e9:.4f} ns")
+    return wave, edges
 
 
 def write_cycles(path, found):

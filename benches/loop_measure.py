@@ -18,7 +18,7 @@ SETTLE = 1e-9
 
 @dataclass
 class Cycles:
-    """One entry a reference rising edge, the last edge of the run excepted."""
+    """One entry a reference rising edge whose first half period lies within the run."""
     reference: np.ndarray
     error: np.ndarray
     bb: np.ndarray
@@ -57,19 +57,21 @@ def fine_codes(wave, instants, vdd):
 def cycles(wave, vdd, period):
     """Error, sampled bb, fine code and divider count of each reference cycle of a run.
 
-    bb is the level that the rising edge samples, the fine code is read half
-    a period after it, and the count takes the divider edges from half a
-    period before one reference edge to half a period before the next.
+    A cycle starts on every reference rising edge whose first half period
+    lies within the run. bb is the level that the rising edge samples, the
+    fine code is read half a period after it, and the count takes the
+    divider edges from half a period before one reference edge to half a
+    period before the next, or half a period after the last.
     """
     reference = edges(wave, "ref_buf", vdd / 2)
     divider = edges(wave, "div", vdd / 2)
-    if reference.size < 2 or divider.size < 1:
-        raise ValueError(f"{reference.size} reference and {divider.size} divider edges in the run")
-    starts = reference[:-1]
+    starts = reference[reference + period / 2 <= wave["time"][-1]]
+    if starts.size < 1 or divider.size < 1:
+        raise ValueError(f"{starts.size} whole reference cycles and {divider.size} divider edges in the run")
     error = nearest(starts, divider, period)
     bb = levels(wave, "bb", starts - BB_LEAD, vdd)
     fine = fine_codes(wave, starts + period / 2, vdd)
-    bounds = reference - period / 2
+    bounds = np.append(starts - period / 2, starts[-1] + period / 2)
     count = np.diff(np.searchsorted(divider, bounds))
     return Cycles(starts, error, bb, fine, count)
 

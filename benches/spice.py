@@ -78,7 +78,7 @@ def run(deck, name, folder):
         path.write_text(with_gmin(deck))
         status, text = batch(path)
 
-    lowered = text.lower()
+    lowered = without_pauses(text).lower()
     bad = [marker for marker in FATAL if marker in lowered]
     if status != 0 or bad:
         tail = "\n".join(text.splitlines()[-25:])
@@ -86,6 +86,25 @@ def run(deck, name, folder):
     if "cuave_done" not in text:
         raise SpiceError(f"ngspice stopped before the end of {path}")
     return text
+
+
+def without_pauses(text):
+    """TEXT without the report that follows each stop condition the deck set itself.
+
+    ngspice reports such a pause through doAnalyses, at times with the
+    message of an earlier step that it recovered from, so that line says
+    nothing about the run. A failure after the pause still shows in its own
+    lines.
+    """
+    kept = []
+    paused = False
+    for line in text.splitlines():
+        if paused and line.lower().startswith("doanalyses:"):
+            paused = False
+            continue
+        paused = "condition met: stop" in line.lower()
+        kept.append(line)
+    return "\n".join(kept)
 
 
 def with_gmin(deck):

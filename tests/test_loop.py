@@ -200,3 +200,73 @@ def test_detector_reads_back_and_refuses_a_garbled_file(tmp_path):
     path.unlink()
     with pytest.raises(ValueError):
         loop.read_detector(tmp_path)
+
+
+def placing_run(tmp_path, first, period, lead=100e-12, vdd=1.8):
+    """A divider of PERIOD from FIRST and a reference that the placing transient starts, in ngspice."""
+    import loop_decks
+    import measure
+    import spice
+
+    relative = loop.reference_edges(loop.REFERENCE_ORIGIN, 3)
+    tail = loop.RUN_TAIL * loop.PERIOD
+    length = relative[-1] - relative[0] + tail
+    deck = "\n".join([
+        "* placing transient", f".param vdd={vdd}",
+        f"vdiv div 0 pulse(0 {{vdd}} {first:.6e} 50p 50p 2n {period:.6e})",
+        loop_decks.reference_pwl(relative, relative[-1] + tail) + f" td={loop.PARKED:g}",
+        spice.control("\n".join(loop.placing_transient("placing", ["div", "ref_src"], 20e-12, vdd, lead, length))),
+        ".end"])
+    log = spice.run(deck, "placing", tmp_path)
+    wave = spice.read_wrdata(tmp_path / "placing.txt")
+    edges = loop.placed_edges(spice.printed(log), relative, float(wave["time"][-1]))
+    reference = measure.crossings(wave["time"], wave["v(ref_src)"], vdd / 2, "rise")
+    return edges, reference
+
+
+def test_placing_transient_starts_the_reference_ahead_of_the_next_divider_edge(tmp_path):
+    edges, reference = placing_run(tmp_path, 8e-9, loop.PERIOD)
+    divider = 8e-9 + 25e-12 + 2 * loop.PERIOD
+    assert edges[0] == pytest.approx(divider - 100e-12, abs=1e-13)
+    assert reference == pytest.approx(edges, abs=1e-13)
+    assert np.diff(edges) == pytest.approx([loop.PERIOD] * 2, abs=1e-15)
+
+
+def test_placing_transient_skips_a_divider_edge_before_the_settle(tmp_path):
+    period = 0.6 * loop.PERIOD
+    edges, reference = placing_run(tmp_path, 1e-9, period, lead=-50e-12)
+    divider = 1e-9 + 25e-12 + 4 * period
+    assert divider > loop.RING_SETTLE > divider - period
+    assert edges[0] == pytest.approx(divider + 50e-12, abs=1e-13)
+    assert reference == pytest.approx(edges, abs=1e-13)
+
+
+def test_placing_transient_fails_with_one_divider_edge_before_its_stop(tmp_path):
+    import spice
+
+    with pytest.raises(spice.SpiceError):
+        placing_run(tmp_path, 20e-9, loop.PERIOD)
+
+
+PLACED = dict(div_last=29.0e-9, div_before=29.0e-9 - loop.PERIOD, div_next=29.0e-9 + loop.PERIOD,
+              reference_first=49.7e-9, run_end=640e-9)
+
+
+def test_placed_edges_move_the_relative_edges_onto_the_placed_one():
+    relative = loop.reference_edges(loop.REFERENCE_ORIGIN, 5, [(2, 40e-12, 0.0)])
+    edges = loop.placed_edges(PLACED, relative, 640.1e-9)
+    assert edges[0] == pytest.approx(49.7e-9, abs=1e-18)
+    assert np.diff(edges) == pytest.approx(np.diff(relative), abs=1e-18)
+
+
+@pytest.mark.parametrize("change", [
+    dict(div_before=None),
+    dict(div_before=29.0e-9 - 2 * loop.PERIOD),
+    dict(div_before=29.0e-9 + loop.PERIOD),
+    dict(reference_first=loop.RING_SETTLE - loop.PLACE_MARGIN),
+    dict(run_end=641e-9),
+])
+def test_placed_edges_refuse_a_missing_or_garbled_placement(change):
+    values = {name: value for name, value in {**PLACED, **change}.items() if value is not None}
+    with pytest.raises(RuntimeError):
+        loop.placed_edges(values, loop.reference_edges(loop.REFERENCE_ORIGIN, 5), 640.1e-9)

@@ -23,9 +23,9 @@ def square(time, rises, width):
 def loop_wave(errors, bb, fine, extra_div=()):
     """ref_buf, div, bb and fine bits of a run with the given errors, sampled bb and codes."""
     count = len(errors)
-    time = np.arange(0, (count + 1.5) * PERIOD, 5e-12)
-    reference = 5e-9 + PERIOD * np.arange(count + 1)
-    divider = np.sort(np.concatenate([reference[:count] + np.asarray(errors), extra_div]))
+    reference = 5e-9 + PERIOD * np.arange(count)
+    time = np.arange(0, reference[-1] + 0.55 * PERIOD, 5e-12)
+    divider = np.sort(np.concatenate([reference + np.asarray(errors), extra_div]))
     wave = {"time": time, "v(ref_buf)": square(time, reference, PERIOD / 2),
             "v(div)": square(time, divider, 3e-9)}
     # bb changes on the falling edge before the rising edge that samples it
@@ -57,6 +57,20 @@ def test_cycles_reads_errors_bits_codes_and_counts():
 def test_cycles_counts_a_second_divider_edge():
     wave = loop_wave([0.0] * 4, [0] * 4, [7] * 4, extra_div=[5e-9 + 1.2 * PERIOD])
     assert loop_measure.cycles(wave, VDD, PERIOD).div_count.tolist() == [1, 2, 1, 1]
+
+
+def test_cycles_close_the_last_cycle_half_a_period_after_its_edge():
+    wave = loop_wave([0.0] * 4, [0] * 4, [7] * 4, extra_div=[5e-9 + 3.4 * PERIOD])
+    assert loop_measure.cycles(wave, VDD, PERIOD).div_count.tolist() == [1, 1, 1, 2]
+
+
+def test_cycles_leave_out_an_edge_whose_half_period_the_run_does_not_hold():
+    wave = loop_wave([-20e-12, 10e-12, 0.0, 5e-12], [0, 1, 1, 0], [7, 8, 9, 10])
+    cut = wave["time"] <= 5e-9 + 3.3 * PERIOD
+    found = loop_measure.cycles({name: values[cut] for name, values in wave.items()}, VDD, PERIOD)
+    assert found.error == pytest.approx([-20e-12, 10e-12, 0.0], abs=0.05e-12)
+    assert found.fine.tolist() == [7, 8, 9]
+    assert found.div_count.tolist() == [1, 1, 1]
 
 
 def test_nearest_marks_a_cycle_without_an_edge():

@@ -86,3 +86,49 @@ def test_transient_keeps_only_the_vectors_it_writes():
 def test_transient_with_nothing_to_write_is_refused():
     with pytest.raises(ValueError):
         spice.transient("ring", [], 2.5e-11, 1e-7)
+
+
+def test_a_pause_report_after_a_stop_condition_is_no_failure():
+    text = ("5 : condition met: stop  when time > 4e-08\n"
+            "doAnalyses: Too many iterations without convergence\n"
+            "tran simulation interrupted\n"
+            "6 : condition met: stop  when time > 6.4e-07\n"
+            "doAnalyses: pause requested\n"
+            "cuave_done\n")
+    kept = spice.without_pauses(text)
+    assert "doanalyses" not in kept.lower()
+    assert "condition met" in kept and "cuave_done" in kept
+
+
+def test_a_failure_report_without_a_stop_condition_stays():
+    text = ("6 : condition met: stop  when time > 4e-08\n"
+            "doAnalyses: pause requested\n"
+            "tran simulation interrupted\n"
+            "doAnalyses: TRAN:  Timestep too small; time = 1.8e-09\n"
+            "tran simulation(s) aborted\n")
+    kept = spice.without_pauses(text)
+    assert "pause requested" not in kept
+    assert "doAnalyses: TRAN:  Timestep too small" in kept
+
+
+PAUSED = """#!/usr/bin/env bash
+echo '5 : condition met: stop  when time > 4e-08'
+echo 'doAnalyses: Too many iterations without convergence'
+{more}
+echo cuave_done
+"""
+
+
+@pytest.mark.parametrize("more, fails", [("", False), ("echo 'doAnalyses: Too many iterations without convergence'", True)])
+def test_run_passes_a_paused_log_and_fails_a_report_of_its_own(tmp_path, monkeypatch, more, fails):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(PAUSED.format(more=more))
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    if fails:
+        with pytest.raises(spice.SpiceError, match="doanalyses"):
+            spice.run("* deck\n.end\n", "deck", tmp_path / "run")
+    else:
+        spice.run("* deck\n.end\n", "deck", tmp_path / "run")
