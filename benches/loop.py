@@ -120,14 +120,20 @@ def preset_runs(coarse, dac, fine, units):
             for code in range(low, low + PRESET_CODES) for pb in (0, 1)]
 
 
-def next_table(fine, side):
+def next_table(fine, side, previous=0):
     """The code around which the next preset table runs, SIDE (1 up, -1 down) from FINE.
 
-    Neighbouring tables share a code, so no step between codes is skipped.
+    Neighbouring tables share a code, so no step between codes is skipped. Two
+    transients can read that shared code on either side of the target, because
+    the ring's start-up wander moves a window by tens of ppm, so a table that
+    sends the search back the way it came (PREVIOUS, the side of the table
+    before) is followed by one centred between the two, which holds the codes
+    either side of the shared one in a single transient.
     """
-    if side not in (1, -1):
-        raise ValueError(f"side {side!r} is neither 1 nor -1")
-    return float(np.clip(fine + (PRESET_CODES - 1) * side, 0, 255))
+    if side not in (1, -1) or previous not in (1, -1, 0):
+        raise ValueError(f"side {side!r} is neither 1 nor -1, or previous {previous!r} is no side")
+    distance = (PRESET_CODES - 1) / 2 if previous == -side else PRESET_CODES - 1
+    return float(np.clip(fine + distance * side, 0, 255))
 
 
 def preset_from(runs, hz, target):
@@ -204,6 +210,7 @@ def presets(header, netlist, folder, dco, dac, target):
                                                                                     units[coarse], 0) - 1
     fine = locate(header, netlist, folder, coarse, dac, estimate, step, target)
     located = fine
+    previous = 0
     for attempt in range(PRESET_ATTEMPTS):
         runs = preset_runs(coarse, dac, fine, units[coarse])
         hz = decks.frequencies(header, netlist, folder, runs, name=f"presets_{attempt}", cycles=RATIO, skip=1,
@@ -212,7 +219,7 @@ def presets(header, netlist, folder, dco, dac, target):
         try:
             preset, lsb, dfp = preset_from(runs, hz, target)
         except OutsideTable as error:
-            fine = next_table(fine, error.side)
+            fine, previous = next_table(fine, error.side, previous), error.side
             continue
         table = {(codes.fine, codes.pb): value for (codes, _), value in zip(runs, hz)}
         return dict(coarse=coarse, units=units[coarse], dac=dac, ratio=RATIO, fine=preset,

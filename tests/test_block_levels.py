@@ -30,15 +30,10 @@ def test_instant_outside_run_fails():
         level_at(time, value, [-1.0])
 
 
-def test_bbpd_takes_div_from_a_driver_and_ref_through_the_buffer():
+def test_bbpd_takes_ref_through_the_buffer():
     from bbpd import deck
 
     lines = deck(".include h.spice", [200e-12, -200e-12], "bbpd").splitlines()
     sources = {line.split()[1]: line for line in lines if line[0] == "v"}
-    assert "div" not in sources and "ref" not in sources
-    values = sources["div_b"].split("pwl(")[1].rstrip(")").split()[1::2]
-    # the driver inverts, so div starts low and each lead's rise is a falling input
-    assert values[:3] == ["{vdd}", "{vdd}", "0"]
-    drivers = [line.split()[1:4] for line in lines if line.startswith("xdiv_")]
-    assert drivers == [["div", "div_b", "vdd"], ["div", "div_b", "0"]]
+    assert "ref" not in sources
     assert "rsource src in 50" in lines and "xbuffer vbuf 0 in ref refbuf" in lines

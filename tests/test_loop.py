@@ -81,6 +81,23 @@ def test_next_tables_share_one_code_each_way():
     assert loop.next_table(254.0, 1) == 255.0
     with pytest.raises(ValueError):
         loop.next_table(150.6, 0)
+    with pytest.raises(ValueError):
+        loop.next_table(150.6, 1, 2)
+
+
+def test_a_reversed_search_centres_the_next_table_on_the_shared_code():
+    # the table of 78 to 81 sent the search up, that of 81 to 84 sends it back down
+    first = 79.4
+    second = loop.next_table(first, 1)
+    assert table_codes(second) == [81, 82, 83, 84]
+    third = loop.next_table(second, -1, 1)
+    assert table_codes(third) == [79, 80, 81, 82]
+    # and the same the other way round
+    second = loop.next_table(first, -1)
+    assert table_codes(second) == [75, 76, 77, 78]
+    assert table_codes(loop.next_table(second, 1, -1)) == [76, 77, 78, 79]
+    # a search that keeps its side steps a whole table
+    assert loop.next_table(second, -1, -1) == loop.next_table(second, -1)
 
 
 def test_located_code_interpolates_and_extrapolates():

@@ -17,14 +17,14 @@ OFFSET_RUNS = 7
 
 
 def deck(includes, leads, folder_name, shift=0.0):
-    """One reference cycle for each lead, div rising about LEAD + SHIFT after the ideal ref edge."""
+    """One reference cycle for each lead, div rising LEAD + SHIFT after the ideal ref edge."""
     cycles = len(leads) + 2
-    points = ["0 {vdd}"]
+    points = ["0 0"]
     for index, lead in enumerate(leads):
         rise = START + index * PERIOD + lead + shift - DIV_EDGE / 2
         fall = rise + PERIOD / 2
-        points += [f"{rise:.6e} {{vdd}}", f"{rise + DIV_EDGE:.6e} 0",
-                   f"{fall:.6e} 0", f"{fall + DIV_EDGE:.6e} {{vdd}}"]
+        points += [f"{rise:.6e} 0", f"{rise + DIV_EDGE:.6e} {{vdd}}",
+                   f"{fall:.6e} {{vdd}}", f"{fall + DIV_EDGE:.6e} 0"]
     stop = START + cycles * PERIOD
     return "\n".join([
         "bbpd testbench",
@@ -37,11 +37,7 @@ def deck(includes, leads, folder_name, shift=0.0):
         "rsource src in 50",
         "xbuffer vbuf 0 in ref refbuf",
         f"cref ref 0 {REF_LOAD}",
-        # div from a copy of the output driver of div_retime, with its wire
-        f"vdiv div_b 0 pwl({' '.join(points)})",
-        "xdiv_p div div_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xdiv_n div div_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "cw_div div 0 6f",
+        f"vdiv div 0 pwl({' '.join(points)})",
         "xdetector vpd 0 ref div bb bbpd",
         f"cbb bb 0 {BB_LOAD}",
         ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7",
@@ -120,12 +116,7 @@ def main():
     if count < 4:
         raise spice.SpiceError("too few reference edges")
     buffer_delay = max(np.mean(ref_rise[:count] - in_rise[:count]), np.mean(ref_fall[:count] - in_fall[:count]))
-    # the offset runs place div by the pins, behind the buffer and the div driver
-    div_rise = measure.crossings(wave["time"], wave["v(div)"], supply / 2, "rise")
-    if len(div_rise) < len(leads):
-        raise spice.SpiceError("too few div edges")
-    div_delay = np.mean(div_rise[:len(leads)] - (START + PERIOD * np.arange(len(leads)) + np.array(leads)))
-    shift = np.mean(ref_rise[:count] - (START + PERIOD * np.arange(count))) - div_delay
+    shift = np.mean(ref_rise[:count] - (START + PERIOD * np.arange(count)))
     clock_to_output = np.nanmax([row[3] for row in rows])
     margin = np.nanmin([row[4] for row in rows])
 
