@@ -264,12 +264,7 @@ def placed_code(differences, slope, codes=CODES):
         return found
     if not differences:
         return None
-    if not math.isfinite(slope) or slope >= 0:
-        raise ValueError(f"slope {slope} Hz a code does not fall")
-    measured = sorted(differences)
-    values = [differences[code] for code in measured]
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError(f"differences are not finite: {differences}")
+    measured, values = checked(differences, slope)
 
     for (low, d_low), (high, d_high) in zip(zip(measured, values), zip(measured[1:], values[1:])):
         if np.sign(d_low) != np.sign(d_high):
@@ -346,6 +341,17 @@ def survey_slope(surveyed):
     return slope
 
 
+def checked(differences, slope):
+    """Measured codes in order and their differences, once SLOPE falls and every difference is finite."""
+    if not math.isfinite(slope) or slope >= 0:
+        raise ValueError(f"slope {slope} Hz a code does not fall")
+    measured = sorted(differences)
+    values = [differences[code] for code in measured]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"differences are not finite: {differences}")
+    return measured, values
+
+
 def estimated_null(differences, slope, codes=CODES):
     """Fractional code of the null from the confirmed differences of one band.
 
@@ -355,12 +361,7 @@ def estimated_null(differences, slope, codes=CODES):
     """
     if not differences:
         raise ValueError("no differences to place the null")
-    if not math.isfinite(slope) or slope >= 0:
-        raise ValueError(f"slope {slope} Hz a code does not fall")
-    measured = sorted(differences)
-    values = [differences[code] for code in measured]
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError(f"differences are not finite: {differences}")
+    measured, values = checked(differences, slope)
     bracketed = bracketed_null(measured, values)
     if bracketed is not None:
         return bracketed

@@ -351,12 +351,18 @@ def test_band_order_starts_from_the_surveyed_band_and_grows_by_coarse_distance()
         trim.band_order(bands, [])
 
 
-def test_search_runs_each_band_alone_one_code_a_transient(monkeypatch, tmp_path):
-    nulls = {14: 64.6, 12: 60.4, 10: 63.3, 8: 66.2}
-    calls = fake_dco(monkeypatch, lambda coarse: nulls[coarse], slope=0.1e6)
+def four_band_search(monkeypatch, tmp_path, nulls, slope):
+    """The search over the bands of N = 12 to 15 on the fake DCO, surveyed in the band of N = 13."""
+    calls = fake_dco(monkeypatch, lambda coarse: nulls[coarse], slope=slope)
     bands = [trim.Band(12, 14, hz=600e6), trim.Band(13, 12, hz=650e6), trim.Band(14, 10, hz=700e6),
              trim.Band(15, 8, hz=750e6)]
     trims, _ = trim.search("h", "n", tmp_path, bands, chosen=[bands[1]])
+    return calls, bands, trims
+
+
+def test_search_runs_each_band_alone_one_code_a_transient(monkeypatch, tmp_path):
+    nulls = {14: 64.6, 12: 60.4, 10: 63.3, 8: 66.2}
+    calls, bands, trims = four_band_search(monkeypatch, tmp_path, nulls, 0.1e6)
     for band in bands:
         assert trims[band.ratio].code == round(nulls[band.coarse])
     confirming = [call for call in calls if call[0].startswith("trim_confirm")]
@@ -374,10 +380,7 @@ def test_search_runs_each_band_alone_one_code_a_transient(monkeypatch, tmp_path)
 
 def test_search_confirms_once_where_the_first_code_lies_within_reach(monkeypatch, tmp_path):
     nulls = {14: 60.2, 12: 60.4, 10: 60.9, 8: 61.3}
-    calls = fake_dco(monkeypatch, lambda coarse: nulls[coarse], slope=0.15e6)
-    bands = [trim.Band(12, 14, hz=600e6), trim.Band(13, 12, hz=650e6), trim.Band(14, 10, hz=700e6),
-             trim.Band(15, 8, hz=750e6)]
-    trims, _ = trim.search("h", "n", tmp_path, bands, chosen=[bands[1]])
+    calls, _, trims = four_band_search(monkeypatch, tmp_path, nulls, 0.15e6)
     assert {ratio: found.code for ratio, found in trims.items()} == {12: 60, 13: 60, 14: 61, 15: 61}
     confirming = [name for name, _, _ in calls if name.startswith("trim_confirm")]
     assert sorted(confirming) == [f"trim_confirm_{ratio}_0" for ratio in (12, 13, 14, 15)]
