@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop loop-full dco pushing supply supply-tones model model-stress logic signoff plots crossings clean
+.PHONY: all test loop loop-full dco dac pushing supply supply-tones model model-stress logic signoff plots crossings clean
 
 all: test loop
 
@@ -35,6 +35,10 @@ loop-full: $(VENV)/installed
 dco: $(VENV)/installed
 	signoff sim $(CONFIG) dco --corner tt --samples 0
 	$(PYTHON) benches/plot_tuning.py $(RUNS).dco/spec/dco/tt doc/tuning_curves.png
+
+# the trim ladder alone, every code at the operating point
+dac: $(VENV)/installed
+	signoff sim $(CONFIG) dac --corner tt
 
 pushing: $(VENV)/installed
 	signoff sim $(CONFIG) pushing --corner tt

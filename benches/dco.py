@@ -24,12 +24,12 @@ SAMPLE_DAC = 64
 # fine span in coarse steps, only used to size the windows
 FINE_SPAN_STEPS = 2.0
 
-# band ends: one cycle to take up the new codes, then the counted cycles; a
-# mismatch sample counts from the first edge after the change, which is
-# enough for the overlap alone
+# band ends: one cycle to take up the new codes, then the counted cycles.
+# The codes reach the banks through the logic's inverters some 100 ps after
+# the change, so a first edge right after it can still belong to the old code.
 SKIP = 1
 CYCLES = 2
-SAMPLE_SKIP = 0
+SAMPLE_SKIP = 1
 SAMPLE_CYCLES = 2
 START = 10e-9
 
