@@ -123,18 +123,16 @@ def preset_runs(coarse, dac, fine, units):
 def next_table(fine, side, previous=0):
     """The code around which the next preset table runs, SIDE (1 up, -1 down) from FINE.
 
-    Neighbouring tables share two codes, because two transients can read one
-    code on either side of the target (the ring's start-up wander moves a
-    window by tens of ppm), and a target at the shared codes then lies inside
-    the next table. A table that sends the search back the way it came
-    (PREVIOUS, the side of the table before) is followed by one centred on the
-    two shared codes.
+    Neighbouring tables share a code, so no step between codes is skipped. Two
+    transients can read that shared code on either side of the target, because
+    the ring's start-up wander moves a window by tens of ppm, so a table that
+    sends the search back the way it came (PREVIOUS, the side of the table
+    before) is followed by one centred between the two, which holds the codes
+    either side of the shared one in a single transient.
     """
     if side not in (1, -1) or previous not in (1, -1, 0):
         raise ValueError(f"side {side!r} is neither 1 nor -1, or previous {previous!r} is no side")
-    distance = PRESET_CODES - 2
-    if previous == -side:
-        distance /= 2
+    distance = (PRESET_CODES - 1) / 2 if previous == -side else PRESET_CODES - 1
     return float(np.clip(fine + distance * side, 0, 255))
 
 

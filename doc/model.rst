@@ -185,64 +185,61 @@ Results
    :widths: 34 24 14 14 14
 
    * - Figure (model)
-     - Limit
+     - Row and limit
      - tt
      - ss
      - ff
    * - ``jitter_ps``
-     - ≤ 15
-     - 6.11
-     - 8.10
-     - 4.86
+     - ``jitter``, ≤ 15
+     - 5.21
+     - 6.47
+     - 4.94
    * - ``lock_us``
-     - ≤ 40
-     - 30.48
-     - 30.92
+     - ``lock_time``, ≤ 40
+     - 28.10
      - 30.90
+     - 31.71
    * - ``lock_forced_us``
-     - ≤ 40 (no row)
-     - 37.02
-     - 35.06
-     - 39.69
+     - ``lock_time_worst``, ≤ 40
+     - 35.10
+     - 35.73
+     - 35.73
    * - ``spur_dbc``
-     - ≤ −35
-     - −86.9
-     - −82.1
-     - −78.3
+     - ``ref_spur``, ≤ −35
+     - −73.1
+     - −74.8
+     - −77.4
    * - ``bw_mhz``
-     - ≤ 4.8, 2.4 to 3.6 at tt
-     - 5.98 (missed)
-     - 6.22 (missed)
-     - 4.78
+     - ``loop_bw``, ≤ 4.8, and ``loop_bw_typ``, 2.4 to 3.6 at tt
+     - 3.24
+     - 3.05
+     - 3.90
+   * - ``supply_held``
+     - ``supply_tone_lock``, ≥ 1
+     - 1
+     - 1
+     - 1
    * - ``supply_slips``
-     - 0 (no row)
+     - ``supply_tone_slips``, 0
      - 0
      - 0
      - 0
    * - ``supply_error_ps``
-     - 8,000 (no row)
-     - 1,508
-     - 1,401
-     - 1,780
+     - no row
+     - 1,745
+     - 1,914
+     - 1,897
+   * - ``ramp_held``
+     - ``warmup_lock``, ≥ 1
+     - 1
+     - 1
+     - 1
 
-The figures are from ``signoff sim signoff/cuave.toml model --corner C
---samples 0`` on revision 06af698 (tt on 27e794d, which differs only in
-documents), each on the schematics with estimated wire loads, with the
-uniform gain table of four units and ``KI_UNIT`` 20. Every figure is the
-model's, and the jitter is an estimate from device noise. Every one of the
-160 forced runs at each corner locked, and the longest, 39.69 µs at ff and
-N = 12, took a band move, a visit to the upper neighbour and a visit to the
-lower one that slipped, so the gears ran again at home. Every supply tone
-held lock with no slip, the largest errors at 168.7 and 225 kHz, every 10 mV
-step held lock within 0.62 ns, and every warm-up within 28 ps. The testbench
-took 7.7, 6.5 and 6.1 CPU minutes (user and system) at tt, ss and ff, of
-which the model's runs took 50 to 87 s and the block runs the rest.
-
-The bandwidth misses its rows because the core's single proportional
-capacitor gives a step of 2.4e-4 to 3.0e-4 at tt, where the model puts the
-target at 1.5e-4 (design notes, Phase-domain model). ``doc/phase_noise.png``
-shows the output's phase noise by source at tt, made by
-``doc/phase_noise.py`` from a ``model`` run folder.
+The figures are from the CI run of revision 779d975, each on the schematics
+with estimated wire loads and the gain table of the control logic
+reference. Every figure is the model's, and the jitter is an estimate from
+device noise. ``doc/phase_noise.png`` shows the output's phase noise by
+source at tt, made by ``doc/phase_noise.py`` from a ``model`` run folder.
 
 Jitter budget
 -------------

@@ -69,15 +69,15 @@ def test_preset_runs_hold_the_located_step_and_one_either_side():
     assert table_codes(0.3) == [0, 1, 2, 3]
 
 
-def test_next_tables_share_two_codes_each_way():
+def test_next_tables_share_one_code_each_way():
     for fine in (150.6, 40.0, 200.99):
         here = set(table_codes(fine))
         for side in (1, -1):
             there = set(table_codes(loop.next_table(fine, side)))
-            assert len(here & there) == 2
+            assert len(here & there) == 1
             assert (max(there) > max(here)) == (side == 1)
     # at the ends of the bank the tables overlap more
-    assert set(table_codes(1.5)) & set(table_codes(loop.next_table(1.5, -1))) == {0, 1, 2, 3}
+    assert set(table_codes(3.2)) & set(table_codes(loop.next_table(3.2, -1))) == {2, 3}
     assert loop.next_table(254.0, 1) == 255.0
     with pytest.raises(ValueError):
         loop.next_table(150.6, 0)
@@ -85,17 +85,18 @@ def test_next_tables_share_two_codes_each_way():
         loop.next_table(150.6, 1, 2)
 
 
-def test_a_reversed_search_centres_the_next_table_on_the_shared_codes():
-    # the table of 78 to 81 sent the search up, that of 80 to 83 sends it back down
+def test_a_reversed_search_centres_the_next_table_on_the_shared_code():
+    # the table of 78 to 81 sent the search up, that of 81 to 84 sends it back down
     first = 79.4
     second = loop.next_table(first, 1)
-    assert table_codes(second) == [80, 81, 82, 83]
-    assert table_codes(loop.next_table(second, -1, 1)) == [79, 80, 81, 82]
+    assert table_codes(second) == [81, 82, 83, 84]
+    third = loop.next_table(second, -1, 1)
+    assert table_codes(third) == [79, 80, 81, 82]
     # and the same the other way round
     second = loop.next_table(first, -1)
-    assert table_codes(second) == [76, 77, 78, 79]
-    assert table_codes(loop.next_table(second, 1, -1)) == [77, 78, 79, 80]
-    # a search that keeps its side steps on by two codes
+    assert table_codes(second) == [75, 76, 77, 78]
+    assert table_codes(loop.next_table(second, 1, -1)) == [76, 77, 78, 79]
+    # a search that keeps its side steps a whole table
     assert loop.next_table(second, -1, -1) == loop.next_table(second, -1)
 
 
