@@ -256,7 +256,7 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        overlap, no parallel ngspice runs inside a testbench, the 1 MHz supply
        tone outside CI, the loop in two runs, KLU and a one-code trim search.
      - ``.ci/run`` prints its wall and CPU time.
-     - pending, carried on by R9 (``review_ci_time``)
+     - covered by R9
    * - 22
      - ``make test`` on a fresh clone fails until a virtual environment is
        made by hand.
@@ -561,18 +561,21 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        corner, against the testbench's windows.
      - pending (``review_trim_window_error``)
    * - R9
-     - The CI runs of revision 4bb62eb printed 279.8 CPU-minutes on one
-       machine and 175.9 on another. On 2 cores 280 CPU-minutes pass the
-       120-minute stop. The planted faults rerun ``pushing`` and ``model`` at
+     - The CI run of revision 4bb62eb printed 279.8 CPU-minutes and 75
+       minutes of wall time, and that of revision 656184a 175.9 CPU-minutes
+       and 50 minutes on another machine. On 2 cores 280 CPU-minutes pass the
+       120-minute stop. The planted faults reran ``pushing`` and ``model`` at
        three corners, about 55 CPU-minutes of it.
      - high
-     - Hold CI to 150 CPU-minutes. Each fault is aimed at the shortest
-       testbench whose row it moves: ``prop_cap_x10`` at ``loop_bw_typ``,
-       which runs at tt alone, and ``dac_taps_reversed`` at a row of a DAC
-       testbench.
-     - ``.ci/run`` prints its wall and CPU time. Figures to be filled from the
-       CI run.
-     - pending (``review_ci_time``)
+     - Each fault on the shortest testbench whose row it moves:
+       ``prop_cap_x10`` at ``loop_bw_typ`` (``model`` at tt alone) and
+       ``dac_taps_reversed`` at ``dac_monotonic`` of the DAC testbench. The
+       trim stops at its first code within reach of the survey's slope, and
+       the transistor loop places its own reference in one transient.
+     - The CI run of revision fd17cdd printed 25 min 43 s of wall time and
+       89.7 CPU-minutes on 8 cores, the faults 183 s, each caught (design
+       notes, Testbench CPU time).
+     - covered (CI)
    * - R10
      - The transistor cycles' count and sign, the forced lock paths and the
        model's supply and warm-up runs were printed and gated nothing.
@@ -585,6 +588,7 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        were locked, the CI run of revision 4bb62eb printed the count and sign
        right at every corner and the forced paths within 35.06, 34.69 and
        35.02 us, and ``supply_slips`` read 0 at every corner on revision
-       ca07bc5. ``supply_held`` and ``ramp_held`` are to be filled from the
-       CI run.
-     - rows covered, notes pending (``review_records``)
+       ca07bc5. The CI run of revision fd17cdd held every one at every corner,
+       with forced paths of 35.10, 35.73 and 35.73 us. The README, the model
+       reference's results and this table give those figures.
+     - covered (``loop``, ``model``)

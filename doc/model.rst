@@ -235,7 +235,7 @@ Results
      - 1
      - 1
 
-The figures are from the CI run of revision 779d975, each on the schematics
+The figures are from the CI run of revision fd17cdd, each on the schematics
 with estimated wire loads and the gain table of the control logic
 reference. Every figure is the model's, and the jitter is an estimate from
 device noise. ``doc/phase_noise.png`` shows the output's phase noise by

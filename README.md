@@ -23,7 +23,7 @@ on each part. A frequency monitor will let the chip test its own clock.
 
 The detector's retimed decision `bb` switches the proportional units in the
 ring directly. There are three binary-weighted units (weights 4, 2 and 1),
-and the logic sets their enables `prop[2:0]` to a count of 2 to 6 from a table
+and the logic sets their enables `prop[2:0]` to a count of 2 to 7 from a table
 indexed by the band that the search found, so that the proportional step stays near 1.5e-4 of the
 frequency at every corner and N. The accumulator in the logic integrates `bb`
 at the reference rate, with a gain that scales with the units, and drives the
@@ -34,58 +34,66 @@ means more capacitance.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of revision 4bb62eb
-(8 cores), which ran every testbench at every corner and the planted faults
-(all three caught), and printed a wall time of 75 min 1 s and a CPU time of
-279.8 minutes, over the budget of 40 minutes and 200 minutes (see the design
-notes, Testbench CPU time: the same decks ran about 1.4 times slower than in
-the run of revision 50d14ff, which printed 55 min 13 s and 208.6 minutes). "Schematic"
-figures are transistor-level ngspice runs of the schematics with estimated
-wire loads. "Model" figures come from the phase-domain model, whose tables
-the same testbench measures on transistors at the corner, and its jitter is
-an estimate from the impulse sensitivity and device noise. Nothing is
+The figures below come from `.ci/run` on a fresh clone of revision fd17cdd
+(8 cores), which ran every testbench at every corner and the three planted
+faults, each caught on its shortest testbench, and printed a wall time of
+25 min 43 s and a CPU time of 89.7 minutes. "Schematic" figures are transistor-level
+ngspice runs of the schematics with estimated wire loads, and every logic
+input of an analog block is driven by the kit's `inv_1` as the synthesised
+logic would drive it. "Model" figures come from the phase-domain model, whose
+tables the same testbench measures on transistors at the corner, and its
+jitter is an estimate from the impulse sensitivity and device noise.
+"Behavioural DCO" figures come from the settling run, which has the reference
+buffer and detector on transistors, the control logic in co-simulation and a
+behavioural DCO and divider fitted to the corner's block tables. Nothing is
 extracted from a layout yet.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
 | lowest frequency `dco_fmin` | ≤ 540 MHz | 367.3 | 288.1 | 498.3 | schematic | met |
-| highest frequency `dco_fmax` | ≥ 760 MHz | 1187.4 | 955.7 | 1536.2 | schematic | met |
-| band overlap `band_overlap` | ≥ 25 % | 44.86 | 40.81 | 29.17 | schematic | met |
-| band overlap, 5 mismatch samples | ≥ 25 % | 38.64 (worst) | | | schematic | met |
-| pushing after trim, worst of N = 12 to 15 | ≤ 0.2 | 0.160 | 0.135 | 0.133 | schematic | met |
-| supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 8.70 | 7.65 | 6.15 | schematic | met |
-| integrated jitter, 10 kHz to 20 MHz | ≤ 15 ps | 5.40 | 6.67 | 4.70 | model, estimate | met |
-| lock time from reset release | ≤ 40 µs | 28.10 | 30.90 | 33.04 | model | met |
-| reference spur | ≤ −35 dBc | −77.7 | −83.4 | −80.7 | model | met |
-| loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.50 | 3.11 | 4.08 | model | met |
-| loop bandwidth at tt `loop_bw_typ` | 2.4 to 3.6 MHz | 3.50 | | | model | met |
-| closed-loop hold, last 64 of 256 cycles | ≤ 50 ps pp | 13.12 | 25.90 | 13.80 | settling run | met |
-| start error of the closed loop | ≥ 100 ps | 146.83 | 141.74 | 158.75 | settling run | met |
-| model against transistors, phase step | ≤ 20 % | 5.81 | 5.22 | 9.19 | transistors and model | met |
-| model against transistors, frequency step | ≤ 20 % | 8.30 | 6.93 | 23.60 | transistors and model | pending |
+| highest frequency `dco_fmax` | ≥ 760 MHz | 1187.4 | 955.6 | 1536.2 | schematic | met |
+| band overlap `band_overlap` | ≥ 25 % | 44.93 | 40.95 | 29.01 | schematic | met |
+| band overlap, 5 mismatch samples `band_overlap_mismatch` | ≥ 25 % | 43.58 to 46.41 in four, sample 5 refused | | | schematic | pending |
+| pushing after trim, worst of N = 12 to 15 `pushing` | ≤ 0.2 | 0.151 | 0.128 | 0.127 | schematic | met |
+| pushing, stretch `pushing_stretch` | ≤ 0.1 | 0.151 | 0.128 | 0.127 | schematic | missed, gates nothing |
+| supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 7.91 | 7.64 | 6.00 | schematic | met |
+| integrated jitter, 10 kHz to 20 MHz `jitter` | ≤ 15 ps | 5.21 | 6.47 | 4.94 | model, estimate | met |
+| jitter, stretch `jitter_stretch` | ≤ 12 ps | 5.21 | 6.47 | 4.94 | model, estimate | met, gates nothing |
+| lock time from reset release `lock_time` | ≤ 40 µs | 28.10 | 30.90 | 31.71 | model | met |
+| longest forced lock path `lock_time_worst` | ≤ 40 µs | 35.10 | 35.73 | 35.73 | model | met |
+| reference spur `ref_spur` | ≤ −35 dBc | −73.1 | −74.8 | −77.4 | model | met |
+| loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.24 | 3.05 | 3.90 | model | met |
+| loop bandwidth at tt `loop_bw_typ` | 2.4 to 3.6 MHz | 3.24 | | | model | met |
+| lock through supply tones and a 10 mV step `supply_tone_lock`, `supply_tone_slips` | held, 0 slips | held, 0 | held, 0 | held, 0 | model | met |
+| lock through a 10 °C/ms warm-up `warmup_lock` | held | held | held | held | model | met |
+| closed-loop hold, last 64 of 256 cycles `lock_transistors_typ`, `lock_transistors` | ≤ 50 ps pp | 14.29 | 16.39 | 12.68 | schematic, behavioural DCO | met |
+| start error of the closed loop `lock_start_error` | ≥ 100 ps | 146.11 | 142.70 | 157.94 | schematic, behavioural DCO | met |
+| ten cycles on transistors, count and sign `lock_transistors_count`, `lock_transistors_sign` | right | right | right | right | schematic | met |
+| model against transistors, phase step `model_phase_step` | ≤ 20 % | 3.04 | 1.26 | 3.32 | schematic and model | met |
+| model against transistors, frequency step `model_freq_step` | ≤ 20 % | 5.12 | 16.69 | 34.33 | schematic and model | pending |
 | logic testbench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 40, 0 | | | RTL | met |
+| trim DAC monotonic, code 0 and code 127 as shares of `vrail` (the project's own rows) | rising, ≤ 0.06, ≥ 0.45 | rising, 0.0505, 0.503 | rising, 0.0503, 0.500 | rising, 0.0506, 0.505 | schematic | met |
 | power, monitor and flow rows | | | | | | pending |
 
-The model testbench also forces the longest lock path (the target at a
-band's mid-code frequency and one search count above it, 20 seeds at each N),
-which locked within 35.06, 34.69 and 35.02 µs at tt, ss and ff. The closed
-loop runs in the two runs that the specification allows where a whole
-transistor run would pass 30 minutes a corner. The settling run has the
-reference buffer and detector on transistors, the control logic in
-co-simulation and a behavioural DCO and divider fitted to the corner's block
-tables (`doc/lock_settling.png` at tt). Ten reference cycles on the whole
-transistor deck then start in lock and check the divider count and the sign
-of each correction (both right at every corner), and a phase step and a
-frequency step follow on transistors and on the model from the same state.
-The frequency step misses 20 % at ff, where the transistors' divider edge ran
-ahead of the model's by 18 ps over the twelve cycles, because the model's fine
-shape, taken from three codes, puts its step at the loop's code a third high
-where the fine bank's carries step far more than the codes between them
-(design review, finding 48). The whole 120-cycle
-transistor loop runs outside CI (`make loop-full`); `doc/lock_transient.png`
-is that run on the core with one proportional capacitor. The pending list,
-`signoff/pending`, gives the reason for every row not met yet, and
-`doc/design_review.rst` the review findings and their status.
+The forced lock path puts the target at a band's mid-code frequency and one
+search count above it, 20 seeds at each N. The closed loop runs in the two
+runs that the specification allows where a whole transistor run would pass
+30 minutes a corner: the settling run (`doc/lock_settling.png` at tt), and
+ten reference cycles on the whole transistor deck, started in lock, which
+check the divider count and the sign of each correction. A phase step and a
+frequency step then follow on transistors and on the model from the same
+state. The frequency step misses 20 % at ff, because the model's fine shape,
+taken from three codes, puts its step at the loop's code a third high where
+the fine bank's carries step far more than the codes between them (design
+review, finding 48), and the comparison moves by several points with a
+picosecond's change of the start. The ff settling run rests on a
+proportional step read from one four-code table, and the mismatch sample 5
+reads a flat coarse step from code 17 to 18, which the band overlap's
+measurement refuses. The whole 120-cycle transistor loop runs outside CI
+(`make loop-full`), and `doc/lock_transient.png` is still that run on the
+core with one proportional capacitor. The pending list, `signoff/pending`,
+gives the reason for every row not met yet, and `doc/design_review.rst` the
+review findings and their status.
 
 The block testbenches also ran once at the four crossings that the
 specification's ranges allow beyond the sign-off corners (`make crossings`,
@@ -110,8 +118,8 @@ Run the tests, and the closed loop at typical (it writes
     make test
     make loop
 
-`make dco`, `make pushing`, `make supply`, `make model` and `make logic` run the
-other testbenches at typical, `make crossings` runs the block testbenches at the
+`make dco`, `make dac`, `make pushing`, `make supply`, `make model` and
+`make logic` run the other testbenches at typical, `make crossings` runs the block testbenches at the
 crossings of the specification's ranges, and `make signoff` runs every
 testbench at every corner as CI does (`.ci/run`, which also prints its wall and
 CPU time).
