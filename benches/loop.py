@@ -273,11 +273,16 @@ def first_edge(make_deck, name, folder, parameters, step, vdd, settle):
     run_deck(lines, wrdata(name, ["div", "probe_src", "probe_out"], stop, step), name, folder, parameters)
     wave = read_wrdata(Path(folder) / f"{name}.txt")
     div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
+    return starting_edge(div, settle), probe_delay(wave, vdd)
+
+
+def probe_delay(wave, vdd):
+    """Delay of the reference buffer's probe, from its source's first rising edge to its output's."""
     source = measure.crossings(wave["time"], wave["v(probe_src)"], vdd / 2, "rise")
     buffered = measure.crossings(wave["time"], wave["v(probe_out)"], vdd / 2, "rise")
     if not len(source) or not len(buffered):
         raise RuntimeError("the reference buffer's probe has no edge")
-    return starting_edge(div, settle), buffered[0] - source[0]
+    return float(buffered[0] - source[0])
 
 
 def buffer_delay(header, netlist, folder, step, vdd):
@@ -287,12 +292,7 @@ def buffer_delay(header, netlist, folder, step, vdd):
     lines += loop_decks.buffer_probe(probe_edge)
     body = wrdata("buffer_delay", ["probe_src", "probe_out"], probe_edge + 2e-9, step)
     run("\n".join(lines) + "\n" + control_block("\n".join(body)) + "\n.end\n", "buffer_delay", folder)
-    wave = read_wrdata(Path(folder) / "buffer_delay.txt")
-    source = measure.crossings(wave["time"], wave["v(probe_src)"], vdd / 2, "rise")
-    buffered = measure.crossings(wave["time"], wave["v(probe_out)"], vdd / 2, "rise")
-    if not len(source) or not len(buffered):
-        raise RuntimeError("the reference buffer's probe has no edge")
-    return float(buffered[0] - source[0])
+    return probe_delay(read_wrdata(Path(folder) / "buffer_delay.txt"), vdd)
 
 
 def placing_transient(name, nodes, step, vdd, lead, length):

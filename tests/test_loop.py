@@ -287,3 +287,13 @@ def test_placed_edges_refuse_a_missing_or_garbled_placement(change):
     values = {name: value for name, value in {**PLACED, **change}.items() if value is not None}
     with pytest.raises(RuntimeError):
         loop.placed_edges(values, loop.reference_edges(loop.REFERENCE_ORIGIN, 5), 640.1e-9)
+
+
+def test_probe_delay_reads_the_buffer_from_source_to_output():
+    time = np.linspace(0, 20e-9, 20001)
+    source = np.where(time > 10e-9, 1.8, 0.0)
+    output = np.where(time > 10.085e-9, 1.8, 0.0)
+    wave = {"time": time, "v(probe_src)": source, "v(probe_out)": output}
+    assert loop.probe_delay(wave, 1.8) == pytest.approx(85e-12, abs=2e-12)
+    with pytest.raises(RuntimeError):
+        loop.probe_delay({**wave, "v(probe_out)": np.zeros_like(time)}, 1.8)
