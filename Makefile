@@ -92,7 +92,7 @@ signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
 # testbenches at the crossings of the specification's ranges, outside CI
-CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSINGS := slow_cold slow_cold_fast_passives fast_hot_low slow_fast_passives fast_slow_passives
 CROSSED := build/signoff/crossings.sim.dco/spec/dco
 crossings: $(VENV)/installed
 	mkdir -p build/crossings
