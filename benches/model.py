@@ -76,6 +76,7 @@ TONE_VOLTS = 0.010
 STEP_VOLTS = 0.010
 # pushing after trim is held to 0.2 by its own row, so the supply runs take that bound
 PUSHING_BOUND = 0.2
+SUPPLY_RATIO = 15
 # reference tones for the jitter transfer, small against the detector's spread
 TONES = 12
 TONE_SPAN = (0.5e6, 16e6)
@@ -460,21 +461,29 @@ def stress(dco, offset, width, ratio, seed, supply=None, temperature=None):
     return held(record, LOCK_START), worst, slips
 
 
-def supply_runs(content, offset, width, ratio, seed):
-    """Each supply tone and the step, from LOCK_START on, at both signs of the pushing bound."""
+def supply_runs(content, offset, width, ratio, seed, pushings=(PUSHING_BOUND, -PUSHING_BOUND)):
+    """Each supply tone and the step, from LOCK_START on, at each pushing given."""
     vdd = decks.corner_vdd()
     results = {}
-    for sign in (1, -1):
-        dco = Dco({**content, "dac_pushing": [sign * PUSHING_BOUND] * 2})
+    for pushing in pushings:
+        dco = Dco({**content, "dac_pushing": [pushing] * 2})
         for tone in TONE_HZ:
             cycles = LOCK_START + max(2000, int(3 * REFERENCE_HZ / tone))
             time_s = (np.arange(cycles) - LOCK_START) / REFERENCE_HZ
             supply = vdd + np.where(time_s > 0, TONE_VOLTS * np.sin(2 * math.pi * tone * time_s), 0.0)
-            results[(sign, tone)] = stress(dco, offset, width, ratio, seed, supply=supply)
+            results[(pushing, tone)] = stress(dco, offset, width, ratio, seed, supply=supply)
         cycles = LOCK_START + 3000
         supply = vdd + np.where(np.arange(cycles) > LOCK_START, STEP_VOLTS, 0.0)
-        results[(sign, "step")] = stress(dco, offset, width, ratio, seed, supply=supply)
+        results[(pushing, "step")] = stress(dco, offset, width, ratio, seed, supply=supply)
     return results
+
+
+def corner_pushing(ratio):
+    """The pushing of the corner's trimmed DCO at RATIO, from the committed pushing sweep."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner is None:
+        raise tables.TableError("SIGNOFF_CORNER is not set, so the corner's pushing sweep is unknown")
+    return tables.measured_pushing(ROOT / "model" / "data" / f"pushing_{corner}.csv", ratio)
 
 
 def ramp_run(dco, offset, width, ratio, seed):
@@ -537,7 +546,9 @@ def main():
     offset, width = found["detector"].offset, found["detector"].width
     per_ratio = {ratio: ratio_figures(dco, found["noise"], offset, width, ratio, seed=ratio)
                  for ratio in (12, 13, 14, 15)}
-    supply = supply_runs(dco.table, offset, width, 15, seed=5)
+    pushing = corner_pushing(SUPPLY_RATIO)
+    supply = supply_runs(dco.table, offset, width, SUPPLY_RATIO, seed=5)
+    measured = supply_runs(dco.table, offset, width, SUPPLY_RATIO, seed=5, pushings=(pushing,))
     forced = forced_locks(dco, found["noise"], offset, width)
     ramp_held, ramp_worst, ramp_from, ramp_to = ramp_run(dco, offset, width, 15, 6)
 
@@ -561,9 +572,9 @@ def main():
               f"jitter {values['jitter'] * 1e12:.2f} ps, bandwidth {megahertz(values['bandwidth'])} "
               f"(peak {values['peak'] or math.nan:.2f}, linearised {megahertz(values['linear'])}), "
               f"spur {values['spur']:.1f} dBc, lock {values['lock'] * 1e6:.1f} us")
-    for (sign, tone), (kept, worst, slips) in supply.items():
+    for (level, tone), (kept, worst, slips) in {**supply, **measured}.items():
         what = "10 mV step" if tone == "step" else f"20 mVpp tone at {tone / 1e3:.1f} kHz"
-        print(f"pushing {sign * PUSHING_BOUND:+.1f}, {what}: lock {'held' if kept else 'lost'}, "
+        print(f"pushing {level:+.3f}, {what}: lock {'held' if kept else 'lost'}, "
               f"{slips} slips, largest error {worst * 1e12:.0f} ps")
     for (ratio, counts), (band, locks) in forced.items():
         taken = [cycles for cycles in locks if cycles is not None]
@@ -582,11 +593,14 @@ def main():
         print(f"spur_dbc = {max(values['spur'] for values in every):.2f}")
     if all(values["locked"] and values["bandwidth"] is not None for values in every):
         print(f"bw_mhz = {max(values['bandwidth'] for values in every) / 1e6:.3f}")
+        print(f"peaking_db = {figures.peaking_db([values['peak'] for values in every]):.2f}")
     else:
         print("the jitter transfer was not taken at every N, because a run did not lock")
     print(f"supply_held = {int(all(kept for kept, _, _ in supply.values()))}")
     print(f"supply_slips = {sum(slips for _, _, slips in supply.values())}")
     print(f"supply_error_ps = {max(worst for _, worst, _ in supply.values()) * 1e12:.1f}")
+    print(f"pushing_measured = {pushing:.4f}")
+    print(f"supply_error_measured_ps = {max(worst for _, worst, _ in measured.values()) * 1e12:.1f}")
     every_lock = [cycles for _, locks in forced.values() for cycles in locks]
     if all(cycles is not None for cycles in every_lock):
         print(f"lock_forced_us = {max(every_lock) / REFERENCE_HZ * 1e6:.2f}")

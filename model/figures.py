@@ -73,6 +73,18 @@ def loop_bandwidth(step, lsb, ki, gain):
     return bandwidth(frequencies, transfer), float(np.max(np.abs(transfer)))
 
 
+def peaking_db(peaks):
+    """Largest jitter-transfer magnitude over the runs given, in dB above unity.
+
+    Each peak is the largest |transfer| of one run, 1 or more for a loop that
+    passes the reference through at low frequency.
+    """
+    peaks = np.asarray(peaks, dtype=float)
+    if peaks.ndim != 1 or not peaks.size or not np.all(np.isfinite(peaks)) or np.any(peaks <= 0):
+        raise ValueError(f"peaks {peaks!r} are not positive magnitudes")
+    return 20 * math.log10(float(peaks.max()))
+
+
 def spur(trace, carrier, offset, start, stop, points=16):
     """Sideband at OFFSET Hz from the carrier, in dBc, from a plant trace between START and STOP.
 

@@ -8,6 +8,9 @@ way between the bands where it was measured, and the fine code's shape is
 measured in one band.
 """
 
+import csv
+from pathlib import Path
+
 import numpy as np
 
 from model.dco import COARSE_CODES, FINE_TOP, Dco, TableError
@@ -80,3 +83,37 @@ def table(corner, temperature, rail, dac, fast_hz, slow_hz, shape_hz, unit_perio
     }
     Dco(content)
     return content
+
+
+def measured_pushing(path, ratio, span=1):
+    """Pushing that a small rail tone sees at RATIO, from the pushing testbench's sweep.
+
+    The sweep's rows are ratio, coarse, dac, vrail_v, f_hz and pushing_to_next,
+    after any comment lines. The result is the chord (df/f)/(dV/V) from SPAN
+    points below the sweep's middle point to SPAN points above it, V being the
+    middle point's rail.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise TableError(f"no pushing sweep {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    wanted = ("ratio", "vrail_v", "f_hz")
+    if reader.fieldnames is None or any(name not in reader.fieldnames for name in wanted):
+        raise TableError(f"{path} has no columns {', '.join(wanted)}")
+    points = []
+    for row in reader:
+        try:
+            if int(row["ratio"]) == ratio:
+                points.append((float(row["vrail_v"]), float(row["f_hz"])))
+        except (TypeError, ValueError):
+            raise TableError(f"{path} has a row that does not parse: {row}") from None
+    rails = np.array([point[0] for point in points])
+    hz = np.array([point[1] for point in points])
+    if rails.size < 2 * span + 1 or not np.all(np.isfinite(rails)) or not np.all(np.isfinite(hz)):
+        raise TableError(f"{path} holds {rails.size} finite points at N = {ratio}, too few for a chord")
+    if np.any(np.diff(rails) <= 0) or np.any(hz <= 0):
+        raise TableError(f"{path} at N = {ratio} is not a sweep of rising rail and positive frequency")
+    middle = rails.size // 2
+    low, high = middle - span, middle + span
+    return float((hz[high] - hz[low]) / hz[middle] / ((rails[high] - rails[low]) / rails[middle]))

@@ -195,3 +195,15 @@ def test_plant_trace_stretches_join_up():
         plant.cycle(Codes(coarse=10, fine=100, prop=4, dac=55))
     for (start, phase, frequency), (end, following, _) in zip(plant.trace, plant.trace[1:]):
         assert following == pytest.approx(phase + frequency * (end - start), abs=0.01)
+
+
+def test_peaking_takes_the_largest_run_in_either_order():
+    assert figures.peaking_db([1.0, 10 ** 0.25]) == pytest.approx(5.0)
+    assert figures.peaking_db([10 ** 0.25, 1.0]) == pytest.approx(5.0)
+    assert figures.peaking_db([2.0]) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("peaks", [[], [1.0, math.nan], [0.0], [[1.0, 2.0]]])
+def test_peaking_refuses_garbled_peaks(peaks):
+    with pytest.raises(ValueError):
+        figures.peaking_db(peaks)
