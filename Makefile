@@ -25,11 +25,21 @@ loop: $(VENV)/installed
 	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt/settling_phase.csv doc/lock_settling.png \
 		"settling run, behavioural DCO and divider, tt"
 
-# whole transistor loop for 120 reference cycles at typical, outside CI
-FULL := build/signoff/loop_full.sim.loop_full/spec/loop_full/tt
+# whole transistor loop for 120 reference cycles at each corner, outside CI; the corners
+# run side by side, one ngspice each, and the plot is drawn from tt
+FULL_CORNERS ?= tt ss ff
+FULL := build/signoff/loop_full
 loop-full: $(VENV)/installed
-	signoff sim benches/loop_full.toml loop_full --corner tt --samples 0
-	$(PYTHON) benches/plot_lock.py $(FULL)/loop_phase.csv doc/lock_transient.png \
+	mkdir -p build/signoff
+	pids=""; \
+	for corner in $(FULL_CORNERS); do \
+		signoff sim benches/loop_full.toml loop_full --corner $$corner --samples 0 --out $(FULL).$$corner \
+			> $(FULL).$$corner.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -H " = \|^row" $(FULL).*.txt; \
+	exit $$status
+	$(PYTHON) benches/plot_lock.py $(FULL).tt/spec/loop_full/tt/loop_phase.csv doc/lock_transient.png \
 		"closed loop on transistors, tt"
 
 dco: $(VENV)/installed
