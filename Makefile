@@ -37,7 +37,7 @@ loop-full: $(VENV)/installed
 			> $(FULL).$$corner.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	grep -H " = \|^row" $(FULL).*.txt; \
+	grep -H "^loop_full " $(FULL).*.txt; \
 	exit $$status
 	$(PYTHON) benches/plot_lock.py $(FULL).tt/spec/loop_full/tt/loop_phase.csv doc/lock_transient.png \
 		"closed loop on transistors, tt"
