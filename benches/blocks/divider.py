@@ -21,8 +21,16 @@ TOLERANCE = 0.1
 # the first edge can come anywhere in the first cycle, so this leaves two whole periods at N = 15
 RUN_CYCLES = (MINIMUM_PERIODS + 2) * max(RATIOS)
 
+# behind outbuf the operating point fails at fast_hot_low and the chains start from whatever the
+# transient op left, which put the first N = 15 edge 15.3 cycles in, so that run is one N = 15 period longer
+BUFFERED_CYCLES = RUN_CYCLES + max(RATIOS)
+
 # an edge count needs fewer steps than a frequency reading
 STEPS_PER_CYCLE = 20
+
+# trap integration over a step much longer than a gate delay can upset a dynamic node at the
+# lower frequencies (a count of 10 for N = 13 at ff and 400 MHz), so the step is also capped
+LONGEST_STEP = 25e-12
 
 # below the lowest band of every corner, then 25 MHz steps from 1 to 2.6 GHz
 SWEEP = tuple(np.round(np.concatenate([
@@ -118,14 +126,15 @@ def check_ratios(wave, supply, frequency):
 def buffered_run(args, supply):
     """The chain as it sits in the loop, with a ring-like sine on the buffer input."""
     period = 1 / LOCK_FREQUENCY
-    stop = RUN_CYCLES * period
+    stop = BUFFERED_CYCLES * period
     name = "divider_buffered"
     deck = "\n".join([
         "divider testbench, buffered",
         args.includes,
         "vbuffer vbuf 0 dc {vdd}",
         "vdivider vdivider 0 dc {vdd}",
-        f"vring ring 0 sin({RING_SWING / 2} {RING_SWING / 2} {LOCK_FREQUENCY:.6e})",
+        # started at its crest, the transient op at fast_hot_low took a quarter of the time it took from mid-rail
+        f"vring ring 0 sin({RING_SWING / 2} {RING_SWING / 2} {LOCK_FREQUENCY:.6e} 0 0 90)",
         "xbuffer vbuf 0 ring clk outbuf",
         f"cclk clk 0 {CLOCK_LOAD}",
         *dividers("clk"),
@@ -169,9 +178,10 @@ def sweep_session(args, supply, frequencies, name):
     for index, frequency in enumerate(frequencies):
         period = 1 / frequency
         edge = period / 5
+        step = min(period / STEPS_PER_CYCLE, LONGEST_STEP)
         runs.append(f"""
 alter @vclk[pulse] = [ 0 {supply} 0 {edge:.4e} {edge:.4e} {period * 0.3:.4e} {period:.4e} ]
-tran {period / STEPS_PER_CYCLE:.4e} {RUN_CYCLES * period:.6e} 0 {period / STEPS_PER_CYCLE:.4e}
+tran {step:.4e} {RUN_CYCLES * period:.6e} 0 {step:.4e}
 wrdata {name}_{index}.txt {div_vectors()}
 destroy all""")
     first = 1 / frequencies[0]
