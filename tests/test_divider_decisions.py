@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
 
 import divider  # noqa: E402
-from divider import any_failed, divides, highest_working, margin, sessions  # noqa: E402
+from divider import any_failed, divides, highest_working, margin, sessions, transitions  # noqa: E402
 
 FREQUENCY = 1e9
 SWEEP = (0.4e9, 0.6e9, 0.8e9, 1.0e9)
@@ -163,3 +163,44 @@ def test_margin_known_answer():
 def test_bad_margin_inputs_raise(highest, fmax):
     with pytest.raises(ValueError):
         margin(highest, fmax)
+
+
+# clock edges behind the buffer
+
+SUPPLY = 1.8
+
+
+def trapezoid(start, rise=100e-12, fall=50e-12, period=1e-9, cycles=6, step=1e-12):
+    """A clock that rises in RISE and falls in FALL, sampled from time START on."""
+    time = start + np.arange(int(cycles * period / step)) * step
+    phase = np.mod(time, period)
+    wave = np.interp(phase, [0, rise, period / 2, period / 2 + fall, period], [0, SUPPLY, SUPPLY, 0, 0])
+    return time, wave
+
+
+def test_transitions_known_answer():
+    time, wave = trapezoid(0.0)
+    assert np.allclose(transitions(time, wave, SUPPLY, "rise"), 60e-12, atol=2e-12)
+    assert np.allclose(transitions(time, wave, SUPPLY, "fall"), 30e-12, atol=2e-12)
+
+
+@pytest.mark.parametrize("start", [50e-12, 530e-12])
+def test_window_opening_inside_an_edge(start):
+    time, wave = trapezoid(start)
+    assert np.allclose(transitions(time, wave, SUPPLY, "rise"), 60e-12, atol=2e-12)
+    assert np.allclose(transitions(time, wave, SUPPLY, "fall"), 30e-12, atol=2e-12)
+
+
+def test_edge_that_turns_back_is_left_out():
+    time, wave = trapezoid(0.0)
+    runt = (time >= 3.0e-9) & (time < 3.6e-9)
+    wave[runt] = np.minimum(wave[runt], 0.5 * SUPPLY)
+    rises = transitions(time, wave, SUPPLY, "rise")
+    assert rises.size == 5
+    assert np.allclose(rises, 60e-12, atol=2e-12)
+
+
+@pytest.mark.parametrize("wave", [np.zeros(100), np.full(100, np.nan)])
+def test_clock_without_edges_raises(wave):
+    with pytest.raises(ValueError):
+        transitions(np.arange(100) * 1e-12, wave, SUPPLY, "rise")

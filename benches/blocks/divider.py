@@ -101,6 +101,26 @@ def margin(highest, fmax):
     return highest / fmax
 
 
+def transitions(time, wave, supply, edge):
+    """20 to 80 % times of every rising or falling EDGE of WAVE, each from its first
+    crossing to the next crossing of the other level, so a window that opens inside an
+    edge cannot pair the crossings of two different edges.
+    """
+    first, last = (0.2, 0.8) if edge == "rise" else (0.8, 0.2)
+    starts = measure.crossings(time, wave, first * supply, edge)
+    ends = measure.crossings(time, wave, last * supply, edge)
+    following = np.searchsorted(ends, starts)
+    whole = following < ends.size
+    starts, ends = starts[whole], ends[following[whole]]
+
+    # an edge that turns back before the second level is not a transition
+    clean = ends[:-1] < starts[1:]
+    times = np.append((ends[:-1] - starts[:-1])[clean], ends[-1:] - starts[-1:])
+    if times.size == 0:
+        raise ValueError(f"no whole {edge} edge between {first:.0%} and {last:.0%} of the supply")
+    return times
+
+
 def dividers(clock):
     lines = []
     for index, ratio in enumerate(RATIOS):
@@ -161,10 +181,8 @@ wrdata {name}.txt v(clk) {div_vectors()}
     # edges of the buffer output after the start-up third
     time, clock = wave["time"], wave["v(clk)"]
     late = time > stop / 3
-    rise = np.median(measure.crossings(time[late], clock[late], 0.8 * supply, "rise")[:20]
-                     - measure.crossings(time[late], clock[late], 0.2 * supply, "rise")[:20])
-    fall = np.median(measure.crossings(time[late], clock[late], 0.2 * supply, "fall")[:20]
-                     - measure.crossings(time[late], clock[late], 0.8 * supply, "fall")[:20])
+    rise = np.median(transitions(time[late], clock[late], supply, "rise")[:20])
+    fall = np.median(transitions(time[late], clock[late], supply, "fall")[:20])
     return values, rise, fall
 
 
