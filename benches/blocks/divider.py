@@ -153,7 +153,7 @@ def buffered_run(args, supply):
         args.includes,
         "vbuffer vbuf 0 dc {vdd}",
         "vdivider vdivider 0 dc {vdd}",
-        # started at its crest, the transient op at fast_hot_low took a quarter of the time it took from mid-rail
+        # started at its crest, the run at fast_hot_low took a quarter of the cpu time it took from mid-rail
         f"vring ring 0 sin({RING_SWING / 2} {RING_SWING / 2} {LOCK_FREQUENCY:.6e} 0 0 90)",
         "xbuffer vbuf 0 ring clk outbuf",
         f"cclk clk 0 {CLOCK_LOAD}",
