@@ -128,16 +128,16 @@ codes too.
    * - gear g (0 to 3)
      - ``kp_start`` >> (``gear_shift`` · g)
      - (``ki_start`` · 512) >> (``gear_shift`` · g)
-     - 64, 16, 4, 1 and 28672, 7168, 1792, 448
+     - 64, 16, 4, 1 and 20480, 5120, 1280, 320
      - 64, 32, 32, 64
    * - tracking
      - 0, or 4 in a long run in lock
      - Ki_track = ``prop`` · ``KI_UNIT``
-     - 13 a unit
+     - 20 a unit
      -
 
-The fine LSB is 4096 accumulator LSBs, so the gears integrate 7, 1.75, 0.44
-and 0.11 codes a cycle. Ki_track scales with the units, because the fine LSB
+The fine LSB is 4096 accumulator LSBs, so the gears integrate 5, 1.25, 0.31
+and 0.08 codes a cycle. Ki_track scales with the units, because the fine LSB
 and the unit step both scale with the ring's capacitance.
 
 The window of the last gear is judged as a lock window. It is quiet when the
@@ -369,12 +369,12 @@ takes effect on the edge after its write.
    * - 0x2
      - ``GEARS``
      - [7:0] ``kp_start``, [9:8] ``gear_shift``, [15:10] ``ki_start``
-     - 64, 2, 56
+     - 64, 2, 40
      - Gear gains in fine codes, the same at every number of units.
    * - 0x3
      - ``KI_UNIT``
      - [15:0]
-     - 13
+     - 20
      - Tracking integral step for each proportional unit.
    * - 0x4 to 0x7
      - ``TRIM_12`` to ``TRIM_15``

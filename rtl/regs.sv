@@ -59,8 +59,8 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             n <= 4'd12;
-            gears <= {6'd56, 2'd2, 8'd64};
-            ki_unit <= 16'd13;
+            gears <= {6'd40, 2'd2, 8'd64};
+            ki_unit <= 16'd20;
             trim_window <= 4'd5;
             preset_codes <= {7'd64, 3'd4, 5'd16};
             preset_fine <= 16'h8000;

@@ -197,9 +197,9 @@ def test_accumulator_starts_at_mid():
 def test_gear_gains_fall_by_four_in_fine_codes():
     settings = control.RESET_VALUES[control.GEAR_SETTINGS]
     gains = [control.gear_gains(settings, gear) for gear in range(4)]
-    assert gains == [(64, 28672), (16, 7168), (4, 1792), (1, 448)]
-    # the integral step of gear 0 is seven fine codes a cycle
-    assert gains[0][1] == 7 << control.FRACTION_BITS
+    assert gains == [(64, 20480), (16, 5120), (4, 1280), (1, 320)]
+    # the integral step of gear 0 is five fine codes a cycle
+    assert gains[0][1] == 5 << control.FRACTION_BITS
     assert control.gear_gains((63 << 10) | (1 << 8) | 200, 3) == (25, (63 << 9) >> 3)
 
 
@@ -212,7 +212,7 @@ def test_gear_gains_do_not_follow_the_units():
         before = logic.dlf.accumulator
         logic.cycle(0, 24 + 5 * 132 + 1)
         steps.append(logic.dlf.accumulator - before)
-    assert steps == [28672, 28672]
+    assert steps == [20480, 20480]
 
 
 def test_trim_codes_survive_rst_n_but_not_power_on():

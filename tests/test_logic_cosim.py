@@ -34,7 +34,7 @@ def test_wrapper_holds_the_preset_through_the_handover(tmp_path):
 def test_compile_cosim_banner(tmp_path):
     target, banner = icarus.compile_cosim(tmp_path, N=13, BAND=9, ACCUMULATOR=0x6A800)
     assert target.exists()
-    assert banner == "cuave_ctrl_cosim loaded: N 13 band 9 units 4 accumulator 6a800 dac 55 ki_unit 13"
+    assert banner == "cuave_ctrl_cosim loaded: N 13 band 9 units 4 accumulator 6a800 dac 55 ki_unit 20"
     run = subprocess.run(["vvp", "-n", str(target)], capture_output=True, text=True, timeout=60)
     assert banner in run.stdout
 

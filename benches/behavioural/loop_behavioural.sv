@@ -11,7 +11,7 @@ module loop_behavioural #(
     parameter int UNITS = 4,
     parameter int ACCUMULATOR = 20'hbb000,
     parameter int DAC = 64,
-    parameter int KI_UNIT = 13,
+    parameter int KI_UNIT = 20,
     parameter real FINE_LSB_UP = 0.0,
     parameter real FINE_LSB_DOWN = 0.0,
     parameter real FINE_ALL_UP = 0.0,

@@ -14,7 +14,7 @@ module cuave_ctrl_cosim #(
     parameter int UNITS = 4,
     parameter int ACCUMULATOR = 20'hbb000,
     parameter int DAC = 55,
-    parameter int KI_UNIT = 13
+    parameter int KI_UNIT = 20
 ) (
     input  logic [3:0]  inputs,
     output logic [29:0] outputs

@@ -10,7 +10,7 @@ module cuave_ctrl_start #(
     parameter int UNITS = 4,
     parameter int ACCUMULATOR = 20'hbb000,
     parameter int DAC = 64,
-    parameter int KI_UNIT = 13,
+    parameter int KI_UNIT = 20,
     parameter int START_HALF = 100
 ) (
     input  logic [2:0]  inputs,

@@ -64,7 +64,7 @@ def compile_cosim(folder, iverilog="iverilog", **parameters):
     status = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if status.returncode != 0 or not target.exists():
         raise RuntimeError(f"iverilog failed (exit {status.returncode}):\n{status.stderr}")
-    values = {"N": 14, "BAND": 11, "UNITS": 4, "ACCUMULATOR": 0xBB000, "DAC": 55, "KI_UNIT": 13}
+    values = {"N": 14, "BAND": 11, "UNITS": 4, "ACCUMULATOR": 0xBB000, "DAC": 55, "KI_UNIT": 20}
     values.update({name: int(value) for name, value in parameters.items()})
     banner = ("cuave_ctrl_cosim loaded: N {N} band {BAND} units {UNITS} accumulator {ACCUMULATOR:05x}"
               " dac {DAC} ki_unit {KI_UNIT}").format(**values)
