@@ -132,10 +132,10 @@ xca_a_p_4 a_p x_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 xcb_a_p_4 x_a_p_4 m_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * minimum, held off, its junction gives the mid node a dc path
 xk_a_p_4 x_a_p_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* divider shunt of 39 smallest mims, sized for 29 ppm a leg at tt and 581 MHz, where a detector
-* without memory sets the bandwidth; small mims move with the cap corner more than one plate,
-* so the step, about the pair squared over the shunt, moves about 20 % there rather than 40 %
-xsh_a_p_4 m_a_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+* divider shunt of 25 smallest mims, sized for 48 ppm a leg at tt and 672 MHz; small mims move
+* with the cap corner more than one plate, so the step, about the pair squared over the shunt,
+* moves about 20 % there rather than 40 %
+xsh_a_p_4 m_a_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * four times minimum, holds the shunt at vss through the ring's edges
 xsw_a_p_4 m_a_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -145,7 +145,7 @@ xcb_a_n_4 x_a_n_4 m_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
 xk_a_n_4 x_a_n_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xsh_a_n_4 m_a_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+xsh_a_n_4 m_a_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * matched
 xsw_a_n_4 m_a_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -155,7 +155,7 @@ xcb_b_p_4 x_b_p_4 m_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
 xk_b_p_4 x_b_p_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xsh_b_p_4 m_b_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+xsh_b_p_4 m_b_p_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * matched
 xsw_b_p_4 m_b_p_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -165,7 +165,7 @@ xcb_b_n_4 x_b_n_4 m_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
 xk_b_n_4 x_b_n_4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xsh_b_n_4 m_b_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+xsh_b_n_4 m_b_n_4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * matched
 xsw_b_n_4 m_b_n_4 g4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -175,7 +175,7 @@ xcb_a_p_2 x_a_p_2 m_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
 xk_a_p_2 x_a_p_2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xsh_a_p_2 m_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+xsh_a_p_2 m_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * matched
 xsw_a_p_2 m_a_p_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -185,7 +185,7 @@ xcb_a_n_2 x_a_n_2 m_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
 xk_a_n_2 x_a_n_2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xsh_a_n_2 m_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+xsh_a_n_2 m_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * matched
 xsw_a_n_2 m_a_n_2 g2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -195,7 +195,7 @@ xcb_b_p_1 x_b_p_1 m_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
 xk_b_p_1 x_b_p_1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xsh_b_p_1 m_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+xsh_b_p_1 m_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * matched
 xsw_b_p_1 m_b_p_1 g1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -205,7 +205,7 @@ xcb_b_n_d x_b_n_d m_b_n_d sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 * matched
 xk_b_n_d x_b_n_d vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xsh_b_n_d m_b_n_d vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=39
+xsh_b_n_d m_b_n_d vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=25
 * matched, gate on vss
 xsw_b_n_d m_b_n_d vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 

@@ -27,9 +27,9 @@ MAX_UNITS = 7
 SINGLE_UNITS = (1, 2, 4)
 RATIOS = (12, 13, 14, 15)
 COLUMNS = ["corner", "ratio", "band", "fine", "dac", "fast_hz", "units", "step_ppm", "error_ppm"]
-DESIGN_TARGET_PPM = 100.0
-# the bandwidth at tt stays within its rows from 80 to 120 ppm
-BOUNDING_TARGETS_PPM = (80.0, 120.0)
+DESIGN_TARGET_PPM = 150.0
+# the bandwidth at tt stays within its rows from 125 to 185 ppm
+BOUNDING_TARGETS_PPM = (125.0, 185.0)
 
 
 @dataclass(frozen=True)
