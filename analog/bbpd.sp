@@ -19,26 +19,20 @@ xmpsm1 ref dp sm vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 p
 xmpsm2 smb sm vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * strong forward inverter for regeneration
 xmnsm2 smb sm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* weak keeper
+* weak keeper, no memory of the last decision
 xmpsm3 smf smb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak keeper
+* weak keeper, no memory of the last decision
 xmnsm3 smf smb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper gate, min width
 xmnsm4 smf dp sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * keeper gate, min width
 xmpsm4 smf dn sm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* isolation of the master from the slave's stored charge
-* p twice n, light load on sm
-xmpsi smo sm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* min width, light load on sm
-xmnsi smo sm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * sampler slave
 * passes the master state
-xmnss1 smo dp ss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmnss1 smb dp ss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * passes the master state
-xmpss1 smo dn ss vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xmpss1 smb dn ss vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * drives the retiming input
 xmpss2 ssb ss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * drives the retiming input
@@ -52,47 +46,17 @@ xmnss4 ssf dn ss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * keeper gate, min width
 xmpss4 ssf dp ss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* slave reset, from just after the retiming master closes until ref rises
-* ss then starts every cycle at the level smo holds before a div edge
-* releases as ref rises, before the slave opens
-xmpzr sr ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* outruns the slave keeper
-xmpzs ss rd sr vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* min width, light load on rp
-xmprq rq rp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* min width, light load on rp
-xmnrq rq rp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* delay after rp closes the retiming master
-xmprd rd rq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* delay after rp closes the retiming master
-xmnrd rd rq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* delayed ref, so the retiming master opens after the sampler has decided
-* min width, light load on ref
-xmpdl1 refx ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* min width, light load on ref
-xmndl1 refx ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel, about 1 ns
-xmpdl2 refd refx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long channel, about 1 ns
-xmndl2 refd refx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* local clocks for the retiming flop, a nand of ref and refd
-* its master opens on refd and closes on the falling edge of ref
-* fast rise of rn as ref falls, sets clock to output
-xmpr1 rn ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* holds rn high until refd rises, min width, light load on rn
-xmpr1d rn refd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* opening edge, not timed closely
-xmnr1 rn ref rx vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* opening edge, not timed closely
-xmnr1d rx refd vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-* rises as refd opens the retiming master, not timed closely
+* local clocks for the retiming flop, which closes on the falling edge of ref
+* p twice n for a mid-rail threshold
+xmpr1 rn ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+* local clock inverter
+xmnr1 rn ref vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+* p twice n for equal edges
 xmpr2 rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-* fast fall as ref falls, sets clock to output
-xmnr2 rp rn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* local clock inverter
+xmnr2 rp rn vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-* retiming master, open from refd's rise to ref's fall
+* retiming master, open while ref is high
 * input gate
 xmnrm1 ssb rp rm vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 * input gate
@@ -145,13 +109,6 @@ cw_sm sm vss 0.45f
 cw_smb smb vss 0.6f
 cw_smf smf vss 0.45f
 cw_ss ss vss 0.45f
-cw_smo smo vss 0.45f
-cw_sr sr vss 0.15f
-cw_rq rq vss 0.3f
-cw_rd rd vss 0.45f
-cw_refx refx vss 0.3f
-cw_refd refd vss 0.45f
-cw_rx rx vss 0.15f
 cw_ssb ssb vss 1.2f
 cw_ssf ssf vss 0.45f
 cw_rn rn vss 0.9f

@@ -19,7 +19,7 @@ import decks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 from model import control, figures, noise, ring, tables  # noqa: E402
-from model.bbpd import Detector  # noqa: E402
+from model.bbpd import Detector, threshold  # noqa: E402
 from model.dco import Dco, table_text  # noqa: E402
 from model.loop import Loop, held, lock_cycle  # noqa: E402
 from model.noise import DcoNoise  # noqa: E402
@@ -55,6 +55,13 @@ ISF_CHARGE = 6e-15
 ISF_SPACING = 2
 ISF_STEPS_PER_CYCLE = 100
 KICK_WIDTH = 20e-12
+
+# reference leads of the detector runs: a toggling pair for the buffer's delay,
+# then small leads of each sign, each after a large one of the other sign,
+# because near its offset the sampler keeps its last decision
+DETECTOR_TOGGLE = (200e-12, -200e-12)
+DETECTOR_LEADS = (-6e-12, -3e-12, 0.0, 2e-12, 4e-12, 6.5e-12, 9.5e-12, 13e-12, 18e-12)
+DETECTOR_RESET = 300e-12
 
 NOISE_PHASES = 8
 NOISE_NODES = ("a_p", "a_n", "b_p", "b_n")
@@ -308,17 +315,32 @@ def noise_run(header, netlist, folder, band, bias):
 
 
 def detector_run(header, netlist, folder):
-    """The transistor detector's rise and fall thresholds, each after runs of the other sign,
-    by the search of the detector testbench."""
+    """The transistor detector's offset and metastable width, from the smallest lead of each
+    sign that changes its decision."""
     bbpd = load_block_bench("bbpd")
+    vdd = decks.corner_vdd()
     includes = spice.include_lines(header, netlist)
 
-    def run_deck(leads, name, shift):
-        log = spice.run(bbpd.deck(includes, leads, name, shift), name, folder)
-        return spice.read_wrdata(Path(folder) / f"{name}.txt"), spice.printed(log)
+    def decided(name, leads, shift):
+        spice.run(bbpd.deck(includes, leads, name, shift), name, folder)
+        wave = spice.read_wrdata(Path(folder) / f"{name}.txt")
+        return bbpd.decisions(wave, vdd, len(leads))
 
-    found = bbpd.characterise(run_deck, decks.corner_vdd())
-    return found["rise"], found["fall"]
+    toggled = decided("detector_toggle", DETECTOR_TOGGLE, 0.0)
+    if [bool(row[1]) for row in toggled] != [lead > 0 for lead in DETECTOR_TOGGLE]:
+        raise spice.SpiceError("the detector does not follow a 200 ps lead and lag")
+    delay = -float(np.mean([row[0] - lead for row, lead in zip(toggled, DETECTOR_TOGGLE)]))
+    sequence = []
+    for lead in DETECTOR_LEADS:
+        sequence += [-DETECTOR_RESET, lead, DETECTOR_RESET, -lead]
+    rows = decided("detector_leads", sequence, delay)
+    rises = rows[1::4]
+    falls = rows[3::4]
+    try:
+        return (threshold([row[0] for row in rises], [bool(row[1]) for row in rises], 1),
+                threshold([row[0] for row in falls], [not row[1] for row in falls], -1))
+    except ValueError as error:
+        raise spice.SpiceError(f"detector: {error}") from None
 
 
 def load_block_bench(name):
@@ -352,7 +374,7 @@ def table_blocks(header, netlist, folder, heated=True):
     content["rail_levels"] = {"0": vdd - rail + 0.025, "1": vdd - rail, "3": vdd - rail - 0.025}
     content["unit_period_s"] = [float(unloaded)]
     return dict(dco=Dco(content), band=band, hz=hz, units=units, unit=unit, kicks=kicks,
-                detector=Detector.from_thresholds(rise, fall), thresholds=(rise, fall))
+                detector=Detector.from_thresholds(rise, fall))
 
 
 def blocks(header, netlist, folder):
@@ -537,11 +559,7 @@ def main():
           f"ISF fit residual {found['residual'] * 1e12:.3f} ps rms")
     print("free-running DCO phase noise at 672 MHz, estimate from .noise and the ISF: "
           + ", ".join(f"{level:.1f} dBc/Hz at {where:.0e} Hz" for where, level in zip(offsets, levels)))
-    rise, fall = found["thresholds"]
-    print(f"detector thresholds {rise * 1e12:.2f} ps after lags and {fall * 1e12:.2f} ps after leads, "
-          f"so offset {offset * 1e12:.2f} ps and memory width {width * 1e12:.2f} ps")
-    print(f"detector_offset_ps = {(rise + fall) / 2 * 1e12:.3f}")
-    print(f"detector_width_ps = {(rise - fall) * 1e12:.3f}")
+    print(f"detector offset {offset * 1e12:.2f} ps, metastable width {width * 1e12:.2f} ps")
     print("kicks (ps): " + ", ".join(f"{name} {value * 1e12:.4f}" for name, value in found["kicks"].items()))
     for ratio, values in per_ratio.items():
         if not values["locked"]:

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.bbpd import Detector  # noqa: E402
+from model.bbpd import Detector, threshold  # noqa: E402
 from model.dco import Dco  # noqa: E402
 from model.plant import Codes, Plant  # noqa: E402
 from tests.test_model_dco import simple_table  # noqa: E402
@@ -47,20 +47,36 @@ def test_detector_from_thresholds_and_refusals():
     detector = Detector.from_thresholds(5e-12, -3e-12)
     assert detector.offset == pytest.approx(1e-12)
     assert detector.width == pytest.approx(8e-12)
-    # a fall above the rise toggles, which the model keeps as no width
-    toggling = Detector.from_thresholds(-3e-12, 5e-12)
-    assert toggling.offset == pytest.approx(1e-12)
-    assert toggling.width == 0.0
+    with pytest.raises(ValueError):
+        Detector.from_thresholds(-3e-12, 5e-12)
     with pytest.raises(ValueError):
         Detector.from_thresholds(float("nan"), 0.0)
-    with pytest.raises(ValueError):
-        Detector.from_thresholds(0.0, float("inf"))
     with pytest.raises(ValueError):
         Detector(width=-1e-12)
     with pytest.raises(ValueError):
         Detector(offset=float("nan"))
     with pytest.raises(ValueError):
         Detector().decide(float("inf"))
+
+
+def test_threshold_of_setting_and_clearing_leads():
+    leads = [-2e-12, 1e-12, 3e-12, 6e-12, 10e-12]
+    assert threshold(leads, [False, False, False, True, True], 1) == pytest.approx(4.5e-12)
+    assert threshold(leads[::-1], [True, True, False, False, False], 1) == pytest.approx(4.5e-12)
+    clearing = [2e-12, -1e-12, -4e-12, -7e-12]
+    assert threshold(clearing, [False, False, True, True], -1) == pytest.approx(-2.5e-12)
+
+
+def test_threshold_refuses_decisions_that_do_not_change_once():
+    leads = [1e-12, 3e-12, 6e-12]
+    with pytest.raises(ValueError):
+        threshold(leads, [True, True, True], 1)
+    with pytest.raises(ValueError):
+        threshold(leads, [False, False, False], 1)
+    with pytest.raises(ValueError):
+        threshold(leads, [False, True, False], 1)
+    with pytest.raises(ValueError):
+        threshold(leads, [False, True], 1)
 
 
 # plant
