@@ -10,8 +10,14 @@ come from four readings of the changed plan and of the control logic
 reference, each made with a cycle model of its own that is not part of this
 repository, so those models' figures are not repeated here. Finding 48 comes
 from the comparison of the model with the transistor loop at ff, finding 49
-from the comparison of the trim's windows with settled runs, and findings R9
-and R10 from a reading of the build as a PLL designer over every corner.
+from the comparison of the trim's windows with settled runs, findings R9
+and R10 from a reading of the build as a PLL designer over every corner, and
+findings R11 to R16 from a reading of the netlists against the crossing runs.
+Findings C1 to C6 come from a reading of the changed plan (unit-plate banks,
+a rebalanced core with an optional balance select, the divider's first cells
+and a detector without memory) by a reviewer with no part in it, who got only
+the specification and the plan and worked each case with scratch decks on the
+kit and arithmetic, not with the project's netlists.
 
 The status gives what covers the finding in the current build: the test or
 testbench case, and the row of the locked limits that gates it. A figure that
@@ -592,3 +598,138 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        with forced paths of 35.10, 35.73 and 35.73 us. The README, the model
        reference's results and this table give those figures.
      - covered (``loop``, ``model``)
+   * - R11
+     - At slow and cold the trim's difference read +14.0 MHz at code 0 and
+       +7.5 MHz at code 127, so the null lay near code 274, above the rail,
+       and with fast devices and slow passives below code 0. Pushing after
+       trim read 0.958 and 0.537 at two crossings.
+     - high
+     - Rebalance the latch against the load, with the triode branch at the
+       kit's modelled widths, so that the null lies in codes 2 to 125 at the
+       three corners and the five crossings, or add a static balance select.
+     - ``dco`` and ``pushing`` at the five crossings of
+       ``benches/crossings.toml``, with pushing after trim as rows of that
+       configuration.
+     - pending (``crossing_trim_range``)
+   * - R12
+     - The triode branch's res_high_po at w = 1.35 µm carries about 230 Ω of
+       head resistance whatever its length, so the branch moves its
+       conductance by only +10 % and −27 % over the DAC's range, about
+       50 kHz a code.
+     - high
+     - Resistors at modelled widths (5.73 µm) and a narrower triode PMOS.
+     - As R11.
+     - pending (``crossing_trim_range``)
+   * - R13
+     - The coarse overlap read 12.12 % with slow devices and fast passives,
+       because each bit is one square plate of its own size and the
+       perimeter's share differs by bit.
+     - high
+     - Each bit from copies of one unit plate with its switch and restore.
+     - ``dco`` at every corner and crossing, and its five mismatch samples.
+     - pending (``crossing_coarse_overlap``,
+       ``cuave:spec:band_overlap_mismatch``)
+   * - R14
+     - The divider's sweep stepped from 1.4 to 1.6 GHz, so its margin at two
+       crossings was undecided, and the odd ratios stopped at 1,400 MHz
+       where 1.2 times the fastest band needs up to 1,580 MHz.
+     - medium
+     - The first cell's swallow node discharged a second time, because its
+       modulus input fell through a narrow pull-down a flop delay after
+       ``fout``. With ``modin`` next to the swallow node and the second
+       cell driving it through wider devices, every N divided up to 1.45
+       times the fastest band or more at the three corners and the five
+       crossings (divider testbench, 25 MHz steps, revision 53ac99e). With
+       that divider the ss settling run held 94.90 ps (CI run of revision
+       856c3c1), so the sign-off keeps the earlier divider.
+     - Divider testbench at every corner and crossing with the margin
+       printed, and the ``loop`` testbench at ss.
+     - pending (``crossing_divider_margin``)
+   * - R15
+     - The detector keeps its last decision over a width of 6.8 to 12.9 ps
+       (thresholds to 0.1 ps after three cycles of each sign), because the
+       slave's gate joins its stored node to the undecided master when
+       ``div`` rises. The model's jitter budget puts 3.6 to 8.2 ps in the
+       limit cycle, the modulator and this width.
+     - high
+     - An inverter isolates the master, the slave is reset each cycle, and
+       the retiming master opens about 1 ns after ``ref``. That detector
+       read a width of 0.00 ps at the three corners and the five crossings
+       (detector testbench on revision 08e9f4c). With its higher gain the
+       loop needs a proportional step near 9e-5, and against fine LSBs of
+       263 to 498 ppm the settling run held 83.99 and 170.09 ps at tt and ff
+       (``loop`` on revision 13ebf9b), so the sign-off keeps the detector
+       with memory until the fine LSB comes near the proportional step.
+     - The detector testbench's bisection, the ``model`` figures
+       ``detector_offset_ps`` and ``detector_width_ps`` with a row at the
+       mended value, and the ``loop`` testbench at every corner.
+     - pending (``detector_memory``, ``detector_div_edge``)
+   * - R16
+     - The fine bank's carries into bit 4 and above step 785 to 2,803 ppm
+       against 120 to 400 ppm between them, so the model's fine shape from
+       three codes sets ``model_freq_step`` past 20 % at ff.
+     - high
+     - Unit-plate fine bits, a sweep of all 256 codes at every corner, and
+       the model's fine shape from enough codes.
+     - ``make fine-sweep`` and the ``loop`` testbench's frequency step.
+     - pending (``review_fine_bank_dnl``, ``cuave:spec:model_freq_step``)
+   * - C1
+     - With binary fine bits from unit plates, the carry at code 127 to 128
+       switches 32 units against 31.75, and the kit's MIM mismatch gives a
+       carry DNL of 0.70, 0.45 and 0.17 LSB (one sigma) for units of 1, 2
+       and 5.33 µm in a scratch Monte Carlo of 20 seeds. Units large enough
+       for the bound need a heavy bridge that spreads the local LSB by ten
+       times across the codes.
+     - high
+     - Thermometer-decode the upper fine bits, or keep small units with a
+       mild bridge and sweep the DNL on mismatch samples.
+     - The fine sweep on mismatch samples.
+     - pending (``review_fine_bank_unit_matching``)
+   * - C2
+     - A restore on a fine unit that sits over a shunt puts the shunt on the
+       bridged node while the bit is off, so the off state is heavier. A
+       scratch unit cell stepped −1.1 to −4.3 LSB at all eight corners.
+     - high
+     - No restore across a shunted unit, or a weak path to vss.
+     - The fine sweep's sign of every step at every corner. The fine bank on
+       main leaves bits 0 and 1 without restores.
+     - pending (``review_fine_low_bits_restore``)
+   * - C3
+     - A two-stage ring with a weak latch has a second stable state
+       (``a_p`` and ``a_n`` low, ``b_p`` and ``b_n`` high), and a balance
+       select that weakens the latch can move the ring across it. A scratch
+       ring parked from a common-mode start at a latch of half the load at
+       four of five corners, and started at all five at 0.7.
+     - high
+     - Keep a latch ratio that starts from any state, and start-up runs from
+       the common-mode state for every balance at coarse codes 0 and 31.
+     - No balance select is built. The ``dco`` testbench starts the ring
+       from ``en`` at every corner and crossing.
+     - open, with the balance select
+   * - C4
+     - A whole transistor loop through gears and lock detection costs 125 to
+       175 CPU-minutes a corner, over the specification's 30 minutes.
+     - high
+     - The two runs that the specification allows.
+     - The ``loop`` testbench: the settling run on the behavioural DCO and
+       ten cycles on the whole transistor deck.
+     - covered (``loop``)
+   * - C5
+     - The trim code is stored once, and the null moves with temperature, so
+       a part trimmed hot and run cold sits far from its null, by at least
+       147 codes at ss on the earlier core, a pushing of 0.36 to 0.45.
+     - medium
+     - A retrim in lock, or a load whose null holds over temperature, and a
+       run that trims at 27 °C and measures pushing at −40 and 125 °C.
+     - Not built.
+     - pending (``review_trim_temperature_drift``)
+   * - C6
+     - The kit's layout generator gives res_high_po a least length of
+       0.5 µm, and the triode branch's resistors are 0.2 µm long, so the core
+       cannot be drawn as simulated. At 0.2 µm the contact ends dominate and
+       the resistor spreads by ±38 % over the passive corners.
+     - low
+     - Resistors of 0.5 µm or longer, with the passive corners in the null's
+       range.
+     - The ring core's layout.
+     - pending (``review_triode_resistor_length``)

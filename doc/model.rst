@@ -224,21 +224,40 @@ Results
      - 0
      - 0
      - 0
-   * - ``supply_error_ps``
+   * - ``supply_error_ps``, pushing at ±0.2
      - no row
      - 1,745
      - 1,914
      - 1,897
+   * - ``pushing_measured``, N = 15
+     - no row
+     - 0.0017
+     - 0.0124
+     - −0.0007
+   * - ``supply_error_measured_ps``, at that pushing
+     - no row
+     - 14.0
+     - 54.8
+     - 10.2
+   * - ``peaking_db``, worst over N
+     - no row
+     - 7.38
+     - 7.30
+     - 7.90
    * - ``ramp_held``
      - ``warmup_lock``, ≥ 1
      - 1
      - 1
      - 1
 
-The figures are from the CI run of revision fd17cdd, each on the schematics
+The figures are from the CI run of revision 84d6c09, each on the schematics
 with estimated wire loads and the gain table of the control logic
 reference. Every figure is the model's, and the jitter is an estimate from
-device noise. ``doc/phase_noise.png`` shows the output's phase noise by
+device noise. The supply runs repeat each tone and the step at the pushing
+of the corner's trimmed DCO, the chord over ±10 mV around the operating rail
+of the pushing testbench's sweep at N = 15 (``model/data/pushing_CORNER.csv``,
+written by ``make pushing-data``, here from the CI run of revision 6b9145d).
+``doc/phase_noise.png`` shows the output's phase noise by
 source at tt, made by ``doc/phase_noise.py`` from a ``model`` run folder.
 
 Jitter budget

@@ -34,10 +34,11 @@ means more capacitance.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of revision fd17cdd
+The figures below come from `.ci/run` on a fresh clone of revision 84d6c09
 (8 cores), which ran every testbench at every corner and the three planted
 faults, each caught on its shortest testbench, and printed a wall time of
-25 min 43 s and a CPU time of 89.7 minutes. "Schematic" figures are transistor-level
+20 min 0 s and a CPU time of 64.3 minutes. The circuits are those of revision
+fd17cdd, whose CI run printed the same figures. "Schematic" figures are transistor-level
 ngspice runs of the schematics with estimated wire loads, and every logic
 input of an analog block is driven by the kit's `inv_1` as the synthesised
 logic would drive it. "Model" figures come from the phase-domain model, whose
@@ -76,7 +77,13 @@ extracted from a layout yet.
 | power, monitor and flow rows | | | | | | pending |
 
 The forced lock path puts the target at a band's mid-code frequency and one
-search count above it, 20 seeds at each N. The closed loop runs in the two
+search count above it, 20 seeds at each N. The model also prints figures that
+no row judges: the jitter transfer peaks by 7.38, 7.30 and 7.90 dB at tt, ss
+and ff (worst over N), and under the supply tones and step the phase error
+stays within 14.0, 54.8 and 10.2 ps at the corner's own pushing after trim
+(0.0017, 0.0124 and −0.0007 at N = 15, the chord over ±10 mV of the pushing
+testbench's sweep on revision 6b9145d), against 1,745, 1,914 and 1,897 ps at
+the limit's ±0.2. The closed loop runs in the two
 runs that the specification allows where a whole transistor run would pass
 30 minutes a corner: the settling run (`doc/lock_settling.png` at tt), and
 ten reference cycles on the whole transistor deck, started in lock, which
@@ -95,13 +102,20 @@ core with one proportional capacitor. The pending list, `signoff/pending`,
 gives the reason for every row not met yet, and `doc/design_review.rst` the
 review findings and their status.
 
-The block testbenches also ran once at the four crossings that the
+The block testbenches also ran once at four crossings that the
 specification's ranges allow beyond the sign-off corners (`make crossings`,
-recorded in the design notes). There the trim's null lies beyond the DAC's
-range at slow and cold and with device and passive corners crossed, so
+recorded in the design notes), and a fifth, slow and cold with low passives,
+is now in `benches/crossings.toml`. There the trim's null lies beyond the
+DAC's range at slow and cold and with device and passive corners crossed, so
 pushing after trim reads 0.96 and 0.54 where it was measured, and with slow
 devices and fast passives the overlap of coarse bands 15 and 16 falls to
-12 %. These misses stand on the pending list until the ring is re-derived.
+12 %. A divider whose first cell no longer swallows twice divides every N up
+to 1.45 times the fastest band or more at all eight corners, and a detector
+whose slave is reset every cycle has no memory left, but with either the
+sign-off's loop testbench missed its hold, so both stand on the pending list
+with the trim's range, the unit-plate banks and the fine bank's carries
+(design review, findings R11 to R16, and the reading of the changed plan,
+C1 to C6).
 
 ## Running it
 
