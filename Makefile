@@ -6,7 +6,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := python3
 
-.PHONY: all test loop loop-full dco dac pushing supply supply-tones model model-stress logic signoff plots crossings clean
+.PHONY: all test loop loop-full dco dac pushing supply supply-tones model model-stress logic signoff plots crossings fine-sweep clean
 
 all: test loop
 
@@ -106,6 +106,28 @@ crossings: $(VENV)/installed
 		done; \
 	done; \
 	cat build/crossings/*.txt; \
+	exit $$status
+
+# every fine code of the N = 14 band at tt, ss and ff, outside CI; each dco run leaves its
+# corner's header, and FINE_HEADER=FILE (a crossing's header from make crossings) sweeps that corner alone
+FINE := build/fine-sweep
+fine-sweep: $(VENV)/installed
+	mkdir -p $(FINE)
+	status=0; \
+	if [ -n "$(FINE_HEADER)" ]; then \
+		name=$$(basename $(FINE_HEADER) .spice); \
+		$(PYTHON) benches/blocks/fine_sweep.py --header $(FINE_HEADER) --out $(FINE)/$$name \
+			> $(FINE)/$$name.txt 2>&1 || status=1; \
+		cat $(FINE)/$$name.txt; \
+		exit $$status; \
+	fi; \
+	for corner in tt ss ff; do \
+		signoff sim $(CONFIG) dco --corner $$corner --samples 0 --out $(FINE)/dco.$$corner \
+			> $(FINE)/dco.$$corner.txt 2>&1 || status=1; \
+		$(PYTHON) benches/blocks/fine_sweep.py --header $(FINE)/dco.$$corner/spec/dco/$$corner/header.spice \
+			--out $(FINE)/$$corner > $(FINE)/$$corner.txt 2>&1 || status=1; \
+		cat $(FINE)/$$corner.txt; \
+	done; \
 	exit $$status
 
 clean:

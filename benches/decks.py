@@ -348,9 +348,11 @@ def windows(header, netlist, folder, runs, name="freq", cycles=20, skip=4, slowe
         raise ValueError("clk is timed but the chain has no buffer")
     lines = [f"* dco frequency runs ({name})", include_lines(header, netlist, ["analog/mmd.sp"] if buffer else []),
              kit_cell()]
+    # ngspice draws mismatch in the order of the instances, and a code that changes in
+    # a run adds a driver, so the chain goes first to draw the same sample in every run
+    lines += dco_chain(buffer=buffer)
     lines += enable()
     lines += stepped_sources(runs, times.changes, nominal, windows=spans)
-    lines += dco_chain(buffer=buffer)
     vectors = [f"v({item})" for item in dict.fromkeys(timed + list(probes))]
     body = transient(name, vectors, step, times.stop)
     run("\n".join(lines) + "\n" + control("\n".join(body)) + "\n.end\n", name, folder)

@@ -212,6 +212,29 @@ def test_windows_deck_has_no_ideal_source_on_a_block_input(monkeypatch):
     assert set(ties(lines)) | set(drivers(lines)) == CODE_INPUTS
 
 
+def test_windows_deck_places_the_chain_ahead_of_every_driver(monkeypatch):
+    # mismatch is drawn in instance order, so every run of a sample must meet the chain first
+    import spice
+
+    decks_written = []
+
+    def captured(deck, name, folder):
+        decks_written.append(deck)
+        raise RuntimeError("captured")
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(spice, "run", captured)
+    for runs in ([(decks.Codes(coarse=15, fine=0), None), (decks.Codes(coarse=16, fine=255), None)],
+                 [(decks.Codes(coarse=18, fine=0), None), (decks.Codes(coarse=19, fine=0), None)]):
+        with pytest.raises(RuntimeError, match="captured"):
+            decks.windows("header.spice", "cells.spice", "/tmp", runs, node=("a_p", "a_n"), buffer=False)
+    instances = [[line for line in deck.splitlines() if line.startswith("x")] for deck in decks_written]
+    chain = decks.dco_chain(buffer=False)
+    for lines in instances:
+        assert lines[:len(chain)] == chain
+    assert len(instances[0]) != len(instances[1])
+
+
 def test_the_source_check_catches_a_source_on_an_input():
     assert ideal_inputs(["vf3 f3 0 dc {vdd}"]) == {"f3"}
     assert ideal_inputs(["bhand_f3 f3 0 v = v(en)"]) == {"f3"}
