@@ -43,42 +43,43 @@ xn_c0_g c0_g c0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xp_c0_g c0_g c0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * a_p units
-* 96 plates of the 1.1 um unit, 6 to a coarse step; m copies the plate
-* and mult gives the kit's mismatch of that many plates
-xc_a_p_4 a_p x_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=96 mult=96
-* a minimum finger for every 6 plates, so every bit has the same rc and junction share
+* 8 copies of the 4.01 um unit, two coarse steps each; m copies the plate and
+* mult gives the kit's mismatch of that many plates
+xc_a_p_4 a_p x_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
+* a minimum finger a step, so every bit has the same rc and junction share
 xs_a_p_4 x_a_p_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 * restore, minimum: the off plates follow their ring node and never forward-bias the switch
 xr_a_p_4 x_a_p_4 c4_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* on with the bit and open at its source, so its channel and junction take the place of the
-* restore's and every state of the bit carries one of them; sized against the restore
+* on with the bit and open at its source, so its channel and junction stand in for the
+* restore's and each state of the bit carries one of them; sized against the restore
 xd_a_p_4 a_p c4_g o_a_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 48 plates
-xc_a_p_3 a_p x_a_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=48 mult=48
+* 4 copies
+xc_a_p_3 a_p x_a_p_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * 8 fingers
 xs_a_p_3 x_a_p_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
 xr_a_p_3 x_a_p_3 c3_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
 xd_a_p_3 a_p c3_g o_a_p_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 24 plates
-xc_a_p_2 a_p x_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=24 mult=24
+* 2 copies
+xc_a_p_2 a_p x_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * 4 fingers
 xs_a_p_2 x_a_p_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
 xr_a_p_2 x_a_p_2 c2_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
 xd_a_p_2 a_p c2_g o_a_p_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 12 plates
-xc_a_p_1 a_p x_a_p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=12 mult=12
+* 1 copy
+xc_a_p_1 a_p x_a_p_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * 2 fingers
 xs_a_p_1 x_a_p_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
 xr_a_p_1 x_a_p_1 c1_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
 xd_a_p_1 a_p c1_g o_a_p_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 6 plates
-xc_a_p_0 a_p x_a_p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
+* half the unit's area in one plate; its perimeter moves it by about 3 % of a step
+* over the cap corners, and a smaller unit would spread the whole range further
+xc_a_p_0 a_p x_a_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * 1 finger
 xs_a_p_0 x_a_p_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
@@ -88,7 +89,7 @@ xd_a_p_0 a_p c0_g o_a_p_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 
 * a_n units
 * matched
-xc_a_n_4 a_n x_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=96 mult=96
+xc_a_n_4 a_n x_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
 * matched
 xs_a_n_4 x_a_n_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 * matched
@@ -96,7 +97,7 @@ xr_a_n_4 x_a_n_4 c4_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_a_n_4 a_n c4_g o_a_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_a_n_3 a_n x_a_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=48 mult=48
+xc_a_n_3 a_n x_a_n_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * matched
 xs_a_n_3 x_a_n_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
@@ -104,7 +105,7 @@ xr_a_n_3 x_a_n_3 c3_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_a_n_3 a_n c3_g o_a_n_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_a_n_2 a_n x_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=24 mult=24
+xc_a_n_2 a_n x_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * matched
 xs_a_n_2 x_a_n_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
@@ -112,7 +113,7 @@ xr_a_n_2 x_a_n_2 c2_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_a_n_2 a_n c2_g o_a_n_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_a_n_1 a_n x_a_n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=12 mult=12
+xc_a_n_1 a_n x_a_n_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * matched
 xs_a_n_1 x_a_n_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
@@ -120,7 +121,7 @@ xr_a_n_1 x_a_n_1 c1_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_a_n_1 a_n c1_g o_a_n_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_a_n_0 a_n x_a_n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
+xc_a_n_0 a_n x_a_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * matched
 xs_a_n_0 x_a_n_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
@@ -130,7 +131,7 @@ xd_a_n_0 a_n c0_g o_a_n_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 
 * b_p units
 * matched
-xc_b_p_4 b_p x_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=96 mult=96
+xc_b_p_4 b_p x_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
 * matched
 xs_b_p_4 x_b_p_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 * matched
@@ -138,7 +139,7 @@ xr_b_p_4 x_b_p_4 c4_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_p_4 b_p c4_g o_b_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_p_3 b_p x_b_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=48 mult=48
+xc_b_p_3 b_p x_b_p_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * matched
 xs_b_p_3 x_b_p_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
@@ -146,7 +147,7 @@ xr_b_p_3 x_b_p_3 c3_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_p_3 b_p c3_g o_b_p_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_p_2 b_p x_b_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=24 mult=24
+xc_b_p_2 b_p x_b_p_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * matched
 xs_b_p_2 x_b_p_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
@@ -154,7 +155,7 @@ xr_b_p_2 x_b_p_2 c2_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_p_2 b_p c2_g o_b_p_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_p_1 b_p x_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=12 mult=12
+xc_b_p_1 b_p x_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * matched
 xs_b_p_1 x_b_p_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
@@ -162,7 +163,7 @@ xr_b_p_1 x_b_p_1 c1_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_p_1 b_p c1_g o_b_p_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_p_0 b_p x_b_p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
+xc_b_p_0 b_p x_b_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * matched
 xs_b_p_0 x_b_p_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
@@ -172,7 +173,7 @@ xd_b_p_0 b_p c0_g o_b_p_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 
 * b_n units
 * matched
-xc_b_n_4 b_n x_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=96 mult=96
+xc_b_n_4 b_n x_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
 * matched
 xs_b_n_4 x_b_n_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 * matched
@@ -180,7 +181,7 @@ xr_b_n_4 x_b_n_4 c4_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_n_4 b_n c4_g o_b_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_n_3 b_n x_b_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=48 mult=48
+xc_b_n_3 b_n x_b_n_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * matched
 xs_b_n_3 x_b_n_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
@@ -188,7 +189,7 @@ xr_b_n_3 x_b_n_3 c3_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_n_3 b_n c3_g o_b_n_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_n_2 b_n x_b_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=24 mult=24
+xc_b_n_2 b_n x_b_n_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * matched
 xs_b_n_2 x_b_n_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
@@ -196,7 +197,7 @@ xr_b_n_2 x_b_n_2 c2_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_n_2 b_n c2_g o_b_n_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_n_1 b_n x_b_n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=12 mult=12
+xc_b_n_1 b_n x_b_n_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * matched
 xs_b_n_1 x_b_n_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
@@ -204,7 +205,7 @@ xr_b_n_1 x_b_n_1 c1_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xd_b_n_1 b_n c1_g o_b_n_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
-xc_b_n_0 b_n x_b_n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
+xc_b_n_0 b_n x_b_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * matched
 xs_b_n_0 x_b_n_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched

@@ -34,11 +34,15 @@ def test_coarse_bits_are_binary_copies_of_one_unit(node):
     devices = instances("coarse_bank")
     plates = {bit: devices[f"xc_{node}_{bit}"][1] for bit in range(5)}
     switches = {bit: devices[f"xs_{node}_{bit}"][1] for bit in range(5)}
-    assert len({plate(parameters) for parameters in plates.values()}) == 1
+    # bits 1 to 4 are copies of one unit, bit 0 one plate of half its area
+    assert len({plate(plates[bit]) for bit in range(1, 5)}) == 1
+    for bit in range(1, 5):
+        assert copies(plates[bit]) == 1 << (bit - 1)
+    unit = (plate(plates[1])[0] + 0.15) ** 2
+    half = (plate(plates[0])[0] + 0.15) ** 2
+    assert copies(plates[0]) == 1 and half / unit == pytest.approx(0.5, abs=0.02)
     assert len({parameters["w"] for parameters in switches.values()}) == 1
-    unit = copies(plates[0])
     for bit in range(5):
-        assert copies(plates[bit]) == unit << bit
         assert copies(switches[bit]) == 1 << bit
         # one restore and one partner a bit, the same in every bit
         assert devices[f"xr_{node}_{bit}"][1] == devices[f"xr_{node}_0"][1]
