@@ -44,9 +44,10 @@ def test_coarse_bits_are_binary_copies_of_one_unit(node):
     assert len({parameters["w"] for parameters in switches.values()}) == 1
     for bit in range(5):
         assert copies(switches[bit]) == 1 << bit
-        # one restore and one partner a bit, the same in every bit
-        assert devices[f"xr_{node}_{bit}"][1] == devices[f"xr_{node}_0"][1]
-        assert devices[f"xd_{node}_{bit}"][1] == devices[f"xd_{node}_0"][1]
+        # each restore has a partner of as many fingers, the same in every bit
+        restore, partner = devices[f"xr_{node}_{bit}"][1], devices[f"xd_{node}_{bit}"][1]
+        assert copies(restore) == copies(partner)
+        assert partner["w"] == devices[f"xd_{node}_0"][1]["w"]
 
 
 @pytest.mark.parametrize("node", NODES)
