@@ -48,45 +48,35 @@ xp_c0_g c0_g c0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xc_a_p_4 a_p x_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
 * a minimum finger a step, so every bit has the same rc and junction share
 xs_a_p_4 x_a_p_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-* restore, 4 minimum fingers: the off plates follow their ring node and never forward-bias
-* the switch, and after a band change they settle within a few cycles at ss
-xr_a_p_4 x_a_p_4 c4_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-* on with the bit and open at its source, so its channel and junction stand in for the
-* restore's and each state of the bit carries one of them; sized against the restore
-xd_a_p_4 a_p c4_g o_a_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+* restore, a minimum finger a plate: the off plates follow their ring node and never
+* forward-bias the switch, every plate settles as fast after a band change, and the
+* restores' own load steps binary with the plates
+xr_a_p_4 x_a_p_4 c4_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * 4 copies
 xc_a_p_3 a_p x_a_p_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * 8 fingers
 xs_a_p_3 x_a_p_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-* 2 fingers, no more plate charge a finger than in bit 2
-xr_a_p_3 x_a_p_3 c3_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
-xd_a_p_3 a_p c3_g o_a_p_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xr_a_p_3 x_a_p_3 c3_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * 2 copies
 xc_a_p_2 a_p x_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * 4 fingers
 xs_a_p_2 x_a_p_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-* minimum
-xr_a_p_2 x_a_p_2 c2_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_p_2 a_p c2_g o_a_p_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_a_p_2 x_a_p_2 c2_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * 1 copy
 xc_a_p_1 a_p x_a_p_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * 2 fingers
 xs_a_p_1 x_a_p_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
 xr_a_p_1 x_a_p_1 c1_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_a_p_1 a_p c1_g o_a_p_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * half the unit's area in one plate; its perimeter moves it by about 3 % of a step
 * over the cap corners, and a smaller unit would spread the whole range further
 xc_a_p_0 a_p x_a_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * 1 finger
 xs_a_p_0 x_a_p_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
+* one finger, as bit 1, so every carry sees as many restores leave as join
 xr_a_p_0 x_a_p_0 c0_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_a_p_0 a_p c0_g o_a_p_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * a_n units
 * matched
@@ -94,25 +84,19 @@ xc_a_n_4 a_n x_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
 * matched
 xs_a_n_4 x_a_n_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 * matched
-xr_a_n_4 x_a_n_4 c4_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-* matched
-xd_a_n_4 a_n c4_g o_a_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xr_a_n_4 x_a_n_4 c4_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
 xc_a_n_3 a_n x_a_n_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * matched
 xs_a_n_3 x_a_n_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
-xr_a_n_3 x_a_n_3 c3_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-* matched
-xd_a_n_3 a_n c3_g o_a_n_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xr_a_n_3 x_a_n_3 c3_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
 xc_a_n_2 a_n x_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * matched
 xs_a_n_2 x_a_n_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
-xr_a_n_2 x_a_n_2 c2_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_a_n_2 a_n c2_g o_a_n_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_a_n_2 x_a_n_2 c2_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
 xc_a_n_1 a_n x_a_n_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * matched
@@ -120,15 +104,11 @@ xs_a_n_1 x_a_n_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_1 x_a_n_1 c1_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_1 a_n c1_g o_a_n_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* matched
 xc_a_n_0 a_n x_a_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * matched
 xs_a_n_0 x_a_n_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
 xr_a_n_0 x_a_n_0 c0_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_a_n_0 a_n c0_g o_a_n_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * b_p units
 * matched
@@ -136,25 +116,19 @@ xc_b_p_4 b_p x_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
 * matched
 xs_b_p_4 x_b_p_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 * matched
-xr_b_p_4 x_b_p_4 c4_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-* matched
-xd_b_p_4 b_p c4_g o_b_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xr_b_p_4 x_b_p_4 c4_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
 xc_b_p_3 b_p x_b_p_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * matched
 xs_b_p_3 x_b_p_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
-xr_b_p_3 x_b_p_3 c3_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-* matched
-xd_b_p_3 b_p c3_g o_b_p_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xr_b_p_3 x_b_p_3 c3_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
 xc_b_p_2 b_p x_b_p_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * matched
 xs_b_p_2 x_b_p_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
-xr_b_p_2 x_b_p_2 c2_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_b_p_2 b_p c2_g o_b_p_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_b_p_2 x_b_p_2 c2_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
 xc_b_p_1 b_p x_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * matched
@@ -162,15 +136,11 @@ xs_b_p_1 x_b_p_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_1 x_b_p_1 c1_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_1 b_p c1_g o_b_p_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* matched
 xc_b_p_0 b_p x_b_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * matched
 xs_b_p_0 x_b_p_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
 xr_b_p_0 x_b_p_0 c0_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_b_p_0 b_p c0_g o_b_p_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * b_n units
 * matched
@@ -178,25 +148,19 @@ xc_b_n_4 b_n x_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=8 mult=8
 * matched
 xs_b_n_4 x_b_n_4 c4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 * matched
-xr_b_n_4 x_b_n_4 c4_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-* matched
-xd_b_n_4 b_n c4_g o_b_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xr_b_n_4 x_b_n_4 c4_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
 xc_b_n_3 b_n x_b_n_3 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=4 mult=4
 * matched
 xs_b_n_3 x_b_n_3 c3_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 * matched
-xr_b_n_3 x_b_n_3 c3_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-* matched
-xd_b_n_3 b_n c3_g o_b_n_3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xr_b_n_3 x_b_n_3 c3_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
 xc_b_n_2 b_n x_b_n_2 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01 m=2 mult=2
 * matched
 xs_b_n_2 x_b_n_2 c2_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 * matched
-xr_b_n_2 x_b_n_2 c2_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_b_n_2 b_n c2_g o_b_n_2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr_b_n_2 x_b_n_2 c2_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
 xc_b_n_1 b_n x_b_n_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 * matched
@@ -204,15 +168,11 @@ xs_b_n_1 x_b_n_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_1 x_b_n_1 c1_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_1 b_n c1_g o_b_n_1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* matched
 xc_b_n_0 b_n x_b_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
 * matched
 xs_b_n_0 x_b_n_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
 xr_b_n_0 x_b_n_0 c0_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* matched
-xd_b_n_0 b_n c0_g o_b_n_0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads at 0.15 fF/um on met2
 * ring nodes across the bank, 45 um

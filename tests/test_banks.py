@@ -42,12 +42,14 @@ def test_coarse_bits_are_binary_copies_of_one_unit(node):
     half = (plate(plates[0])[0] + 0.15) ** 2
     assert copies(plates[0]) == 1 and half / unit == pytest.approx(0.5, abs=0.02)
     assert len({parameters["w"] for parameters in switches.values()}) == 1
+    restores = {bit: devices[f"xr_{node}_{bit}"][1] for bit in range(5)}
+    assert len({parameters["w"] for parameters in restores.values()}) == 1
     for bit in range(5):
         assert copies(switches[bit]) == 1 << bit
-        # each restore has a partner of as many fingers, the same in every bit
-        restore, partner = devices[f"xr_{node}_{bit}"][1], devices[f"xd_{node}_{bit}"][1]
-        assert copies(restore) == copies(partner)
-        assert partner["w"] == devices[f"xd_{node}_0"][1]["w"]
+        # a restore finger a plate, so each carry loses as many as it gains
+        assert copies(restores[bit]) == copies(plates[bit])
+    for bit in range(1, 5):
+        assert copies(restores[bit]) == sum(copies(restores[lower]) for lower in range(bit))
 
 
 @pytest.mark.parametrize("node", NODES)
@@ -72,7 +74,7 @@ def test_fine_bits_are_binary_copies_of_the_unit_over_the_sub_unit_bits(node):
 
 
 def test_the_restore_partner_is_open_at_its_source():
-    for bank in ("coarse_bank", "fine_bank"):
+    for bank in ("fine_bank",):
         devices = instances(bank)
         partners = {name: nodes for name, (nodes, _) in devices.items() if name.startswith("xd_")}
         assert partners
