@@ -81,7 +81,7 @@ xs_a_p_7 y_a_p_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xr_a_p_7 y_a_p_7 f7_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * on with the bit and open at its source, so every state of the bit carries one channel and
 * junction at the bridged node; wider than the restore, whose side at the plates also counts
-xd_a_p_7 m_a_p f7_g o_a_p_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_p_7 m_a_p f7_g o_a_p_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * 4 plates
 xu_a_p_6 m_a_p y_a_p_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * 4 fingers
@@ -89,7 +89,7 @@ xs_a_p_6 y_a_p_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_p_6 y_a_p_6 f6_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_p_6 m_a_p f6_g o_a_p_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_p_6 m_a_p f6_g o_a_p_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * 2 plates
 xu_a_p_5 m_a_p y_a_p_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * 2 fingers
@@ -97,7 +97,7 @@ xs_a_p_5 y_a_p_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_p_5 y_a_p_5 f5_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_p_5 m_a_p f5_g o_a_p_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_p_5 m_a_p f5_g o_a_p_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * 1 plate
 xu_a_p_4 m_a_p y_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * 1 finger
@@ -105,34 +105,36 @@ xs_a_p_4 y_a_p_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_p_4 y_a_p_4 f4_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_p_4 m_a_p f4_g o_a_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_p_4 m_a_p f4_g o_a_p_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * one unit over a shunt of unit plates gives a half step; no restore here, because it would
 * put the shunt straight on the bridged node
 xu_a_p_3 m_a_p y_a_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-* shunt of 1 units
-xus_a_p_3 y_a_p_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+* shunt of 0.968 units
+xus_a_p_3 y_a_p_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 * scaled with the shunt it shorts, so the switch's rc stays small at ss
 xs_a_p_3 y_a_p_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * one unit over its shunt, a quarter step
 xu_a_p_2 m_a_p y_a_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-* shunt of 3 units
-xus_a_p_2 y_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=3 mult=3
+* shunt of 2.93 units
+xus_a_p_2 y_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
+* the odd part of the shunt
+xus2_a_p_2 y_a_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.055 l=1.055
 * scaled with its shunt
 xs_a_p_2 y_a_p_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * one unit over its shunt, an eighth step
 xu_a_p_1 m_a_p y_a_p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-* shunt of 7.4 units
+* shunt of 7.125 units
 xus_a_p_1 y_a_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
 * the odd part of the shunt
-xus2_a_p_1 y_a_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.329 l=1.329
+xus2_a_p_1 y_a_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.176 l=1.176
 * scaled with its shunt
 xs_a_p_1 y_a_p_1 f1_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * one unit over its shunt, a sixteenth step
 xu_a_p_0 m_a_p y_a_p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-* shunt of 15.8 units
+* shunt of 15.25 units
 xus_a_p_0 y_a_p_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=14 mult=14
 * the odd part of the shunt
-xus2_a_p_0 y_a_p_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.527 l=1.527
+xus2_a_p_0 y_a_p_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.248 l=1.248
 * scaled with its shunt
 xs_a_p_0 y_a_p_0 f0_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
@@ -148,7 +150,7 @@ xs_a_n_7 y_a_n_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_7 y_a_n_7 f7_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_7 m_a_n f7_g o_a_n_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_n_7 m_a_n f7_g o_a_n_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_a_n_6 m_a_n y_a_n_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * matched
@@ -156,7 +158,7 @@ xs_a_n_6 y_a_n_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_6 y_a_n_6 f6_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_6 m_a_n f6_g o_a_n_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_n_6 m_a_n f6_g o_a_n_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_a_n_5 m_a_n y_a_n_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * matched
@@ -164,7 +166,7 @@ xs_a_n_5 y_a_n_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_5 y_a_n_5 f5_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_5 m_a_n f5_g o_a_n_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_n_5 m_a_n f5_g o_a_n_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_a_n_4 m_a_n y_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -172,17 +174,19 @@ xs_a_n_4 y_a_n_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_4 y_a_n_4 f4_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_4 m_a_n f4_g o_a_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_a_n_4 m_a_n f4_g o_a_n_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_a_n_3 m_a_n y_a_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
-xus_a_n_3 y_a_n_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xus_a_n_3 y_a_n_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 * matched
 xs_a_n_3 y_a_n_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * matched
 xu_a_n_2 m_a_n y_a_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
-xus_a_n_2 y_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=3 mult=3
+xus_a_n_2 y_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
+* matched
+xus2_a_n_2 y_a_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.055 l=1.055
 * matched
 xs_a_n_2 y_a_n_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -190,7 +194,7 @@ xu_a_n_1 m_a_n y_a_n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
 xus_a_n_1 y_a_n_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
 * matched
-xus2_a_n_1 y_a_n_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.329 l=1.329
+xus2_a_n_1 y_a_n_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.176 l=1.176
 * matched
 xs_a_n_1 y_a_n_1 f1_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -198,7 +202,7 @@ xu_a_n_0 m_a_n y_a_n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
 xus_a_n_0 y_a_n_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=14 mult=14
 * matched
-xus2_a_n_0 y_a_n_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.527 l=1.527
+xus2_a_n_0 y_a_n_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.248 l=1.248
 * matched
 xs_a_n_0 y_a_n_0 f0_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
@@ -214,7 +218,7 @@ xs_b_p_7 y_b_p_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_7 y_b_p_7 f7_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_7 m_b_p f7_g o_b_p_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_p_7 m_b_p f7_g o_b_p_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_p_6 m_b_p y_b_p_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * matched
@@ -222,7 +226,7 @@ xs_b_p_6 y_b_p_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_6 y_b_p_6 f6_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_6 m_b_p f6_g o_b_p_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_p_6 m_b_p f6_g o_b_p_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_p_5 m_b_p y_b_p_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * matched
@@ -230,7 +234,7 @@ xs_b_p_5 y_b_p_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_5 y_b_p_5 f5_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_5 m_b_p f5_g o_b_p_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_p_5 m_b_p f5_g o_b_p_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_p_4 m_b_p y_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -238,17 +242,19 @@ xs_b_p_4 y_b_p_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_4 y_b_p_4 f4_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_4 m_b_p f4_g o_b_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_p_4 m_b_p f4_g o_b_p_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_p_3 m_b_p y_b_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
-xus_b_p_3 y_b_p_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xus_b_p_3 y_b_p_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 * matched
 xs_b_p_3 y_b_p_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * matched
 xu_b_p_2 m_b_p y_b_p_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
-xus_b_p_2 y_b_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=3 mult=3
+xus_b_p_2 y_b_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
+* matched
+xus2_b_p_2 y_b_p_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.055 l=1.055
 * matched
 xs_b_p_2 y_b_p_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -256,7 +262,7 @@ xu_b_p_1 m_b_p y_b_p_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
 xus_b_p_1 y_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
 * matched
-xus2_b_p_1 y_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.329 l=1.329
+xus2_b_p_1 y_b_p_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.176 l=1.176
 * matched
 xs_b_p_1 y_b_p_1 f1_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -264,7 +270,7 @@ xu_b_p_0 m_b_p y_b_p_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
 xus_b_p_0 y_b_p_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=14 mult=14
 * matched
-xus2_b_p_0 y_b_p_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.527 l=1.527
+xus2_b_p_0 y_b_p_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.248 l=1.248
 * matched
 xs_b_p_0 y_b_p_0 f0_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
@@ -280,7 +286,7 @@ xs_b_n_7 y_b_n_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_7 y_b_n_7 f7_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_7 m_b_n f7_g o_b_n_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_n_7 m_b_n f7_g o_b_n_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_n_6 m_b_n y_b_n_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * matched
@@ -288,7 +294,7 @@ xs_b_n_6 y_b_n_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_6 y_b_n_6 f6_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_6 m_b_n f6_g o_b_n_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_n_6 m_b_n f6_g o_b_n_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_n_5 m_b_n y_b_n_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * matched
@@ -296,7 +302,7 @@ xs_b_n_5 y_b_n_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_5 y_b_n_5 f5_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_5 m_b_n f5_g o_b_n_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_n_5 m_b_n f5_g o_b_n_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_n_4 m_b_n y_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -304,17 +310,19 @@ xs_b_n_4 y_b_n_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_4 y_b_n_4 f4_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_4 m_b_n f4_g o_b_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd_b_n_4 m_b_n f4_g o_b_n_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 * matched
 xu_b_n_3 m_b_n y_b_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
-xus_b_n_3 y_b_n_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xus_b_n_3 y_b_n_3 vss sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08
 * matched
 xs_b_n_3 y_b_n_3 f3_g vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * matched
 xu_b_n_2 m_b_n y_b_n_2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
-xus_b_n_2 y_b_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=3 mult=3
+xus_b_n_2 y_b_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
+* matched
+xus2_b_n_2 y_b_n_2 vss sky130_fd_pr__cap_mim_m3_1 w=1.055 l=1.055
 * matched
 xs_b_n_2 y_b_n_2 f2_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -322,7 +330,7 @@ xu_b_n_1 m_b_n y_b_n_1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
 xus_b_n_1 y_b_n_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=6 mult=6
 * matched
-xus2_b_n_1 y_b_n_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.329 l=1.329
+xus2_b_n_1 y_b_n_1 vss sky130_fd_pr__cap_mim_m3_1 w=1.176 l=1.176
 * matched
 xs_b_n_1 y_b_n_1 f1_g vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * matched
@@ -330,7 +338,7 @@ xu_b_n_0 m_b_n y_b_n_0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
 xus_b_n_0 y_b_n_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=14 mult=14
 * matched
-xus2_b_n_0 y_b_n_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.527 l=1.527
+xus2_b_n_0 y_b_n_0 vss sky130_fd_pr__cap_mim_m3_1 w=1.248 l=1.248
 * matched
 xs_b_n_0 y_b_n_0 f0_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 

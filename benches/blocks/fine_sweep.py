@@ -25,9 +25,11 @@ CODES = 256
 RATIO = 14
 DAC = 64
 
-# codes a transient, so its time step suits every code in it
-CHUNK = 64
-STEPS_PER_CYCLE = trim.STEPS_PER_CYCLE
+# codes a transient, so its time step suits every code in it. At 50.5 steps a
+# cycle the grid's beat with the ring scattered single steps at ff by 0.2 LSB
+# rms, and the error falls as the square of the step.
+CHUNK = 32
+STEPS_PER_CYCLE = 100.5
 START = 40e-9
 MARGIN = 1.1
 
