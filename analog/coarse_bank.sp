@@ -70,9 +70,10 @@ xc_a_p_1 a_p x_a_p_1 sky130_fd_pr__cap_mim_m3_1 w=4.01 l=4.01
 xs_a_p_1 x_a_p_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 * matched
 xr_a_p_1 x_a_p_1 c1_n a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half the unit's area in one plate; its perimeter moves it by about 3 % of a step
-* over the cap corners, and a smaller unit would spread the whole range further
-xc_a_p_0 a_p x_a_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
+* one plate of half the unit's area and 3 % more for its whole restore finger; its
+* perimeter moves it by about 3 % of a step over the cap corners, and a smaller unit
+* would spread the whole range further
+xc_a_p_0 a_p x_a_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 * 1 finger
 xs_a_p_0 x_a_p_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * one finger, as bit 1, so every carry sees as many restores leave as join
@@ -104,7 +105,7 @@ xs_a_n_1 x_a_n_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_1 x_a_n_1 c1_n a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xc_a_n_0 a_n x_a_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
+xc_a_n_0 a_n x_a_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 * matched
 xs_a_n_0 x_a_n_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
@@ -136,7 +137,7 @@ xs_b_p_1 x_b_p_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_1 x_b_p_1 c1_n b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xc_b_p_0 b_p x_b_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
+xc_b_p_0 b_p x_b_p_0 sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 * matched
 xs_b_p_0 x_b_p_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
@@ -168,7 +169,7 @@ xs_b_n_1 x_b_n_1 c1_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_1 x_b_n_1 c1_n b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xc_b_n_0 b_n x_b_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.81 l=2.81
+xc_b_n_0 b_n x_b_n_0 sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 * matched
 xs_b_n_0 x_b_n_0 c0_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
