@@ -71,8 +71,9 @@ xp_f0_g f0_g f0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xbr_a_p a_p m_a_p sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * about 10 kohm to the ring node holds the bridged node at the ring's dc level; left floating it
 * swung below vss and charged up over microseconds, and 100 kohm took some 30 ns to recover
-* from the charge that a carry moves
-xrm_a_p m_a_p a_p vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.5
+* from the charge that a carry moves. res_high_po, because a short res_xhigh_po bends with
+* its voltage and let Newton settle on false operating points
+xrm_a_p m_a_p a_p vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 * 8 plates of the 1.1 um unit; m copies the plate and mult gives the kit's mismatch
 xu_a_p_7 m_a_p y_a_p_7 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 mult=8
 * a minimum finger for every plate
@@ -142,7 +143,7 @@ xs_a_p_0 y_a_p_0 f0_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as
 * matched
 xbr_a_n a_n m_a_n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * matched
-xrm_a_n m_a_n a_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.5
+xrm_a_n m_a_n a_n vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 * matched
 xu_a_n_7 m_a_n y_a_n_7 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 mult=8
 * matched
@@ -210,7 +211,7 @@ xs_a_n_0 y_a_n_0 f0_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as
 * matched
 xbr_b_p b_p m_b_p sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * matched
-xrm_b_p m_b_p b_p vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.5
+xrm_b_p m_b_p b_p vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 * matched
 xu_b_p_7 m_b_p y_b_p_7 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 mult=8
 * matched
@@ -278,7 +279,7 @@ xs_b_p_0 y_b_p_0 f0_g vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as
 * matched
 xbr_b_n b_n m_b_n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 * matched
-xrm_b_n m_b_n b_n vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.5
+xrm_b_n m_b_n b_n vss sky130_fd_pr__res_high_po w=0.35 l=8.6
 * matched
 xu_b_n_7 m_b_n y_b_n_7 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=8 mult=8
 * matched
