@@ -82,7 +82,7 @@ xs_a_p_7 y_a_p_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xr_a_p_7 y_a_p_7 f7_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * on with the bit and open at its source, so every state of the bit carries one channel and
 * junction at the bridged node; wider than the restore, whose side at the plates also counts
-xd_a_p_7 m_a_p f7_g o_a_p_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_p_7 m_a_p f7_g o_a_p_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 4 plates
 xu_a_p_6 m_a_p y_a_p_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * 4 fingers
@@ -90,7 +90,7 @@ xs_a_p_6 y_a_p_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_p_6 y_a_p_6 f6_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_p_6 m_a_p f6_g o_a_p_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_p_6 m_a_p f6_g o_a_p_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2 plates
 xu_a_p_5 m_a_p y_a_p_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * 2 fingers
@@ -98,7 +98,7 @@ xs_a_p_5 y_a_p_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_p_5 y_a_p_5 f5_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_p_5 m_a_p f5_g o_a_p_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_p_5 m_a_p f5_g o_a_p_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 1 plate
 xu_a_p_4 m_a_p y_a_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * 1 finger
@@ -106,7 +106,7 @@ xs_a_p_4 y_a_p_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_p_4 y_a_p_4 f4_n m_a_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_p_4 m_a_p f4_g o_a_p_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_p_4 m_a_p f4_g o_a_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * one unit over a shunt of unit plates gives a half step; no restore here, because it would
 * put the shunt straight on the bridged node
 xu_a_p_3 m_a_p y_a_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
@@ -151,7 +151,7 @@ xs_a_n_7 y_a_n_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_7 y_a_n_7 f7_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_7 m_a_n f7_g o_a_n_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_n_7 m_a_n f7_g o_a_n_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_a_n_6 m_a_n y_a_n_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * matched
@@ -159,7 +159,7 @@ xs_a_n_6 y_a_n_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_6 y_a_n_6 f6_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_6 m_a_n f6_g o_a_n_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_n_6 m_a_n f6_g o_a_n_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_a_n_5 m_a_n y_a_n_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * matched
@@ -167,7 +167,7 @@ xs_a_n_5 y_a_n_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_5 y_a_n_5 f5_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_5 m_a_n f5_g o_a_n_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_n_5 m_a_n f5_g o_a_n_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_a_n_4 m_a_n y_a_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -175,7 +175,7 @@ xs_a_n_4 y_a_n_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_a_n_4 y_a_n_4 f4_n m_a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_a_n_4 m_a_n f4_g o_a_n_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_a_n_4 m_a_n f4_g o_a_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_a_n_3 m_a_n y_a_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -219,7 +219,7 @@ xs_b_p_7 y_b_p_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_7 y_b_p_7 f7_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_7 m_b_p f7_g o_b_p_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_p_7 m_b_p f7_g o_b_p_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_p_6 m_b_p y_b_p_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * matched
@@ -227,7 +227,7 @@ xs_b_p_6 y_b_p_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_6 y_b_p_6 f6_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_6 m_b_p f6_g o_b_p_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_p_6 m_b_p f6_g o_b_p_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_p_5 m_b_p y_b_p_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * matched
@@ -235,7 +235,7 @@ xs_b_p_5 y_b_p_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_5 y_b_p_5 f5_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_5 m_b_p f5_g o_b_p_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_p_5 m_b_p f5_g o_b_p_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_p_4 m_b_p y_b_p_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -243,7 +243,7 @@ xs_b_p_4 y_b_p_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_p_4 y_b_p_4 f4_n m_b_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_p_4 m_b_p f4_g o_b_p_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_p_4 m_b_p f4_g o_b_p_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_p_3 m_b_p y_b_p_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -287,7 +287,7 @@ xs_b_n_7 y_b_n_7 f7_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_7 y_b_n_7 f7_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_7 m_b_n f7_g o_b_n_7 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_n_7 m_b_n f7_g o_b_n_7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_n_6 m_b_n y_b_n_6 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=4 mult=4
 * matched
@@ -295,7 +295,7 @@ xs_b_n_6 y_b_n_6 f6_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_6 y_b_n_6 f6_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_6 m_b_n f6_g o_b_n_6 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_n_6 m_b_n f6_g o_b_n_6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_n_5 m_b_n y_b_n_5 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 m=2 mult=2
 * matched
@@ -303,7 +303,7 @@ xs_b_n_5 y_b_n_5 f5_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_5 y_b_n_5 f5_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_5 m_b_n f5_g o_b_n_5 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_n_5 m_b_n f5_g o_b_n_5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_n_4 m_b_n y_b_n_4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
@@ -311,7 +311,7 @@ xs_b_n_4 y_b_n_4 f4_g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * matched
 xr_b_n_4 y_b_n_4 f4_n m_b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matched
-xd_b_n_4 m_b_n f4_g o_b_n_4 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xd_b_n_4 m_b_n f4_g o_b_n_4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matched
 xu_b_n_3 m_b_n y_b_n_3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 * matched
