@@ -267,7 +267,7 @@ def test_long_run_in_lock_adds_a_digital_term_until_it_ends():
     # bb high asks for a faster DCO, a lower code; the modulator's carry adds at most one
     limit = control.RUN_LIMIT_LOCKED
     assert all(0 <= offset <= 1 for offset in offsets[:limit])
-    assert all(-control.RUN_KP <= offset <= 1 - control.RUN_KP for offset in offsets[limit:run + 1])
+    assert all(-control.RUN_KP_LOCKED <= offset <= 1 - control.RUN_KP_LOCKED for offset in offsets[limit:run + 1])
     assert 0 <= offsets[run + 1] <= 1
 
 
