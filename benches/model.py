@@ -36,7 +36,7 @@ SKIP = 2
 SIZING = {"tt": (1271e6, 374.8e6), "ss": (1027.6e6, 295.4e6), "ff": (1644.2e6, 508.9e6)}
 
 FAST_CODES = [(0, 0), (1, 0), (2, 0), (4, 0), (0, 255)]
-SLOW_CODES = [(8, 0), (16, 0), (16, 128), (16, 255), (31, 0), (31, 255)]
+SLOW_CODES = [(8, 0)] + [(16, fine) for fine in (0, 32, 64, 96, 128, 160, 192, 224, 255)] + [(31, 0), (31, 255)]
 BAND_CYCLES = 2
 
 # pb and fine-code windows in the lock band, the first also the frequency at the
