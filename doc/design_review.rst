@@ -627,8 +627,11 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
      - high
      - Each bit from copies of one unit plate with its switch and restore.
      - ``dco`` at every corner and crossing, and its five mismatch samples.
-     - pending (``crossing_coarse_overlap``,
-       ``cuave:spec:band_overlap_mismatch``)
+       With unit-plate bits the overlap read 40.24 % or more at the three
+       corners, 36.48 % or more in every mismatch sample and 39.51 % or more
+       at the five crossings (revision 4f10f86).
+     - covered (``band_overlap``, ``band_overlap_mismatch``; crossings by
+       ``signoff sim`` of ``dco`` on ``benches/crossings.toml``)
    * - R14
      - The divider's sweep stepped from 1.4 to 1.6 GHz, so its margin at two
        crossings was undecided, and the odd ratios stopped at 1,400 MHz
@@ -672,6 +675,9 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
      - Unit-plate fine bits, a sweep of all 256 codes at every corner, and
        the model's fine shape from enough codes.
      - ``make fine-sweep`` and the ``loop`` testbench's frequency step.
+       The unit-plate bank read a DNL within ±0.45 LSB at tt and ss
+       (revision 4f10f86), the model takes the fine shape from every 32nd
+       code, and the row read 20.90 % at ff (revision da793ff).
      - pending (``review_fine_bank_dnl``, ``cuave:spec:model_freq_step``)
    * - C1
      - With binary fine bits from unit plates, the carry at code 127 to 128
@@ -691,8 +697,10 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        scratch unit cell stepped −1.1 to −4.3 LSB at all eight corners.
      - high
      - No restore across a shunted unit, or a weak path to vss.
-     - The fine sweep's sign of every step at every corner. The fine bank on
-       main leaves bits 0 and 1 without restores.
+     - The fine sweep's sign of every step at every corner. The unit-plate
+       fine bank leaves bits 0 to 3, each one unit over a shunt, without
+       restores, and every step was positive at tt and ss (revision
+       4f10f86).
      - pending (``review_fine_low_bits_restore``)
    * - C3
      - A two-stage ring with a weak latch has a second stable state
