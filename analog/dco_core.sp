@@ -19,38 +19,38 @@ xn_a_p d_a_p b_n vss vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132
 xp_a_p d_a_p b_n vrail vrail sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 ad=6.264 as=6.264 pd=43.78 ps=43.78
 
 * resistor-triode loads
-* with the node load it sets the delay
-xr_b_p d_b_p b_p vss sky130_fd_pr__res_high_po w=1.35 l=1.06
-* short, so the triode fet dominates the branch
-xrs_b_p d_b_p s_b_p vss sky130_fd_pr__res_high_po w=1.35 l=0.2
-* wide, so vg moves the pushing through zero
-xt_b_p t_b_p vg s_b_p vrail sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 ad=6.264 as=6.264 pd=43.78 ps=43.78
+* with the node load it sets the delay, about 545 ohm at a modelled width
+xr_b_p d_b_p b_p vss sky130_fd_pr__res_high_po w=1.41 l=1.16
+* widest modelled width, heads near 60 ohm, so the fet sets the branch
+xrs_b_p d_b_p s_b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+* sized with the latch so that vg nulls the pushing inside the dac's range at every corner
+xt_b_p t_b_p vg s_b_p vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched
-xrt_b_p t_b_p b_p vss sky130_fd_pr__res_high_po w=1.35 l=0.2
+xrt_b_p t_b_p b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 * matched
-xr_b_n d_b_n b_n vss sky130_fd_pr__res_high_po w=1.35 l=1.06
+xr_b_n d_b_n b_n vss sky130_fd_pr__res_high_po w=1.41 l=1.16
 * matched
-xrs_b_n d_b_n s_b_n vss sky130_fd_pr__res_high_po w=1.35 l=0.2
+xrs_b_n d_b_n s_b_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 * matched
-xt_b_n t_b_n vg s_b_n vrail sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 ad=6.264 as=6.264 pd=43.78 ps=43.78
+xt_b_n t_b_n vg s_b_n vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched
-xrt_b_n t_b_n b_n vss sky130_fd_pr__res_high_po w=1.35 l=0.2
+xrt_b_n t_b_n b_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 * matched
-xr_a_n d_a_n a_n vss sky130_fd_pr__res_high_po w=1.35 l=1.06
+xr_a_n d_a_n a_n vss sky130_fd_pr__res_high_po w=1.41 l=1.16
 * matched
-xrs_a_n d_a_n s_a_n vss sky130_fd_pr__res_high_po w=1.35 l=0.2
+xrs_a_n d_a_n s_a_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 * matched
-xt_a_n t_a_n vg s_a_n vrail sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 ad=6.264 as=6.264 pd=43.78 ps=43.78
+xt_a_n t_a_n vg s_a_n vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched
-xrt_a_n t_a_n a_n vss sky130_fd_pr__res_high_po w=1.35 l=0.2
+xrt_a_n t_a_n a_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 * matched
-xr_a_p d_a_p a_p vss sky130_fd_pr__res_high_po w=1.35 l=1.06
+xr_a_p d_a_p a_p vss sky130_fd_pr__res_high_po w=1.41 l=1.16
 * matched
-xrs_a_p d_a_p s_a_p vss sky130_fd_pr__res_high_po w=1.35 l=0.2
+xrs_a_p d_a_p s_a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 * matched
-xt_a_p t_a_p vg s_a_p vrail sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 ad=6.264 as=6.264 pd=43.78 ps=43.78
+xt_a_p t_a_p vg s_a_p vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched
-xrt_a_p t_a_p a_p vss sky130_fd_pr__res_high_po w=1.35 l=0.2
+xrt_a_p t_a_p a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 
 * latches
 * against the load it sets the pushing null

@@ -1,18 +1,19 @@
 .subckt trim_dac vrail vss d6 d5 d4 d3 d2 d1 d0 vg
 
 * coarse string
-* top and bottom lengths set the range, 0.05 to 0.50 of vrail
+* top and bottom set the range, 0 to 0.55 of vrail
 * 23 kohm in all, about 130 uW at tt
-xtop vrail t8 vss sky130_fd_pr__res_high_po w=1.41 l=48.5
-xseg7 t8 t7 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xseg6 t7 t6 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xseg5 t6 t5 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xseg4 t5 t4 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xseg3 t4 t3 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xseg2 t3 t2 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xseg1 t2 t1 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xseg0 t1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=4.6
-xbottom t0 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.83
+xtop vrail t8 vss sky130_fd_pr__res_high_po w=1.41 l=44
+xseg7 t8 t7 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+xseg6 t7 t6 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+xseg5 t6 t5 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+xseg4 t5 t4 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+xseg3 t4 t3 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+xseg2 t3 t2 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+xseg1 t2 t1 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+xseg0 t1 t0 vss sky130_fd_pr__res_high_po w=1.41 l=5.8
+* widest and short, so code 0 holds vg near vss
+xbottom t0 vss vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * segment ends
 * these carry the fine string current of about 4 uA, so 8 um nfets and 32 um pfets,
@@ -61,7 +62,7 @@ xhn3_1 h2_1 d6 hi vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=
 xhp3_1 h2_1 d6_b hi vrail sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * fine string
-* about 1.6 kohm a tap, 22 times a segment, which holds vg under 25 kohm at the corners
+* about 1.7 kohm a tap, 17 times a segment, which holds vg under 25 kohm at the corners
 * it always spans the selected segment and pulls the other taps toward it,
 * so a step across a segment edge is never negative, whatever the mismatch
 xfine15 hi u15 vss sky130_fd_pr__res_high_po w=1.41 l=6.3

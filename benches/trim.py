@@ -1,6 +1,7 @@
 """Triode-bias trim on the transistor DCO chain, with the code the trim logic would reach or one next to it."""
 
 import csv
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass, field
@@ -309,13 +310,31 @@ def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, code
 
 
 def speed_at(surveyed, code):
-    """Frequency at CODE against mid-scale code 64, from the surveyed bands' mean levels."""
+    """Frequency at CODE against mid-scale code 64, from the surveyed bands' mean levels.
+
+    Past the surveyed codes the line through the outer two is extended. The
+    frequency flattens towards code 127 and steepens towards code 0, so the
+    extended line errs slow at both ends, which only lengthens a window.
+    """
     ratios = []
     for trim in surveyed:
         codes = sorted(trim.levels)
         hz = [trim.levels[item] for item in codes]
-        ratios.append(np.interp(code, codes, hz) / np.interp(64, codes, hz))
+        if len(codes) < 2 or not all(math.isfinite(value) and value > 0 for value in hz):
+            raise ValueError(f"band {trim.band.coarse} has no usable survey levels: {trim.levels}")
+        ratios.append(level_at(codes, hz, code) / level_at(codes, hz, 64))
+    if not ratios or not all(ratio > 0 for ratio in ratios):
+        raise ValueError(f"no positive speed at code {code} from the survey")
     return float(np.mean(ratios))
+
+
+def level_at(codes, values, code):
+    """VALUES at CODE, linear between the measured codes and along the outer pair past them."""
+    if codes[0] <= code <= codes[-1]:
+        return float(np.interp(code, codes, values))
+    index = 0 if code < codes[0] else len(codes) - 2
+    slope = (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
+    return float(values[index] + slope * (code - codes[index]))
 
 
 class NotFalling(ValueError):
@@ -430,8 +449,16 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     trims, surveyed = survey(header, netlist, folder, bands, name=f"{name}_survey", chosen=chosen,
                              codes=survey_codes)
     nulls = predicted_nulls(surveyed, bands)
+    middle = {band.ratio: band.hz for band in bands}
+    levels = list(surveyed)
     for band in bands:
-        band.hz *= speed_at(surveyed, nulls[band.ratio])
+        band.hz = middle[band.ratio] * speed_at(levels, nulls[band.ratio])
+
+    # A window is sized from the frequency at its own code, because the ring at
+    # code 127 runs a third slower than at code 0 with fast devices and slow
+    # passives, where a window sized at the predicted null once fell short.
+    def at_code(band, code):
+        return dataclasses.replace(band, hz=middle[band.ratio] * speed_at(levels, code))
     try:
         slope = survey_slope(surveyed)
     except NotFalling:
@@ -445,21 +472,25 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     for trim in trims.values():
         trim.differences = {}
     if slope is None:
-        end_codes(header, netlist, folder, bands, trims, name)
+        end_codes(header, netlist, folder, bands, trims, name, at_code)
     else:
-        stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name)
+        stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name, at_code)
     write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
 
     extras = {}
     if extra is not None:
         for band in bands:
+            band.hz = at_code(band, trims[band.ratio].code).hz
             extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
                                            extra(band, trims[band.ratio].code), step_for(band.hz))
     return trims, extras
 
 
-def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name):
-    """Each band's code, one code a transient in ORDER, each from the last by SLOPE (Hz a code)."""
+def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name, at_code):
+    """Each band's code, one code a transient in ORDER, each from the last by SLOPE (Hz a code).
+
+    AT_CODE(band, code) gives the band with its frequency at that code.
+    """
     # a transient for each code costs only its ring start over a code added to a
     # longer one, and lets every code follow from the last
     placed = {}
@@ -472,8 +503,9 @@ def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, n
             code = next_code(null, trim.differences, slope)
             if code is None:
                 break
+            timed = at_code(band, code)
             results = run_spans(header, netlist, folder, f"{name}_confirm_{band.ratio}_{attempt}",
-                                difference_spans(band, [code]), step_for(band.hz), start=CONFIRM_START)
+                                difference_spans(timed, [code]), step_for(timed.hz), start=CONFIRM_START)
             collect(results, trims)
             null = estimated_null(trim.differences, slope)
             if placed_code(trim.differences, slope) is not None:
@@ -486,11 +518,12 @@ def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, n
         placed[band.coarse] = null
 
 
-def end_codes(header, netlist, folder, bands, trims, name):
+def end_codes(header, netlist, folder, bands, trims, name, at_code):
     """The logic's result from codes 0 and 127 of every band, where the survey found no falling difference."""
     for band in bands:
-        results = run_spans(header, netlist, folder, f"{name}_ends_{band.ratio}",
-                            difference_spans(band, [0, CODES - 1]), step_for(band.hz), start=CONFIRM_START)
+        spans = difference_spans(at_code(band, 0), [0]) + difference_spans(at_code(band, CODES - 1), [CODES - 1])
+        results = run_spans(header, netlist, folder, f"{name}_ends_{band.ratio}", spans,
+                            step_for(max(span.hz for span in spans)), start=CONFIRM_START)
         collect(results, trims)
         found = logic_code(trims[band.ratio].differences)
         if found is None:

@@ -420,3 +420,47 @@ def test_search_on_a_rising_difference_with_a_null_fails(monkeypatch, tmp_path):
         trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
     with pytest.raises(trim.NotFalling):
         trim.survey_slope(surveyed({24: -4.0e6, 64: 2.0e6}))
+
+
+# window length at each code
+
+def test_speed_at_extends_the_outer_pair_past_the_survey():
+    band = trim.Band(14, 16)
+    levels = [trim.Trim(band, -1, False, levels={24: 700e6, 64: 600e6})]
+    assert trim.speed_at(levels, 64) == pytest.approx(1.0)
+    assert trim.speed_at(levels, 44) == pytest.approx(650 / 600)
+    assert trim.speed_at(levels, 127) == pytest.approx((600 - 2.5 * 63) / 600)
+    assert trim.speed_at(levels, 0) == pytest.approx((700 + 2.5 * 24) / 600)
+    # the codes in either order give the same line
+    assert trim.speed_at([trim.Trim(band, -1, False, levels={64: 600e6, 24: 700e6})], 127) == \
+        pytest.approx(trim.speed_at(levels, 127))
+    for broken in ({24: 700e6}, {24: float("nan"), 64: 600e6}, {24: 700e6, 64: -1.0}):
+        with pytest.raises(ValueError):
+            trim.speed_at([trim.Trim(band, -1, False, levels=broken)], 100)
+
+
+def test_confirming_windows_take_the_frequency_at_their_own_code(monkeypatch, tmp_path):
+    # the ring slows by 0.3 % a code, and the null lies past code 127, so the
+    # search ends on the far end code, some 30 % slower than at the survey
+    calls = []
+
+    def windows(header, netlist, folder, runs, **options):
+        calls.append((options["name"], runs, options))
+        result = []
+        for codes, _ in runs:
+            rail = {0b11: 1.78, 0b00: 1.735}[codes.step]
+            middle = 700e6 * (1 - 0.003 * (codes.dac - 64))
+            result.append(Window(middle + 0.15e6 * (140 - codes.dac) * (rail - 1.7575) / 0.045, {"vrail": rail}))
+        return result
+
+    monkeypatch.setattr(decks, "windows", windows)
+    band = trim.Band(14, 16, hz=700e6)
+    trims, _ = trim.search("h", "n", tmp_path, [band])
+    assert (trims[14].code, trims[14].fail) == (127, True)
+    for name, runs, options in calls:
+        for (codes, _), slowest in zip(runs, options["slowest"]):
+            expected = 700e6 * (1 - 0.003 * (codes.dac - 64))
+            if name == "trim_survey":
+                expected = 700e6
+            assert slowest * trim.MARGIN == pytest.approx(expected, rel=1e-3), (name, codes.dac)
+    assert any(codes.dac == 127 for name, runs, _ in calls if name.startswith("trim_confirm") for codes, _ in runs)
