@@ -27,9 +27,12 @@ MARGIN = 1.1
 
 # survey windows only place the null to a few codes, but a jump of 32 codes kicks
 # the coarse string through its switches' gates and takes some 30 ns to settle.
-# The nulls lie between codes 15 and 70 at every corner, and a third code above
-# 64 would only bend the line that the first band starts from.
-SURVEY_CODES = (24, 64)
+# The difference flattens where the triode branch turns off, often above code 64,
+# so a line through codes 24 and 64 once placed nulls at 115 to 120 that lay past
+# 127. Code 127 places such a null, and the slope that the confirming codes step
+# by still comes from the codes up to 64.
+SURVEY_CODES = (24, 64, 127)
+SLOPE_TOP = 64
 SURVEY_SKIP = 1
 SURVEY_CYCLES = 4
 SURVEY_DAC_SETTLE = 30e-9
@@ -342,10 +345,10 @@ class NotFalling(ValueError):
 
 
 def survey_slope(surveyed):
-    """Mean slope of the difference over the surveyed bands, in Hz a code, which must fall."""
+    """Mean slope of the difference over the surveyed bands up to code SLOPE_TOP, in Hz a code, which must fall."""
     slopes = []
     for trim in surveyed:
-        codes = sorted(trim.differences)
+        codes = [code for code in sorted(trim.differences) if code <= SLOPE_TOP]
         if len(codes) < 2:
             raise ValueError(f"band {trim.band.coarse} has {len(codes)} survey codes")
         values = [trim.differences[code] for code in codes]

@@ -464,3 +464,17 @@ def test_confirming_windows_take_the_frequency_at_their_own_code(monkeypatch, tm
                 expected = 700e6
             assert slowest * trim.MARGIN == pytest.approx(expected, rel=1e-3), (name, codes.dac)
     assert any(codes.dac == 127 for name, runs, _ in calls if name.startswith("trim_confirm") for codes, _ in runs)
+
+
+def test_survey_places_a_null_past_the_flattening_from_code_127():
+    # slow and cold: the difference falls to code 64 and then flattens above zero
+    flat = {24: 14.0e6, 64: 8.4e6, 127: 7.8e6}
+    assert trim.survey_slope(surveyed(flat)) == pytest.approx(-140e3)
+    assert trim.interpolated_null(flat) == 127
+    # the two lower codes alone would have put it just inside the range
+    assert trim.interpolated_null({24: 14.0e6, 64: 8.4e6}) == pytest.approx(124.0)
+    # a null between 64 and 127 is interpolated there, whichever side is larger
+    assert trim.interpolated_null({24: 6.0e6, 64: 2.0e6, 127: -1.0e6}) == pytest.approx(106.0)
+    assert trim.interpolated_null({24: 6.0e6, 64: 1.0e6, 127: -2.0e6}) == pytest.approx(85.0)
+    with pytest.raises(ValueError):
+        trim.survey_slope(surveyed({64: 8.4e6, 127: 7.8e6}))
