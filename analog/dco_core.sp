@@ -54,21 +54,21 @@ xrt_a_p t_a_p a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
 
 * latches
 * against the load it sets the pushing null
-xln_a_n a_n a_p vss vss sky130_fd_pr__nfet_01v8 w=7.43 l=0.15 ad=2.155 as=2.155 pd=15.44 ps=15.44
+xln_a_n a_n a_p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * twice the nfet
-xlp_a_n a_n a_p vrail vrail sky130_fd_pr__pfet_01v8 w=14.85 l=0.15 ad=4.306 as=4.306 pd=30.28 ps=30.28
+xlp_a_n a_n a_p vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched
-xln_a_p a_p a_n vss vss sky130_fd_pr__nfet_01v8 w=7.43 l=0.15 ad=2.155 as=2.155 pd=15.44 ps=15.44
+xln_a_p a_p a_n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * matched
-xlp_a_p a_p a_n vrail vrail sky130_fd_pr__pfet_01v8 w=14.85 l=0.15 ad=4.306 as=4.306 pd=30.28 ps=30.28
+xlp_a_p a_p a_n vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched
-xln_b_n b_n b_p vss vss sky130_fd_pr__nfet_01v8 w=7.43 l=0.15 ad=2.155 as=2.155 pd=15.44 ps=15.44
+xln_b_n b_n b_p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * matched
-xlp_b_n b_n b_p vrail vrail sky130_fd_pr__pfet_01v8 w=14.85 l=0.15 ad=4.306 as=4.306 pd=30.28 ps=30.28
+xlp_b_n b_n b_p vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * matched
-xln_b_p b_p b_n vss vss sky130_fd_pr__nfet_01v8 w=7.43 l=0.15 ad=2.155 as=2.155 pd=15.44 ps=15.44
+xln_b_p b_p b_n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * matched
-xlp_b_p b_p b_n vrail vrail sky130_fd_pr__pfet_01v8 w=14.85 l=0.15 ad=4.306 as=4.306 pd=30.28 ps=30.28
+xlp_b_p b_p b_n vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * start hold
 * minimum

@@ -33,6 +33,9 @@ MARGIN = 1.1
 # by still comes from the codes up to 64.
 SURVEY_CODES = (24, 64, 127)
 SLOPE_TOP = 64
+# the band table is read at code 64, and the ring at code 127 runs up to a tenth
+# slower with fast devices and slow passives, so its windows are sized longer
+SURVEY_TOP_SPEED = 0.75
 SURVEY_SKIP = 1
 SURVEY_CYCLES = 4
 SURVEY_DAC_SETTLE = 30e-9
@@ -306,6 +309,9 @@ def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, code
     spans = []
     for band in chosen:
         spans += difference_spans(band, codes, SURVEY_CYCLES, SURVEY_SKIP)
+    for span in spans:
+        if span.codes.dac > SLOPE_TOP:
+            span.hz *= SURVEY_TOP_SPEED
     results = run_spans(header, netlist, folder, name, spans, step_for(max(band.hz for band in chosen)),
                         dac_settle=SURVEY_DAC_SETTLE, rail_settle=SURVEY_RAIL_SETTLE)
     collect(results, trims)

@@ -461,7 +461,8 @@ def test_confirming_windows_take_the_frequency_at_their_own_code(monkeypatch, tm
         for (codes, _), slowest in zip(runs, options["slowest"]):
             expected = 700e6 * (1 - 0.003 * (codes.dac - 64))
             if name == "trim_survey":
-                expected = 700e6
+                # the band's one speed, and longer windows above code 64
+                expected = 700e6 * (trim.SURVEY_TOP_SPEED if codes.dac > 64 else 1.0)
             assert slowest * trim.MARGIN == pytest.approx(expected, rel=1e-3), (name, codes.dac)
     assert any(codes.dac == 127 for name, runs, _ in calls if name.startswith("trim_confirm") for codes, _ in runs)
 
