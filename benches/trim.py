@@ -204,8 +204,10 @@ def bracketed_null(codes, values):
 
 
 def interpolated_null(differences):
-    """Fractional code where f_upper - f_lower crosses zero, linear between the nearest codes around it.
+    """Fractional code where f_upper - f_lower crosses zero, between the nearest codes around it.
 
+    Inside a sign change the parabola through the pair and its nearer
+    neighbour is used where a third code is measured, and the line otherwise.
     Without a sign change the line through the two codes nearest the smaller
     difference is extended, and the result is clipped to the code range.
     """
@@ -217,13 +219,37 @@ def interpolated_null(differences):
         raise ValueError(f"differences are not finite: {differences}")
     bracketed = bracketed_null(codes, values)
     if bracketed is not None:
-        return bracketed
+        return curved_null(codes, values, bracketed)
     nearest = int(np.argmin(np.abs(values)))
     pair = (nearest - 1, nearest) if nearest == len(codes) - 1 else (nearest, nearest + 1)
     (low, high), (d_low, d_high) = [codes[i] for i in pair], [values[i] for i in pair]
     if d_low == d_high:
         return float(codes[nearest])
     return float(min(max(low + (high - low) * d_low / (d_low - d_high), 0), CODES - 1))
+
+
+def curved_null(codes, values, linear):
+    """The root of the parabola through the bracket around LINEAR and its nearer neighbour, or LINEAR.
+
+    The difference flattens where the triode branch turns off, so the chord
+    from code 64 to 127 placed the null at fast devices, hot and low supply
+    near 127 where it lies near 118.
+    """
+    pairs = [index for index in range(len(codes) - 1) if codes[index] <= linear <= codes[index + 1]]
+    if len(codes) < 3 or not pairs or values[pairs[0]] == 0:
+        return linear
+    index = pairs[0]
+    if index == 0:
+        chosen = [0, 1, 2]
+    elif index == len(codes) - 2:
+        chosen = [index - 1, index, index + 1]
+    else:
+        outer = index - 1 if linear - codes[index - 1] <= codes[index + 2] - linear else index + 2
+        chosen = sorted([index, index + 1, outer])
+    fit = np.polyfit([codes[i] for i in chosen], [values[i] for i in chosen], 2)
+    inside = [float(root.real) for root in np.roots(fit)
+              if abs(root.imag) < 1e-9 and codes[index] <= root.real <= codes[index + 1]]
+    return inside[0] if len(inside) == 1 else linear
 
 
 def logic_code(differences, codes=CODES):

@@ -474,8 +474,25 @@ def test_survey_places_a_null_past_the_flattening_from_code_127():
     assert trim.interpolated_null(flat) == 127
     # the two lower codes alone would have put it just inside the range
     assert trim.interpolated_null({24: 14.0e6, 64: 8.4e6}) == pytest.approx(124.0)
-    # a null between 64 and 127 is interpolated there, whichever side is larger
-    assert trim.interpolated_null({24: 6.0e6, 64: 2.0e6, 127: -1.0e6}) == pytest.approx(106.0)
-    assert trim.interpolated_null({24: 6.0e6, 64: 1.0e6, 127: -2.0e6}) == pytest.approx(85.0)
+    # a null between 64 and 127 is placed there, whichever side is larger
+    assert 64 < trim.interpolated_null({24: 6.0e6, 64: 2.0e6, 127: -1.0e6}) < 106
+    assert 64 < trim.interpolated_null({24: 6.0e6, 64: 1.0e6, 127: -2.0e6}) < 85
     with pytest.raises(ValueError):
         trim.survey_slope(surveyed({64: 8.4e6, 127: 7.8e6}))
+
+
+def test_interpolated_null_follows_the_flattening_between_64_and_127():
+    # a parabola with roots at 118 and 202: the chord from 64 to 127 says about 122
+    def flat(code):
+        return 1e3 * (code - 118.0) * (code - 202.0)
+
+    survey = {code: flat(code) for code in (24, 64, 127)}
+    assert trim.interpolated_null(survey) == pytest.approx(118.0)
+    assert trim.interpolated_null(dict(reversed(list(survey.items())))) == pytest.approx(118.0)
+    chord = 64 + 63 * flat(64) / (flat(64) - flat(127))
+    assert chord > 121
+    # a bracket at the low end takes the parabola through the next code up
+    rising = {code: -1e3 * (code - 40.0) * (code - 300.0) * -1 for code in (24, 64, 127)}
+    assert trim.interpolated_null(rising) == pytest.approx(40.0)
+    # two codes keep the line
+    assert trim.interpolated_null({64: flat(64), 127: flat(127)}) == pytest.approx(chord)
