@@ -27,14 +27,15 @@ MARGIN = 1.1
 
 # survey windows only place the null to a few codes, but a jump of 32 codes kicks
 # the coarse string through its switches' gates and takes some 30 ns to settle.
+SURVEY_CODES = (24, 64)
+
 # The difference flattens where the triode branch turns off, often above code 64,
-# so a line through codes 24 and 64 once placed nulls at 115 to 120 that lay past
-# 127. Code 127 places such a null, and the slope that the confirming codes step
-# by still comes from the codes up to 64.
-SURVEY_CODES = (24, 64, 127)
-SLOPE_TOP = 64
-# the band table is read at code 64, and the ring at code 127 runs up to a tenth
-# slower with fast devices and slow passives, so its windows are sized longer
+# so the line through codes 24 and 64 once placed nulls at 115 to 120 that lay
+# past 127. A band whose surveyed differences are all positive is surveyed again
+# at code 127, in a transient of its own so that no large code step kicks the
+# string, and its windows are sized for a ring up to a quarter slower than the
+# band table's, which is read at code 64.
+SURVEY_TOP = 127
 SURVEY_TOP_SPEED = 0.75
 SURVEY_SKIP = 1
 SURVEY_CYCLES = 4
@@ -327,20 +328,32 @@ def predicted_nulls(surveyed, bands):
     return result
 
 
-def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, codes=SURVEY_CODES):
-    """Differences at CODES in the CHOSEN bands (the first and last of BANDS), in one transient."""
+def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, codes=SURVEY_CODES, top=SURVEY_TOP):
+    """Differences at CODES in the CHOSEN bands (the first and last of BANDS), in one transient.
+
+    A chosen band whose differences are all positive is then surveyed at TOP
+    in a second transient, unless TOP is None.
+    """
     if chosen is None:
         chosen = [bands[0]] if len(bands) == 1 else [bands[0], bands[-1]]
     trims = {band.ratio: Trim(band, -1, False) for band in bands}
     spans = []
     for band in chosen:
         spans += difference_spans(band, codes, SURVEY_CYCLES, SURVEY_SKIP)
-    for span in spans:
-        if span.codes.dac > SLOPE_TOP:
-            span.hz *= SURVEY_TOP_SPEED
     results = run_spans(header, netlist, folder, name, spans, step_for(max(band.hz for band in chosen)),
                         dac_settle=SURVEY_DAC_SETTLE, rail_settle=SURVEY_RAIL_SETTLE)
     collect(results, trims)
+
+    above = [band for band in chosen if top is not None and top not in codes
+             and all(value > 0 for value in trims[band.ratio].differences.values())]
+    if above:
+        spans = []
+        for band in above:
+            spans += difference_spans(dataclasses.replace(band, hz=band.hz * SURVEY_TOP_SPEED), [top],
+                                      SURVEY_CYCLES, SURVEY_SKIP)
+        results = run_spans(header, netlist, folder, f"{name}_top", spans, step_for(max(band.hz for band in above)),
+                            dac_settle=SURVEY_DAC_SETTLE, rail_settle=SURVEY_RAIL_SETTLE)
+        collect(results, trims)
     return trims, [trims[band.ratio] for band in chosen]
 
 
@@ -377,10 +390,14 @@ class NotFalling(ValueError):
 
 
 def survey_slope(surveyed):
-    """Mean slope of the difference over the surveyed bands up to code SLOPE_TOP, in Hz a code, which must fall."""
+    """Mean slope of the difference over the surveyed bands below SURVEY_TOP, in Hz a code, which must fall.
+
+    The difference flattens towards code 127, so the slope that the confirming
+    codes step by comes from the lower codes.
+    """
     slopes = []
     for trim in surveyed:
-        codes = [code for code in sorted(trim.differences) if code <= SLOPE_TOP]
+        codes = [code for code in sorted(trim.differences) if code < SURVEY_TOP]
         if len(codes) < 2:
             raise ValueError(f"band {trim.band.coarse} has {len(codes)} survey codes")
         values = [trim.differences[code] for code in codes]

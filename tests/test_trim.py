@@ -461,8 +461,9 @@ def test_confirming_windows_take_the_frequency_at_their_own_code(monkeypatch, tm
         for (codes, _), slowest in zip(runs, options["slowest"]):
             expected = 700e6 * (1 - 0.003 * (codes.dac - 64))
             if name == "trim_survey":
-                # the band's one speed, and longer windows above code 64
-                expected = 700e6 * (trim.SURVEY_TOP_SPEED if codes.dac > 64 else 1.0)
+                expected = 700e6
+            elif name == "trim_survey_top":
+                expected = 700e6 * trim.SURVEY_TOP_SPEED
             assert slowest * trim.MARGIN == pytest.approx(expected, rel=1e-3), (name, codes.dac)
     assert any(codes.dac == 127 for name, runs, _ in calls if name.startswith("trim_confirm") for codes, _ in runs)
 
@@ -496,3 +497,24 @@ def test_interpolated_null_follows_the_flattening_between_64_and_127():
     assert trim.interpolated_null(rising) == pytest.approx(40.0)
     # two codes keep the line
     assert trim.interpolated_null({64: flat(64), 127: flat(127)}) == pytest.approx(chord)
+
+
+def test_survey_adds_code_127_only_where_every_difference_is_positive(monkeypatch, tmp_path):
+    calls = fake_dco(monkeypatch, lambda coarse: 40.3)
+    trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert "trim_survey_top" not in [name for name, _, _ in calls]
+    calls = fake_dco(monkeypatch, lambda coarse: 150.0)
+    trims, surveyed = trim.survey("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert [name for name, _, _ in calls] == ["trim_survey", "trim_survey_top"]
+    assert {codes.dac for codes, _ in calls[1][1]} == {127}
+    assert [slowest * trim.MARGIN for slowest in calls[1][2]["slowest"]] == pytest.approx([672e6 * 0.75] * 2)
+    assert sorted(surveyed[0].differences) == [24, 64, 127]
+    assert trim.interpolated_null(surveyed[0].differences) == 127
+    # a null between 64 and 127 is then placed from all three codes
+    calls = fake_dco(monkeypatch, lambda coarse: 100.0)
+    trims, surveyed = trim.survey("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert trim.interpolated_null(surveyed[0].differences) == pytest.approx(100.0)
+    # a falling difference that is negative at code 64 needs no third code
+    calls = fake_dco(monkeypatch, lambda coarse: 50.0)
+    trim.survey("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert [name for name, _, _ in calls] == ["trim_survey"]
