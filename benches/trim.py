@@ -1,6 +1,7 @@
 """Triode-bias trim on the transistor DCO chain, with the code the trim logic would reach or one next to it."""
 
 import csv
+import dataclasses
 import math
 import sys
 from dataclasses import dataclass, field
@@ -26,9 +27,16 @@ MARGIN = 1.1
 
 # survey windows only place the null to a few codes, but a jump of 32 codes kicks
 # the coarse string through its switches' gates and takes some 30 ns to settle.
-# The nulls lie between codes 15 and 70 at every corner, and a third code above
-# 64 would only bend the line that the first band starts from.
 SURVEY_CODES = (24, 64)
+
+# The difference flattens where the triode branch turns off, often above code 64,
+# so the line through codes 24 and 64 once placed nulls at 115 to 120 that lay
+# past 127. A band whose surveyed differences are all positive is surveyed again
+# at code 127, in a transient of its own so that no large code step kicks the
+# string, and its windows are sized for a ring up to a quarter slower than the
+# band table's, which is read at code 64.
+SURVEY_TOP = 127
+SURVEY_TOP_SPEED = 0.75
 SURVEY_SKIP = 1
 SURVEY_CYCLES = 4
 SURVEY_DAC_SETTLE = 30e-9
@@ -197,8 +205,10 @@ def bracketed_null(codes, values):
 
 
 def interpolated_null(differences):
-    """Fractional code where f_upper - f_lower crosses zero, linear between the nearest codes around it.
+    """Fractional code where f_upper - f_lower crosses zero, between the nearest codes around it.
 
+    Inside a sign change the parabola through the pair and its nearer
+    neighbour is used where a third code is measured, and the line otherwise.
     Without a sign change the line through the two codes nearest the smaller
     difference is extended, and the result is clipped to the code range.
     """
@@ -210,13 +220,37 @@ def interpolated_null(differences):
         raise ValueError(f"differences are not finite: {differences}")
     bracketed = bracketed_null(codes, values)
     if bracketed is not None:
-        return bracketed
+        return curved_null(codes, values, bracketed)
     nearest = int(np.argmin(np.abs(values)))
     pair = (nearest - 1, nearest) if nearest == len(codes) - 1 else (nearest, nearest + 1)
     (low, high), (d_low, d_high) = [codes[i] for i in pair], [values[i] for i in pair]
     if d_low == d_high:
         return float(codes[nearest])
     return float(min(max(low + (high - low) * d_low / (d_low - d_high), 0), CODES - 1))
+
+
+def curved_null(codes, values, linear):
+    """The root of the parabola through the bracket around LINEAR and its nearer neighbour, or LINEAR.
+
+    The difference flattens where the triode branch turns off, so the chord
+    from code 64 to 127 placed the null at fast devices, hot and low supply
+    near 127 where it lies near 118.
+    """
+    pairs = [index for index in range(len(codes) - 1) if codes[index] <= linear <= codes[index + 1]]
+    if len(codes) < 3 or not pairs or values[pairs[0]] == 0:
+        return linear
+    index = pairs[0]
+    if index == 0:
+        chosen = [0, 1, 2]
+    elif index == len(codes) - 2:
+        chosen = [index - 1, index, index + 1]
+    else:
+        outer = index - 1 if linear - codes[index - 1] <= codes[index + 2] - linear else index + 2
+        chosen = sorted([index, index + 1, outer])
+    fit = np.polyfit([codes[i] for i in chosen], [values[i] for i in chosen], 2)
+    inside = [float(root.real) for root in np.roots(fit)
+              if abs(root.imag) < 1e-9 and codes[index] <= root.real <= codes[index + 1]]
+    return inside[0] if len(inside) == 1 else linear
 
 
 def logic_code(differences, codes=CODES):
@@ -294,8 +328,12 @@ def predicted_nulls(surveyed, bands):
     return result
 
 
-def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, codes=SURVEY_CODES):
-    """Differences at CODES in the CHOSEN bands (the first and last of BANDS), in one transient."""
+def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, codes=SURVEY_CODES, top=SURVEY_TOP):
+    """Differences at CODES in the CHOSEN bands (the first and last of BANDS), in one transient.
+
+    A chosen band whose differences are all positive is then surveyed at TOP
+    in a second transient, unless TOP is None.
+    """
     if chosen is None:
         chosen = [bands[0]] if len(bands) == 1 else [bands[0], bands[-1]]
     trims = {band.ratio: Trim(band, -1, False) for band in bands}
@@ -305,17 +343,46 @@ def survey(header, netlist, folder, bands, name="trim_survey", chosen=None, code
     results = run_spans(header, netlist, folder, name, spans, step_for(max(band.hz for band in chosen)),
                         dac_settle=SURVEY_DAC_SETTLE, rail_settle=SURVEY_RAIL_SETTLE)
     collect(results, trims)
+
+    above = [band for band in chosen if top is not None and top not in codes
+             and all(value > 0 for value in trims[band.ratio].differences.values())]
+    if above:
+        spans = []
+        for band in above:
+            spans += difference_spans(dataclasses.replace(band, hz=band.hz * SURVEY_TOP_SPEED), [top],
+                                      SURVEY_CYCLES, SURVEY_SKIP)
+        results = run_spans(header, netlist, folder, f"{name}_top", spans, step_for(max(band.hz for band in above)),
+                            dac_settle=SURVEY_DAC_SETTLE, rail_settle=SURVEY_RAIL_SETTLE)
+        collect(results, trims)
     return trims, [trims[band.ratio] for band in chosen]
 
 
 def speed_at(surveyed, code):
-    """Frequency at CODE against mid-scale code 64, from the surveyed bands' mean levels."""
+    """Frequency at CODE against mid-scale code 64, from the surveyed bands' mean levels.
+
+    Past the surveyed codes the line through the outer two is extended. The
+    frequency flattens towards code 127 and steepens towards code 0, so the
+    extended line errs slow at both ends, which only lengthens a window.
+    """
     ratios = []
     for trim in surveyed:
         codes = sorted(trim.levels)
         hz = [trim.levels[item] for item in codes]
-        ratios.append(np.interp(code, codes, hz) / np.interp(64, codes, hz))
+        if len(codes) < 2 or not all(math.isfinite(value) and value > 0 for value in hz):
+            raise ValueError(f"band {trim.band.coarse} has no usable survey levels: {trim.levels}")
+        ratios.append(level_at(codes, hz, code) / level_at(codes, hz, 64))
+    if not ratios or not all(ratio > 0 for ratio in ratios):
+        raise ValueError(f"no positive speed at code {code} from the survey")
     return float(np.mean(ratios))
+
+
+def level_at(codes, values, code):
+    """VALUES at CODE, linear between the measured codes and along the outer pair past them."""
+    if codes[0] <= code <= codes[-1]:
+        return float(np.interp(code, codes, values))
+    index = 0 if code < codes[0] else len(codes) - 2
+    slope = (values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
+    return float(values[index] + slope * (code - codes[index]))
 
 
 class NotFalling(ValueError):
@@ -323,10 +390,14 @@ class NotFalling(ValueError):
 
 
 def survey_slope(surveyed):
-    """Mean slope of the difference over the surveyed bands, in Hz a code, which must fall."""
+    """Mean slope of the difference over the surveyed bands below SURVEY_TOP, in Hz a code, which must fall.
+
+    The difference flattens towards code 127, so the slope that the confirming
+    codes step by comes from the lower codes.
+    """
     slopes = []
     for trim in surveyed:
-        codes = sorted(trim.differences)
+        codes = [code for code in sorted(trim.differences) if code < SURVEY_TOP]
         if len(codes) < 2:
             raise ValueError(f"band {trim.band.coarse} has {len(codes)} survey codes")
         values = [trim.differences[code] for code in codes]
@@ -430,8 +501,16 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     trims, surveyed = survey(header, netlist, folder, bands, name=f"{name}_survey", chosen=chosen,
                              codes=survey_codes)
     nulls = predicted_nulls(surveyed, bands)
+    middle = {band.ratio: band.hz for band in bands}
+    levels = list(surveyed)
     for band in bands:
-        band.hz *= speed_at(surveyed, nulls[band.ratio])
+        band.hz = middle[band.ratio] * speed_at(levels, nulls[band.ratio])
+
+    # A window is sized from the frequency at its own code, because the ring at
+    # code 127 runs a third slower than at code 0 with fast devices and slow
+    # passives, where a window sized at the predicted null once fell short.
+    def at_code(band, code):
+        return dataclasses.replace(band, hz=middle[band.ratio] * speed_at(levels, code))
     try:
         slope = survey_slope(surveyed)
     except NotFalling:
@@ -445,21 +524,25 @@ def search(header, netlist, folder, bands, extra=None, rounds=8, name="trim", ch
     for trim in trims.values():
         trim.differences = {}
     if slope is None:
-        end_codes(header, netlist, folder, bands, trims, name)
+        end_codes(header, netlist, folder, bands, trims, name, at_code)
     else:
-        stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name)
+        stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name, at_code)
     write_steps(Path(folder) / f"{name}_steps.csv", trims.values(), surveyed)
 
     extras = {}
     if extra is not None:
         for band in bands:
+            band.hz = at_code(band, trims[band.ratio].code).hz
             extras[band.ratio] = run_spans(header, netlist, folder, f"{name}_{band.ratio}",
                                            extra(band, trims[band.ratio].code), step_for(band.hz))
     return trims, extras
 
 
-def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name):
-    """Each band's code, one code a transient in ORDER, each from the last by SLOPE (Hz a code)."""
+def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, name, at_code):
+    """Each band's code, one code a transient in ORDER, each from the last by SLOPE (Hz a code).
+
+    AT_CODE(band, code) gives the band with its frequency at that code.
+    """
     # a transient for each code costs only its ring start over a code added to a
     # longer one, and lets every code follow from the last
     placed = {}
@@ -472,8 +555,9 @@ def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, n
             code = next_code(null, trim.differences, slope)
             if code is None:
                 break
+            timed = at_code(band, code)
             results = run_spans(header, netlist, folder, f"{name}_confirm_{band.ratio}_{attempt}",
-                                difference_spans(band, [code]), step_for(band.hz), start=CONFIRM_START)
+                                difference_spans(timed, [code]), step_for(timed.hz), start=CONFIRM_START)
             collect(results, trims)
             null = estimated_null(trim.differences, slope)
             if placed_code(trim.differences, slope) is not None:
@@ -486,11 +570,12 @@ def stepped_codes(header, netlist, folder, order, trims, nulls, slope, rounds, n
         placed[band.coarse] = null
 
 
-def end_codes(header, netlist, folder, bands, trims, name):
+def end_codes(header, netlist, folder, bands, trims, name, at_code):
     """The logic's result from codes 0 and 127 of every band, where the survey found no falling difference."""
     for band in bands:
-        results = run_spans(header, netlist, folder, f"{name}_ends_{band.ratio}",
-                            difference_spans(band, [0, CODES - 1]), step_for(band.hz), start=CONFIRM_START)
+        spans = difference_spans(at_code(band, 0), [0]) + difference_spans(at_code(band, CODES - 1), [CODES - 1])
+        results = run_spans(header, netlist, folder, f"{name}_ends_{band.ratio}", spans,
+                            step_for(max(span.hz for span in spans)), start=CONFIRM_START)
         collect(results, trims)
         found = logic_code(trims[band.ratio].differences)
         if found is None:

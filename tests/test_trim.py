@@ -420,3 +420,101 @@ def test_search_on_a_rising_difference_with_a_null_fails(monkeypatch, tmp_path):
         trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
     with pytest.raises(trim.NotFalling):
         trim.survey_slope(surveyed({24: -4.0e6, 64: 2.0e6}))
+
+
+# window length at each code
+
+def test_speed_at_extends_the_outer_pair_past_the_survey():
+    band = trim.Band(14, 16)
+    levels = [trim.Trim(band, -1, False, levels={24: 700e6, 64: 600e6})]
+    assert trim.speed_at(levels, 64) == pytest.approx(1.0)
+    assert trim.speed_at(levels, 44) == pytest.approx(650 / 600)
+    assert trim.speed_at(levels, 127) == pytest.approx((600 - 2.5 * 63) / 600)
+    assert trim.speed_at(levels, 0) == pytest.approx((700 + 2.5 * 24) / 600)
+    # the codes in either order give the same line
+    assert trim.speed_at([trim.Trim(band, -1, False, levels={64: 600e6, 24: 700e6})], 127) == \
+        pytest.approx(trim.speed_at(levels, 127))
+    for broken in ({24: 700e6}, {24: float("nan"), 64: 600e6}, {24: 700e6, 64: -1.0}):
+        with pytest.raises(ValueError):
+            trim.speed_at([trim.Trim(band, -1, False, levels=broken)], 100)
+
+
+def test_confirming_windows_take_the_frequency_at_their_own_code(monkeypatch, tmp_path):
+    # the ring slows by 0.3 % a code, and the null lies past code 127, so the
+    # search ends on the far end code, some 30 % slower than at the survey
+    calls = []
+
+    def windows(header, netlist, folder, runs, **options):
+        calls.append((options["name"], runs, options))
+        result = []
+        for codes, _ in runs:
+            rail = {0b11: 1.78, 0b00: 1.735}[codes.step]
+            middle = 700e6 * (1 - 0.003 * (codes.dac - 64))
+            result.append(Window(middle + 0.15e6 * (140 - codes.dac) * (rail - 1.7575) / 0.045, {"vrail": rail}))
+        return result
+
+    monkeypatch.setattr(decks, "windows", windows)
+    band = trim.Band(14, 16, hz=700e6)
+    trims, _ = trim.search("h", "n", tmp_path, [band])
+    assert (trims[14].code, trims[14].fail) == (127, True)
+    for name, runs, options in calls:
+        for (codes, _), slowest in zip(runs, options["slowest"]):
+            expected = 700e6 * (1 - 0.003 * (codes.dac - 64))
+            if name == "trim_survey":
+                expected = 700e6
+            elif name == "trim_survey_top":
+                expected = 700e6 * trim.SURVEY_TOP_SPEED
+            assert slowest * trim.MARGIN == pytest.approx(expected, rel=1e-3), (name, codes.dac)
+    assert any(codes.dac == 127 for name, runs, _ in calls if name.startswith("trim_confirm") for codes, _ in runs)
+
+
+def test_survey_places_a_null_past_the_flattening_from_code_127():
+    # slow and cold: the difference falls to code 64 and then flattens above zero
+    flat = {24: 14.0e6, 64: 8.4e6, 127: 7.8e6}
+    assert trim.survey_slope(surveyed(flat)) == pytest.approx(-140e3)
+    assert trim.interpolated_null(flat) == 127
+    # the two lower codes alone would have put it just inside the range
+    assert trim.interpolated_null({24: 14.0e6, 64: 8.4e6}) == pytest.approx(124.0)
+    # a null between 64 and 127 is placed there, whichever side is larger
+    assert 64 < trim.interpolated_null({24: 6.0e6, 64: 2.0e6, 127: -1.0e6}) < 106
+    assert 64 < trim.interpolated_null({24: 6.0e6, 64: 1.0e6, 127: -2.0e6}) < 85
+    with pytest.raises(ValueError):
+        trim.survey_slope(surveyed({64: 8.4e6, 127: 7.8e6}))
+
+
+def test_interpolated_null_follows_the_flattening_between_64_and_127():
+    # a parabola with roots at 118 and 202: the chord from 64 to 127 says about 122
+    def flat(code):
+        return 1e3 * (code - 118.0) * (code - 202.0)
+
+    survey = {code: flat(code) for code in (24, 64, 127)}
+    assert trim.interpolated_null(survey) == pytest.approx(118.0)
+    assert trim.interpolated_null(dict(reversed(list(survey.items())))) == pytest.approx(118.0)
+    chord = 64 + 63 * flat(64) / (flat(64) - flat(127))
+    assert chord > 121
+    # a bracket at the low end takes the parabola through the next code up
+    rising = {code: -1e3 * (code - 40.0) * (code - 300.0) * -1 for code in (24, 64, 127)}
+    assert trim.interpolated_null(rising) == pytest.approx(40.0)
+    # two codes keep the line
+    assert trim.interpolated_null({64: flat(64), 127: flat(127)}) == pytest.approx(chord)
+
+
+def test_survey_adds_code_127_only_where_every_difference_is_positive(monkeypatch, tmp_path):
+    calls = fake_dco(monkeypatch, lambda coarse: 40.3)
+    trim.search("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert "trim_survey_top" not in [name for name, _, _ in calls]
+    calls = fake_dco(monkeypatch, lambda coarse: 150.0)
+    trims, surveyed = trim.survey("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert [name for name, _, _ in calls] == ["trim_survey", "trim_survey_top"]
+    assert {codes.dac for codes, _ in calls[1][1]} == {127}
+    assert [slowest * trim.MARGIN for slowest in calls[1][2]["slowest"]] == pytest.approx([672e6 * 0.75] * 2)
+    assert sorted(surveyed[0].differences) == [24, 64, 127]
+    assert trim.interpolated_null(surveyed[0].differences) == 127
+    # a null between 64 and 127 is then placed from all three codes
+    calls = fake_dco(monkeypatch, lambda coarse: 100.0)
+    trims, surveyed = trim.survey("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert trim.interpolated_null(surveyed[0].differences) == pytest.approx(100.0)
+    # a falling difference that is negative at code 64 needs no third code
+    calls = fake_dco(monkeypatch, lambda coarse: 50.0)
+    trim.survey("h", "n", tmp_path, [trim.Band(14, 16, hz=672e6)])
+    assert [name for name, _, _ in calls] == ["trim_survey"]
