@@ -21,36 +21,37 @@ xp_a_p d_a_p b_n vrail vrail sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 ad=6.264 as=6
 * resistor-triode loads
 * with the node load it sets the delay, about 545 ohm at a modelled width
 xr_b_p d_b_p b_p vss sky130_fd_pr__res_high_po w=1.41 l=1.16
-* widest modelled width, heads near 60 ohm, so the fet sets the branch
-xrs_b_p d_b_p s_b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
-* sized with the latch so that vg nulls the pushing inside the dac's range at every corner
-xt_b_p t_b_p vg s_b_p vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* widest modelled width at the kit's least length of 0.5 um, about 100 ohm, so the fet sets the branch
+xrs_b_p d_b_p s_b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* sized with the latch so that vg nulls the pushing inside the dac's range at every corner;
+* 15.3 rather than 15 um keeps the branch's conductance at the tt null with the 0.5 um resistors
+xt_b_p t_b_p vg s_b_p vrail sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 ad=4.437 as=4.437 pd=31.18 ps=31.18
 * matched
-xrt_b_p t_b_p b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+xrt_b_p t_b_p b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * matched
 xr_b_n d_b_n b_n vss sky130_fd_pr__res_high_po w=1.41 l=1.16
 * matched
-xrs_b_n d_b_n s_b_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+xrs_b_n d_b_n s_b_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * matched
-xt_b_n t_b_n vg s_b_n vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xt_b_n t_b_n vg s_b_n vrail sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 ad=4.437 as=4.437 pd=31.18 ps=31.18
 * matched
-xrt_b_n t_b_n b_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+xrt_b_n t_b_n b_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * matched
 xr_a_n d_a_n a_n vss sky130_fd_pr__res_high_po w=1.41 l=1.16
 * matched
-xrs_a_n d_a_n s_a_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+xrs_a_n d_a_n s_a_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * matched
-xt_a_n t_a_n vg s_a_n vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xt_a_n t_a_n vg s_a_n vrail sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 ad=4.437 as=4.437 pd=31.18 ps=31.18
 * matched
-xrt_a_n t_a_n a_n vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+xrt_a_n t_a_n a_n vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * matched
 xr_a_p d_a_p a_p vss sky130_fd_pr__res_high_po w=1.41 l=1.16
 * matched
-xrs_a_p d_a_p s_a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+xrs_a_p d_a_p s_a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 * matched
-xt_a_p t_a_p vg s_a_p vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xt_a_p t_a_p vg s_a_p vrail sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 ad=4.437 as=4.437 pd=31.18 ps=31.18
 * matched
-xrt_a_p t_a_p a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.2
+xrt_a_p t_a_p a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * latches
 * against the load it sets the pushing null

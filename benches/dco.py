@@ -2,6 +2,7 @@
 
 import csv
 import dataclasses
+import math
 import os
 import sys
 import time
@@ -56,9 +57,11 @@ def predicted_period(period, coarse, fine):
     return period(coarse + FINE_SPAN_STEPS * (fine - 128) / 255)
 
 
-def band_spans(period, dac, coarse_codes, cycles, skip=SKIP):
-    """Fine 0 and fine 255 of each coarse code."""
-    return [trim.Span(decks.Codes(coarse=coarse, fine=fine, dac=dac), 1 / predicted_period(period, coarse, fine),
+def band_spans(period, dac, coarse_codes, cycles, skip=SKIP, speed=1.0):
+    """Fine 0 and fine 255 of each coarse code, at SPEED times the frequency PERIOD gives."""
+    if not (math.isfinite(speed) and speed > 0):
+        raise ValueError(f"speed {speed!r} at trim code {dac} is not a positive ratio")
+    return [trim.Span(decks.Codes(coarse=coarse, fine=fine, dac=dac), speed / predicted_period(period, coarse, fine),
                       cycles=cycles, skip=skip, tag=(coarse, fine))
             for coarse in coarse_codes for fine in (0, 255)]
 
@@ -87,11 +90,14 @@ def pb_levels(pb_hz):
     return float(fast), float(slow)
 
 
-def band_ends(header, netlist, folder, period, dac, cycles, skip=SKIP, steps=trim.STEPS_PER_CYCLE):
-    """f at fine 255 and at fine 0 of every coarse code, STEPS time steps a cycle of each group's fastest band."""
+def band_ends(header, netlist, folder, period, dac, cycles, skip=SKIP, steps=trim.STEPS_PER_CYCLE, speed=1.0):
+    """f at fine 255 and at fine 0 of every coarse code, STEPS time steps a cycle of each group's fastest band.
+
+    PERIOD is read at code 64 and SPEED scales it to trim code DAC.
+    """
     ends = {}
     for first, last in GROUPS:
-        spans = band_spans(period, dac, range(first, last + 1), cycles, skip)
+        spans = band_spans(period, dac, range(first, last + 1), cycles, skip, speed)
         step = trim.step_for(max(span.hz for span in spans), steps)
         for span, window in trim.run_spans(header, netlist, folder, f"bands_{first}_{last}", spans, step,
                                            dac_settle=0.0, rail_settle=0.0, probes=(), start=START):
@@ -154,10 +160,14 @@ def main():
     _, [surveyed] = trim.survey(header, netlist, folder, [band])
     null = trim.interpolated_null(surveyed.differences)
     dac = int(round(null))
-    band.hz *= trim.speed_at([surveyed], null)
+
+    # Size the band ends at the trim code, not at the table's code 64. Near code 120
+    # at fast_hot_low the ring ran slow enough that a window ended an edge short.
+    speed = trim.speed_at([surveyed], dac)
+    band.hz *= speed
 
     units = gain_rule.read_table()[band.coarse]
-    fine_min, fine_max = band_ends(header, netlist, folder, period, dac, CYCLES)
+    fine_min, fine_max = band_ends(header, netlist, folder, period, dac, CYCLES, speed=speed)
     fast, slow = pb_levels(pb_frequencies(header, netlist, folder, band, dac, units))
     overlaps = measure.band_overlaps(fine_min, fine_max)
     middle = (fast + slow) / 2

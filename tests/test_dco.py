@@ -77,6 +77,39 @@ def test_band_ends_sorts_fine_ends_at_the_band_step(dco_model):
     assert sum(len(runs) for runs, _ in asked) == 64
 
 
+def test_band_ends_at_a_slow_trim_code_size_their_windows_from_it(monkeypatch):
+    # a ring at 0.7 of the table's speed gives fewer edges than a window sized at code 64 counts on
+    def windows(header, netlist, folder, runs, **options):
+        found = []
+        for (codes, _), slowest in zip(runs, options["slowest"]):
+            hz = 0.7e9 / (1 + 0.03 * codes.coarse + 4e-4 * codes.fine)
+            if hz < slowest:
+                raise ValueError("2 rising edges after skipping 1, 3 needed")
+            found.append(decks.Window(hz, {}))
+        return found
+    monkeypatch.setattr(decks, "windows", windows)
+    period = trim.period_model({code: 1e9 / (1 + 0.03 * code + 4e-4 * 128) for code in (4, 16, 28)})
+
+    with pytest.raises(ValueError):
+        dco.band_ends("h", "n", "f", period, 120, 4)
+    fine_min, fine_max = dco.band_ends("h", "n", "f", period, 120, 4, speed=0.7)
+    assert fine_max[0] == pytest.approx(0.7e9)
+    assert fine_min[31] == pytest.approx(0.7e9 / (1 + 0.03 * 31 + 4e-4 * 255))
+
+
+def test_band_spans_scale_by_the_speed_and_refuse_a_bad_one():
+    period = trim.period_model(TABLE)
+    plain = dco.band_spans(period, 120, [10], 4)
+    slow = dco.band_spans(period, 120, [10], 4, speed=0.5)
+    fast = dco.band_spans(period, 120, [10], 4, speed=1.25)
+    for one, two, three in zip(plain, slow, fast):
+        assert two.hz == pytest.approx(0.5 * one.hz)
+        assert three.hz == pytest.approx(1.25 * one.hz)
+    for speed in (0.0, -0.7, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            dco.band_spans(period, 120, [10], 4, speed=speed)
+
+
 def test_band_ends_of_a_sample_take_the_coarser_step(dco_model):
     asked = dco_model()
     dco.band_ends("h", "n", "f", trim.period_model(TABLE), 64, 2, skip=0, steps=dco.SAMPLE_STEPS_PER_CYCLE)
