@@ -23,8 +23,8 @@ xp_a_p d_a_p b_n vrail vrail sky130_fd_pr__pfet_01v8 w=21.6 l=0.15 ad=6.264 as=6
 xr_b_p d_b_p b_p vss sky130_fd_pr__res_high_po w=1.41 l=1.16
 * widest modelled width at the kit's least length of 0.5 um, about 100 ohm, so the fet sets the branch
 xrs_b_p d_b_p s_b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-* sized with the latch so that vg nulls the pushing inside the dac's range at every corner;
-* 15.3 rather than 15 um keeps the branch's conductance at the tt null with the 0.5 um resistors
+* sized with the latch so that vg nulls the pushing inside the dac's range at every corner,
+* and 15.3 rather than 15 um keeps the branch's conductance at the tt null with 0.5 um resistors
 xt_b_p t_b_p vg s_b_p vrail sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 ad=4.437 as=4.437 pd=31.18 ps=31.18
 * matched
 xrt_b_p t_b_p b_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
@@ -54,22 +54,23 @@ xt_a_p t_a_p vg s_a_p vrail sky130_fd_pr__pfet_01v8 w=15.3 l=0.15 ad=4.437 as=4.
 xrt_a_p t_a_p a_p vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * latches
-* against the load it sets the pushing null
-xln_a_n a_n a_p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* against the load it sets the pushing null, and 7.6 um centres that null between
+* fast devices with slow passives and fast, hot devices at low supply
+xln_a_n a_n a_p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
 * twice the nfet
-xlp_a_n a_n a_p vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xlp_a_n a_n a_p vrail vrail sky130_fd_pr__pfet_01v8 w=15.2 l=0.15 ad=4.408 as=4.408 pd=30.98 ps=30.98
 * matched
-xln_a_p a_p a_n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xln_a_p a_p a_n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
 * matched
-xlp_a_p a_p a_n vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xlp_a_p a_p a_n vrail vrail sky130_fd_pr__pfet_01v8 w=15.2 l=0.15 ad=4.408 as=4.408 pd=30.98 ps=30.98
 * matched
-xln_b_n b_n b_p vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xln_b_n b_n b_p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
 * matched
-xlp_b_n b_n b_p vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xlp_b_n b_n b_p vrail vrail sky130_fd_pr__pfet_01v8 w=15.2 l=0.15 ad=4.408 as=4.408 pd=30.98 ps=30.98
 * matched
-xln_b_p b_p b_n vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xln_b_p b_p b_n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 ad=2.204 as=2.204 pd=15.78 ps=15.78
 * matched
-xlp_b_p b_p b_n vrail vrail sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xlp_b_p b_p b_n vrail vrail sky130_fd_pr__pfet_01v8 w=15.2 l=0.15 ad=4.408 as=4.408 pd=30.98 ps=30.98
 
 * start hold
 * minimum
