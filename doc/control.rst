@@ -184,7 +184,7 @@ was measured the nominal step stands and status bit 4 is set.
 Tracking uses the analog proportional units and Ki_track. Outside a settle,
 a run of equal decisions adds a digital term in the sense of ``bb`` until
 the run ends, and no term follows for the next 64 cycles. Before lock the term
-is 1 fine LSB and starts at the run's 32nd decision. In lock it is 4 fine LSB
+is 3 fine LSB and starts at the run's 32nd decision. In lock it is 4 fine LSB
 and starts at the 64th. A
 run that reaches the threshold within the rest gets the term from the first
 cycle after the rest if it still goes on. The loop's own limit cycle gives
@@ -192,9 +192,11 @@ runs of up to 30 decisions, while a phase that the integral cannot hold, as
 under a supply tone near 50 kHz with pushing at its limit, holds ``bb`` for
 hundreds of cycles. The term in lock is about as large as the frequency
 swing of such a tone, and the rest keeps its overshoot from starting another
-term at once. Before lock the term is a quarter of that, because 4 fine LSB
-are up to 15 proportional steps at ss, and the overshoot of such a term
-outlasted the rest and rang for the whole settling run.
+term at once. Before lock the term is smaller, because 4 fine LSB are up to
+15 proportional steps at ss, where the overshoot of such a term outlasted the
+rest and rang for the whole settling run. It is not smaller still, because
+bursts of a 1- or 2-LSB term last longer than the four cycles that a clean
+lock window allows, and lock then came one to three windows later.
 After the handover the term pulls in the phase that the gears left, which the
 units alone pull in at one proportional step a cycle. Where the accumulator
 sits at fine code 128, each dither step toggles every bit and takes the fine
@@ -486,7 +488,7 @@ The margin against 40 µs is 1.75 µs. A window that is not clean costs three
 windows when it follows two clean ones, two when it follows the handover, and
 one when it is the last gear's own window, which then hands over with no clean
 window counted. The pull-in of the phase left after the gears falls within
-these windows, because the digital term of tracking pulls it in at 1 fine LSB
+these windows, because the digital term of tracking pulls it in at 3 fine LSB
 a cycle. A second band move during acquisition adds 192 cycles. A neighbour
 visit that is given up runs the gears again at home (192 cycles) in place of
 the rest of the visits and the return, which fits the budget when the lower
@@ -730,7 +732,7 @@ the design now differs, this reference and the testbenches hold.
      - Lock time (above); ``model``
    * - Slew term
      - none
-     - a digital term while a run of equal decisions goes on, of 1 fine LSB
+     - a digital term while a run of equal decisions goes on, of 3 fine LSB
        from its 32nd decision before lock and of 4 fine LSB from its 64th in
        lock, then a rest of 64 cycles
      - ``logic`` case ``slew_term``

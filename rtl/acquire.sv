@@ -53,7 +53,7 @@ module acquire (
     localparam int FINE_SPAN = 4;
     localparam logic [6:0] RUN_LIMIT = 7'd32;
     localparam logic [6:0] RUN_LIMIT_LOCKED = 7'd64;
-    localparam logic [7:0] RUN_KP = 8'd1;
+    localparam logic [7:0] RUN_KP = 8'd3;
     localparam logic [7:0] RUN_KP_LOCKED = 8'd4;
     localparam logic [6:0] RUN_REST = 7'd64;
 
