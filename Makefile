@@ -25,7 +25,7 @@ loop: $(VENV)/installed
 	$(PYTHON) benches/plot_lock.py $(RUNS).loop/spec/loop/tt/settling_phase.csv doc/lock_settling.png \
 		"settling run, behavioural DCO and divider, tt"
 
-# whole transistor loop for 120 reference cycles at each corner, outside CI; the corners
+# whole transistor loop for 200 reference cycles at each corner, outside CI; the corners
 # run side by side, one ngspice each, and the plot is drawn from tt
 FULL_CORNERS ?= tt ss ff
 FULL := build/signoff/loop_full

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The whole transistor loop for 120 reference cycles from the preset and a start error."""
+"""The whole transistor loop for 200 reference cycles from the preset and a start error."""
 
 import os
 import sys
@@ -15,7 +15,8 @@ import loop_measure  # noqa: E402
 import measure  # noqa: E402
 from spice import corner, cpu_seconds  # noqa: E402
 
-CYCLES = 120
+# the settling runs took up to 140 cycles from the same start, and 64 more are held
+CYCLES = 200
 
 
 def main():
