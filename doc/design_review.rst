@@ -17,7 +17,11 @@ Findings C1 to C6 come from a reading of the changed plan (unit-plate banks,
 a rebalanced core with an optional balance select, the divider's first cells
 and a detector without memory) by a reviewer with no part in it, who got only
 the specification and the plan and worked each case with scratch decks on the
-kit and arithmetic, not with the project's netlists.
+kit and arithmetic, not with the project's netlists. Findings S1 to S5 come
+from a reading of the slew term's change before lock (from 4 to 1 fine LSB)
+by a reviewer with no part in it, who got the specification, the plan and
+the control reference's tracking and lock sections, and worked each case in
+a cycle model of its own that is not part of this repository.
 
 The status gives what covers the finding in the current build: the test or
 testbench case, and the row of the locked limits that gates it. A figure that
@@ -609,8 +613,12 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        three corners and the five crossings, or add a static balance select.
      - ``dco`` and ``pushing`` at the five crossings of
        ``benches/crossings.toml``, with pushing after trim as rows of that
-       configuration.
-     - pending (``crossing_trim_range``)
+       configuration. The null lies in range at tt, ss, ff, fast and hot at
+       low supply and fast devices with slow passives (codes 56.1, 62.0,
+       35.5, 121.1 and 3.2, revision 4eec1a3), and pushing after trim read
+       0.902, 1.445 and 0.488 at the three slow-device crossings.
+     - pending (``crossing_trim_range``,
+       ``crossings:spec:crossing_pushing``)
    * - R12
      - The triode branch's res_high_po at w = 1.35 µm carries about 230 Ω of
        head resistance whatever its length, so the branch moves its
@@ -618,8 +626,10 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        50 kHz a code.
      - high
      - Resistors at modelled widths (5.73 µm) and a narrower triode PMOS.
-     - As R11.
-     - pending (``crossing_trim_range``)
+       ``rs`` and ``rt`` are 5.73 by 0.5 µm with a 15.3 µm triode PMOS.
+     - As R11, and ``tests/test_core_netlist.py`` for the modelled widths.
+     - covered (``pushing`` at tt, ss and ff); the slow-device crossings
+       stay under R11
    * - R13
      - The coarse overlap read 12.12 % with slow devices and fast passives,
        because each bit is one square plate of its own size and the
@@ -644,10 +654,15 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        times the fastest band or more at the three corners and the five
        crossings (divider testbench, 25 MHz steps, revision 53ac99e). With
        that divider the ss settling run held 94.90 ps (CI run of revision
-       856c3c1), so the sign-off keeps the earlier divider.
+       856c3c1), which the earlier divider also did on the unit-plate banks
+       (77.03 ps), because the slew term's limit cycle, not the divider,
+       set it. With the term mended the divider is in the sign-off, with a
+       margin of 2.09, 1.98 and at least 1.66 at tt, ss and ff (revision
+       e6e9b5b).
      - Divider testbench at every corner and crossing with the margin
        printed, and the ``loop`` testbench at ss.
-     - pending (``crossing_divider_margin``)
+     - pending (``crossing_divider_margin``) until ``make crossings`` runs
+       on this build
    * - R15
      - The detector keeps its last decision over a width of 6.8 to 12.9 ps
        (thresholds to 0.1 ps after three cycles of each sign), because the
@@ -739,5 +754,69 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
      - low
      - Resistors of 0.5 µm or longer, with the passive corners in the null's
        range.
-     - The ring core's layout.
-     - pending (``review_triode_resistor_length``)
+     - ``tests/test_core_netlist.py`` holds every res_high_po of the core
+       and the DAC at a modelled width and 0.5 µm or longer. The layout is
+       not drawn.
+     - covered (``make test``)
+   * - S1
+     - With the term before lock at 1 fine LSB, a 20 mVpp supply tone of 30
+       to 50 kHz at pushing 0.2 from the handover slipped cycles in 12 of 12
+       runs at an ff band (LSB 190 ppm, step 90 ppm), where 4 LSB held the
+       error within 1.4 ns. The integral follows 2.8 ppm a cycle and the tone
+       slews 4.4 to 7.3 ppm a cycle, so the term and half a step (235 ppm)
+       must hold the rest.
+     - medium
+     - The term before lock is 3 fine LSB, 550 to 630 ppm at ff, near the
+       eight proportional steps with which the reviewer's model read no
+       slip. A term that follows the proportional step is not built.
+     - No model run of a supply tone before lock is built.
+     - pending (``review_tone_before_lock``)
+   * - S2
+     - No fixed count of fine LSB served every corner in the reviewer's
+       model: 4 LSB rang at ss (51 to 105 ps left after cycle 150 from a
+       160 ps start), 2 LSB slipped under slow tones at two ff bands and
+       1 LSB at tt and ff, because the LSB spans 180 to 530 ppm while the
+       tone needs a term of fixed size in ppm and the overshoot goes with
+       the term against the step.
+     - medium
+     - A term of one fine LSB a unit (about seven steps) settled the loop
+       but put the ss forced lock path at 40.06 µs (``model`` at ss on
+       revision 88b9337, not in the sign-off), because its bursts at ss
+       outlast a clean window. The build uses 3 fine LSB. Scratch runs of
+       the project's model on the tables of revisions 4f10f86 and bce98f9
+       settled it from every start of −200 to +200 ps at tt, ss and ff
+       within 154 cycles, and locked the ss forced paths within 36.06 µs.
+       A term in fractions of an LSB through the modulator is not built.
+     - The ``loop`` testbench's settling runs and ``lock_time_worst``
+       (``model``) at tt, ss and ff.
+     - pending (``review_term_scaling``)
+   * - S3
+     - In lock the term stays 4 fine LSB, which overshoots as it did before
+       lock: a 160 ps step in lock at an ss band (LSB 510 ppm, step 85 ppm)
+       left 71 ps after 150 cycles against 35 ps with a term of eight steps.
+     - low
+     - The term scaled with the proportional step in lock, once the
+       supply-tone rows are run with it.
+     - Not built. The supply-tone rows pass with 4 LSB in lock.
+     - pending (``review_term_in_lock``)
+   * - S4
+     - The lock window's limit of four cycles with the term on was set for a
+       4-LSB term. Bursts of a 1-LSB term last 7 to 18 cycles, so a window in
+       which it fires is never clean, and lock came after 256 cycles in
+       place of 128 from starts of 100 to 160 ps. A limit of 16 let a 550 kHz
+       tone assert lock in 12 of 12 runs.
+     - low
+     - The limit stays, and the term before lock is 3 fine LSB, whose
+       bursts are short. The project's model read the ss forced path at
+       41.02 µs with 1 LSB (CI run of revision bce98f9).
+     - ``lock_time_worst`` (``model``) at tt, ss and ff.
+     - covered (``model``)
+   * - S5
+     - A 1-LSB term pulls in less phase within the lock-time budget: from
+       700 ps at ff lock took 448 cycles, against 384 or fewer up to 1 ns
+       with 4 LSB. The gears leave about 30 ps in the reviewer's model, so
+       this matters only where something leaves far more.
+     - low
+     - As S4.
+     - ``lock_time_worst`` (``model``) at tt, ss and ff.
+     - covered (``model``)
