@@ -557,8 +557,12 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        model's fine shape from enough codes to hold the carries.
      - The sweep of all fine codes as a make target, its DNL recorded. The
        ``loop`` testbench's frequency step at ff.
-     - pending (``review_fine_bank_dnl``,
-       ``cuave:spec:model_freq_step``)
+     - The unit-plate fine bank read a DNL of −0.37 to +0.44 LSB at tt, ss
+       and ff (``make fine-sweep``, revision 4f10f86), and the model takes
+       the fine shape from every 32nd code. The frequency step still misses
+       20 % at one corner.
+     - covered for the bank (``make fine-sweep``); pending
+       (``cuave:spec:model_freq_step``)
    * - 49
      - The trim testbenches read each code's difference from short windows
        after a rail step inside one transient, where the logic counts
@@ -690,10 +694,12 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
      - Unit-plate fine bits, a sweep of all 256 codes at every corner, and
        the model's fine shape from enough codes.
      - ``make fine-sweep`` and the ``loop`` testbench's frequency step.
-       The unit-plate bank read a DNL within ±0.45 LSB at tt and ss
+       The unit-plate bank read a DNL within ±0.45 LSB at tt, ss and ff
        (revision 4f10f86), the model takes the fine shape from every 32nd
-       code, and the row read 20.90 % at ff (revision da793ff).
-     - pending (``review_fine_bank_dnl``, ``cuave:spec:model_freq_step``)
+       code, and the row read 6.32, 21.87 and 12.73 % at tt, ss and ff
+       (revision 962b1aa).
+     - covered for the bank (``make fine-sweep``); pending
+       (``cuave:spec:model_freq_step``)
    * - C1
      - With binary fine bits from unit plates, the carry at code 127 to 128
        switches 32 units against 31.75, and the kit's MIM mismatch gives a
@@ -714,9 +720,9 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
      - No restore across a shunted unit, or a weak path to vss.
      - The fine sweep's sign of every step at every corner. The unit-plate
        fine bank leaves bits 0 to 3, each one unit over a shunt, without
-       restores, and every step was positive at tt and ss (revision
+       restores, and every step was positive at tt, ss and ff (revision
        4f10f86).
-     - pending (``review_fine_low_bits_restore``)
+     - covered (``make fine-sweep``)
    * - C3
      - A two-stage ring with a weak latch has a second stable state
        (``a_p`` and ``a_n`` low, ``b_p`` and ``b_n`` high), and a balance
