@@ -710,7 +710,9 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
      - high
      - Thermometer-decode the upper fine bits, or keep small units with a
        mild bridge and sweep the DNL on mismatch samples.
-     - The fine sweep on mismatch samples.
+     - The fine sweep on mismatch samples. With 1.1 µm units, sample 1 at
+       tt read −0.69 LSB at code 192 and sample 2 at ss −0.40 to +0.53 LSB,
+       both monotonic (revision 4f10f86).
      - pending (``review_fine_bank_unit_matching``)
    * - C2
      - A restore on a fine unit that sits over a shunt puts the shunt on the

@@ -191,9 +191,9 @@ Results
      - ff
    * - ``jitter_ps``
      - ``jitter``, ≤ 15
-     - 5.21
-     - 6.47
-     - 4.94
+     - 5.75
+     - 6.99
+     - 4.11
    * - ``lock_us``
      - ``lock_time``, ≤ 40
      - 28.10
@@ -201,9 +201,9 @@ Results
      - 31.71
    * - ``lock_forced_us``
      - ``lock_time_worst``, ≤ 40
-     - 35.10
-     - 35.73
-     - 35.73
+     - 38.19
+     - 38.23
+     - 32.40
    * - ``spur_dbc``
      - ``ref_spur``, ≤ −35
      - −73.1
@@ -211,9 +211,9 @@ Results
      - −77.4
    * - ``bw_mhz``
      - ``loop_bw``, ≤ 4.8, and ``loop_bw_typ``, 2.4 to 3.6 at tt
-     - 3.24
-     - 3.05
-     - 3.90
+     - 3.38
+     - 3.44
+     - 4.13
    * - ``supply_held``
      - ``supply_tone_lock``, ≥ 1
      - 1
@@ -231,9 +231,9 @@ Results
      - 1,897
    * - ``pushing_measured``, N = 15
      - no row
-     - 0.0017
-     - 0.0124
-     - −0.0007
+     - −0.0071
+     - 0.0144
+     - 0.0048
    * - ``supply_error_measured_ps``, at that pushing
      - no row
      - 14.0
@@ -241,22 +241,22 @@ Results
      - 10.2
    * - ``peaking_db``, worst over N
      - no row
-     - 7.38
-     - 7.30
-     - 7.90
+     - 10.77
+     - 9.81
+     - 6.82
    * - ``ramp_held``
      - ``warmup_lock``, ≥ 1
      - 1
      - 1
      - 1
 
-The figures are from the CI run of revision 84d6c09, each on the schematics
-with estimated wire loads and the gain table of the control logic
+The figures are from the ``model`` testbench at each corner on revision
+f957349, on the schematics with estimated wire loads and the gain table of the control logic
 reference. Every figure is the model's, and the jitter is an estimate from
 device noise. The supply runs repeat each tone and the step at the pushing
 of the corner's trimmed DCO, the chord over ±10 mV around the operating rail
 of the pushing testbench's sweep at N = 15 (``model/data/pushing_CORNER.csv``,
-written by ``make pushing-data``, here from the CI run of revision 6b9145d).
+written by ``make pushing-data``, here from the CI run of revision e626edf).
 ``doc/phase_noise.png`` shows the output's phase noise by
 source at tt, made by ``doc/phase_noise.py`` from a ``model`` run folder.
 
@@ -307,7 +307,8 @@ the fine LSB is 0.75 to 1.9 proportional steps at four units and the detector
 keeps its decision inside a width of 8 to 14 ps, while the DCO's walk is well
 below its share. The divider's, buffers' and DAC's own noise is not in the
 model. These runs were scratch runs of ``model/loop.py`` with 32,768 cycles
-after 4,400, one seed at each N.
+after 4,400, one seed at each N, on the tables of the CI run of revision
+84d6c09, before the unit-plate banks, and are not repeated on this build.
 
 Comparison with the transistor loop
 -----------------------------------

@@ -34,88 +34,85 @@ means more capacitance.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of revision 84d6c09
-(8 cores), which ran every testbench at every corner and the three planted
-faults, each caught on its shortest testbench, and printed a wall time of
-20 min 0 s and a CPU time of 64.3 minutes. The circuits are those of revision
-fd17cdd, whose CI run printed the same figures. "Schematic" figures are transistor-level
-ngspice runs of the schematics with estimated wire loads, and every logic
-input of an analog block is driven by the kit's `inv_1` as the synthesised
-logic would drive it. "Model" figures come from the phase-domain model, whose
-tables the same testbench measures on transistors at the corner, and its
-jitter is an estimate from the impulse sensitivity and device noise.
-"Behavioural DCO" figures come from the settling run, which has the reference
-buffer and detector on transistors, the control logic in co-simulation and a
+The figures below come from `.ci/run` on a fresh clone of revision e626edf
+(8 cores, with other runs on the machine), which ran every testbench at every
+corner and the three planted faults, and printed a wall time of 29 min 20 s
+and a CPU time of 80.6 minutes. The DAC's planted fault no longer applied to
+the DAC of that revision; its patch was rewritten for the new range in
+revision 11007f3. "Schematic" figures are transistor-level ngspice runs of the
+schematics with estimated wire loads, and every logic input of an analog
+block is driven by the kit's `inv_1` as the synthesised logic would drive it.
+"Model" figures come from the phase-domain model, whose tables the same
+testbench measures on transistors at the corner, and its jitter is an
+estimate from the impulse sensitivity and device noise. "Behavioural DCO"
+figures come from the settling run, which has the reference buffer and
+detector on transistors, the control logic in co-simulation and a
 behavioural DCO and divider fitted to the corner's block tables. Nothing is
 extracted from a layout yet.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| lowest frequency `dco_fmin` | ≤ 540 MHz | 367.3 | 288.1 | 498.3 | schematic | met |
-| highest frequency `dco_fmax` | ≥ 760 MHz | 1187.4 | 955.6 | 1536.2 | schematic | met |
-| band overlap `band_overlap` | ≥ 25 % | 44.93 | 40.95 | 29.01 | schematic | met |
-| band overlap, 5 mismatch samples `band_overlap_mismatch` | ≥ 25 % | 43.58 to 46.41 in four, sample 5 refused | | | schematic | pending |
-| pushing after trim, worst of N = 12 to 15 `pushing` | ≤ 0.2 | 0.151 | 0.128 | 0.127 | schematic | met |
-| pushing, stretch `pushing_stretch` | ≤ 0.1 | 0.151 | 0.128 | 0.127 | schematic | missed, gates nothing |
-| supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 7.91 | 7.64 | 6.00 | schematic | met |
-| integrated jitter, 10 kHz to 20 MHz `jitter` | ≤ 15 ps | 5.21 | 6.47 | 4.94 | model, estimate | met |
-| jitter, stretch `jitter_stretch` | ≤ 12 ps | 5.21 | 6.47 | 4.94 | model, estimate | met, gates nothing |
-| lock time from reset release `lock_time` | ≤ 40 µs | 28.10 | 30.90 | 31.71 | model | met |
-| longest forced lock path `lock_time_worst` | ≤ 40 µs | 35.10 | 35.73 | 35.73 | model | met |
-| reference spur `ref_spur` | ≤ −35 dBc | −73.1 | −74.8 | −77.4 | model | met |
-| loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.24 | 3.05 | 3.90 | model | met |
-| loop bandwidth at tt `loop_bw_typ` | 2.4 to 3.6 MHz | 3.24 | | | model | met |
+| lowest frequency `dco_fmin` | ≤ 540 MHz | 358.5 | 277.6 | 495.2 | schematic | met |
+| highest frequency `dco_fmax` | ≥ 760 MHz | 1227.7 | 1004.5 | 1561.1 | schematic | met |
+| band overlap `band_overlap` | ≥ 25 % | 46.91 | 52.92 | 40.18 | schematic | met |
+| band overlap, 5 mismatch samples `band_overlap_mismatch` | ≥ 25 % | 45.96 to 47.39 | | | schematic | met |
+| pushing after trim, worst of N = 12 to 15 `pushing` | ≤ 0.2 | 0.147 | 0.128 | 0.124 | schematic | met |
+| pushing, stretch `pushing_stretch` | ≤ 0.1 | 0.147 | 0.128 | 0.124 | schematic | missed, gates nothing |
+| supply TIE, 20 mVpp at 10 MHz `supply_tie` | ≤ 50 ps | 6.64 | 10.42 | 7.66 | schematic | met |
+| integrated jitter, 10 kHz to 20 MHz `jitter` | ≤ 15 ps | 5.75 | 6.99 | 4.11 | model, estimate | met |
+| jitter, stretch `jitter_stretch` | ≤ 12 ps | 5.75 | 6.99 | 4.11 | model, estimate | met, gates nothing |
+| lock time from reset release `lock_time` | ≤ 40 µs | 27.19 | 30.90 | 28.52 | model | met |
+| longest forced lock path `lock_time_worst` | ≤ 40 µs | 38.19 | 38.23 | 32.40 | model | met |
+| reference spur `ref_spur` | ≤ −35 dBc | −70.3 | −75.6 | −83.6 | model | met |
+| loop bandwidth `loop_bw` | ≤ 4.8 MHz | 3.38 | 3.44 | 4.13 | model | met |
+| loop bandwidth at tt `loop_bw_typ` | 2.4 to 3.6 MHz | 3.38 | | | model | met |
 | lock through supply tones and a 10 mV step `supply_tone_lock`, `supply_tone_slips` | held, 0 slips | held, 0 | held, 0 | held, 0 | model | met |
 | lock through a 10 °C/ms warm-up `warmup_lock` | held | held | held | held | model | met |
-| closed-loop hold, last 64 of 256 cycles `lock_transistors_typ`, `lock_transistors` | ≤ 50 ps pp | 14.29 | 16.39 | 12.68 | schematic, behavioural DCO | met |
-| start error of the closed loop `lock_start_error` | ≥ 100 ps | 146.11 | 142.70 | 157.94 | schematic, behavioural DCO | met |
+| closed-loop hold, last 64 of 256 cycles `lock_transistors_typ`, `lock_transistors` | ≤ 50 ps pp | 12.42 | 23.09 | 12.48 | schematic, behavioural DCO | met |
+| start error of the closed loop `lock_start_error` | ≥ 100 ps | 146.89 | 142.37 | 156.06 | schematic, behavioural DCO | met |
 | ten cycles on transistors, count and sign `lock_transistors_count`, `lock_transistors_sign` | right | right | right | right | schematic | met |
-| model against transistors, phase step `model_phase_step` | ≤ 20 % | 3.04 | 1.26 | 3.32 | schematic and model | met |
-| model against transistors, frequency step `model_freq_step` | ≤ 20 % | 5.12 | 16.69 | 34.33 | schematic and model | pending |
+| model against transistors, phase step `model_phase_step` | ≤ 20 % | 7.17 | 2.82 | 11.72 | schematic and model | met |
+| model against transistors, frequency step `model_freq_step` | ≤ 20 % | 6.32 | 21.87 | 12.73 | schematic and model | pending |
 | logic testbench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 40, 0 | | | RTL | met |
-| trim DAC monotonic, code 0 and code 127 as shares of `vrail` (the project's own rows) | rising, ≤ 0.06, ≥ 0.45 | rising, 0.0505, 0.503 | rising, 0.0503, 0.500 | rising, 0.0506, 0.505 | schematic | met |
+| trim DAC monotonic, code 0 and code 127 as shares of `vrail` (the project's own rows) | rising, ≤ 0.06, ≥ 0.45 | rising, 0.0050, 0.548 | rising, 0.0050, 0.546 | rising, 0.0050, 0.550 | schematic | met |
 | power, monitor and flow rows | | | | | | pending |
 
 The forced lock path puts the target at a band's mid-code frequency and one
 search count above it, 20 seeds at each N. The model also prints figures that
-no row judges: the jitter transfer peaks by 7.38, 7.30 and 7.90 dB at tt, ss
-and ff (worst over N), and under the supply tones and step the phase error
-stays within 14.0, 54.8 and 10.2 ps at the corner's own pushing after trim
-(0.0017, 0.0124 and −0.0007 at N = 15, the chord over ±10 mV of the pushing
-testbench's sweep on revision 6b9145d), against 1,745, 1,914 and 1,897 ps at
-the limit's ±0.2. The closed loop runs in the two
-runs that the specification allows where a whole transistor run would pass
-30 minutes a corner: the settling run (`doc/lock_settling.png` at tt), and
-ten reference cycles on the whole transistor deck, started in lock, which
-check the divider count and the sign of each correction. A phase step and a
-frequency step then follow on transistors and on the model from the same
-state. The frequency step misses 20 % at ff, because the model's fine shape,
-taken from three codes, puts its step at the loop's code a third high where
-the fine bank's carries step far more than the codes between them (design
-review, finding 48), and the comparison moves by several points with a
-picosecond's change of the start. The ff settling run rests on a
-proportional step read from one four-code table, and the mismatch sample 5
-reads a flat coarse step from code 17 to 18, which the band overlap's
-measurement refuses. The whole 120-cycle transistor loop runs outside CI
-(`make loop-full`), and `doc/lock_transient.png` is still that run on the
-core with one proportional capacitor. The pending list, `signoff/pending`,
-gives the reason for every row not met yet, and `doc/design_review.rst` the
-review findings and their status.
+no row judges: the jitter transfer peaks by 10.77, 9.81 and 6.82 dB at tt,
+ss and ff (worst over N), and under the supply tones and step the phase
+error stays within 17.4, 44.8 and 12.2 ps at the corner's own pushing after trim
+(−0.0071, 0.0144 and 0.0048 at N = 15, the chord over ±10 mV of the pushing
+testbench's sweep of the CI run of revision e626edf), against 1,561, 1,715
+and 1,593 ps at the limit's ±0.2. The closed loop runs in the two runs that
+the specification allows where a whole transistor run would pass 30 minutes
+a corner: the settling run (`doc/lock_settling.png` at tt), and ten reference
+cycles on the whole transistor deck, started in lock, which check the
+divider count and the sign of each correction. A phase step and a frequency
+step then follow on transistors and on the model from the same state. The
+frequency step misses 20 % at ss, and the corner that misses moves with the
+preset, because the comparison is one sample that moves by several points
+with a picosecond's change of the start. The whole transistor loop also ran
+outside CI for 200 reference cycles from the preset and a 160 ps start
+(`make loop-full`, revision e626edf): it settled after 58, 129 and 73 cycles
+at tt, ss and ff and held 19.37, 30.70 and 18.05 ps peak to peak over its last
+64, with no slip (`doc/lock_transient.png` at tt). The pending list,
+`signoff/pending`, gives the reason for every row not met yet, and
+`doc/design_review.rst` the review findings and their status.
 
-The block testbenches also ran once at four crossings that the
-specification's ranges allow beyond the sign-off corners (`make crossings`,
-recorded in the design notes), and a fifth, slow and cold with low passives,
-is now in `benches/crossings.toml`. There the trim's null lies beyond the
-DAC's range at slow and cold and with device and passive corners crossed, so
-pushing after trim reads 0.96 and 0.54 where it was measured, and with slow
-devices and fast passives the overlap of coarse bands 15 and 16 falls to
-12 %. A divider whose first cell no longer swallows twice divides every N up
-to 1.45 times the fastest band or more at all eight corners, and a detector
-whose slave is reset every cycle has no memory left, but with either the
-sign-off's loop testbench missed its hold, so both stand on the pending list
-with the trim's range, the unit-plate banks and the fine bank's carries
-(design review, findings R11 to R16, and the reading of the changed plan,
-C1 to C6).
+The block testbenches also ran at the five crossings that the
+specification's ranges allow beyond the sign-off corners (the steps of `make
+crossings`, recorded in the design notes with the three corners). Every
+corner keeps a band overlap of 39.59 % or more and a divider margin of 1.42
+or more against 1.2 times its fastest band. At the three slow-device
+crossings (slow and cold, with fast passives or not, and slow devices with
+fast passives) the ring pushes positive even with the triode branch off, the
+trim's null lies beyond the DAC's range, and pushing after trim reads 0.90,
+1.45 and 0.49, against 0.2 (pending with the attempts in the design notes).
+The detector keeps its last decision inside a width of 8 to 16 ps. A
+detector without that memory is built and measured, but the loop's
+re-derived gain for it waits for a slew term in fractions of a fine LSB, so
+it is not in the sign-off (design review, findings R15 and S2).
 
 ## Running it
 
