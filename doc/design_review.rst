@@ -665,8 +665,9 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        e6e9b5b).
      - Divider testbench at every corner and crossing with the margin
        printed, and the ``loop`` testbench at ss.
-     - pending (``crossing_divider_margin``) until ``make crossings`` runs
-       on this build
+       At the five crossings the margin read 1.42 or more (divider
+       testbench on revision e626edf, Crossings in the design notes).
+     - covered (divider testbench at the crossings, outside CI)
    * - R15
      - The detector keeps its last decision over a width of 6.8 to 12.9 ps
        (thresholds to 0.1 ps after three cycles of each sign), because the
