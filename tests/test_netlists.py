@@ -190,22 +190,28 @@ def test_stepped_sources_drive_the_inputs_that_switch_and_tie_the_rest():
     assert set(tied) | set(driven) == set(decks.code_levels(runs[0][0]))
 
 
-def test_windows_deck_has_no_ideal_source_on_a_block_input(monkeypatch):
+def windows_decks(monkeypatch, cases, **options):
+    """The decks that decks.windows writes for each list of runs, without running them."""
     import spice
 
-    decks_written = []
+    written = []
 
     def captured(deck, name, folder):
-        decks_written.append(deck)
+        written.append(deck)
         raise RuntimeError("captured")
 
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setattr(spice, "run", captured)
+    for runs in cases:
+        with pytest.raises(RuntimeError, match="captured"):
+            decks.windows("header.spice", "cells.spice", "/tmp", runs, **options)
+    return written
+
+
+def test_windows_deck_has_no_ideal_source_on_a_block_input(monkeypatch):
     runs = [(decks.Codes(coarse=10, fine=0), None), (decks.Codes(coarse=10, fine=255), None),
             (decks.Codes(coarse=11, fine=0, pb=1), None)]
-    with pytest.raises(RuntimeError, match="captured"):
-        decks.windows("header.spice", "cells.spice", "/tmp", runs)
-    lines = decks_written[0].splitlines()
+    lines = windows_decks(monkeypatch, [runs])[0].splitlines()
     assert decks.kit_cell().splitlines()[0] in lines
     assert set(drivers(lines)) == {"en", "pb", "c0"} | {f"f{bit}" for bit in range(8)}
     assert not ideal_inputs(lines)
@@ -214,21 +220,10 @@ def test_windows_deck_has_no_ideal_source_on_a_block_input(monkeypatch):
 
 def test_windows_deck_places_the_chain_ahead_of_every_driver(monkeypatch):
     # mismatch is drawn in instance order, so every run of a sample must meet the chain first
-    import spice
-
-    decks_written = []
-
-    def captured(deck, name, folder):
-        decks_written.append(deck)
-        raise RuntimeError("captured")
-
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(spice, "run", captured)
-    for runs in ([(decks.Codes(coarse=15, fine=0), None), (decks.Codes(coarse=16, fine=255), None)],
-                 [(decks.Codes(coarse=18, fine=0), None), (decks.Codes(coarse=19, fine=0), None)]):
-        with pytest.raises(RuntimeError, match="captured"):
-            decks.windows("header.spice", "cells.spice", "/tmp", runs, node=("a_p", "a_n"), buffer=False)
-    instances = [[line for line in deck.splitlines() if line.startswith("x")] for deck in decks_written]
+    cases = ([(decks.Codes(coarse=15, fine=0), None), (decks.Codes(coarse=16, fine=255), None)],
+             [(decks.Codes(coarse=18, fine=0), None), (decks.Codes(coarse=19, fine=0), None)])
+    written = windows_decks(monkeypatch, cases, node=("a_p", "a_n"), buffer=False)
+    instances = [[line for line in deck.splitlines() if line.startswith("x")] for deck in written]
     chain = decks.dco_chain(buffer=False)
     for lines in instances:
         assert lines[:len(chain)] == chain
