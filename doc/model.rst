@@ -250,8 +250,7 @@ Results
      - 1
      - 1
 
-The figures are from the ``model`` testbench at each corner on revision
-f957349, on the schematics with estimated wire loads and the gain table of the control logic
+The figures are from the CI run of revision 895fa69, each on the schematics with estimated wire loads and the gain table of the control logic
 reference. Every figure is the model's, and the jitter is an estimate from
 device noise. The supply runs repeat each tone and the step at the pushing
 of the corner's trimmed DCO, the chord over ±10 mV around the operating rail

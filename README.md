@@ -34,12 +34,10 @@ means more capacitance.
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone of revision e626edf
-(8 cores, with other runs on the machine), which ran every testbench at every
-corner and the three planted faults, and printed a wall time of 29 min 20 s
-and a CPU time of 80.6 minutes. The DAC's planted fault no longer applied to
-the DAC of that revision; its patch was rewritten for the new range in
-revision 11007f3. "Schematic" figures are transistor-level ngspice runs of the
+The figures below come from `.ci/run` on a fresh clone of revision 895fa69
+(8 cores), which ran every testbench at every corner and the three planted
+faults, each caught on its shortest testbench, and printed a wall time of
+16 min 16 s and a CPU time of 65.3 minutes. "Schematic" figures are transistor-level ngspice runs of the
 schematics with estimated wire loads, and every logic input of an analog
 block is driven by the kit's `inv_1` as the synthesised logic would drive it.
 "Model" figures come from the phase-domain model, whose tables the same
