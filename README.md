@@ -135,7 +135,10 @@ CPU time).
 `make supply-tones` runs the supply testbench with its 1 MHz tone as well, at
 every corner and outside CI. `make model-stress` runs the long model runs of
 the slew term and the lock windows (a DCO walk in lock and supply tones from
-reset) at every corner, also outside CI.
+reset) at every corner, also outside CI. `make loop-full` runs the whole
+transistor loop for 200 reference cycles at tt, ss and ff and redraws
+`doc/lock_transient.png`, and `make fine-sweep` steps every fine code of the
+N = 14 band at each corner, both outside CI.
 
 ## Repository
 
