@@ -225,8 +225,8 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        and its pole near 10 MHz lets it lag the rail at the supply tone.
      - high
      - A fine string of 16 taps of about 1.6 kohm with low-threshold switch
-       trees. Every plate of the banks but those of fine bits 0 and 1 has a
-       dc restore.
+       trees. Every plate of the banks but the shunted units of fine bits 0
+       to 3 has a dc restore.
      - ``supply`` at 10 MHz at every corner, and at 1 MHz outside CI
        (``make supply-tones``). ``benches/blocks/dac.py`` (impedance, DNL)
        and ``benches/blocks/startup.py`` (drift from 100 ns to 1 us) run
