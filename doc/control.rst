@@ -184,17 +184,19 @@ was measured the nominal step stands and status bit 4 is set.
 Tracking uses the analog proportional units and Ki_track. Outside a settle,
 a run of equal decisions adds a digital term in the sense of ``bb`` until
 the run ends, and no term follows for the next 64 cycles. Before lock the term
-is 1 fine LSB and starts at the run's 32nd decision. In lock it is 4 fine LSB
-and starts at the 64th. A
+is one fine LSB for each proportional unit and starts at the run's 32nd
+decision. In lock it is 4 fine LSB and starts at the 64th. A
 run that reaches the threshold within the rest gets the term from the first
 cycle after the rest if it still goes on. The loop's own limit cycle gives
 runs of up to 30 decisions, while a phase that the integral cannot hold, as
 under a supply tone near 50 kHz with pushing at its limit, holds ``bb`` for
 hundreds of cycles. The term in lock is about as large as the frequency
 swing of such a tone, and the rest keeps its overshoot from starting another
-term at once. Before lock the term is a quarter of that, because 4 fine LSB
-are up to 15 proportional steps at ss, and the overshoot of such a term
-outlasted the rest and rang for the whole settling run.
+term at once. Before lock the term follows the units as Ki_track does, about
+seven proportional steps at every corner, because 4 fine LSB are up to 15
+steps at ss, where the overshoot of such a term outlasted the rest and rang
+for the whole settling run, while a single LSB, two steps at ff, let a slow
+supply tone before lock slip cycles.
 After the handover the term pulls in the phase that the gears left, which the
 units alone pull in at one proportional step a cycle. Where the accumulator
 sits at fine code 128, each dither step toggles every bit and takes the fine
@@ -486,8 +488,8 @@ The margin against 40 µs is 1.75 µs. A window that is not clean costs three
 windows when it follows two clean ones, two when it follows the handover, and
 one when it is the last gear's own window, which then hands over with no clean
 window counted. The pull-in of the phase left after the gears falls within
-these windows, because the digital term of tracking pulls it in at 1 fine LSB
-a cycle. A second band move during acquisition adds 192 cycles. A neighbour
+these windows, because the digital term of tracking pulls it in at one fine LSB
+a unit. A second band move during acquisition adds 192 cycles. A neighbour
 visit that is given up runs the gears again at home (192 cycles) in place of
 the rest of the visits and the return, which fits the budget when the lower
 visit is given up within its first 96 cycles. A lower neighbour beyond reach
@@ -730,9 +732,9 @@ the design now differs, this reference and the testbenches hold.
      - Lock time (above); ``model``
    * - Slew term
      - none
-     - a digital term while a run of equal decisions goes on, of 1 fine LSB
-       from its 32nd decision before lock and of 4 fine LSB from its 64th in
-       lock, then a rest of 64 cycles
+     - a digital term while a run of equal decisions goes on, of one fine
+       LSB a unit from its 32nd decision before lock and of 4 fine LSB from
+       its 64th in lock, then a rest of 64 cycles
      - ``logic`` case ``slew_term``
    * - Loop testbench
      - the corner's whole transistor deck, with presets from its own short

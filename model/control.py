@@ -43,7 +43,6 @@ VISIT_MARGIN = 16
 VALID_MARGIN = 8
 RUN_LIMIT = 32
 RUN_LIMIT_LOCKED = 64
-RUN_KP = 1
 RUN_KP_LOCKED = 4
 RUN_REST = 64
 WINDOW_TERM_CYCLES = 4
@@ -583,7 +582,7 @@ class Control:
                 ki, kp = gear_ki, gear_kp
             else:
                 ki = min(ki_track, KI_TOP)
-                kp = (RUN_KP_LOCKED if s.lock else RUN_KP) if boost else 0
+                kp = (RUN_KP_LOCKED if s.lock else s.units) if boost else 0
             if track_move and not loss:
                 load, preset_value = True, track_preset
 

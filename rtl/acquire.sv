@@ -53,7 +53,6 @@ module acquire (
     localparam int FINE_SPAN = 4;
     localparam logic [6:0] RUN_LIMIT = 7'd32;
     localparam logic [6:0] RUN_LIMIT_LOCKED = 7'd64;
-    localparam logic [7:0] RUN_KP = 8'd1;
     localparam logic [7:0] RUN_KP_LOCKED = 8'd4;
     localparam logic [6:0] RUN_REST = 7'd64;
 
@@ -308,7 +307,7 @@ module acquire (
                 kp = kp_gear;
             end else begin
                 ki = ki_track > 19'hffff ? 16'hffff : ki_track[15:0];
-                kp = boost ? (locked ? RUN_KP_LOCKED : RUN_KP) : 8'd0;
+                kp = boost ? (locked ? RUN_KP_LOCKED : 8'(units)) : 8'd0;
             end
             load = (track_up || track_down) && !loss;
             target = track_target;

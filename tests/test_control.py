@@ -122,8 +122,8 @@ def test_search_finds_a_middle_band():
 
 # preset start and lock windows
 
-def preset(logic, band=16, fine=128):
-    for address, value in ((PRESET_CODES, (64 << 8) | (4 << 5) | band), (PRESET_FINE, fine << 8),
+def preset(logic, band=16, fine=128, units=4):
+    for address, value in ((PRESET_CODES, (64 << 8) | (units << 5) | band), (PRESET_FINE, fine << 8),
                            (COMMAND, COMMAND_PRESET)):
         logic.write(address, value)
         logic.cycle(0, 0)
@@ -294,7 +294,7 @@ def test_digital_term_rests_after_a_run():
     offsets, count = fine_offsets(logic, count, [0] * (control.RUN_REST - 2))
     assert all(0 <= offset <= 1 for offset in offsets)
     offsets, count = fine_offsets(logic, count, [0] * 40)
-    assert any(offset >= control.RUN_KP for offset in offsets)
+    assert any(offset >= logic.state.units for offset in offsets)
     assert not logic.outputs().lock
 
 
@@ -305,7 +305,18 @@ def test_digital_term_in_tracking_before_lock():
     assert not logic.outputs().lock and logic.state.mode == TRACK
     limit = control.RUN_LIMIT
     assert all(0 <= offset <= 1 for offset in offsets[:limit])
-    assert all(-control.RUN_KP <= offset <= 1 - control.RUN_KP for offset in offsets[limit:41])
+    units = logic.state.units
+    assert all(-units <= offset <= 1 - units for offset in offsets[limit:41])
+
+
+@pytest.mark.parametrize("units", [2, 5])
+def test_digital_term_before_lock_follows_the_units(units):
+    logic = Control(units=UNIFORM)
+    preset(logic, units=units)
+    offsets, _ = fine_offsets(logic, 1, [0] + [1] * 40 + [0])
+    assert logic.state.units == units and not logic.outputs().lock
+    terms = offsets[control.RUN_LIMIT:41]
+    assert min(terms) in (-units, 1 - units) and max(terms) <= 1 - units
 
 
 def test_no_digital_term_in_the_gears():
