@@ -13,9 +13,11 @@ HEADER = "* ss\n.param MC_MM_SWITCH=0\n.temp 125\n.param vdd=1.71\n"
 
 def test_header_fields_give_corner_and_supply():
     assert prop.header_fields(HEADER) == ("ss", 1.71)
+    assert prop.header_fields("* tt sample 3\n.param vdd=1.8\n") == ("tt_sample_3", 1.8)
 
 
-@pytest.mark.parametrize("text", ["", ".param vdd=1.8\n", "* tt\n.temp 27\n", "* tt\n.param vdd=1.8\n.param vdd=1.9\n"])
+@pytest.mark.parametrize("text", ["", ".param vdd=1.8\n", "* tt\n.temp 27\n", "* tt\n.param vdd=1.8\n.param vdd=1.9\n",
+                                  "* tt sample\n.param vdd=1.8\n", "* tt run 2\n.param vdd=1.8\n"])
 def test_header_fields_refuse_a_header_without_name_or_one_supply(text):
     with pytest.raises(ValueError):
         prop.header_fields(text)

@@ -62,12 +62,15 @@ RING = ("a_p", "a_n")
 def header_fields(text):
     """Corner name and supply of a signoff corner header."""
     lines = text.splitlines()
-    if not lines or not re.fullmatch(r"\*\s*\w+", lines[0].strip()):
+    # a mismatch sample's header names its corner and sample ("* tt sample 1")
+    named = re.fullmatch(r"\*\s*(\w+)(?:\s+sample\s+(\d+))?", lines[0].strip()) if lines else None
+    if not named:
         raise ValueError("the header does not start with its corner's name")
     found = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.]+)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise ValueError(f"the header sets vdd {len(found)} times, once expected")
-    return lines[0].strip()[1:].strip(), float(found[0])
+    corner = named.group(1) if named.group(2) is None else f"{named.group(1)}_sample_{named.group(2)}"
+    return corner, float(found[0])
 
 
 def survey_slowest(band):
