@@ -1,4 +1,4 @@
-.subckt div23 vdd vss fin fout modin modout p
+.subckt div23 vdd vss fin fout modin modout p wmod=0.84 wmodn=0.42
 
 * toggle flop
 * stage one is a clocked nand of q1b and q2b, so q1 holds low while q2 is high
@@ -36,10 +36,11 @@ xmp2a t2 p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xmp2b t2 modin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * nand pull-up
 xmp2d t2 fout vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* modin arrives last, a flop later than fout, so it sits next to x
 * three in series, widened
-xmn2a x2 fout u2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2a x2 modin u2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * three in series, widened
-xmn2b u2 modin r2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2b u2 fout r2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * three in series, widened
 xmn2d r2 p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * precharge, half a period to do it
@@ -57,6 +58,7 @@ xmn2w w2 fin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 
 * modulus flop
 * modout is registered on fin, so the modulus never ripples through more than one cell
+* wmod and wmodn widen the path that ends modout, set in the cell that drives the first cell
 * clocked pull-up next to x, no charge sharing onto it
 xmp3c x3 fin t3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nand pull-up
@@ -69,12 +71,12 @@ xmn3a x3 fout u3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmn3b u3 modin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * precharge, half a period to do it
 xmp3y y3 fin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* evaluate stack, speed path
-xmn3x y3 x3 v3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* evaluate stack, speed path
-xmn3y v3 fin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* drives one inverter
-xmp3q mb y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* evaluate stack, ends modout
+xmn3x y3 x3 v3 vss sky130_fd_pr__nfet_01v8 w={wmod} l=0.15 ad={0.29*wmod} as={0.29*wmod} pd={2*wmod+0.58} ps={2*wmod+0.58}
+* evaluate stack, ends modout
+xmn3y v3 fin vss vss sky130_fd_pr__nfet_01v8 w={wmod} l=0.15 ad={0.29*wmod} as={0.29*wmod} pd={2*wmod+0.58} ps={2*wmod+0.58}
+* drives the modout inverter
+xmp3q mb y3 vdd vdd sky130_fd_pr__pfet_01v8 w={wmod} l=0.15 ad={0.29*wmod} as={0.29*wmod} pd={2*wmod+0.58} ps={2*wmod+0.58}
 * two in series, speed path
 xmn3q mb y3 w3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * two in series, speed path
@@ -85,10 +87,10 @@ xmn3w w3 fin vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmpo fout q1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * clocks the next cell, three flops
 xmno fout q1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* one flop input and a short wire
-xmpm modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* one flop input and a short wire
-xmnm modout mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* p twice n, one or two flop inputs and a wire
+xmpm modout mb vdd vdd sky130_fd_pr__pfet_01v8 w={2*wmodn} l=0.15 ad={0.58*wmodn} as={0.58*wmodn} pd={4*wmodn+0.58} ps={4*wmodn+0.58}
+* ends modout, which closes the swallow window of the cell before
+xmnm modout mb vss vss sky130_fd_pr__nfet_01v8 w={wmodn} l=0.15 ad={0.29*wmodn} as={0.29*wmodn} pd={2*wmodn+0.58} ps={2*wmodn+0.58}
 
 * wire loads, 0.15 fF/um, lengths in um as stated
 * fin and fout 12, modin and modout 10, p 8, vdd 36, internal nodes 1 to 6

@@ -2,7 +2,9 @@
 
 * modulus chain, the last cell always swallows
 xcell0 vdd vss ck f1 m1 m0 p0 div23
-xcell1 vdd vss f1 f2 m2 m1 p1 div23
+* m1 must fall within a few gate delays of f1 rising, or the first cell sees modin and fout
+* high together once more and swallows a second pulse, so the second cell drives it harder
+xcell1 vdd vss f1 f2 m2 m1 p1 div23 wmod=1.26 wmodn=1
 xcell2 vdd vss f2 f3 vdd m2 p2 div23
 
 * retime on the dco clock
