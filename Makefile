@@ -118,8 +118,10 @@ crossings: $(VENV)/installed
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml dco --corner $$corner --samples 0 > build/crossings/$$corner-dco.txt 2>&1 || status=1; \
 		cp $(CROSSED)/$$corner/header.spice build/crossings/$$corner-header.spice || status=1; \
+		fmax=$$(sed -n 's/^fmax_mhz = //p' $(CROSSED)/$$corner/command.log); \
 		for bench in dac bbpd divider; do \
-			$(PYTHON) benches/blocks/$$bench.py --header build/crossings/$$corner-header.spice \
+			extra=""; [ $$bench = divider ] && extra="--fmax-mhz $$fmax"; \
+			$(PYTHON) benches/blocks/$$bench.py --header build/crossings/$$corner-header.spice $$extra \
 				--out build/crossings/$$corner-$$bench > build/crossings/$$corner-$$bench.txt 2>&1 || status=1; \
 		done; \
 	done; \
