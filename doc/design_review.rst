@@ -556,11 +556,11 @@ the pending list of the sign-off (``signoff/pending``) under the key given.
        and its parasitics for a DNL within the plan's bound, then take the
        model's fine shape from enough codes to hold the carries.
      - The sweep of all fine codes as a make target, its DNL recorded. The
-       ``loop`` testbench's frequency step at ff.
-     - The unit-plate fine bank read a DNL of −0.37 to +0.44 LSB at tt, ss
-       and ff (``make fine-sweep``, revision 4f10f86), and the model takes
-       the fine shape from every 32nd code. The frequency step still misses
-       20 % at one corner.
+       ``loop`` testbench's frequency step at ff. The unit-plate fine bank
+       read a DNL of −0.37 to +0.44 LSB at tt, ss and ff (``make
+       fine-sweep``, revision 4f10f86), and the model takes the fine shape
+       from every 32nd code. The frequency step still misses 20 % at one
+       corner.
      - covered for the bank (``make fine-sweep``); pending
        (``cuave:spec:model_freq_step``)
    * - 49
