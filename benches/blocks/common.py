@@ -14,16 +14,19 @@ import spice  # noqa: E402
 ANALOG = spice.ROOT / "analog"
 
 
-def arguments(description, cells, parents=()):
+def arguments(description, cells, parents=(), options=()):
     """Header, cell files and run folder, from the command line or from signoff.
 
     PARENTS are cells that are never listed leaves (mmd), so they are read from
-    the analog folder after the leaf netlist in either case.
+    the analog folder after the leaf netlist in either case. OPTIONS are a
+    testbench's own (flag, keyword arguments) pairs.
     """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    for flag, settings in options:
+        parser.add_argument(flag, **settings)
     args = parser.parse_args()
     if not args.header:
         parser.error("no corner header: give --header or run through signoff")

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Testbench of the output buffer and the multi-modulus divider."""
 
-import argparse
-import sys
-
 import numpy as np
 
 from common import arguments, report, spice
@@ -233,11 +230,8 @@ def sweep_run(args, supply, sweep=SWEEP):
 
 
 def main():
-    # the dco testbench's fmax at this corner, taken before the shared arguments are read
-    parser = argparse.ArgumentParser(add_help=False)
-    parser.add_argument("--fmax-mhz", type=float)
-    own, sys.argv[1:] = parser.parse_known_args()
-    args = arguments(__doc__, ["outbuf", "div23", "div_retime"], parents=["mmd"])
+    fmax = ("--fmax-mhz", {"type": float, "help": "the dco testbench's fmax at this corner"})
+    args = arguments(__doc__, ["outbuf", "div23", "div_retime"], parents=["mmd"], options=[fmax])
     supply = None
     for line in open(args.header):
         if line.strip().lower().startswith(".param vdd"):
@@ -263,9 +257,9 @@ def main():
         "mmd.power_uw": -values["idivider"] * supply * 1e6 / len(RATIOS),
         "mmd.fmax_mhz": every / 1e6,
     }
-    if own.fmax_mhz is not None:
-        figures["dco.fmax_mhz"] = own.fmax_mhz
-        figures["mmd.margin"] = margin(every / 1e6, own.fmax_mhz)
+    if args.fmax_mhz is not None:
+        figures["dco.fmax_mhz"] = args.fmax_mhz
+        figures["mmd.margin"] = margin(every / 1e6, args.fmax_mhz)
     report(figures)
 
 
