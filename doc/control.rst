@@ -315,9 +315,11 @@ Gain table
 ``rtl/gain_table.sv`` gives the number of proportional units for each coarse
 band. ``model/gain_rule.py`` writes it from the unit-step records in
 ``model/data/prop_steps_tt.csv``, ``prop_steps_ss.csv`` and
-``prop_steps_ff.csv``, which ``benches/blocks/prop.py`` measured at N = 12 to
-15 (tt and ss on revision edf6449 at trim codes 55 and 71, ff on revision
-407fe44 at trim code 20, the code that the ``dco`` testbench found at ff).
+``prop_steps_ff.csv``, which ``benches/blocks/prop.py`` measured on revision
+97ce85f at N = 12 to 15, each in the band whose mid-code frequency lies
+nearest N times 48 MHz, at DAC codes 56, 62 and 35 at tt, ss and ff. The records hold settings of one, two,
+four and seven units, and the step of three, five or six units is the sum of
+its bits' measured steps.
 The rule interpolates the inverse step of one leg linearly in the
 band code for each corner, because the coarse code is linear in the ring's
 capacitance, and gives every band the count whose worst step over the corners
@@ -330,21 +332,22 @@ that use it lies nearest the target of 150 ppm.
      - Units
    * - 0 to 7
      - 2
-   * - 8 to 13
+   * - 8 to 12
      - 3
-   * - 14 to 17
+   * - 13 to 17
      - 4
    * - 18 to 23
      - 5
-   * - 24 to 30
+   * - 24 to 31
      - 6
-   * - 31
-     - 7
 
-At the measured points this table gives steps of 132.8 to 180.6 ppm, a spread
-of 1.36. Tables for 125 and 185 ppm spread 1.52 and 1.60, because tt at N = 15
-and ss at N = 12 share bands 9 and 10 with legs of 49 and 58 ppm, and no single
-count serves both.
+At the twelve measured points this table gives steps of 129.0 to 174.6 ppm, a
+spread of 1.35 (``model/gain_rule.py`` on revision f3dd66c). Both ends are ss
+points. There one unit steps 56.6 to 65.3 ppm, about 40 % of the target, and
+the nearest whole count lies 16 % off at N = 13 (three units in band 8,
+174.6 ppm) and 14 % off at N = 14 (two units in band 6, 129.0 ppm). Tables
+that the rule makes for 125 and 185 ppm from the same records spread 1.36 and
+1.51.
 
 Registers
 ---------

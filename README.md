@@ -8,26 +8,49 @@ supply pushing, and a trim of the triode gate bias finds the cancelling point
 on each part. A frequency monitor will let the chip test its own clock.
 
 ```
- vdd ─[rail_switch]─ vrail ──────┬──────────────┐
-          ▲ step[1:0]            ▼              ▼
- ref_in ─[refbuf]─ ref ─┬─►[bbpd]── bb ──┬──────────────►┌──────────────────────┐
-                        │      ▲         │ pb, pe[2:0]   │ control logic        │
-                        │     div        ▼               │ (clk_ref domain)     │
-                        │      │    [dco_core]◄══[coarse_bank][fine_bank]◄─────│ coarse[4:0], fine[7:0]
-                        │   [mmd]        ▲ vg ◄─[trim_dac]◄────────────────────│ dac[6:0], step[1:0]
-                        │      ▲         │                                     │
-                        │      └─[outbuf]┴─► clk_out                           │
-                        └────── clk_ref ─────────────────────────────────────►│
-                                                                               └──┘
+ vdd ──►[rail_switch]◄─────────────────────────────── rail_step[1:0] ─┐
+             │ vrail                                                  │
+             ├────────────►[trim_dac]◄───────────────────── dac[6:0] ─┤
+             │                  ▼ vg                                  │
+             ├────────────►┌──────────┐◄────────────── en, prop[2:0] ─┤
+             │             │ dco_core │◄─ pb ──┐                      │
+             │             └────╥─────┘        │                      │
+             ├─ vdd pin ─►[coarse_bank]◄───────┼──────── coarse[4:0] ─┤
+             │                  ║              │                      │
+             └─ vdd pin ──►[fine_bank]◄────────┼────────── fine[7:0] ─┤ control logic
+                                ║ ring         │                      │ (clk_ref domain)
+                clk_out ◄───[outbuf]           │                      │
+                                │              │                      │
+                              [mmd]◄───────────┼───────── ratio[2:0] ─┤
+                                │ div          │                      │
+                                ├──────────────┼─────────────── div ─►┤
+                                ▼              │                      │
+ ref_in ─►[refbuf]─ ref ─┬──►[bbpd]── bb ──────┴─────────────────────►┤
+                         │                                            │
+                         └────────────── clk_ref ────────────────────►┘
 ```
+
+The rail switch makes `vrail` from `vdd` at the level that `rail_step[1:0]`
+selects, and `vrail` supplies the ring, the trim DAC and both banks. The
+banks' supply pin is named `vdd` in `coarse_bank` and `fine_bank`, but it
+connects to `vrail`, not to the IP's `vdd`. The trim steps only the rail, so
+it sees the banks' switch drivers only when they run from the rail: with the
+drivers on `vdd`, the frequency follows `vdd` at a fixed rail, where the trim
+cannot see it, and the trim's null leaves that pushing uncancelled (design
+notes, Bank supply outside the trim). The testbenches' DCO chain wires the
+banks to `vrail`. The reference buffer, the detector, the output buffer and
+the divider run from `vdd`.
 
 The detector's retimed decision `bb` switches the proportional units in the
 ring directly. There are three binary-weighted units (weights 4, 2 and 1),
-and the logic sets their enables `prop[2:0]` to a count of 2 to 7 from a table
-indexed by the band that the search found, so that the proportional step stays near 1.5e-4 of the
-frequency at every corner and N. The accumulator in the logic integrates `bb`
-at the reference rate, with a gain that scales with the units, and drives the
-fine bank through a first-order delta-sigma modulator. A band search sets the
+and the logic sets their enables `prop[2:0]` to a count of 2 to 6 from a table
+indexed by the band that the search found. At the twelve points of the
+unit-step records (tt, ss and ff at N = 12 to 15, revision 97ce85f) the table
+gives proportional steps of 1.29e-4 to 1.75e-4 of the frequency, a spread of
+1.35 (`model/gain_rule.py` on revision f3dd66c; Control logic, Gain table).
+The accumulator in the logic integrates `bb` at the reference rate, with a
+gain that scales with the units, and drives the fine bank through a
+first-order delta-sigma modulator. A band search sets the
 coarse bank. `bb` is high when the reference leads, which opens the units'
 switches and counts the accumulator down, because a higher bank code always
 means more capacitance.
