@@ -317,9 +317,9 @@ band. ``model/gain_rule.py`` writes it from the unit-step records in
 ``model/data/prop_steps_tt.csv``, ``prop_steps_ss.csv`` and
 ``prop_steps_ff.csv``, which ``benches/blocks/prop.py`` measured on revision
 97ce85f at N = 12 to 15, each in the band whose mid-code frequency lies
-nearest N times 48 MHz, at DAC codes 56, 62 and 35 at tt, ss and ff. The records hold settings of one, two,
-four and seven units, and the step of three, five or six units is the sum of
-its bits' measured steps.
+nearest N times 48 MHz, at DAC codes 56, 62 and 35 at tt, ss and ff. The
+records hold settings of one, two, four and seven units, and the step of
+three, five or six units is the sum of its bits' measured steps.
 The rule interpolates the inverse step of one leg linearly in the
 band code for each corner, because the coarse code is linear in the ring's
 capacitance, and gives every band the count whose worst step over the corners
